@@ -1,0 +1,20 @@
+nosval comp: 100, 250 and 400 mV peak at 1 kHz, 15 ms each, from a preset hold state
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=20u cvcm=20p
+.include benches/fixture.spice
+.param h0=1.09 vc0=1.35
+.ic v(xagc.h)={h0} v(xagc.vc)={vc0}
+
+vvdd vdd 0 {vdd}
+vsig1 vcm s1 sin(0 0.1 1k 0)
+vsig2 s1 s2 sin(0 0.15 1k 15m)
+vsig3 s2 s3 sin(0 0.15 1k 30m)
+rsource s3 vin 10k
+
+.control
+set num_threads=1
+tran 10u 45m 0 10u
+wrdata comp.txt v(vout) v(vcm)
+.endc
+.end

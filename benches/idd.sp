@@ -1,0 +1,19 @@
+nosval idd: supply current while regulating 250 mV peak at 1 kHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=20u cvcm=20p
+.include benches/fixture.spice
+.include benches/preset.spice
+
+vvdd vdd 0 {vdd}
+vsig vcm s1 sin(0 0.25 1k 0)
+rsource s1 vin 10k
+
+.control
+set num_threads=1
+tran 10u 10m 0 10u
+meas tran idd_mean avg i(vvdd) from=5m to=10m
+let idd_ua = -1e6 * idd_mean
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,21 @@
+nosval main: power-up, then 180, 300 and 180 mV peak at 1 kHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=200u cvcm=20p
+.include benches/fixture.spice
+
+* supply ramp
+vvdd vdd 0 pwl(0 0 100u {vdd})
+
+* input steps on zero crossings: 180 mV, +120 mV at 40 ms, -120 mV at 70 ms
+vsig1 vcm s1 sin(0 0.18 1k 0)
+vsig2 s1 s2 sin(0 0.12 1k 40m)
+vsig3 s2 s3 sin(0 -0.12 1k 70m)
+rsource s3 vin 10k
+
+.control
+set num_threads=1
+tran 10u 180m 0 10u uic
+wrdata main.txt v(vout) v(vcm)
+.endc
+.end

@@ -1,0 +1,17 @@
+nosval regulate: 250 mV peak at 1 kHz, code 1000, from a preset hold state
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=20u cvcm=20p
+.include benches/fixture.spice
+.include benches/preset.spice
+
+vvdd vdd 0 {vdd}
+vsig vcm s1 sin(0 0.25 1k 0)
+rsource s1 vin 10k
+
+.control
+set num_threads=1
+tran 10u 15m 0 10u
+wrdata regulate.txt v(vout) v(vcm)
+.endc
+.end

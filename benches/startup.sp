@@ -1,0 +1,16 @@
+nosval startup: supply ramp with 250 mV peak applied, reset held through the ramp
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=200u cvcm=20p
+.include benches/fixture.spice
+
+vvdd vdd 0 pwl(0 0 100u {vdd})
+vsig vcm s1 sin(0 0.25 1k 0)
+rsource s1 vin 10k
+
+.control
+set num_threads=1
+tran 10u 30m 0 10u uic
+wrdata startup.txt v(vout) v(vcm)
+.endc
+.end

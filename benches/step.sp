@@ -1,0 +1,17 @@
+nosval step: power-up at 180 mV peak, then 300 mV peak from 40 ms
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=200u cvcm=20p
+.include benches/fixture.spice
+
+vvdd vdd 0 pwl(0 0 100u {vdd})
+vsig1 vcm s1 sin(0 0.18 1k 0)
+vsig2 s1 s2 sin(0 0.12 1k 40m)
+rsource s2 vin 10k
+
+.control
+set num_threads=1
+tran 10u 60m 0 10u uic
+wrdata step.txt v(vout) v(vcm)
+.endc
+.end

@@ -1,0 +1,17 @@
+nosval thd: regulated output at 250 mV peak, 1 kHz
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include benches/blocks.spice
+.param vdd=1.8 vref=1.2 trst=20u cvcm=20p
+.include benches/fixture.spice
+.include benches/preset.spice
+
+vvdd vdd 0 {vdd}
+vsig vcm s1 sin(0 0.25 1k 0)
+rsource s1 vin 10k
+
+.control
+set num_threads=1
+tran 2u 16m 0 2u
+wrdata thd.txt v(vout) v(vcm)
+.endc
+.end

@@ -1,0 +1,284 @@
+namespace eval measure {}
+
+# wrdata files hold a scale column before every vector: t v1 t v2 ...
+# (complex vectors as f re im)
+proc measure::read_wrdata {path nvectors {complex 0}} {
+    if {![file exists $path]} {
+        error "no capture file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set columns {}
+    for {set index 0} {$index <= $nvectors} {incr index} {
+        lappend columns {}
+    }
+    set width [expr {$complex ? 3 : 2}]
+    set expected [expr {$width * $nvectors}]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $expected} {
+            error "$path line $number: expected $expected fields, found [llength $fields]"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                error "$path line $number: not a number: $field"
+            }
+        }
+        lset columns 0 end+1 [lindex $fields 0]
+        for {set index 1} {$index <= $nvectors} {incr index} {
+            set first [expr {$width * ($index - 1) + 1}]
+            if {$complex} {
+                lset columns $index end+1 [lrange $fields $first [expr {$first + 1}]]
+            } else {
+                lset columns $index end+1 [lindex $fields $first]
+            }
+        }
+    }
+    if {[llength [lindex $columns 0]] < 3} {
+        error "$path holds no capture"
+    }
+    return $columns
+}
+
+# vertex of the parabola through three points
+proc measure::vertex {x0 y0 x1 y1 x2 y2} {
+    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
+    if {$denominator == 0} {
+        return [list $x1 $y1]
+    }
+    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
+    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
+    if {$a >= 0} {
+        return [list $x1 $y1]
+    }
+    set c [expr {$y0 - $a * $x0 * $x0 - $b * $x0}]
+    set xv [expr {-$b / (2.0 * $a)}]
+    if {$xv < $x0 || $xv > $x2} {
+        return [list $x1 $y1]
+    }
+    return [list $xv [expr {$c - $b * $b / (4.0 * $a)}]]
+}
+
+# positive peak of each whole period in [start, stop]
+proc measure::cycle_peaks {times values period start stop} {
+    if {$period <= 0} {
+        error "period must be positive"
+    }
+    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    if {$count < 1} {
+        error "no whole period between $start and $stop"
+    }
+    if {[lindex $times end] < $start + $count * $period - 0.01 * $period} {
+        error "capture ends at [lindex $times end], before $stop"
+    }
+    set peaks {}
+    set last [expr {[llength $times] - 1}]
+    set index 0
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set low [expr {$start + $cycle * $period}]
+        set high [expr {$low + $period}]
+        set best -1
+        while {$index <= $last && [lindex $times $index] < $low} {
+            incr index
+        }
+        while {$index <= $last && [lindex $times $index] < $high} {
+            if {$best < 0 || [lindex $values $index] > [lindex $values $best]} {
+                set best $index
+            }
+            incr index
+        }
+        if {$best < 0} {
+            error "no sample in the period from $low to $high"
+        }
+        if {$best > 0 && $best < $last} {
+            set peak [vertex \
+                [lindex $times [expr {$best - 1}]] [lindex $values [expr {$best - 1}]] \
+                [lindex $times $best] [lindex $values $best] \
+                [lindex $times [expr {$best + 1}]] [lindex $values [expr {$best + 1}]]]
+        } else {
+            set peak [list [lindex $times $best] [lindex $values $best]]
+        }
+        lappend peaks $peak
+    }
+    return $peaks
+}
+
+proc measure::difference {a b} {
+    if {[llength $a] != [llength $b]} {
+        error "vectors differ in length"
+    }
+    set result {}
+    foreach x $a y $b {
+        lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+# mean of the last cycles' peaks before stop
+proc measure::settled_peak {times values period stop cycles} {
+    set start [expr {$stop - $cycles * $period}]
+    set sum 0.0
+    foreach peak [cycle_peaks $times $values $period $start $stop] {
+        set sum [expr {$sum + [lindex $peak 1]}]
+    }
+    return [expr {$sum / $cycles}]
+}
+
+# time from start until every later peak stays within tolerance of target
+proc measure::settle_time {peaks start target tolerance} {
+    if {[llength $peaks] == 0} {
+        error "no peaks"
+    }
+    set band [expr {abs($target) * $tolerance}]
+    set entry ""
+    foreach peak $peaks {
+        lassign $peak time value
+        if {$time < $start} {
+            continue
+        }
+        if {abs($value - $target) > $band} {
+            set entry ""
+        } elseif {$entry eq ""} {
+            set entry $time
+        }
+    }
+    if {$entry eq ""} {
+        error "peaks never settle within [expr {100 * $tolerance}] % of $target"
+    }
+    return [expr {$entry - $start}]
+}
+
+# value at time by linear interpolation
+proc measure::sample {times values time} {
+    set low 0
+    set high [expr {[llength $times] - 1}]
+    if {$time < [lindex $times 0] || $time > [lindex $times $high]} {
+        error "time $time outside the capture"
+    }
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} {
+            set low $middle
+        } else {
+            set high $middle
+        }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# harmonic distortion in percent over whole periods ending at stop
+proc measure::thd {times values frequency stop periods harmonics} {
+    set period [expr {1.0 / $frequency}]
+    set start [expr {$stop - $periods * $period}]
+    set points [expr {256 * $periods}]
+    set step [expr {($stop - $start) / $points}]
+    set pi [expr {acos(-1)}]
+    set resampled {}
+    for {set index 0} {$index < $points} {incr index} {
+        lappend resampled [sample $times $values [expr {$start + $index * $step}]]
+    }
+    set amplitudes {}
+    for {set harmonic 1} {$harmonic <= $harmonics} {incr harmonic} {
+        set re 0.0
+        set im 0.0
+        set index 0
+        foreach value $resampled {
+            set angle [expr {2 * $pi * $harmonic * $periods * $index / double($points)}]
+            set re [expr {$re + $value * cos($angle)}]
+            set im [expr {$im + $value * sin($angle)}]
+            incr index
+        }
+        lappend amplitudes [expr {2.0 * hypot($re, $im) / $points}]
+    }
+    set fundamental [lindex $amplitudes 0]
+    if {$fundamental <= 0} {
+        error "no fundamental"
+    }
+    set sum 0.0
+    foreach amplitude [lrange $amplitudes 1 end] {
+        set sum [expr {$sum + $amplitude * $amplitude}]
+    }
+    return [expr {100.0 * sqrt($sum) / $fundamental}]
+}
+
+# complex arithmetic on {re im} pairs
+proc measure::cmul {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+
+proc measure::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} {
+        error "division by zero"
+    }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# Tian's probe: "vprobe y x dc 0 ac 1" from the loop side y to the driving
+# side x, and "iprobe 0 x dc 0 ac 1" into x, run one at a time.
+#   voltage run: vx and vy, the voltages on either side
+#   current run: iprobe, the current through vprobe
+# Middlebrook's combination of the two gives the loop gain exactly.
+proc measure::tian {vx vy iprobe} {
+    set tv [cdiv [list [expr {-[lindex $vx 0]}] [expr {-[lindex $vx 1]}]] $vy]
+    set ti [cdiv [list [expr {-1.0 - [lindex $iprobe 0]}] [expr {-[lindex $iprobe 1]}]] $iprobe]
+    set product [cmul $tv $ti]
+    set numerator [list [expr {[lindex $product 0] - 1.0}] [lindex $product 1]]
+    set denominator [list [expr {[lindex $tv 0] + [lindex $ti 0] + 2.0}] [expr {[lindex $tv 1] + [lindex $ti 1]}]]
+    return [cdiv $numerator $denominator]
+}
+
+# phase margin in degrees from loop gain samples {frequency re im}
+proc measure::phase_margin {samples} {
+    if {[llength $samples] < 2} {
+        error "too few loop gain samples"
+    }
+    set pi [expr {acos(-1)}]
+    set previous ""
+    set unwrapped ""
+    foreach sample $samples {
+        lassign $sample frequency re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$unwrapped ne ""} {
+            while {$phase - $unwrapped > 180} {
+                set phase [expr {$phase - 360}]
+            }
+            while {$phase - $unwrapped < -180} {
+                set phase [expr {$phase + 360}]
+            }
+        }
+        if {$previous eq ""} {
+            if {$magnitude <= 1} {
+                error "loop gain is below one at the lowest frequency"
+            }
+        } else {
+            lassign $previous f0 m0 p0
+            if {$m0 > 1 && $magnitude <= 1} {
+                set x [expr {log10($m0) / (log10($m0) - log10($magnitude))}]
+                set crossing [expr {$p0 + $x * ($phase - $p0)}]
+                return [list [expr {180.0 + $crossing}] [expr {pow(10, log10($f0) + $x * (log10($frequency) - log10($f0)))}]]
+            }
+        }
+        set previous [list $frequency $magnitude $phase]
+        set unwrapped $phase
+    }
+    error "loop gain never falls to one"
+}

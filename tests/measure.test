@@ -1,0 +1,181 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. measure measure.tcl]
+source [file join $here .. measure post.tcl]
+set cases [file join $here cases]
+set pi [expr {acos(-1)}]
+
+# sampled sine: amplitude, offset, sign, period, step, length
+proc sine {amplitude offset sign frequency step length} {
+    global pi
+    set times {}
+    set values {}
+    for {set t 0.0} {$t <= $length + 1e-12} {set t [expr {$t + $step}]} {
+        lappend times $t
+        lappend values [expr {$offset + $sign * $amplitude * sin(2 * $pi * $frequency * $t)}]
+    }
+    return [list $times $values]
+}
+
+# capture of a stepped amplitude, written as wrdata would
+proc capture_file {path segments} {
+    global pi
+    set channel [open $path w]
+    foreach segment $segments {
+        lassign $segment start stop amplitude
+        for {set t $start} {$t < $stop - 1e-12} {set t [expr {$t + 10e-6}]} {
+            puts $channel [format " %.9e %.9e %.9e %.9e" $t [expr {0.6 + $amplitude * sin(2 * $pi * 1e3 * $t)}] $t 0.6]
+        }
+    }
+    close $channel
+}
+
+test peak-known-sine {a 0.5 V sine is found within 0.5 %} -body {
+    lassign [sine 0.5 0.0 1 1e3 13e-6 10e-3] times values
+    set peak [measure::settled_peak $times $values 1e-3 10e-3 3]
+    expr {abs($peak - 0.5) / 0.5 < 0.005}
+} -result 1
+
+test peak-offset-and-sign {offset and inverted sine still give the positive peak} -body {
+    lassign [sine 0.25 0.6 -1 1e3 7e-6 5e-3] times values
+    set peak [measure::settled_peak $times $values 1e-3 5e-3 3]
+    format %.4f $peak
+} -result 0.8500
+
+test peak-not-half {a factor of two is not hidden by the refinement} -body {
+    lassign [sine 0.2 0.0 1 1e3 50e-6 4e-3] times values
+    set peak [measure::settled_peak $times $values 1e-3 4e-3 3]
+    expr {abs($peak - 0.2) < 0.001}
+} -result 1
+
+test peak-too-short {a capture shorter than the window fails} -body {
+    lassign [sine 0.5 0.0 1 1e3 10e-6 2e-3] times values
+    measure::settled_peak $times $values 1e-3 5e-3 3
+} -returnCodes error -match glob -result *
+
+test settle-rising {settling from below: the first peak inside the band counts} -body {
+    set peaks {{0.5e-3 0.30} {1.5e-3 0.40} {2.5e-3 0.46} {3.5e-3 0.49} {4.5e-3 0.50}}
+    measure::settle_time $peaks 0 0.5 0.1
+} -result 0.0025
+
+test settle-falling {settling from above with a dip back out restarts the count} -body {
+    set peaks {{0.5e-3 0.80} {1.5e-3 0.52} {2.5e-3 0.44} {3.5e-3 0.47} {4.5e-3 0.50}}
+    measure::settle_time $peaks 0 0.5 0.1
+} -result 0.0035
+
+test settle-never {a last peak outside the band fails} -body {
+    measure::settle_time {{0.5e-3 0.5} {1.5e-3 0.7}} 0 0.5 0.1
+} -returnCodes error -match glob -result *never*
+
+test thd-known {1 % of third harmonic reads 1 %} -body {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 1e-6}]
+        lappend times $t
+        lappend values [expr {0.5 * sin(2 * $pi * 1e3 * $t) + 0.005 * sin(2 * $pi * 3e3 * $t)}]
+    }
+    format %.3f [measure::thd $times $values 1e3 4e-3 4 9]
+} -result 1.000
+
+test read-garbled {a non-numeric field fails} -body {
+    measure::read_wrdata [file join $cases capture_garbled.txt] 1
+} -returnCodes error -match glob -result {*not a number*}
+
+test read-truncated {a short line fails} -body {
+    measure::read_wrdata [file join $cases capture_truncated.txt] 2
+} -returnCodes error -match glob -result {*expected 4 fields*}
+
+test read-empty {an empty capture fails} -body {
+    measure::read_wrdata [file join $cases capture_empty.txt] 2
+} -returnCodes error -match glob -result {*no capture*}
+
+test read-missing {a missing capture fails} -body {
+    measure::read_wrdata [file join $cases no_such_capture.txt] 2
+} -returnCodes error -match glob -result {*no capture file*}
+
+test margin-analytic {two-pole loop: margin from the sampled response} -body {
+    set samples {}
+    for {set k 0} {$k <= 140} {incr k} {
+        set f [expr {pow(10, 1 + $k / 20.0)}]
+        # T = 1000 / ((1 + jf/100) (1 + jf/1e5))
+        set a [list 1.0 [expr {$f / 100.0}]]
+        set b [list 1.0 [expr {$f / 1e5}]]
+        lappend samples [list $f {*}[measure::cdiv {1000.0 0.0} [measure::cmul $a $b]]]
+    }
+    lassign [measure::phase_margin $samples] margin crossing
+    # exact: crossing near 78.6 kHz, margin 180 - atan(786) - atan(0.786)
+    set exact [expr {180 - (atan(786.2) + atan(0.7862)) * 180 / $pi}]
+    list [expr {abs($margin - $exact) < 0.5}] [expr {abs($crossing - 78.6e3) / 78.6e3 < 0.02}]
+} -result {1 1}
+
+test margin-positive-feedback {a loop whose gain starts below one fails} -body {
+    measure::phase_margin {{10 0.5 0} {100 0.4 0}}
+} -returnCodes error -match glob -result *below*
+
+test tian-two-pole {Tian's probe matches the return ratio of a loaded loop} -body {
+    set folder [makeDirectory tian_run]
+    file copy -force [file join $cases tian_two_pole.sp] $folder
+    exec sh -c "cd $folder && ngspice -b tian_two_pole.sp" > [file join $folder log.txt] 2>@1
+    lassign [measure::read_wrdata [file join $folder tian_reference.txt] 1 1] frequencies reference
+    lassign [measure::read_wrdata [file join $folder tian_voltage.txt] 1 1] - vx
+    lassign [measure::read_wrdata [file join $folder tian_current.txt] 1 1] - current
+    set worst 0.0
+    set samples {}
+    foreach f $frequencies r $reference x $vx i $current {
+        set y [list [expr {[lindex $x 0] + 1.0}] [lindex $x 1]]
+        set loop [measure::tian $x $y $i]
+        lappend samples [list $f {*}$loop]
+        set difference [list [expr {[lindex $loop 0] - [lindex $r 0]}] [expr {[lindex $loop 1] - [lindex $r 1]}]]
+        lassign $difference dr di
+        lassign $r rr ri
+        set worst [expr {max($worst, hypot($dr, $di) / hypot($rr, $ri))}]
+    }
+    set probed [lindex [measure::phase_margin $samples] 0]
+    set exact {}
+    foreach f $frequencies r $reference {
+        lappend exact [list $f {*}$r]
+    }
+    set expected [lindex [measure::phase_margin $exact] 0]
+    removeDirectory tian_run
+    list [expr {$worst < 1e-4}] [expr {abs($probed - $expected) < 0.05}] [expr {$expected > 10 && $expected < 20}]
+} -result {1 1 1}
+
+test post-loop-gain {a 2 % input step read as 0.2 % output gives a loop gain near 9} -setup {
+    set folder [makeDirectory loop_run]
+    capture_file [file join $folder loop.txt] {{0 20e-3 0.5} {20e-3 40e-3 0.501}}
+} -body {
+    set text [post::run post::loop $folder]
+    regexp {gain_100mv = (\S+)} $text - gain
+    # ln(1.02) / ln(1.002) - 1
+    expr {abs($gain - 8.911) < 0.01}
+} -cleanup {
+    removeDirectory loop_run
+} -result 1
+
+test post-loop-falls {an output that falls on a rising input fails} -setup {
+    set folder [makeDirectory loop_fall]
+    capture_file [file join $folder loop.txt] {{0 20e-3 0.5} {20e-3 40e-3 0.49}}
+} -body {
+    post::run post::loop $folder
+} -cleanup {
+    removeDirectory loop_fall
+} -returnCodes error -match glob -result *fell*
+
+test post-comp-order {the spread takes the largest over the smallest in either order} -setup {
+    set up [makeDirectory comp_up]
+    set down [makeDirectory comp_down]
+    capture_file [file join $up comp.txt] {{0 15e-3 0.45} {15e-3 30e-3 0.5} {30e-3 45e-3 0.55}}
+    capture_file [file join $down comp.txt] {{0 15e-3 0.55} {15e-3 30e-3 0.5} {30e-3 45e-3 0.45}}
+} -body {
+    set first [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $up]] 1]
+    set second [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $down]] 1]
+    list $first $second
+} -cleanup {
+    removeDirectory comp_up
+    removeDirectory comp_down
+} -result {1.743 1.743}
+
+cleanupTests
