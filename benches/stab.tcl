@@ -5,7 +5,6 @@ source [file join [file dirname [info script]] .. measure measure.tcl]
 
 namespace eval stab {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable parents {nosval_agc nosval_s2d nosval_d2s nosval_det nosval_diff}
 }
 
 proc stab::read_text {path} {
@@ -61,7 +60,15 @@ proc stab::write {path text} {
 # loops: name, probe path prefix, probed net, settings before the runs
 proc stab::loops {} {
     variable root
-    variable parents
+    set parents {}
+    foreach line [split [read_text [file join $root benches parents.spice]] \n] {
+        if {[regexp {^\.include\s+spice/(\S+)\.spice} $line -> parent]} {
+            lappend parents $parent
+        }
+    }
+    if {"nosval_agc" ni $parents} {
+        error "benches/parents.spice does not name nosval_agc"
+    }
     set agc [read_text [file join $root spice nosval_agc.spice]]
     set children [instances $agc]
     set blocks {}

@@ -1,0 +1,24 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] trim.tcl]
+
+if {[catch {
+    set folder [trim::signoff_folder trimcheck]
+    set result [trim::search [list trim::measure_code [file join $folder trim] {-signoff 1 -vdd 1.8 -temp 27}]]
+    set code [dict get $result code]
+
+    set peaks {}
+    foreach vdd {1.71 1.89} {
+        foreach temp {0 70} {
+            set run [file join $folder [format %sv_%sc $vdd $temp]]
+            set peak [trim::measure_code $run [list -signoff 1 -vdd $vdd -temp $temp] $code]
+            puts stderr [format "vdd %.2f V temp %d C peak %.2f mV" $vdd $temp $peak]
+            lappend peaks $peak
+        }
+    }
+} message]} {
+    puts stderr $message
+    exit 1
+}
+
+puts [format "amp_err_pct = %.4f" [trim::worst_error_pct $peaks]]
+puts "code = $code"

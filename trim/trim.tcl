@@ -1,0 +1,529 @@
+namespace eval trim {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # preset hold state for every transient
+    variable hold_start 1.09
+    variable control_start 0.95
+
+    variable target_mv 500.0
+    variable input_peak 0.25
+    variable frequency 1000.0
+    variable untrimmed 8
+
+    variable kit sky130A
+    variable corners {
+        tt {fet tt res nom cap nom rescap res_typical__cap_typical vdd 1.8 temp 27}
+        ss {fet ss res high cap high rescap res_high__cap_high vdd 1.71 temp 0}
+        ff {fet ff res low cap low rescap res_low__cap_low vdd 1.89 temp 70}
+    }
+
+    # first load edge, then one code per hold
+    variable reset_end 20e-6
+    variable data_lead 20e-6
+    variable first_edge 60e-6
+    variable load_width 10e-6
+    variable single_stop 12e-3
+    variable max_step 10e-6
+}
+
+proc trim::bits {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        return -code error "trim: code '$code' is not 0 to 15"
+    }
+    return [format %d%d%d%d [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] \
+        [expr {($code >> 1) & 1}] [expr {$code & 1}]]
+}
+
+proc trim::code_of {bits} {
+    if {![regexp {^[01]{4}$} $bits]} {
+        return -code error "trim: '$bits' is not a 4-bit code"
+    }
+    set code 0
+    foreach bit [split $bits ""] {
+        set code [expr {2*$code + $bit}]
+    }
+    return $code
+}
+
+proc trim::error_pct {peak_mv} {
+    variable target_mv
+    return [expr {abs($peak_mv - $target_mv)/$target_mv*100.0}]
+}
+
+proc trim::worst_error_pct {peaks_mv} {
+    if {[llength $peaks_mv] == 0} {
+        return -code error "trim: no peaks to judge"
+    }
+    set worst 0.0
+    foreach peak $peaks_mv {
+        set worst [expr {max($worst, [error_pct $peak])}]
+    }
+    return $worst
+}
+
+# positive when 500 mV lies between the two end codes
+proc trim::margin_pct {peak_lowest_mv peak_highest_mv} {
+    variable target_mv
+    set margin [expr {min($target_mv - $peak_lowest_mv, $peak_highest_mv - $target_mv)}]
+    return [expr {$margin/$target_mv*100.0}]
+}
+
+proc trim::step_max_pct {peaks_mv} {
+    variable target_mv
+    if {[llength $peaks_mv] < 2} {
+        return -code error "trim: fewer than two peaks for a step"
+    }
+    set largest 0.0
+    foreach previous [lrange $peaks_mv 0 end-1] next [lrange $peaks_mv 1 end] {
+        set largest [expr {max($largest, abs($next - $previous))}]
+    }
+    return [expr {$largest/$target_mv*100.0}]
+}
+
+# wrdata capture of v(vout) and v(vcm): time vout time vcm on every line
+proc trim::read_capture {path} {
+    if {![file isfile $path]} {
+        return -code error "trim: capture $path is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+
+    set samples {}
+    set number 0
+    set previous ""
+    foreach line [split $text \n] {
+        incr number
+        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            return -code error "trim: $path line $number has [llength $fields] fields, expected 4"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                return -code error "trim: $path line $number has a non-numeric field '$field'"
+            }
+        }
+        lassign $fields time vout time_vcm vcm
+        if {abs($time - $time_vcm) > 1e-12 + 1e-9*abs($time)} {
+            return -code error "trim: $path line $number has two different times"
+        }
+        if {$previous ne "" && $time < $previous} {
+            return -code error "trim: $path line $number goes back in time"
+        }
+        set previous $time
+        lappend samples [list $time $vout $vcm]
+    }
+    if {[llength $samples] == 0} {
+        return -code error "trim: capture $path is empty"
+    }
+    return $samples
+}
+
+# vertex of the parabola through three points, spacing need not be equal
+proc trim::parabola_peak {t0 y0 t1 y1 t2 y2} {
+    set h0 [expr {double($t0 - $t1)}]
+    set h2 [expr {double($t2 - $t1)}]
+    if {$h0 >= 0 || $h2 <= 0} {
+        return $y1
+    }
+    set slope0 [expr {($y0 - $y1)/$h0}]
+    set slope2 [expr {($y2 - $y1)/$h2}]
+    set curve [expr {($slope2 - $slope0)/($h2 - $h0)}]
+    if {$curve >= 0} {
+        return $y1
+    }
+    set linear [expr {$slope2 - $curve*$h2}]
+    set offset [expr {-$linear/(2.0*$curve)}]
+    set offset [expr {min(max($offset, $h0), $h2)}]
+    return [expr {$y1 + $linear*$offset + $curve*$offset*$offset}]
+}
+
+# mean positive peak of vout - vcm over the last whole cycles, in mV
+proc trim::settled_peak {samples frequency cycles} {
+    if {$cycles < 1} {
+        return -code error "trim: cycle count $cycles is below 1"
+    }
+    if {[llength $samples] < 3} {
+        return -code error "trim: only [llength $samples] samples in the capture"
+    }
+    set period [expr {1.0/$frequency}]
+    set end [lindex $samples end 0]
+    set start [expr {$end - $cycles*$period}]
+    if {[lindex $samples 0 0] > $start + 1e-3*$period} {
+        return -code error "trim: capture is shorter than $cycles cycles"
+    }
+
+    set times {}
+    set values {}
+    foreach sample $samples {
+        lassign $sample time vout vcm
+        lappend times $time
+        lappend values [expr {$vout - $vcm}]
+    }
+
+    set total 0.0
+    set last [expr {[llength $times] - 1}]
+    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
+        set low [expr {$end - ($cycle + 1)*$period}]
+        set high [expr {$end - $cycle*$period}]
+        set best -1
+        for {set index $last} {$index >= 0} {incr index -1} {
+            set time [lindex $times $index]
+            if {$time <= $low} break
+            if {$time > $high} continue
+            if {$best < 0 || [lindex $values $index] > [lindex $values $best]} {
+                set best $index
+            }
+        }
+        if {$best < 0} {
+            return -code error "trim: no samples in cycle $cycle of the capture"
+        }
+        set peak [lindex $values $best]
+        if {$best > 0 && $best < $last} {
+            set peak [parabola_peak \
+                [lindex $times $best-1] [lindex $values $best-1] \
+                [lindex $times $best] $peak \
+                [lindex $times $best+1] [lindex $values $best+1]]
+        }
+        set total [expr {$total + $peak}]
+    }
+    return [expr {1000.0*$total/$cycles}]
+}
+
+# samples up to a time, for the peak before the next load
+proc trim::samples_before {samples time} {
+    set kept {}
+    foreach sample $samples {
+        if {[lindex $sample 0] > $time} break
+        lappend kept $sample
+    }
+    return $kept
+}
+
+# successive approximation from the MSB, then the nearer of the final code and the next
+proc trim::search {measure} {
+    variable target_mv
+    set peaks [dict create]
+    set trials {}
+    set code 0
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set trial [expr {$code | (1 << $bit)}]
+        set peak [measure_once $measure $trial peaks trials]
+        if {$peak < $target_mv} {
+            set code $trial
+        }
+    }
+
+    set chosen $code
+    set peak [measure_once $measure $code peaks trials]
+    if {$code < 15} {
+        set upper [expr {$code + 1}]
+        set upper_peak [measure_once $measure $upper peaks trials]
+        if {abs($upper_peak - $target_mv) < abs($peak - $target_mv)} {
+            set chosen $upper
+            set peak $upper_peak
+        }
+    }
+    return [dict create code $chosen peak $peak peaks $peaks trials $trials]
+}
+
+proc trim::measure_once {measure code peaks_name trials_name} {
+    upvar 1 $peaks_name peaks $trials_name trials
+    if {![dict exists $peaks $code]} {
+        set peak [{*}$measure $code]
+        if {![string is double -strict $peak]} {
+            return -code error "trim: measurer gave '$peak' for code [bits $code]"
+        }
+        dict set peaks $code $peak
+        lappend trials $code
+    }
+    return [dict get $peaks $code]
+}
+
+# corner models assembled as in the kit library sections
+proc trim::model_header {corner {seed ""} {kit_name ""}} {
+    variable corners
+    variable kit
+    if {$kit_name eq ""} {
+        set kit_name $kit
+    }
+    if {![dict exists $corners $corner]} {
+        return -code error "trim: unknown corner '$corner', expected one of [dict keys $corners]"
+    }
+    if {$seed ne "" && ![string is integer -strict $seed]} {
+        return -code error "trim: seed '$seed' is not an integer"
+    }
+    set pdk_root /opt/pdk
+    if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} {
+        set pdk_root $::env(PDK_ROOT)
+    }
+    set library [file join $pdk_root $kit_name libs.tech combined]
+    if {![file isfile [file join $library sky130.lib.spice]]} {
+        return -code error "trim: no model library for kit '$kit_name' under $pdk_root"
+    }
+
+    dict with corners $corner {}
+    set mismatch [expr {$seed eq "" ? 0 : 1}]
+    set lines [list "* models for corner $corner"]
+    lappend lines ".param mc_mm_switch=$mismatch mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"
+    foreach part [list parameters_fet_$fet parameters_res_$res parameters_cap_$cap \
+            models_global models_fet models_bjt models_diodes models_resistors models_capacitors] {
+        lappend lines ".include $library/continuous/$part.spice"
+    }
+    foreach part [list corners/$fet.spice corners/$fet/specialized_cells.spice \
+            rescap/$rescap.spice rescap/${rescap}__lin.spice] {
+        lappend lines ".include $library/$part"
+    }
+    foreach line $lines {
+        if {[regexp {^\.include (.*)$} $line -> path] && ![file isfile $path]} {
+            return -code error "trim: model file $path is missing"
+        }
+    }
+    if {$seed ne ""} {
+        lappend lines ".option seed=$seed"
+    }
+    lappend lines ".temp $temp" ".param vdd=$vdd vref=1.2"
+    return [join $lines \n]
+}
+
+proc trim::block_files {} {
+    variable root
+    set files [lsort [glob -nocomplain -directory [file join $root spice] *.spice]]
+    if {[llength $files] == 0} {
+        return -code error "trim: no block files in [file join $root spice]"
+    }
+    set register [file join $root build nosval_trim_reg.spice]
+    if {![file isfile $register]} {
+        return -code error "trim: $register is missing, build the trim register first"
+    }
+    lappend files $register
+    return $files
+}
+
+# blocks above the leaf cells, which the sign-off netlist does not hold
+proc trim::parent_files {} {
+    variable root
+    set list [file join $root benches parents.spice]
+    if {![file isfile $list]} {
+        return -code error "trim: $list is missing"
+    }
+    set channel [open $list r]
+    set files {}
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^\.include\s+(\S+)} $line -> path]} {
+            lappend files [file join $root $path]
+        }
+    }
+    close $channel
+    if {[llength $files] == 0} {
+        return -code error "trim: $list names no block"
+    }
+    return $files
+}
+
+# piecewise-linear digital source with 2 ns edges
+proc trim::pwl {levels} {
+    set points [list 0 [lindex $levels 0 1]]
+    foreach level [lrange $levels 1 end] {
+        lassign $level time value
+        set before [lindex $points end]
+        lappend points [format %.9g $time] $before [format %.9g [expr {$time + 2e-9}]] $value
+    }
+    return "pwl([join $points])"
+}
+
+proc trim::edges {codes hold} {
+    variable first_edge
+    set edges {}
+    for {set index 0} {$index < [llength $codes]} {incr index} {
+        lappend edges [expr {$first_edge + $index*$hold}]
+    }
+    return $edges
+}
+
+# deck for one run: the codes are loaded in turn, one per hold
+# options: -codes -hold -stop -capture_start -corner -seed -signoff -vdd -temp -input_peak
+proc trim::deck {args} {
+    variable hold_start
+    variable control_start
+    variable input_peak
+    variable frequency
+    variable reset_end
+    variable data_lead
+    variable load_width
+    variable max_step
+    variable single_stop
+    variable first_edge
+    variable untrimmed
+
+    set options [dict create -codes [list $untrimmed] -hold "" -stop "" -capture_start 0 \
+        -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak]
+    foreach {name value} $args {
+        if {![dict exists $options $name]} {
+            return -code error "trim: unknown deck option $name"
+        }
+        dict set options $name $value
+    }
+    dict with options {}
+    foreach code ${-codes} {
+        bits $code
+    }
+    if {${-stop} eq ""} {
+        if {${-hold} eq ""} {
+            set -stop $single_stop
+            set -hold [expr {$single_stop - $first_edge}]
+        } else {
+            set -stop [expr {$first_edge + [llength ${-codes}]*${-hold}}]
+        }
+    } elseif {${-hold} eq ""} {
+        set -hold [expr {${-stop} - $first_edge}]
+    }
+
+    set lines [list "nosval trim run, codes [join [lmap code ${-codes} {bits $code}] {, }]"]
+
+    # models and cells
+    if {${-signoff}} {
+        foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+            if {![info exists ::env($name)] || ![file isfile $::env($name)]} {
+                return -code error "trim: $name does not name a file"
+            }
+            lappend lines ".include [file normalize $::env($name)]"
+        }
+        foreach path [parent_files] {
+            lappend lines ".include $path"
+        }
+    } else {
+        lappend lines [model_header ${-corner} ${-seed}]
+        foreach path [block_files] {
+            lappend lines ".include $path"
+        }
+    }
+    if {${-temp} ne ""} {
+        lappend lines ".temp ${-temp}"
+    }
+    if {${-vdd} ne ""} {
+        lappend lines ".param vdd=${-vdd}"
+    }
+
+    lappend lines "" "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn nosval_agc" ""
+    lappend lines "vvdd vdd_s 0 {vdd}" "rvdd vdd_s vdd 1"
+    lappend lines "vvref vref_s 0 {vref}" "rvref vref_s vref 100"
+    lappend lines "iibias vdd ibias 1u" "ribias vdd ibias 100meg"
+    lappend lines "vsig vin_s vcm sin(0 ${-input_peak} $frequency)" "rsig vin_s vin 10k"
+    lappend lines "cload vout 0 5p" ""
+
+    # reset, data and load edges
+    set vdd_level "{vdd}"
+    lappend lines "vrstn rstn_s 0 [pwl [list {0 0} [list $reset_end $vdd_level]]]" "rrstn rstn_s rstn 100"
+    set edges [edges ${-codes} ${-hold}]
+    set load [list {0 0}]
+    foreach edge $edges {
+        lappend load [list $edge $vdd_level] [list [expr {$edge + $load_width}] 0]
+    }
+    lappend lines "vld ld_s 0 [pwl $load]" "rld ld_s ld 100"
+    foreach bit {3 2 1 0} {
+        set levels [list {0 0}]
+        foreach code ${-codes} edge $edges {
+            set value [expr {($code >> $bit) & 1 ? $vdd_level : 0}]
+            lappend levels [list [expr {$edge - $data_lead}] $value]
+        }
+        lappend lines "vd$bit d${bit}_s 0 [pwl $levels]" "rd$bit d${bit}_s d$bit 100"
+    }
+
+    lappend lines "" ".ic v(xagc.h)=$hold_start v(xagc.vc)=$control_start" ""
+    lappend lines ".control" "set num_threads=1"
+    lappend lines [format "tran %g %.9g %.9g %g" $max_step ${-stop} ${-capture_start} $max_step]
+    lappend lines "wrdata capture.txt v(vout) v(vcm)" ".endc" ".end" ""
+    return [dict create text [join $lines \n] edges $edges stop ${-stop}]
+}
+
+# one ngspice run in its own folder; returns the captured samples
+proc trim::simulate {folder text} {
+    file mkdir $folder
+    set deck [file join $folder deck.sp]
+    set log [file join $folder ngspice.log]
+    set capture [file join $folder capture.txt]
+    file delete -force $capture $log
+    set channel [open $deck w]
+    puts -nonewline $channel $text
+    close $channel
+
+    if {[auto_execok ngspice] eq ""} {
+        return -code error "trim: ngspice is not on the path"
+    }
+    set status [catch {
+        exec -ignorestderr sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder
+    } message]
+    set output ""
+    if {[file isfile $log]} {
+        set channel [open $log r]
+        set output [read $channel]
+        close $channel
+    }
+    foreach line [split $output \n] {
+        if {[string match "Circuit: *" $line]} continue
+        if {[regexp -nocase {(^|\s)error\y|timestep too small|simulation\(s\) aborted} $line]} {
+            return -code error "trim: ngspice reported '[string trim $line]' in $folder"
+        }
+    }
+    if {$status} {
+        return -code error "trim: ngspice failed in $folder: $message"
+    }
+    return [read_capture $capture]
+}
+
+# peak at one code for the search, in mV
+proc trim::measure_code {folder deck_options code} {
+    variable frequency
+    variable single_stop
+    set capture_start [expr {$single_stop - 11.0/$frequency}]
+    set run [deck -codes [list $code] -capture_start $capture_start {*}$deck_options]
+    set samples [simulate [file join $folder code_[bits $code]] [dict get $run text]]
+    return [settled_peak $samples $frequency 10]
+}
+
+# several codes in one run, peak over the last cycles of each hold, in mV
+proc trim::measure_sequence {folder codes hold cycles deck_options} {
+    variable frequency
+    set run [deck -codes $codes -hold $hold {*}$deck_options]
+    set samples [simulate $folder [dict get $run text]]
+    set ends [lrange [dict get $run edges] 1 end]
+    lappend ends [dict get $run stop]
+    set peaks {}
+    foreach end $ends {
+        lappend peaks [settled_peak [samples_before $samples [expr {$end + 1e-9}]] $frequency $cycles]
+    }
+    return $peaks
+}
+
+# command-line options of the form -name value
+proc trim::parse_options {arguments defaults} {
+    set options $defaults
+    while {[llength $arguments] > 0} {
+        set arguments [lassign $arguments name]
+        if {![dict exists $defaults $name]} {
+            return -code error "trim: unknown option '$name'"
+        }
+        set value ""
+        if {[llength $arguments] > 0 && ![dict exists $defaults [lindex $arguments 0]]} {
+            set arguments [lassign $arguments value]
+        }
+        dict set options $name $value
+    }
+    return $options
+}
+
+proc trim::code_file {corner seed} {
+    variable root
+    set label [expr {$seed eq "" ? "none" : $seed}]
+    return [file join $root build trim code_${corner}_$label.txt]
+}
+
+proc trim::signoff_folder {bench} {
+    if {![info exists ::env(SIGNOFF_DIR)] || $::env(SIGNOFF_DIR) eq ""} {
+        return -code error "trim: SIGNOFF_DIR is not set"
+    }
+    return [file join [file normalize $::env(SIGNOFF_DIR)] $bench]
+}
