@@ -14,7 +14,7 @@ rsource s3 vin 10k
 
 .control
 set num_threads=1
-tran 10u 45m 0 10u
+tran 10u 45m 0 2u
 wrdata comp.txt v(vout) v(vcm)
 .endc
 .end

@@ -11,7 +11,7 @@ rsource s1 vin 10k
 
 .control
 set num_threads=1
-tran 10u 10m 0 10u
+tran 10u 10m 0 2u
 meas tran idd_mean avg i(vvdd) from=5m to=10m
 let idd_ua = -1e6 * idd_mean
 echo "idd_ua = $&idd_ua"

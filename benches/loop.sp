@@ -13,7 +13,7 @@ rsource s2 vin 10k
 
 .control
 set num_threads=1
-tran 10u 40m 0 10u
+tran 10u 40m 0 2u
 wrdata loop.txt v(vout) v(vcm)
 .endc
 .end

@@ -15,7 +15,7 @@ rsource s3 vin 10k
 
 .control
 set num_threads=1
-tran 10u 180m 0 10u uic
+tran 10u 180m 0 2u uic
 wrdata main.txt v(vout) v(vcm)
 .endc
 .end

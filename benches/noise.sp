@@ -6,7 +6,7 @@ nosval noise: output noise from .noise while regulating a DC input
 
 vvdd vdd 0 {vdd}
 * a DC input regulates like a peak and gives the loop its operating point
-vsig vcm s1 dc 0.2 ac 1
+vsig s1 vcm dc 0.2 ac 1
 rsource s1 vin 10k
 
 .control

@@ -11,7 +11,7 @@ rsource s1 vin 10k
 
 .control
 set num_threads=1
-tran 10u 15m 0 10u
+tran 10u 15m 0 2u
 wrdata regulate.txt v(vout) v(vcm)
 .endc
 .end

@@ -21,7 +21,7 @@ proc stab::probe_block {text} {
     set probes {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] >= 8 && [string match x* [lindex $fields 0]]
+        if {[llength $fields] >= 8 && [string match -nocase x* [lindex $fields 0]]
                 && [regexp {^nosval_opamp_[pn]$} [lindex $fields 7]]} {
             set instance [lindex $fields 0]
             set net [lindex $fields 3]
@@ -44,7 +44,7 @@ proc stab::instances {text} {
     set map {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[string match x* [lindex $fields 0]] && [regexp {^nosval_} [lindex $fields end]]} {
+        if {[string match -nocase x* [lindex $fields 0]] && [regexp {^nosval_} [lindex $fields end]]} {
             dict set map [lindex $fields end] [lindex $fields 0]
         }
     }
@@ -133,24 +133,29 @@ proc stab::run {} {
             error "$name is not set"
         }
     }
-    set folder $env(SIGNOFF_DIR)
+    set folder [file normalize $env(SIGNOFF_DIR)]
     variable root
     lassign [loops] blocks loops
 
+    # every case sets all loads, so no case inherits another's
+    set nominal {{cvcm = 20p} {cvout = 5p} {@i.xagc.idetload[dc] = 0} {@ivcmload[dc] = 0}}
     set cases {}
     foreach loop $loops {
         lassign $loop name path instance net
         if {$name eq "agc_vcm"} {
-            lappend cases [list ${name}_0pf $path $instance $net {{cvcm = 1e-18}}]
-            lappend cases [list ${name}_20pf $path $instance $net {{cvcm = 20p}}]
+            lappend cases [list vcm_0pf $path $instance $net {{cvcm = 1e-18}}]
+            lappend cases [list vcm_20pf $path $instance $net {}]
+            lappend cases [list vcm_20pf_source_1ua $path $instance $net {{@ivcmload[dc] = 1u}}]
+            lappend cases [list vcm_20pf_sink_1ua $path $instance $net {{@ivcmload[dc] = -1u}}]
         } elseif {[string match d2s_* $name]} {
             lappend cases [list ${name}_0pf $path $instance $net {{cvout = 1e-18}}]
-            lappend cases [list ${name}_5pf $path $instance $net {{cvout = 5p}}]
+            lappend cases [list ${name}_5pf $path $instance $net {}]
         } elseif {[string match det_* $name]} {
             foreach {label extra} {200pa 0 10na 9.8n 110na 109.8n} {
-                lappend cases [list ${name}_$label $path $instance $net [list "@i.xagc.idetload\[dc\] = $extra"]]
+                lappend cases [list detector_$label $path $instance $net [list "@i.xagc.idetload\[dc\] = $extra"]]
             }
-            lappend cases [list reset_load $path $instance $net {{@i.xagc.idetload[dc] = 0}}]
+        } elseif {$name eq "diff_amp"} {
+            lappend cases [list hold_at_vc $path $instance $net {}]
         } else {
             lappend cases [list $name $path $instance $net {}]
         }
@@ -168,7 +173,8 @@ proc stab::run {} {
     lappend deck [read_text [file join $root benches fixture.spice]]
     lappend deck "vvdd vdd 0 {vdd}"
     lappend deck "* a DC input regulates like a peak, so the loop has an operating point"
-    lappend deck "vsig vcm s1 dc 0.2"
+    lappend deck "vsig s1 vcm dc 0.2"
+    lappend deck "ivcmload vcm 0 dc 0"
     lappend deck "rsource s1 vin 10k"
     lappend deck ".control"
     lappend deck "set num_threads=1"
@@ -177,13 +183,7 @@ proc stab::run {} {
     set measured {}
     foreach case $cases {
         lassign $case name path instance net settings
-        if {$name eq "reset_load"} {
-            foreach setting $settings {
-                lappend deck "alter $setting"
-            }
-            continue
-        }
-        lappend deck {*}[control $name $path $instance $net $settings]
+        lappend deck {*}[control $name $path $instance $net [concat $nominal $settings]]
         lappend measured $name
     }
     lappend deck ".endc"
@@ -192,6 +192,7 @@ proc stab::run {} {
     write $deckfile [join $deck \n]
 
     set log [file join $folder stab.log]
+    cd $folder
     if {[catch {exec ngspice -b $deckfile > $log 2>@1} message]} {
         error "ngspice failed: $message (see $log)"
     }

@@ -10,7 +10,7 @@ rsource s1 vin 10k
 
 .control
 set num_threads=1
-tran 10u 30m 0 10u uic
+tran 10u 30m 0 2u uic
 wrdata startup.txt v(vout) v(vcm)
 .endc
 .end

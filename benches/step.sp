@@ -11,7 +11,7 @@ rsource s2 vin 10k
 
 .control
 set num_threads=1
-tran 10u 60m 0 10u uic
+tran 10u 60m 0 2u uic
 wrdata step.txt v(vout) v(vcm)
 .endc
 .end

@@ -147,11 +147,35 @@ foreach instance $instances {
         lappend used $cell
     }
 }
+
+# wire estimates
+foreach net [lrange $top_ports 0 end-2] {
+    lappend lines "cw_$net $net vss 2f"
+}
 lappend lines ".ends $top" ""
+
+# the kit's cell netlists carry no junction areas; give every device the
+# diffusion of a 0.29 um contacted strip, so the latch nodes hold their charge
+proc with_junctions {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {sky130_fd_pr__\S*fet} $line] && ![regexp -nocase {\sad=} $line]} {
+            if {![regexp {\sw=([0-9.eE+-]+)u\s} "$line " -> width]} {
+                fail "no width in '$line'"
+            }
+            set width [expr {$width * 1e-6}]
+            set area [format %.4g [expr {0.29 * $width}]]
+            set perimeter [format %.4g [expr {2.0 * $width + 0.58}]]
+            append line " ad=$area as=$area pd=$perimeter ps=$perimeter"
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
 
 # kit cells used
 foreach cell [lsort $used] {
-    lappend lines [string trimright [dict get $cells $cell text]] ""
+    lappend lines [with_junctions [string trimright [dict get $cells $cell text]]] ""
 }
 
 file mkdir [file dirname $spice_path]

@@ -1,7 +1,7 @@
 .subckt nosval_det vout h hb vdd vss ibias irel
 
 * peak follower, loop closed at d
-xamp vout d drive vdd vss ibias nosval_opamp_n
+xamp vout d drive vdd vss ibias nosval_opamp_n pair_w=10 pair_l=2
 
 * diode: lvt, well on vdd so d never forward-biases it when drive falls
 xdiode d d drive vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -23,7 +23,9 @@ namespace eval trim {
     variable first_edge 60e-6
     variable load_width 10e-6
     variable single_stop 12e-3
-    variable max_step 10e-6
+    variable print_step 10e-6
+    # the register's latches can flip under ngspice at longer steps
+    variable max_step 2e-6
 }
 
 proc trim::bits {code} {
@@ -354,6 +356,7 @@ proc trim::deck {args} {
     variable data_lead
     variable load_width
     variable max_step
+    variable print_step
     variable single_stop
     variable first_edge
     variable untrimmed
@@ -434,7 +437,7 @@ proc trim::deck {args} {
 
     lappend lines "" ".ic v(xagc.h)=$hold_start v(xagc.vc)=$control_start" ""
     lappend lines ".control" "set num_threads=1"
-    lappend lines [format "tran %g %.9g %.9g %g" $max_step ${-stop} ${-capture_start} $max_step]
+    lappend lines [format "tran %g %.9g %.9g %g" $print_step ${-stop} ${-capture_start} $max_step]
     lappend lines "wrdata capture.txt v(vout) v(vcm)" ".endc" ".end" ""
     return [dict create text [join $lines \n] edges $edges stop ${-stop}]
 }
