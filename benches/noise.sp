@@ -16,7 +16,8 @@ option sparse
 op
 noise v(vout) vsig dec 10 1 10k
 setplot noise2
-let vout_uvrms = 1e6 * sqrt(onoise_total)
+* onoise_total is already the rms voltage
+let vout_uvrms = 1e6 * onoise_total
 echo "vout_uvrms = $&vout_uvrms"
 .endc
 .end

@@ -200,14 +200,23 @@ proc stab::run {} {
         error "ngspice reported: $line"
     }
 
+    # every case is printed; one without a crossover leaves no minimum
     set lowest ""
+    set unmeasured {}
     foreach name $measured {
-        lassign [margin $folder $name] margin crossing
+        if {[catch {margin $folder $name} result]} {
+            lappend unmeasured "$name: $result"
+            continue
+        }
+        lassign $result margin crossing
         puts [format "pm_%s_deg = %.2f" $name $margin]
         puts [format "ugf_%s_hz = %.4g" $name $crossing]
         if {$lowest eq "" || $margin < $lowest} {
             set lowest $margin
         }
+    }
+    if {[llength $unmeasured] > 0} {
+        error "no phase margin for [join $unmeasured {; }]"
     }
     puts [format "pm_min_deg = %.2f" $lowest]
 }

@@ -11,3 +11,62 @@ a few milliseconds of a 1 kHz input (detector block transient at tt). When the o
 its low rail, node D sits near 1.1 V and forward-biases the drain junction into the well, so H drains
 through R_att. The well is now tied to vdd. The body effect of the 0.3 V between source and well is
 small at the nanoampere currents of the diode.
+
+Detector input pair loading node D
+----------------------------------
+
+With the detector op-amp built on the 250 um2 input pair of the converters, the stab bench read 31
+degrees of phase margin for the detector conducting 10 nA (schematic, tt). The pair's gate
+capacitance sits on node D, whose only drive is the MOS diode at a few nanoamperes, so it made a low
+pole inside the loop. The detector's offset counts once in the amplitude, not times the gain, so it
+does not need the large pair: it now has a 10 by 2 um pair, and the same case reads 69 degrees.
+
+Hold loop through the hold capacitor
+------------------------------------
+
+CH couples VC to H, so the hold buffer and the inverting amplifier form one loop at unity feedback.
+With both on the same compensation the stab bench read 11 degrees for the hold loop broken at VC
+(schematic, tt). The inverting amplifier's Miller capacitor now has a 250 um length (cc_l=250), which
+puts its unity-gain frequency well below the buffer's, and the case reads 87 degrees.
+
+Stab bench input on the wrong side of VCM
+-----------------------------------------
+
+The stab bench regulates a DC input as if it were a peak. With the input 0.2 V below VCM the output
+sat below its target, the loop drove VC to the rail and every margin of the loop was read at a false
+operating point. The input now sits 0.2 V above VCM, and VC settles inside its span (0.88 V at tt).
+The noise bench had the same sign and has the same fix.
+
+Trim register latches at long time steps
+----------------------------------------
+
+At a 10 us largest time step the flip-flops of the trim register's gate netlist changed state with no
+load edge, for example code 1000 turning into 1010 some milliseconds into a run, and the trim benches
+read peaks of the wrong code. Between the steps the simulator did not resolve the cells' internal
+feedback nodes. Every transient bench and the trim procedure now limit the step to 2 us, with which no
+code changed in a 6 ms run; it costs about a quarter more CPU time.
+
+VGA bench names taken by the simulator
+--------------------------------------
+
+The VGA bench first named its results gmin and gmax. ngspice reads gmin as its own option, so the
+bench changed the simulator's conductance floor instead of storing a gain. The results are now
+gainlow and gainhigh.
+
+Detector headroom at the slow corner
+------------------------------------
+
+At slow (1.71 V, 0 C) the stab bench cannot close the detector loop at 110 nA. To conduct 110 nA, D
+must sit 0.33 V above H (about 1.43 V) and the op-amp output a diode drop above that; the diode drop
+of the pfet_01v8_lvt device is 0.42 V at 50 nA, so the op-amp output reaches its rail at about 50 nA
+(1.67 V read at 50 nA). In the transient this limits the detector's charging current on the first
+overshoot at slow. The fix is not made yet: it needs a pass device with more headroom than a
+diode-connected pfet, and the stability row at slow is listed as unmet.
+
+Noise total read as a power
+---------------------------
+
+The noise bench first took the square root of onoise_total and read about 20 mV rms at the output.
+ngspice already gives onoise_total as an rms voltage, so the figure was the square root of a voltage.
+The bench now reads onoise_total directly (about 0.4 mV rms from 1 Hz to 10 kHz at slow), and a test
+runs two 100 kohm resistors, whose 2.879 uV rms is known, through the same expression.

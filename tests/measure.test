@@ -143,6 +143,17 @@ test tian-two-pole {Tian's probe matches the return ratio of a loaded loop} -bod
     list [expr {$worst < 1e-4}] [expr {abs($probed - $expected) < 0.05}] [expr {$expected > 10 && $expected < 20}]
 } -result {1 1 1}
 
+test noise-total-unit {onoise_total is the rms voltage, as the noise bench reads it} -body {
+    set folder [makeDirectory noise_run]
+    file copy -force [file join $cases noise_resistor.sp] $folder
+    set log [exec sh -c "cd $folder && ngspice -b noise_resistor.sp" 2>@1]
+    removeDirectory noise_run
+    if {![regexp {vout_uvrms = (\S+)} $log -> value]} {
+        error "no vout_uvrms in the ngspice output"
+    }
+    expr {abs($value - 2.879) < 0.03}
+} -result 1
+
 test post-loop-gain {a 2 % input step read as 0.2 % output gives a loop gain near 9} -setup {
     set folder [makeDirectory loop_run]
     capture_file [file join $folder loop.txt] {{0 20e-3 0.5} {20e-3 40e-3 0.501}}

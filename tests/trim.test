@@ -252,6 +252,11 @@ test deck-sequence {three codes held 6 ms: load edges and stop time} -body {
     list [lmap edge [dict get $run edges] {format %.5f $edge}] [format %.5f [dict get $run stop]]
 } -result {{0.00006 0.00606 0.01206} 0.01806}
 
+test deck-first-hold {the first code held 10 ms, the others 6 ms} -body {
+    set run [trim::deck -codes {15 8 0} -hold 6e-3 -first_hold 10e-3 -corner tt]
+    list [lmap edge [dict get $run edges] {format %.5f $edge}] [format %.5f [dict get $run stop]]
+} -result {{0.00006 0.01006 0.01606} 0.02206}
+
 test deck-bad-code {a code outside 0 to 15 is an error} -body {
     trim::deck -codes {16}
 } -returnCodes error -match glob -result {*code '16'*}

@@ -7,7 +7,7 @@ if {[catch {
     for {set code 15} {$code >= 0} {incr code -1} {
         lappend codes $code
     }
-    set peaks [trim::measure_sequence $folder $codes 4e-3 3 {-signoff 1}]
+    set peaks [trim::measure_sequence $folder $codes 4e-3 3 {-signoff 1} 10e-3]
     foreach code $codes peak $peaks {
         puts stderr [format "code %s peak %.2f mV" [trim::bits $code] $peak]
     }

@@ -336,17 +336,24 @@ proc trim::pwl {levels} {
     return "pwl([join $points])"
 }
 
-proc trim::edges {codes hold} {
+proc trim::edges {codes hold {first_hold ""}} {
     variable first_edge
+    if {$first_hold eq ""} {
+        set first_hold $hold
+    }
     set edges {}
     for {set index 0} {$index < [llength $codes]} {incr index} {
-        lappend edges [expr {$first_edge + $index*$hold}]
+        if {$index == 0} {
+            lappend edges $first_edge
+        } else {
+            lappend edges [expr {$first_edge + $first_hold + ($index - 1)*$hold}]
+        }
     }
     return $edges
 }
 
 # deck for one run: the codes are loaded in turn, one per hold
-# options: -codes -hold -stop -capture_start -corner -seed -signoff -vdd -temp -input_peak
+# options: -codes -hold -first_hold -stop -capture_start -corner -seed -signoff -vdd -temp -input_peak
 proc trim::deck {args} {
     variable hold_start
     variable control_start
@@ -361,7 +368,7 @@ proc trim::deck {args} {
     variable first_edge
     variable untrimmed
 
-    set options [dict create -codes [list $untrimmed] -hold "" -stop "" -capture_start 0 \
+    set options [dict create -codes [list $untrimmed] -hold "" -first_hold "" -stop "" -capture_start 0 \
         -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
@@ -378,7 +385,10 @@ proc trim::deck {args} {
             set -stop $single_stop
             set -hold [expr {$single_stop - $first_edge}]
         } else {
-            set -stop [expr {$first_edge + [llength ${-codes}]*${-hold}}]
+            if {${-first_hold} eq ""} {
+                set -first_hold ${-hold}
+            }
+            set -stop [expr {$first_edge + ${-first_hold} + ([llength ${-codes}] - 1)*${-hold}}]
         }
     } elseif {${-hold} eq ""} {
         set -hold [expr {${-stop} - $first_edge}]
@@ -420,7 +430,7 @@ proc trim::deck {args} {
     # reset, data and load edges
     set vdd_level "{vdd}"
     lappend lines "vrstn rstn_s 0 [pwl [list {0 0} [list $reset_end $vdd_level]]]" "rrstn rstn_s rstn 100"
-    set edges [edges ${-codes} ${-hold}]
+    set edges [edges ${-codes} ${-hold} ${-first_hold}]
     set load [list {0 0}]
     foreach edge $edges {
         lappend load [list $edge $vdd_level] [list [expr {$edge + $load_width}] 0]
@@ -481,16 +491,16 @@ proc trim::simulate {folder text} {
 proc trim::measure_code {folder deck_options code} {
     variable frequency
     variable single_stop
-    set capture_start [expr {$single_stop - 11.0/$frequency}]
+    set capture_start [expr {$single_stop - 4.0/$frequency}]
     set run [deck -codes [list $code] -capture_start $capture_start {*}$deck_options]
     set samples [simulate [file join $folder code_[bits $code]] [dict get $run text]]
-    return [settled_peak $samples $frequency 10]
+    return [settled_peak $samples $frequency 3]
 }
 
 # several codes in one run, peak over the last cycles of each hold, in mV
-proc trim::measure_sequence {folder codes hold cycles deck_options} {
+proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold ""}} {
     variable frequency
-    set run [deck -codes $codes -hold $hold {*}$deck_options]
+    set run [deck -codes $codes -hold $hold -first_hold $first_hold {*}$deck_options]
     set samples [simulate $folder [dict get $run text]]
     set ends [lrange [dict get $run edges] 1 end]
     lappend ends [dict get $run stop]
