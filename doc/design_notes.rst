@@ -60,8 +60,17 @@ At slow (1.71 V, 0 C) the stab bench cannot close the detector loop at 110 nA. T
 must sit 0.33 V above H (about 1.43 V) and the op-amp output a diode drop above that; the diode drop
 of the pfet_01v8_lvt device is 0.42 V at 50 nA, so the op-amp output reaches its rail at about 50 nA
 (1.67 V read at 50 nA). In the transient this limits the detector's charging current on the first
-overshoot at slow. The fix is not made yet: it needs a pass device with more headroom than a
-diode-connected pfet, and the stability row at slow is listed as unmet.
+overshoot at slow.
+
+A wide diode (pfet_01v8_lvt, 40 by 0.35 um, well on D) closes the loop at 110 nA at slow, and the stab
+bench then read at least 62 degrees at tt, slow and fast. The same diode let the regulate bench at tt
+read an 802 mV peak (60 % error). When the op-amp output falls, the diode sits at zero gate-source
+voltage with 1.1 V across it, and its subthreshold current drains H against the 200 pA sink. For any
+diode-connected device that reverse current is about the forward current times exp(-Vsg/nVt), so a
+drop small enough for 1.45 V at D on a 1.71 V supply (about 0.2 V) leaks as much as the sink. The
+diode is back to 2 by 0.5 um with its well on vdd, and the stability row at slow is listed as unmet.
+A pass device whose gate is driven, so that it turns fully off, would need a change of the detector's
+topology and its own review.
 
 Noise total read as a power
 ---------------------------
