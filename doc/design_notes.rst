@@ -68,9 +68,21 @@ read an 802 mV peak (60 % error). When the op-amp output falls, the diode sits a
 voltage with 1.1 V across it, and its subthreshold current drains H against the 200 pA sink. For any
 diode-connected device that reverse current is about the forward current times exp(-Vsg/nVt), so a
 drop small enough for 1.45 V at D on a 1.71 V supply (about 0.2 V) leaks as much as the sink. The
-diode is back to 2 by 0.5 um with its well on vdd, and the stability row at slow is listed as unmet.
-A pass device whose gate is driven, so that it turns fully off, would need a change of the detector's
-topology and its own review.
+diode went back to 2 by 0.5 um with its well on vdd.
+
+Detector diode leakage at fast and hot
+--------------------------------------
+
+With the 2 by 0.5 um diode the trimcheck bench at fast read 527.9 mV at 70 C against 498.7 mV at 0 C
+(5.6 % trimmed error), and the regulate bench at fast read 4.65 %. A device sweep (ff, 70 C, 1.1 V
+reversed, zero gate-source voltage) gave 1.4 nA of reverse current for 2 by 0.5 um, which is drain-
+induced barrier lowering in the short channel, against 14 pA for 2 by 2 um. The diode is now 2 by
+2 um. Trimcheck at fast then read 498.8 to 499.1 mV over supply and temperature, and regulate 1.57 %
+at fast and 1.54 % at tt. The longer diode drops 0.44 V at 110 nA at tt (0.31 V before), so the
+detector loop now reaches the rail below 110 nA at tt as well as at slow, and the stability row is
+listed as unmet at both. The choice favours the amplitude over temperature, which the chip uses on
+every cycle, over the margin at the crest of the first attack cycles, where the op-amp saturates
+instead of ringing.
 
 Noise total read as a power
 ---------------------------

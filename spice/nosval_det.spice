@@ -3,8 +3,9 @@
 * peak follower, loop closed at d
 xamp vout d drive vdd vss ibias nosval_opamp_n pair_w=10 pair_l=2
 
-* diode: lvt, well on vdd so d never forward-biases it when drive falls
-xdiode d d drive vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* diode: lvt; 2 um long keeps its reverse current near 10 pA at ff and 70 C,
+* well on vdd so d never forward-biases it when drive falls
+xdiode d d drive vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * attack resistor: about 3 Mohm keeps the amplifier load resistive
 xatt1 d datt vss sky130_fd_pr__res_high_po w=0.35 l=1500
