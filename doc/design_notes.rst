@@ -91,3 +91,13 @@ The noise bench first took the square root of onoise_total and read about 20 mV 
 ngspice already gives onoise_total as an rms voltage, so the figure was the square root of a voltage.
 The bench now reads onoise_total directly (about 0.4 mV rms from 1 Hz to 10 kHz at slow), and a test
 runs two 100 kohm resistors, whose 2.879 uV rms is known, through the same expression.
+
+Compression bench settling by release
+-------------------------------------
+
+The comp bench with mismatch read 1.80 dB at fast (sample 8), with 415 mV at 100 mV input. The output
+was still rising by about 2 mV per millisecond at the end of the 15 ms plateau. The preset hold state
+(H at 1.09 V, VC at 1.35 V) charged CH for less gain than that part needs, so the loop approached its
+state by release at 5 V/s. Started with VC at 1.6 V, the same sample settles by attack to 500.2 mV
+within 10 ms. The comp and loop benches now start from 1.6 V, above the 1.30 V at which that sample
+settles.
