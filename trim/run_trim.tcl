@@ -2,10 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 if {[catch {
-    set options [trim::parse_options $argv {-corner tt -seed ""}]
-    set corner [dict get $options -corner]
-    set seed [dict get $options -seed]
-    trim::model_header $corner $seed
+    lassign [trim::command_options $argv] corner seed
 
     set label [expr {$seed eq "" ? "none" : $seed}]
     set folder [file join $trim::root build trim run_${corner}_$label]

@@ -528,6 +528,15 @@ proc trim::parse_options {arguments defaults} {
     return $options
 }
 
+# corner and seed of a command line, checked against the kit
+proc trim::command_options {arguments} {
+    set options [parse_options $arguments {-corner tt -seed ""}]
+    set corner [dict get $options -corner]
+    set seed [dict get $options -seed]
+    model_header $corner $seed
+    return [list $corner $seed]
+}
+
 proc trim::code_file {corner seed} {
     variable root
     set label [expr {$seed eq "" ? "none" : $seed}]

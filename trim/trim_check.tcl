@@ -2,10 +2,7 @@
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 if {[catch {
-    set options [trim::parse_options $argv {-corner tt -seed ""}]
-    set corner [dict get $options -corner]
-    set seed [dict get $options -seed]
-    trim::model_header $corner $seed
+    lassign [trim::command_options $argv] corner seed
 
     # the saved code, or a fresh trim
     set path [trim::code_file $corner $seed]
