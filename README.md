@@ -59,7 +59,7 @@ at each corner. No figure comes from the model or an extracted layout yet.
 |---|---|---|---|---|---|---|
 | regulation_typical | main | ≤ 4 % | 1.72 % | | | met |
 | regulation | regulate | ≤ 10 % | 1.54 % | 1.35 % | 1.57 % | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.31 % | 0.43 % | 0.24 % | met on the schematic, the row asks for the extracted core |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.30 % | 0.43 % | 0.24 % | met on the schematic, the row asks for the extracted core |
 | trim_range | trimrange, 8 seeds | ≥ 0 % | 10.8 % | 11.1 % | 10.7 % | met |
 | trim_step | trimstep | ≤ 2 % | 1.84 % | 1.95 % | 1.79 % | met |
 | compression | comp | ≤ 1 dB | 0.18 dB | 0.16 dB | 0.20 dB | met |
@@ -70,10 +70,10 @@ at each corner. No figure comes from the model or an extracted layout yet.
 | supply_current | idd | ≤ 150 µA | 63.7 µA | | | met |
 | gain_low | vga | ≤ 1.25 | 1.14 | 1.18 | 0.93 | met |
 | gain_high | vga | ≥ 5 | 6.14 | 6.71 | 5.35 | met |
-| loop_gain | loop | ≥ 6 | 36.9 | 50.9 | 27.1 | met |
-| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.52 % | 3.07 % | 3.62 % | met |
+| loop_gain | loop | ≥ 6 | 36.9 | 51.0 | 27.1 | met |
+| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.53 % | 3.07 % | 3.62 % | met |
 | thd (stretch) | thd | ≤ 1 % | 1.56 % | 1.38 % | 1.81 % | missed |
-| output noise (goal) | noise | none | 398 µV rms | 397 µV rms | 631 µV rms | reported |
+| output noise (goal) | noise | none | 398 µV rms | 397 µV rms | 631 µV rms | reported by the stretch row output_noise |
 | release | model | 20 to 100 ms | | | | model not built |
 | amplitude_trimmed_mismatch, model_agreement | model | | | | | model not built |
 | logic_bench, logic_reset, flow_* | trim register | | | | | not built |
@@ -84,13 +84,15 @@ is judged on the model, over temperature, once the model exists.
 
 The stab bench prints the phase margin of every case. Its smallest margins in the CI run were 65.2 deg
 at tt (hold buffer), 66.8 deg at slow (detector at 10 nA) and 62.4 deg at fast (hold buffer). The VCM buffer
-read 75.5 deg at tt, 81.5 deg at slow and 66.4 deg at fast with 20 pF while sourcing 1 µA. At tt and
+read 74.5 deg at tt, 80.7 deg at slow and 65.3 deg at fast with 20 pF while sourcing 1 µA. At tt and
 slow the detector case at 110 nA has no crossover: its op-amp output is on the rail, because D must
 reach about 1.45 V on an attack and the detector diode drops 0.44 V (tt) and 0.54 V (slow) above it.
 The row therefore gives no value at those corners and is listed in signoff/pending, with the attempts
-made. Outside CI, on the same circuit, `make trim CORNER=ss SEED=3` found code 0110 (0.86 % error against
-2.71 % at code 1000), and `make trim-check CORNER=ss SEED=3` read at most 0.86 % over supply and
-temperature with that code.
+made.
+
+Outside CI, in a clean clone of the same commit, `make sim` printed the main bench's figures above, `make
+trim CORNER=ss SEED=3` found code 0110 (0.86 % error against 2.72 % at code 1000), and `make trim-check
+CORNER=ss SEED=3` read at most 0.86 % over supply and temperature with that code.
 
 ## Ports
 
@@ -142,28 +144,27 @@ logic bench and OpenROAD flow, the drawn core, and the four planted faults.
 
 CPU time of each testbench in that CI run, summed over its runs (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from its files; every run is one single-threaded
-ngspice job, so this is its CPU time where it had a core to itself). The machine has 8 cores, and a
-make trim run outside CI shared it for part of the time. The whole .ci/run took 16.2 minutes of wall
-time and 117 CPU-minutes, of which `make test` took 971 s.
+ngspice job, so this is its CPU time where it had a core to itself). The machine has 8 cores. The whole
+.ci/run took 14.4 minutes of wall time and 108 CPU-minutes, of which `make test` took 864 s.
 
 | Testbench | Runs | CPU seconds |
 |---|---|---|
-| comp | 27 | 2617 |
-| trimrange | 24 | 1496 |
-| trimcheck | 3 | 859 |
-| trimstep | 3 | 587 |
-| step | 3 | 372 |
-| main | 1 | 358 |
-| loop | 3 | 257 |
-| startup | 3 | 244 |
-| stab | 3 | 207 |
-| regulate | 3 | 118 |
-| thd | 3 | 101 |
-| idd | 1 | 30 |
-| noise | 3 | 30 |
-| vga | 3 | 17 |
+| comp | 27 | 2257 |
+| trimrange | 24 | 1362 |
+| trimcheck | 3 | 737 |
+| trimstep | 3 | 616 |
+| step | 3 | 379 |
+| main | 1 | 325 |
+| loop | 3 | 224 |
+| stab | 3 | 189 |
+| startup | 3 | 178 |
+| regulate | 3 | 103 |
+| thd | 3 | 88 |
+| noise | 3 | 22 |
+| idd | 1 | 20 |
+| vga | 3 | 12 |
 
-The main bench simulates 180 ms of the whole AGC in 358 s, which is 30 ms per CPU-minute.
+The main bench simulates 180 ms of the whole AGC in 325 s, which is 33 ms per CPU-minute.
 
 ## Documents
 
