@@ -70,6 +70,7 @@ at each corner. No figure comes from the model or an extracted layout yet.
 | supply_current | idd | ≤ 150 µA | 63.7 µA | | | met |
 | gain_low | vga | ≤ 1.25 | 1.14 | 1.18 | 0.93 | met |
 | gain_high | vga | ≥ 5 | 6.14 | 6.71 | 5.35 | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 1.14 | 1.18 | 0.91 | met |
 | loop_gain | loop | ≥ 6 | 36.9 | 51.0 | 27.1 | met |
 | untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.53 % | 3.07 % | 3.62 % | met |
 | thd (stretch) | thd | ≤ 1 % | 1.56 % | 1.38 % | 1.81 % | missed |
