@@ -34,7 +34,7 @@ Stab bench input on the wrong side of VCM
 
 The stab bench regulates a DC input as if it were a peak. With the input 0.2 V below VCM the output
 sat below its target, the loop drove VC to the rail and every margin of the loop was read at a false
-operating point. The input now sits 0.2 V above VCM, and VC settles inside its span (0.88 V at tt).
+operating point. The input now sits 0.2 V above VCM, and VC settles inside its span (0.88 V at slow).
 The noise bench had the same sign and has the same fix.
 
 Trim register latches at long time steps
@@ -75,14 +75,13 @@ Detector diode leakage at fast and hot
 
 With the 2 by 0.5 um diode the trimcheck bench at fast read 527.9 mV at 70 C against 498.7 mV at 0 C
 (5.6 % trimmed error), and the regulate bench at fast read 4.65 %. A device sweep (ff, 70 C, 1.1 V
-reversed, zero gate-source voltage) gave 1.4 nA of reverse current for 2 by 0.5 um, which is drain-
-induced barrier lowering in the short channel, against 14 pA for 2 by 2 um. The diode is now 2 by
+reversed, zero gate-source voltage) gave 1.4 nA of reverse current for 2 by 0.5 um against 14 pA for 2 by 2 um, which points to
+drain-induced barrier lowering in the short channel. The diode is now 2 by
 2 um. Trimcheck at fast then read 498.8 to 499.1 mV over supply and temperature, and regulate 1.57 %
 at fast and 1.54 % at tt. The longer diode drops 0.44 V at 110 nA at tt (0.31 V before), so the
 detector loop now reaches the rail below 110 nA at tt as well as at slow, and the stability row is
 listed as unmet at both. The choice favours the amplitude over temperature, which the chip uses on
-every cycle, over the margin at the crest of the first attack cycles, where the op-amp saturates
-instead of ringing.
+every cycle, over the margin at the crest of the first attack cycles, where the op-amp saturates.
 
 Noise total read as a power
 ---------------------------
@@ -99,5 +98,5 @@ The comp bench with mismatch read 1.80 dB at fast (sample 8), with 415 mV at 100
 was still rising by about 2 mV per millisecond at the end of the 15 ms plateau. The preset hold state
 (H at 1.09 V, VC at 1.35 V) charged CH for less gain than that part needs, so the loop approached its
 state by release at 5 V/s. Started with VC at 1.6 V, the same sample settles by attack to 500.2 mV
-within 10 ms. The comp and loop benches now start from 1.6 V, above the 1.30 V at which that sample
+within 13 ms. The comp and loop benches now start from 1.6 V, above the 1.30 V at which that sample
 settles.
