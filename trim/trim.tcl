@@ -336,11 +336,8 @@ proc trim::pwl {levels} {
     return "pwl([join $points])"
 }
 
-proc trim::edges {codes hold {first_hold ""}} {
+proc trim::edges {codes hold first_hold} {
     variable first_edge
-    if {$first_hold eq ""} {
-        set first_hold $hold
-    }
     set edges {}
     for {set index 0} {$index < [llength $codes]} {incr index} {
         if {$index == 0} {
@@ -380,18 +377,17 @@ proc trim::deck {args} {
     foreach code ${-codes} {
         bits $code
     }
-    if {${-stop} eq ""} {
-        if {${-hold} eq ""} {
+    if {${-hold} eq ""} {
+        if {${-stop} eq ""} {
             set -stop $single_stop
-            set -hold [expr {$single_stop - $first_edge}]
-        } else {
-            if {${-first_hold} eq ""} {
-                set -first_hold ${-hold}
-            }
-            set -stop [expr {$first_edge + ${-first_hold} + ([llength ${-codes}] - 1)*${-hold}}]
         }
-    } elseif {${-hold} eq ""} {
         set -hold [expr {${-stop} - $first_edge}]
+    }
+    if {${-first_hold} eq ""} {
+        set -first_hold ${-hold}
+    }
+    if {${-stop} eq ""} {
+        set -stop [expr {$first_edge + ${-first_hold} + ([llength ${-codes}] - 1)*${-hold}}]
     }
 
     set lines [list "nosval trim run, codes [join [lmap code ${-codes} {bits $code}] {, }]"]
