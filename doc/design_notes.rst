@@ -100,3 +100,13 @@ was still rising by about 2 mV per millisecond at the end of the 15 ms plateau. 
 state by release at 5 V/s. Started with VC at 1.6 V, the same sample settles by attack to 500.2 mV
 within 13 ms. The comp and loop benches now start from 1.6 V, above the 1.30 V at which that sample
 settles.
+
+Trim benches reading an unsettled first code
+--------------------------------------------
+
+The trimstep bench first read a largest step of 4.49 % at tt. Every step was 8.9 mV except the first,
+because code 1111 read 584.1 mV, and its per-cycle peaks were still falling (597, 580, 574 mV) at the
+end of its 4 ms hold. The first code starts from the preset hold state, so it settles from further
+away than the codes after it. The trimstep and trimrange benches now hold their first code for 10 ms,
+and the search's single-code runs take the settled peak from the last 3 cycles of 12 ms. Trimstep then
+read 1.84 % at tt.
