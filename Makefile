@@ -1,6 +1,8 @@
 CORNER ?= tt
 SEED ?=
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BLOCKS := nosval_vga nosval_divider nosval_s2d nosval_d2s
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: all netlist sim trim trim-check test test-tcl signoff model layout lvs pex datasheet clean
 
@@ -33,9 +35,22 @@ signoff: netlist
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-test: netlist test-tcl signoff
+test: netlist layout test-tcl signoff
 
-model layout lvs pex datasheet:
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/nosval_core.tcl
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/nosval_core.tcl $* </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@grep '^area_um2' build/layout/$*.log
+
+lvs: layout
+	signoff run signoff/nosval_core.toml --only drc,lvs
+
+pex: layout netlist
+	signoff sim signoff/nosval.toml regulate --corner tt
+
+model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
 
 clean:
