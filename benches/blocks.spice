@@ -5,4 +5,6 @@
 .include spice/nosval_bias.spice
 .include spice/nosval_divider.spice
 .include spice/nosval_vga.spice
+.include spice/nosval_s2d.spice
+.include spice/nosval_d2s.spice
 .include build/nosval_trim_reg.spice

@@ -1,6 +1,4 @@
 * blocks above the leaf cells; the sign-off tool supplies the leaf cells itself
 .include spice/nosval_agc.spice
-.include spice/nosval_s2d.spice
-.include spice/nosval_d2s.spice
 .include spice/nosval_det.spice
 .include spice/nosval_diff.spice

@@ -5,6 +5,15 @@ source [file join [file dirname [info script]] .. measure measure.tcl]
 
 namespace eval stab {
     variable root [file normalize [file join [file dirname [info script]] ..]]
+
+    # the converters' op-amps are judged on their own extraction
+    variable covered {agc_vcm det_amp diff_buf diff_amp}
+
+    # detector conduction, sink included
+    variable detector_currents {200pa 200e-12 1na 1e-9 3na 3e-9 10na 10e-9 30na 30e-9 60na 60e-9 110na 110e-9}
+
+    # an open detector loop must show its output this close to vdd
+    variable rail_margin 0.05
 }
 
 proc stab::read_text {path} {
@@ -38,6 +47,52 @@ proc stab::probe_block {text} {
         lappend lines $line
     }
     return [list [join $lines \n] $probes]
+}
+
+# a copy of the trim register whose flops are pulled to code 1111 through 10 kohm
+# on their storage nodes, for the runs with the reset released. An operating
+# point solved by gmin stepping ignores .nodeset and leaves the flops at 0000.
+# The resistors carry no current once the nodes sit at the rails.
+proc stab::held_register {netlist} {
+    set holds {
+        sky130_fd_sc_hd__dfrtp_1 {a_1108_47# VPWR a_1283_21# VGND}
+        sky130_fd_sc_hd__dfstp_1 {a_1032_413# VPWR a_1602_47# VGND}
+    }
+    set wanted [list {*}[dict keys $holds] nosval_trim_reg]
+    set copies {}
+    set cell ""
+    foreach line [split $netlist \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {$cell eq ""} {
+            if {[string equal -nocase [lindex $fields 0] .subckt] && [lindex $fields 1] in $wanted} {
+                set cell [lindex $fields 1]
+                lset fields 1 ${cell}_held
+                set body [list [join $fields " "]]
+            }
+            continue
+        }
+        if {[string match -nocase .ends* [lindex $fields 0]]} {
+            if {[dict exists $holds $cell]} {
+                lassign [dict get $holds $cell] high supply low ground
+                lappend body "rhold_high $high $supply 10k" "rhold_low $low $ground 10k"
+            }
+            lappend body .ends
+            dict set copies $cell [join $body \n]
+            set cell ""
+            continue
+        }
+        if {[dict exists $holds [lindex $fields end]]} {
+            lset fields end [lindex $fields end]_held
+            set line [join $fields " "]
+        }
+        lappend body $line
+    }
+    foreach name $wanted {
+        if {![dict exists $copies $name]} {
+            error "the netlist holds no subcircuit $name"
+        }
+    }
+    return [join [dict values $copies] \n\n]
 }
 
 proc stab::instances {text} {
@@ -100,6 +155,12 @@ proc stab::control {name path instance net settings} {
     foreach setting $settings {
         lappend lines "alter $setting"
     }
+    lappend lines "op"
+    lappend lines "let state_out = v($path.${net}_probe)"
+    foreach bit {3 2 1 0} {
+        lappend lines "let state_trim$bit = v(xagc.trim$bit)"
+    }
+    lappend lines "echo \"state $name \$&state_out \$&state_trim3 \$&state_trim2 \$&state_trim1 \$&state_trim0\""
     lappend lines "alter @$source\[acmag\]=1"
     lappend lines "ac dec 20 0.1 100meg"
     lappend lines "wrdata ${name}_v.txt v($path.${net}_probe)"
@@ -137,22 +198,28 @@ proc stab::run {} {
     variable root
     lassign [loops] blocks loops
 
-    # every case sets all loads, so no case inherits another's
+    # every case sets all loads and the reset, so no case inherits another's
+    variable covered
+    variable detector_currents
+    set vdd $env(SIGNOFF_VDD)
     set nominal {{cvcm = 20p} {cvout = 5p} {@i.xagc.idetload[dc] = 0} {@ivcmload[dc] = 0}}
+    set found {}
     set cases {}
     foreach loop $loops {
         lassign $loop name path instance net
+        lappend found $name
         if {$name eq "agc_vcm"} {
             lappend cases [list vcm_0pf $path $instance $net {{cvcm = 1e-18}}]
             lappend cases [list vcm_20pf $path $instance $net {}]
             lappend cases [list vcm_20pf_source_1ua $path $instance $net {{@ivcmload[dc] = 1u}}]
             lappend cases [list vcm_20pf_sink_1ua $path $instance $net {{@ivcmload[dc] = -1u}}]
-        } elseif {[string match d2s_* $name]} {
-            lappend cases [list ${name}_0pf $path $instance $net {{cvout = 1e-18}}]
-            lappend cases [list ${name}_5pf $path $instance $net {}]
         } elseif {[string match det_* $name]} {
-            foreach {label extra} {200pa 0 10na 9.8n 110na 109.8n} {
-                lappend cases [list detector_$label $path $instance $net [list "@i.xagc.idetload\[dc\] = $extra"]]
+            foreach code {1000 1111} {
+                foreach {label current} $detector_currents {
+                    set extra [expr {$current - 200e-12}]
+                    lappend cases [list detector_${code}_$label $path $instance $net \
+                        [list "@i.xagc.idetload\[dc\] = $extra"]]
+                }
             }
         } elseif {$name eq "diff_amp"} {
             lappend cases [list hold_at_vc $path $instance $net {}]
@@ -160,17 +227,83 @@ proc stab::run {} {
             lappend cases [list $name $path $instance $net {}]
         }
     }
+    puts "covers [join [lsort $found] {, }]"
+    if {[lsort $found] ne [lsort $covered]} {
+        error "expected the op-amps [join [lsort $covered] {, }], found [join [lsort $found] {, }]"
+    }
 
+    # code 1000 from the reset; code 1111 in a run of its own on the held register
+    set register [held_register [read_text $env(SIGNOFF_NETLIST)]]
+    set states {}
+    foreach code {1000 1111} {
+        set group {}
+        foreach case $cases {
+            if {[string match detector_1111_* [lindex $case 0]] == ($code eq "1111")} {
+                lappend group $case
+            }
+        }
+        set deckfile [file join $folder stab_$code.sp]
+        write $deckfile [deck $folder $code $blocks $register $group $nominal $vdd]
+        set log [file join $folder stab_$code.log]
+        set errors [file join $folder stab_$code.err]
+        cd $folder
+        if {[catch {exec ngspice -b $deckfile > $log 2> $errors} message]} {
+            error "ngspice failed: $message (see $log)"
+        }
+        if {[regexp -line {^.*(Error|error:).*$} "[read_text $log]\n[read_text $errors]" line]} {
+            error "ngspice reported: $line"
+        }
+        set states [dict merge $states [states [read_text $log]]]
+    }
+
+    set results {}
+    foreach case $cases {
+        set name [lindex $case 0]
+        if {[catch {margin $folder $name} result]} {
+            dict set results $name [list error $result]
+        } else {
+            dict set results $name [list margin {*}$result]
+        }
+    }
+    variable rail_margin
+    lassign [judge $cases $results $states $vdd $rail_margin] lines failures
+    puts [join $lines \n]
+    if {[llength $failures] > 0} {
+        error [join $failures {; }]
+    }
+}
+
+proc stab::deck {folder code blocks register cases nominal vdd} {
+    global env
+    variable root
     set deck {}
-    lappend deck "nosval stab: op-amp loops by Tian's probe, regulating a DC input"
+    lappend deck "nosval stab: op-amp loops by Tian's probe, regulating a DC input, code $code"
     lappend deck ".include $env(SIGNOFF_HEADER)"
     lappend deck ".include $env(SIGNOFF_NETLIST)"
+    if {$code eq "1111"} {
+        write [file join $folder nosval_trim_reg.held.spice] $register
+        lappend deck ".include [file join $folder nosval_trim_reg.held.spice]"
+        set text [dict get $blocks nosval_agc]
+        if {[regsub -all -line {^(xtrim\s.*\s)nosval_trim_reg\s*$} $text {\1nosval_trim_reg_held} text] != 1} {
+            error "nosval_agc holds no single trim register xtrim"
+        }
+        dict set blocks nosval_agc $text
+        lappend nominal "vrst dc = $vdd"
+    } else {
+        lappend nominal "vrst dc = 0"
+    }
     foreach parent [dict keys $blocks] {
-        write [file join $folder $parent.probed.spice] [dict get $blocks $parent]
-        lappend deck ".include [file join $folder $parent.probed.spice]"
+        set file [file join $folder $parent.probed_$code.spice]
+        write $file [dict get $blocks $parent]
+        lappend deck ".include $file"
     }
     lappend deck ".param trst=20u cvcm=20p"
-    lappend deck [read_text [file join $root benches fixture.spice]]
+    set fixture [read_text [file join $root benches fixture.spice]]
+    set reset {vrst rst_source 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})}
+    if {[string first $reset $fixture] < 0} {
+        error "benches/fixture.spice has no reset source '$reset'"
+    }
+    lappend deck [string map [list $reset "vrst rst_source 0 dc 0"] $fixture]
     lappend deck "vvdd vdd 0 {vdd}"
     lappend deck "* a DC input regulates like a peak, so the loop has an operating point"
     lappend deck "vsig s1 vcm dc 0.2"
@@ -178,50 +311,95 @@ proc stab::run {} {
     lappend deck "rsource s1 vin 10k"
     lappend deck ".control"
     lappend deck "set num_threads=1"
-    lappend deck "op"
-    lappend deck "print v(xagc.vc) v(xagc.h) v(vout)"
-    set measured {}
     foreach case $cases {
         lassign $case name path instance net settings
         lappend deck {*}[control $name $path $instance $net [concat $nominal $settings]]
-        lappend measured $name
     }
     lappend deck ".endc"
     lappend deck ".end"
-    set deckfile [file join $folder stab.sp]
-    write $deckfile [join $deck \n]
-
-    set log [file join $folder stab.log]
-    cd $folder
-    if {[catch {exec ngspice -b $deckfile > $log 2>@1} message]} {
-        error "ngspice failed: $message (see $log)"
-    }
-    if {[regexp -line {^.*(Error|error:).*$} [read_text $log] line]} {
-        error "ngspice reported: $line"
-    }
-
-    # every case is printed; one without a crossover leaves no minimum
-    set lowest ""
-    set unmeasured {}
-    foreach name $measured {
-        if {[catch {margin $folder $name} result]} {
-            lappend unmeasured "$name: $result"
-            continue
-        }
-        lassign $result margin crossing
-        puts [format "pm_%s_deg = %.2f" $name $margin]
-        puts [format "ugf_%s_hz = %.4g" $name $crossing]
-        if {$lowest eq "" || $margin < $lowest} {
-            set lowest $margin
-        }
-    }
-    if {[llength $unmeasured] > 0} {
-        error "no phase margin for [join $unmeasured {; }]"
-    }
-    puts [format "pm_min_deg = %.2f" $lowest]
+    return [join $deck \n]
 }
 
-if {[catch {stab::run} message]} {
-    puts stderr "stab: $message"
-    exit 1
+# "state NAME OUT TRIM3 TRIM2 TRIM1 TRIM0" lines of the log
+proc stab::states {text} {
+    set states {}
+    foreach line [split $text \n] {
+        if {![string match "state *" $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 7} {
+            error "unreadable state line: $line"
+        }
+        foreach field [lrange $fields 2 end] {
+            if {![string is double -strict $field]} {
+                error "unreadable state line: $line"
+            }
+        }
+        dict set states [lindex $fields 1] [lrange $fields 2 end]
+    }
+    return $states
+}
+
+# margins, saturated detector cases and the largest closed current at code 1111;
+# returns the printed lines and the failures
+proc stab::judge {cases results states vdd rail_margin} {
+    set lines {}
+    set failures {}
+    set lowest ""
+    set closed ""
+    foreach case $cases {
+        set name [lindex $case 0]
+        if {![dict exists $states $name] || ![dict exists $results $name]} {
+            lappend failures "$name: not simulated"
+            continue
+        }
+        lassign [dict get $states $name] out trim3 trim2 trim1 trim0
+        set code ""
+        foreach bit [list $trim3 $trim2 $trim1 $trim0] {
+            append code [expr {$bit > $vdd / 2.0 ? 1 : 0}]
+        }
+        set detector [regexp {^detector_([01]{4})_([0-9]+)(pa|na)$} $name -> wanted amount unit]
+        if {$detector && $code ne $wanted} {
+            lappend failures "$name: trim register holds $code"
+            continue
+        }
+        set result [dict get $results $name]
+        if {[lindex $result 0] eq "margin"} {
+            lassign $result - margin crossing
+            lappend lines [format "pm_%s_deg = %.2f" $name $margin]
+            lappend lines [format "ugf_%s_hz = %.4g" $name $crossing]
+            if {$lowest eq "" || $margin < $lowest} {
+                set lowest $margin
+            }
+            if {$detector && $wanted eq "1111"} {
+                set current [expr {$unit eq "pa" ? $amount / 1000.0 : double($amount)}]
+                if {$closed eq "" || $current > $closed} {
+                    set closed $current
+                }
+            }
+        } elseif {$detector && $vdd - $out <= $rail_margin} {
+            lappend lines [format "%s: saturated, output at %.3f V" $name $out]
+        } else {
+            lappend failures [format "%s: %s, output at %.3f V" $name [lindex $result 1] $out]
+        }
+    }
+    if {$lowest eq ""} {
+        lappend failures "no case has a phase margin"
+    } else {
+        lappend lines [format "pm_min_deg = %.2f" $lowest]
+    }
+    if {$closed eq ""} {
+        lappend failures "no detector case at code 1111 has its loop closed"
+    } else {
+        lappend lines [format "detector_closed_na = %.3g" $closed]
+    }
+    return [list $lines $failures]
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {stab::run} message]} {
+        puts stderr "stab: $message"
+        exit 1
+    }
 }

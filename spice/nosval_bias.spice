@@ -32,8 +32,8 @@ XPS2A ps2 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8
 XPS3 isrc_vga pref ps3 vdd sky130_fd_pr__pfet_01v8 W=16 L=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ top of a 1 uA source, the same as the reference top
 XPS3A ps3 pref vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ bottom of a 1 uA source, 1:1 with the reference
 
-* release source, 1:50 from its own reference of 50 unit devices
-XPR prel prel pr vdd sky130_fd_pr__pfet_01v8 W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58  $ top of the release reference: 50 unit devices in parallel below it
+* release source, 1:60: two units in series against its own reference of 30 in parallel
+XPR prel prel pr vdd sky130_fd_pr__pfet_01v8 W=200 L=1 nf=1 ad=58 as=58 pd=400.58 ps=400.58  $ top of the release reference: 30 unit devices in parallel below it
 XPR0 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
 XPR1 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
 XPR2 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
@@ -64,28 +64,9 @@ XPR26 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2
 XPR27 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
 XPR28 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
 XPR29 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR30 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR31 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR32 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR33 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR34 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR35 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR36 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR37 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR38 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR39 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR40 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR41 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR42 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR43 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR44 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR45 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR46 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR47 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR48 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPR49 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference unit, W=1 L=20
-XPO isrc_rel prel po vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ top of the release output, 1:50 of the 1 uA reference gives 20 nA
-XPOA po prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit device W=1 L=20, the same as each of the 50 reference units
+XPO isrc_rel prel po vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ top of the release output, 1:60 of the 1 uA reference gives 16.7 nA
+XPOA po prel pob vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit device W=1 L=20 as in the reference, two in series for the ratio and the match
+XPOB pob prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second series unit
 
 * wire estimates; the bias lines run to every block
 cw_ibias ibias vss 20f
