@@ -216,26 +216,4 @@ xp3_0l m2_0 trim3 vtgt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 xn3_0h m2_1 trim3 vtgt vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, no dc current through the switch
 xp3_0h m2_1 trim3_b vtgt vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, no dc current through the switch
 
-* wire estimates
-cw_vtgt vtgt vss 10f ; wire estimate, tree output to the op-amp gate
-cw_vcmtap vcmtap vss 10f ; wire estimate, tap to the buffer gate
-cw_trim3_b trim3_b vss 5f ; wire estimate, complement across the tree
-cw_trim2_b trim2_b vss 5f ; wire estimate, complement across the tree
-cw_trim1_b trim1_b vss 5f ; wire estimate, complement across the tree
-cw_trim0_b trim0_b vss 5f ; wire estimate, complement across the tree
-cw_m0_0 m0_0 vss 2f ; wire estimate
-cw_m0_1 m0_1 vss 2f ; wire estimate
-cw_m0_2 m0_2 vss 2f ; wire estimate
-cw_m0_3 m0_3 vss 2f ; wire estimate
-cw_m0_4 m0_4 vss 2f ; wire estimate
-cw_m0_5 m0_5 vss 2f ; wire estimate
-cw_m0_6 m0_6 vss 2f ; wire estimate
-cw_m0_7 m0_7 vss 2f ; wire estimate
-cw_m1_0 m1_0 vss 2f ; wire estimate
-cw_m1_1 m1_1 vss 2f ; wire estimate
-cw_m1_2 m1_2 vss 2f ; wire estimate
-cw_m1_3 m1_3 vss 2f ; wire estimate
-cw_m2_0 m2_0 vss 2f ; wire estimate
-cw_m2_1 m2_1 vss 2f ; wire estimate
-
 .ends nosval_divider

@@ -1,0 +1,319 @@
+set pitch 1.89
+set tree_x0 [expr {68.5 * $pitch - 7.5 * $pitch}]
+
+proc grid {v} {
+    return [format %.3f [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+# vias are painted last, so wires drawn later never cut them
+set ::vias {}
+proc via1 {x y} {lappend ::vias [list 1 $x $y]}
+proc via2 {x y} {lappend ::vias [list 2 $x $y]}
+proc stack {x y} {via1 $x $y; via2 $x $y}
+
+proc paint_vias {} {
+    foreach via $::vias {
+        lassign $via kind x y
+        if {$kind == 1} {
+            rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+            rect metal2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+        } else {
+            rect metal2 [expr {$x - 0.185}] [expr {$y - 0.185}] [expr {$x + 0.185}] [expr {$y + 0.185}]
+            rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+        }
+    }
+    foreach via $::vias {
+        lassign $via kind x y
+        if {$kind == 1} {
+            rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+        } else {
+            rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+        }
+    }
+}
+
+proc hwire {layer x1 x2 y {w 0.3}} {
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer [expr {$x1 - $w / 2}] [expr {$y - $w / 2}] [expr {$x2 + $w / 2}] [expr {$y + $w / 2}]
+}
+
+proc vwire {layer x y1 y2 {w 0.3}} {
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
+}
+
+proc port_box {name layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    label $name FreeSans 0.1 0 0 0 c $layer
+    port make
+}
+
+# substrate and well ties
+proc ptap_rail {x1 x2 y} {
+    rect psubstratepdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect psubstratepcontact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+proc ntap_rail {x1 x2 y} {
+    rect nsubstratendiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+    rect nsubstratencontact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+}
+
+# device at its own origin; the generators place the lower left corner at the box
+proc device {kind name x y} {
+    switch $kind {
+        n   {set dx 0.365; set dy 0.495; set gen nfet_01v8; set params {w 0.42 topc 0 botc 1}}
+        p   {set dx 0.545; set dy 0.70;  set gen pfet_01v8; set params {w 0.42 topc 1 botc 0}}
+        p84 {set dx 0.545; set dy 0.91;  set gen pfet_01v8; set params {w 0.84 topc 1 botc 0}}
+    }
+    box [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
+    magic::gencell sky130::sky130_fd_pr__$gen $name {*}$params l 0.15 nf 1 guard 0
+}
+
+# units 1..68 fill |d| 35..68 on both sides and 69..114 fill |d| 12..34, so the vcm tap is
+# an exact mirror. units 115..136 alternate across the centre from |d| 11 inwards: every even
+# target tap is then exact and an odd one is a single unit off, which no 1-d order avoids.
+# d = +-69 are the dummies.
+proc slot_of_unit {j} {
+    if {$j <= 34} {
+        set d [expr {$j - 69}]
+    } elseif {$j <= 68} {
+        set d $j
+    } elseif {$j <= 91} {
+        set d [expr {103 - $j}]
+    } elseif {$j <= 114} {
+        set d [expr {80 - $j}]
+    } elseif {$j % 2} {
+        set d [expr {($j - 115) / 2 - 11}]
+    } else {
+        set d [expr {11 - ($j - 116) / 2}]
+    }
+    return [expr {$d < 0 ? $d + 69 : $d + 68}]
+}
+
+# track heights
+proc y_bot {t} {expr {-0.57 - 0.6 * $t}}
+proc y_top {t} {expr {18.73 + 0.6 * $t}}
+proc y_ngate {t} {expr {30.8 - 0.6 * $t}}
+proc y_pgate {t} {expr {44.2 + 0.6 * $t}}
+proc y_route {t} {expr {34.0 + 0.6 * $t}}
+
+proc column_x {c} {
+    return [expr {$::tree_x0 + $c * $::pitch}]
+}
+
+proc draw_nosval_divider {} {
+    global pitch
+
+    # heights
+    set pad_bot 1.08
+    set pad_top 17.08
+    set y_vss_bot -9.3
+    set y_vss_top 25.6
+    set y_n 31.75
+    set y_land 32.75
+    set y_join 33.35
+    set y_p 43.0
+    set y_vdd 49.3
+    set x_left -2.0
+    set x_right [expr {137 * $pitch + 2.0}]
+
+    # resistor row
+    box -0.705um 0um -0.705um 0um
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 string w 1.41 l 14 nx 138 guard 0
+
+    # tap inputs of the tree, level 0
+    for {set m 0} {$m < 16} {incr m} {
+        set side [expr {$m % 2 ? 0.22 : -0.22}]
+        set tap_x([expr {115 + $m}]) [expr {[column_x $m] + $side}]
+    }
+
+    # string joints: neighbours share a bridge, the rest get a track of their own
+    set top_track 0
+    set bot_track 0
+    for {set j 1} {$j <= 135} {incr j} {
+        set a [slot_of_unit $j]
+        set b [slot_of_unit [expr {$j + 1}]]
+        set xa [expr {$a * $pitch}]
+        set xb [expr {$b * $pitch}]
+        set top [expr {$j % 2}]
+        set pad [expr {$top ? $pad_top : $pad_bot}]
+        set is_tap [info exists tap_x($j)]
+        if {abs($a - $b) == 1 && !$is_tap} {
+            hwire metal1 $xa $xb $pad 1.0
+            continue
+        }
+        if {$top} {
+            set y [y_top $top_track]
+            incr top_track
+        } else {
+            set y [y_bot $bot_track]
+            incr bot_track
+        }
+        set xs [list $xa $xb]
+        if {$is_tap} {
+            lappend xs $tap_x($j)
+            via2 $tap_x($j) $y
+            vwire metal3 $tap_x($j) $y $y_land
+            stack $tap_x($j) $y_land
+        }
+        hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+        foreach x [list $xa $xb] {
+            vwire metal1 $x $pad $y
+            via1 $x $y
+        }
+        if {$j == 68} {
+            set x [tcl::mathfunc::max $xa $xb]
+            port_box vcmtap metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+        }
+    }
+
+    # vref end, at the bottom of unit 136
+    set x [expr {[slot_of_unit 136] * $pitch}]
+    set y [y_bot $bot_track]
+    vwire metal1 $x $pad_bot $y
+    via1 $x $y
+    hwire metal2 0 $x $y
+    port_box vref metal2 -0.15 [expr {$y - 0.15}] 0.15 [expr {$y + 0.15}]
+
+    # vss end and dummies, shorted to the rails
+    foreach x [list 0 $pitch [expr {137 * $pitch}]] {
+        vwire metal1 $x $y_vss_bot $pad_bot
+    }
+    foreach x [list 0 [expr {137 * $pitch}]] {
+        vwire metal1 $x $pad_top $y_vss_top
+    }
+    ptap_rail $x_left $x_right $y_vss_bot
+    ptap_rail $x_left $x_right $y_vss_top
+    vwire metal1 [expr {$x_left + 0.3}] $y_vss_bot $y_vss_top 0.6
+    port_box vss metal1 $x_left [expr {$y_vss_bot - 0.25}] [expr {$x_left + 0.6}] [expr {$y_vss_bot + 0.25}]
+
+    # transmission-gate tree: level, first column, inputs, output
+    set base {0 0 1 16 2 24 3 28}
+    set switches {}
+    for {set level 0} {$level < 4} {incr level} {
+        set pairs [expr {8 >> $level}]
+        for {set k 0} {$k < $pairs} {incr k} {
+            set cl [expr {[dict get $base $level] + 2 * $k}]
+            if {$level == 0} {
+                set in_l s[expr {115 + 2 * $k}]
+                set in_h s[expr {116 + 2 * $k}]
+            } else {
+                set in_l m[expr {$level - 1}]_[expr {2 * $k}]
+                set in_h m[expr {$level - 1}]_[expr {2 * $k + 1}]
+            }
+            set out [expr {$level == 3 ? "vtgt" : "m${level}_$k"}]
+            lappend switches [list $cl $level l $in_l] [list [expr {$cl + 1}] $level h $in_h]
+            set output($out) $cl
+        }
+    }
+
+    set ngate {}
+    set pgate {}
+    foreach switch $switches {
+        lassign $switch c level half in
+        set x [column_x $c]
+        set side [expr {$half eq "l" ? -1 : 1}]
+        device n n$c $x $y_n
+        device p p$c $x $y_p
+        foreach dx {-0.22 0.22} {
+            rect metal1 [expr {$x + $dx - 0.115}] [expr {$y_n - 0.055}] [expr {$x + $dx + 0.115}] [expr {$y_p + 0.03}]
+        }
+        set in_x($in) [expr {$x + 0.22 * $side}]
+
+        # gates: l passes on trim low, h on trim high
+        set track_n [expr {$half eq "l" ? 4 + $level : $level}]
+        set track_p [expr {$half eq "l" ? $level : 4 + $level}]
+        via1 $x [expr {$y_n - 0.40}]
+        vwire metal2 $x [expr {$y_n - 0.40}] [y_ngate $track_n]
+        via1 $x [y_ngate $track_n]
+        dict lappend ngate $track_n $x
+        via1 $x [expr {$y_p + 0.45}]
+        vwire metal2 $x [expr {$y_p + 0.45}] [y_pgate $track_p]
+        via1 $x [y_pgate $track_p]
+        dict lappend pgate $track_p $x
+    }
+
+    # pair outputs and routes to the next level
+    set route 0
+    foreach out [lsort [array names output]] {
+        set c $output($out)
+        set x1 [expr {[column_x $c] + 0.22}]
+        set x2 [expr {[column_x [expr {$c + 1}]] - 0.22}]
+        hwire metal1 $x1 $x2 $y_join
+        if {$out eq "vtgt"} {
+            port_box vtgt metal1 $x1 [expr {$y_join - 0.15}] $x2 [expr {$y_join + 0.15}]
+            continue
+        }
+        set y [y_route $route]
+        incr route
+        via1 $x1 $y
+        via1 $in_x($out) $y
+        hwire metal2 $x1 $in_x($out) $y
+    }
+
+    # bit complements, each with its trim input joined on metal3
+    for {set bit 0} {$bit < 4} {incr bit} {
+        set x [column_x [expr {31 + 2 * $bit}]]
+        device n ninv$bit $x $y_n
+        device p84 pinv$bit $x $y_p
+        rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.055}] [expr {$x + 0.335}] [expr {$y_p + 0.24}]
+
+        stack [expr {$x - 0.35}] [expr {$y_n + 0.155}]
+        vwire metal3 [expr {$x - 0.35}] $y_vss_top [expr {$y_n + 0.155}]
+        stack [expr {$x - 0.35}] $y_vss_top
+        stack [expr {$x - 0.35}] [expr {$y_p - 0.18}]
+        vwire metal3 [expr {$x - 0.35}] [expr {$y_p - 0.18}] $y_vdd
+        stack [expr {$x - 0.35}] $y_vdd
+
+        via1 $x [expr {$y_n - 0.40}]
+        vwire metal2 $x [expr {$y_n - 0.40}] [y_ngate $bit]
+        via1 $x [y_ngate $bit]
+        via1 $x [expr {$y_p + 0.66}]
+        vwire metal2 $x [expr {$y_p + 0.66}] [y_pgate $bit]
+        via1 $x [y_pgate $bit]
+
+        set xb [expr {$x + 0.35}]
+        stack $xb [expr {($y_n + $y_p) / 2}]
+        vwire metal3 $xb [y_ngate [expr {4 + $bit}]] [y_pgate [expr {4 + $bit}]]
+        stack $xb [y_ngate [expr {4 + $bit}]]
+        stack $xb [y_pgate [expr {4 + $bit}]]
+
+        set xt [expr {$x + 1.1}]
+        vwire metal3 $xt [y_ngate $bit] [y_pgate $bit]
+        stack $xt [y_ngate $bit]
+        stack $xt [y_pgate $bit]
+        port_box trim$bit metal3 [expr {$xt - 0.15}] $y_land [expr {$xt + 0.15}] [expr {$y_land + 0.3}]
+
+        dict lappend ngate $bit $x $xt
+        dict lappend pgate $bit $x $xt
+        dict lappend ngate [expr {4 + $bit}] $xb
+        dict lappend pgate [expr {4 + $bit}] $xb
+    }
+    dict for {track xs} $ngate {
+        hwire metal1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [y_ngate $track]
+    }
+    dict for {track xs} $pgate {
+        hwire metal1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [y_pgate $track]
+    }
+
+    # well and its tie
+    set x1 [expr {[column_x 0] - 1.0}]
+    set x2 [expr {[column_x 37] + 2.0}]
+    rect nwell $x1 [expr {$y_p - 1.0}] $x2 [expr {$y_vdd + 0.6}]
+    ntap_rail [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $y_vdd
+    port_box vdd metal1 [expr {$x1 + 0.4}] [expr {$y_vdd - 0.25}] [expr {$x1 + 1.0}] [expr {$y_vdd + 0.25}]
+
+    paint_vias
+}
