@@ -39,6 +39,8 @@ test: netlist layout test-tcl signoff
 
 layout: $(BLOCKS:%=build/layout/%.gds)
 
+build/layout/nosval_s2d.gds build/layout/nosval_d2s.gds: layout/nosval_opamp_p.tcl
+
 build/layout/%.gds: layout/%.tcl layout/nosval_core.tcl
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/nosval_core.tcl $* </dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }

@@ -22,10 +22,6 @@ XRF4 rf_4 rf_5 vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 2.4m fee
 XRF5 rf_5 rf_6 vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 2.4m feedback
 XRF6 rf_6 rf_7 vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 2.4m feedback
 XRF7 rf_7 out vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 2.4m feedback
-X1 pos neg out vdd vss ibias nosval_opamp_p
-
-* wire estimates
-cw_pos pos vss 5f  $ wire estimate
-cw_neg neg vss 5f  $ wire estimate
+X1 pos neg out vdd vss ibias x1_tail x1_o1 x1_cmp x1_m1 x1_d1 nosval_opamp_p_core
 
 .ends nosval_d2s

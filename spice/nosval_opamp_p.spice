@@ -1,4 +1,4 @@
-.subckt nosval_opamp_p inp inn out vdd vss ibias
+.subckt nosval_opamp_p_core inp inn out vdd vss ibias tail o1 cmp m1 d1
 
 * bias mirror
 XMB ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ reference diode for 1 uA; L=4 for mirror accuracy
@@ -25,6 +25,11 @@ XM4A cmp d1 vss vss sky130_fd_pr__nfet_01v8 W=2 L=16 nf=1 ad=0.58 as=0.58 pd=4.5
 XM6 out o1 vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ second stage, W/L=10 for the output pole above the unity-gain frequency
 
 XCC out cmp sky130_fd_pr__cap_mim_m3_1 W=25 L=25  $ 1.3 pF Miller capacitor to cmp, no right-half-plane zero
+.ends nosval_opamp_p_core
+
+* schematic use with wire estimates; the drawn converters take the core alone
+.subckt nosval_opamp_p inp inn out vdd vss ibias
+X0 inp inn out vdd vss ibias tail o1 cmp m1 d1 nosval_opamp_p_core
 
 * wire estimates
 cw_tail tail vss 5f
