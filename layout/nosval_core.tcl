@@ -5,6 +5,8 @@ set block [lindex $argv end]
 set here [file dirname [file normalize [info script]]]
 source [file join $here $block.tcl]
 
+# start from an empty cell, a saved one from an earlier run would be drawn over
+file delete -force $block.mag
 load $block -force
 draw_$block
 select top cell

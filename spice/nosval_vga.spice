@@ -45,16 +45,4 @@ XC2 outp tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=48 l=5 ad=13.92 as=13.92 pd=96.
 XR_lp outp vss vss sky130_fd_pr__res_high_po w=1 l=456  $ 150k, 0.6 v at 4 ua
 XR_ln outn vss vss sky130_fd_pr__res_high_po w=1 l=456  $ 150k, 0.6 v at 4 ua
 
-* wire estimates
-cw_tail tail vss 10f  $ wire estimate
-cw_x1 x1 vss 10f  $ wire estimate
-cw_x2 x2 vss 10f  $ wire estimate
-cw_qb qb vss 10f  $ wire estimate
-cw_tap tap vss 5f  $ wire estimate
-cw_na na vss 5f  $ wire estimate
-cw_nr nr vss 5f  $ wire estimate
-cw_pd pd vss 5f  $ wire estimate
-cw_outp outp vss 10f  $ wire estimate
-cw_outn outn vss 10f  $ wire estimate
-
 .ends nosval_vga
