@@ -61,7 +61,7 @@ proc width {type l nf} {
     return $body
 }
 
-# via from strips k... onto a track at y
+# vias from strips onto a track
 proc tap_sd {name y args} {
     foreach k $args {via [strip $name $k] $y}
 }
