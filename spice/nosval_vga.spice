@@ -4,7 +4,7 @@
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode for isrc_vga, long for match
 XMS pd ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 ua into pfet diode
 XMD pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ pfet reference diode
-XMT tail pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 8 ua tail, 8x the diode
+XMT tail pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 16 ua tail, 16x the diode: the pair runs at twice the quad current
 XMQ qb pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 ua level shift into r_q
 XMFA na ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 ua follower sink
 XMFR nr ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 ua follower plus 1 ua from r_q
@@ -26,10 +26,16 @@ XR_21 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
 XR_22 r2_2 qb vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
 
 * signal pair
-XR_s1 tail s1 vss sky130_fd_pr__res_high_po w=1 l=30  $ 10k degeneration
-XR_s2 tail s2 vss sky130_fd_pr__res_high_po w=1 l=30  $ 10k degeneration
+XR_s1 tail s1 vss sky130_fd_pr__res_high_po w=1 l=47  $ 15.7k degeneration, keeps the gain of the 8 ua pair
+XR_s2 tail s2 vss sky130_fd_pr__res_high_po w=1 l=47  $ 15.7k degeneration, keeps the gain of the 8 ua pair
 XP1 x1 inp s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ pair: 250 um2 for offset, weak inversion for gm
 XP2 x2 inn s2 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ pair: 250 um2 for offset, weak inversion for gm
+
+* bleeders
+* Each takes 4 ua of the pair's 8 ua before the quad, so the signal current is a
+* smaller part of the pair current (less distortion) while the loads keep 0.6 v.
+XK1 x1 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 ua, 4x the diode; 128 um2 keeps its offset below the pair's
+XK2 x2 ibias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 4 ua, 4x the diode; 128 um2 keeps its offset below the pair's
 
 * quad with floor
 * Each side steers into A (positive), B (negative) and C (positive, 1.2x B). B and C share
