@@ -4,7 +4,9 @@ Design review
 The architecture was reviewed before design against the specification alone. Each finding below came
 with a failing case, was fixed in the architecture, and is covered by the bench or run named in the last
 column. A second reading of the architecture and the specification added findings 9 and 10, and the
-first transistor runs added finding 11. No limit of the specification was eased.
+first transistor runs added finding 11. A review of the detector's headroom and of the drawn core,
+made on the plan, the circuits and their first results, added findings 12 to 16. No limit of the
+specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -33,11 +35,13 @@ first transistor runs added finding 11. No limit of the specification was eased.
    * - 3
      - Release with every tolerance stacked spans 17 to 127 ms against the 20 to 100 ms window.
      - serious
-     - The release sink is 200 pA within 10 % from a cascoded 1:50 and 1:100 mirror whose drain tracks
-       its reference. The slope g is centred at 3.7 /V within 30 %, and the H leakage is held under
-       30 pA at 70 C.
-     - release row of the model (not built yet, listed in signoff/pending); main bench prints the
-       release on transistors at typical
+     - The release sink is a cascoded 1:60 and 1:100 mirror whose drain tracks its reference, each
+       ratio drawn as unit devices in series against unit devices in parallel, so its spread from
+       mismatch is 2 % (sigma over mean). The slope g is centred at 3.7 /V within 30 %, and the H
+       leakage is held under 30 pA at 70 C.
+     - irel bench with 8 seeds at every corner (row release_sink_spread); release row of the model
+       (not built yet, listed in signoff/pending); main bench release at the four corner and
+       temperature ends, recorded in the design notes
    * - 4
      - At 100 mV input at the slow corner the loop gain is 4.2 to 6 with A = 30, and the compression
        reaches 1.2 dB.
@@ -95,7 +99,54 @@ first transistor runs added finding 11. No limit of the specification was eased.
        conduct 110 nA closed. A diode with a 0.2 V drop leaks about as much as the 200 pA sink when it
        is reversed, and a short one leaks 1.4 nA at ff and 70 C.
      - serious
-     - None yet. The diode is 2 by 2 um so that its reverse current stays near 14 pA at ff and 70 C,
-       and the stability row is listed as unmet at tt and slow. A pass device that turns fully off
-       needs a change of the detector.
-     - stab bench (detector_110na) at every corner; trimcheck and regulate benches at fast
+     - The diode stays 2 by 2 um so that its reverse current stays near 14 pA at ff and 70 C. On an
+       attack the op-amp saturates at its upper rail and charges H as an open-loop follower, which has
+       no margin to lose. The stab bench sweeps the conduction from 200 pA to 110 nA at codes 1000
+       and 1111, judges every case with a crossover, and accepts a case without one only where the
+       op-amp output is shown within 50 mV of VDD. The largest closed current at code 1111 is the
+       project's row detector_closed_na, at least 10 nA.
+     - stab bench at every corner (rows stability and detector_closed_na)
+   * - 12
+     - A sweep that stops where the detector op-amp output is 0.1 V below VDD ends near 12 nA at slow,
+       yet the output stage keeps gain to about 20 mV from VDD (near 28 nA). Most of the attack
+       conduction would then be closed-loop and unjudged, and a later loss of headroom would shrink
+       the sweep and pass.
+     - serious
+     - The sweep runs at 200 pA, 1, 3, 10, 30, 60 and 110 nA at every corner. A case without a
+       crossover passes only with the op-amp output printed at its rail, and any other fails the
+       bench.
+     - stab bench at every corner
+   * - 13
+     - At slow with code 1111 (VTGT 1.183 V) H sits near 1.18 V and the crest current is about 4 nA,
+       so the op-amp output is 70 to 110 mV from VDD in normal regulation, while a bench held at code
+       1000 reports a wider range.
+     - serious
+     - The detector cases also run at code 1111. The operating point is solved with the reset
+       released and the flops' storage nodes pulled to 1111, and the bench prints the four trim
+       outputs of every case and fails on another code. Row detector_closed_na at every corner.
+     - stab bench at codes 1000 and 1111; trimrange at slow with 8 seeds includes code 1111
+   * - 14
+     - The converters' op-amp carries six ideal wire-load capacitors. Kept inside a drawn block they
+       fail LVS, and stripped from the shared cell they leave the schematic VCM buffer without wire
+       loads.
+     - minor
+     - The op-amp's devices sit in nosval_opamp_p_core, which brings out the nets that carry wire
+       estimates. The drawn converters use the core, and nosval_opamp_p wraps it with the estimates
+       for the VCM buffer.
+     - LVS of nosval_s2d and nosval_d2s; stab bench (VCM buffer) at every corner
+   * - 15
+     - In the S2D the first op-amp's output carries two resistor terminals, so "the feedback resistor
+       on the output net" is not unique. The D2S row named 5 pF only. Once the converters are listed
+       cells, the whole-circuit stab bench silently covers 4 of 7 op-amps.
+     - minor
+     - The converter benches follow the resistor string from the op-amp output to the far-end net
+       (sum1, sum2, neg) and fail unless exactly one resistor leads there. The D2S bench runs VOUT at
+       0 and 5 pF. The stab bench prints the op-amps that it covers and fails on any other set.
+     - s2dstab and d2sstab (rows s2d_stability and d2s_stability); stab bench
+   * - 16
+     - A ratio of gain magnitudes passes a VGA gain that crosses zero inside the sweep, which is the
+       sign flip that would latch the loop at full gain.
+     - minor
+     - The vga_span figure is the ratio of signed gains and is 0 if any gain of the sweep is at or
+       below zero. The absolute gains stay judged on the whole path.
+     - vgaspan (row vga_span); vga bench (rows gain_low, gain_high, gain_rail)
