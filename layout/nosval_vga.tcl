@@ -1,7 +1,7 @@
 # sizes that may change for distortion (um)
 set tail_w 8
-set tail_nf 4
-set degen_l 30
+set tail_nf 8
+set degen_l 47
 set load_l 38.37
 set load_nx 12
 
@@ -165,7 +165,8 @@ proc draw_nosval_vga {} {
     set v_nr 77.0
     set v_na 78.2
     set hl $unit_l
-    set y0 [expr {$hl + 5.2}]
+    set yk [expr {$hl + 7}]
+    set y0 [expr {$yk + 2.15}]
     set y5 [expr {$y0 + 5}]
     set t4 [expr {$y0 + 19}]
     set y3 [expr {$y0 + 26}]
@@ -278,6 +279,30 @@ proc draw_nosval_vga {} {
     hwire $lv5 75.4 $c_vss
     via $c_vss $lv5
 
+    # bleeders under the tap row, abba
+    set x [expr {$xrow + 0.5}]
+    foreach name {XK1a XK2a XK2b XK1b} {
+        set bw [width nfet 8 2]
+        mos $name sky130_fd_pr__nfet_01v8 4 8 2 [expr {$x + $bw / 2}] $yk
+        set x [expr {$x + $bw + 0.5}]
+    }
+    set k1 [expr {$yk + 0.5}]
+    set k2 [expr {$yk - 0.5}]
+    set kv [expr {$yk - 1.5}]
+    foreach name {XK1a XK2a XK2b XK1b} {tap_sd $name $kv 0 2}
+    tap_sd XK1a $k1 1
+    tap_sd XK1b $k1 1
+    tap_sd XK2a $k2 1
+    tap_sd XK2b $k2 1
+    hwire $kv [strip XK1a 0] 75.4
+    via 75.4 $kv
+    hwire $k1 [strip XK1a 1] $c_x1
+    via $c_x1 $k1
+    hwire $k2 [strip XK2a 1] $c_x2
+    via $c_x2 $k2
+    set kbar [gatebar XK1a [expr {$xl1 - 0.15}] [expr {[strip XK1b 2] - 0.185}]]
+    vwire $xl1 [expr {$kbar - 0.2}] $t3
+
     # pfet row: reference diode, level shift, tail
     set x [expr {$xrow + 1.0}]
     foreach {name w nf} [list XMD 4 1 XMQ 4 1 XMT $tail_w $tail_nf] {
@@ -328,7 +353,9 @@ proc draw_nosval_vga {} {
     dummy DP0 $tl
     dummy DP1 $tr
     set ytap3 [expr {$y0 + 20.05}]
-    taprow n [expr {$tl - 0.205}] [expr {$tr + 0.205}] $ytap3
+    set ntap_end [expr {max($tr + 0.205, $xmt_end - 0.2)}]
+    taprow n [expr {$tl - 0.205}] $ntap_end $ytap3
+    rect nwell $xrow [expr {$t4 - 8.5}] [expr {$ntap_end + 0.2}] [expr {$ytap3 + 0.5}]
     vwire $tl $ytap3 [expr {$y3 - 4}]
     vwire $tr $ytap3 [expr {$y3 - 4}]
     rect nwell $xrow [expr {$t4 - 8.5}] [expr {$pair_end + 0.71}] [expr {$y3 + 5.5}]
@@ -442,8 +469,8 @@ proc draw_nosval_vga {} {
     }
     vwire $xl0 $px1 [expr {$y1 - 3}]
     vwire $xl1 $px2 [expr {$y2 - 3}]
-    vwire $c_x1 $px1 [expr {$y2 - 3}]
-    vwire $c_x2 $px2 [expr {$y1 - 3}]
+    vwire $c_x1 $k1 [expr {$y2 - 3}]
+    vwire $c_x2 $k2 [expr {$y1 - 3}]
     vwire $c_qb $lv3 [expr {$y1 + 7.2}]
     via $c_qb $lv3
     vwire $c_tap $lv2 [expr {$y1 + 8.2}]
