@@ -144,6 +144,15 @@ proc head {name side end} {
     return [list [expr {($hx1 + $hx2) / 2}] [expr {($hy1 + $hy2) / 2}]]
 }
 
+# single strip as tall as a snake of length l, heads shorted, returns its centre x
+proc resdummy {name gen w l x y} {
+    global resbox
+    res $name $gen $w [expr {$l - 4.32}] 1 $x $y
+    lassign $resbox($name) x1 y1 x2 y2
+    rect metal1 $x1 [expr {$y1 + 0.055}] $x2 [expr {$y2 - 0.055}]
+    expr {($x1 + $x2) / 2}
+}
+
 proc instance_type {name} {
     select cell $name
     set t [instance list celldef]
@@ -217,6 +226,14 @@ proc draw_nosval_vga {} {
     via $x_nr $lv4
     hwire $lv4 $x_nr $v_nr
 
+    # ladder end dummies, up to vss on lv5
+    set dl0 [resdummy DL0 sky130_fd_pr__res_high_po_0p35 0.35 $rq_l [expr {$xrow - 0.83}] [expr {$hl - $rq_l}]]
+    set dl1 [resdummy DL1 sky130_fd_pr__res_high_po_0p35 0.35 $unit_l [expr {[lindex $resbox(XR_10) 2] + 0.48}] 0]
+    foreach xd [list $dl0 $dl1] {
+        vwire $xd [expr {$hl - 1}] $lv5
+        via $xd $lv5
+    }
+
     # nfet row: bias mirror and control followers
     set x [expr {$xrow + 0.5}]
     foreach {name type w l nf} {
@@ -276,7 +293,7 @@ proc draw_nosval_vga {} {
     vwire $xg $ytap $t1
     vwire 75.4 $lv5 $ytap
     via 75.4 $lv5
-    hwire $lv5 75.4 $c_vss
+    hwire $lv5 $dl0 $dl1
     via $c_vss $lv5
 
     # bleeders under the tap row, abba
@@ -498,10 +515,18 @@ proc draw_nosval_vga {} {
     via $c_outn $yn
     vwire $c_outn $yn [expr {$y1 + 3}]
     set xv [expr {([lindex $hv1 0] + [lindex $hv2 0]) / 2}]
-    hwire $yv $c_vss $xv
-    via $xv $yv
     via $c_vss $yv
     vwire $c_vss $lv5 $yv
+
+    # load end dummies on the vss track
+    set dr0 [resdummy DR0 sky130_fd_pr__res_high_po_0p69 1 $load_l [expr {119 - 1.48}] $yload]
+    set dr1 [resdummy DR1 sky130_fd_pr__res_high_po_0p69 1 $load_l [expr {119 + 2 * $lw + 1.88}] $yload]
+    hwire $yv $c_vss $dr1
+    foreach x [list $xv $dr0 $dr1] {via $x $yv}
+
+    # substrate tap between degeneration and loads
+    tapcol p 116.1 $ydeg [lindex $resbox(XR_s1) 3]
+    via 116.1 $yv
 
     # ports
     foreach {name layer x y} [list \
