@@ -1,7 +1,7 @@
 # sizes that may change for distortion (um)
 set tail_w 8
 set tail_nf 8
-set degen_l 47
+set degen_l 50
 set load_l 38.37
 set load_nx 12
 

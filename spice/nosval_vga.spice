@@ -26,8 +26,8 @@ XR_21 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
 XR_22 r2_2 qb vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
 
 * signal pair
-XR_s1 tail s1 vss sky130_fd_pr__res_high_po w=1 l=47  $ 15.7k degeneration, keeps the gain of the 8 ua pair
-XR_s2 tail s2 vss sky130_fd_pr__res_high_po w=1 l=47  $ 15.7k degeneration, keeps the gain of the 8 ua pair
+XR_s1 tail s1 vss sky130_fd_pr__res_high_po w=1 l=50  $ 16.7k degeneration, keeps the gain of the 8 ua pair
+XR_s2 tail s2 vss sky130_fd_pr__res_high_po w=1 l=50  $ 16.7k degeneration, keeps the gain of the 8 ua pair
 XP1 x1 inp s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ pair: 250 um2 for offset, weak inversion for gm
 XP2 x2 inn s2 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ pair: 250 um2 for offset, weak inversion for gm
 
