@@ -110,3 +110,54 @@ end of its 4 ms hold. The first code starts from the preset hold state, so it se
 away than the codes after it. The trimstep and trimrange benches now hold their first code for 10 ms,
 and the search's single-code runs take the settled peak from the last 3 cycles of 12 ms. Trimstep then
 read 1.84 % at tt.
+
+Release sink spread from mismatch
+---------------------------------
+
+The irel bench (tt, 8 mismatch seeds, schematic) read 160 to 244 pA out of the hold node, 11 % sigma
+over mean. The sink's output device was a single 0.5 by 4 um nfet in weak inversion, and the 1:50
+stage above it ended in one 1 by 20 um pfet, so both ratios rested on one small device. Each ratio is
+now drawn from unit devices: the 1:100 sink as ten 5 by 4 um units in series against ten in parallel,
+and the source stage as two 1 by 20 um units in series against 30 in parallel (1:60). The same bench
+reads 2.3 % at tt and 2.0 % at slow and fast. The ratio of the source stage was moved from 1:50 to
+1:60 to centre the release, because the series sink gives about 15 % more current than the short
+device did.
+
+VGA distortion at the input pair
+--------------------------------
+
+The thd bench read 1.56 % at tt with the loop closed, and the same with VC fixed, so the distortion
+came from the signal path and not from the ripple on VC. The VGA pair sees 125 mV peak differential at
+250 mV input, and its signal current reached 0.8 of the 8 uA tail. With the loads held at 0.6 V that
+ratio is the path gain times the input over 1.2 V, whatever the tail or the degeneration, so two
+attempts that kept the loads at 0.6 V did not help: a 12 uA tail with 100 kohm loads read 0.84 % but
+lost a fifth of the gain (gain_max 4.84 at tt), and more degeneration with 188 kohm loads read 1.89 %,
+because the quad then runs short of drain headroom. The pair now runs at 16 uA, and two 4 uA nfet
+bleeders take half of each side's current before the quad, so the loads still carry 4 uA. With
+16.7 kohm degeneration the signal current is 0.4 of the tail and the thd bench reads 0.35 % at tt
+(drawn core extracted). The supply current rises by about 8 uA.
+
+Gain span at low resistors after the VGA change
+-----------------------------------------------
+
+With 15.7 kohm degeneration the vga bench read gain_min 1.240 at ss with low resistors, 1.89 V and
+70 C, against 1.19 before the change and a limit of 1.25. The degeneration now sets most of the pair's
+transconductance, so the gain follows the resistor corner more than before. At 16.7 kohm the same
+crossing reads 1.192, and gain_max at ff, 1.71 V and 70 C reads 5.34 (5.19 before).
+
+Stab bench at code 1111
+-----------------------
+
+The first stab bench at code 1111 released the reset and set the flops' storage nodes with .nodeset,
+yet every case read code 0000. The operating point of the whole macro needs gmin stepping, which
+drops the nodesets, and the released flops settle to zero under the large conductances of its first
+steps. The code 1111 cases now run in a deck of their own on a copy of the register whose storage
+nodes are pulled to 1111 through 10 kohm. The resistors carry no current once the nodes sit at the
+rails, and the bench prints the four trim outputs of every case and fails on any other code.
+
+Layout drawn over its last save
+-------------------------------
+
+Rebuilding a block drew it on top of the previous run's .mag file in build/layout, because
+load BLOCK -force read the saved cell. The resistors were rotated a second time and LVS reported
+false shorts. The entry script now deletes the saved cell before it draws.
