@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := nosval_vga nosval_divider nosval_s2d nosval_d2s
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist sim trim trim-check test test-tcl signoff model layout lvs pex datasheet clean
+.PHONY: all netlist sim trim trim-check test test-tcl signoff model layout lvs pex crossings datasheet clean
 
 all: netlist
 
@@ -51,6 +51,16 @@ lvs: layout
 
 pex: layout netlist
 	signoff sim signoff/nosval.toml regulate --corner tt
+
+CROSSINGS := slow_cold fast_low_vdd ss_low_rc ff_high_rc
+
+crossings: layout netlist
+	$(MAKE) -j4 $(CROSSINGS:%=build/crossings/%.log)
+
+build/crossings/%.log: scripts/crossings.tcl FORCE
+	tclsh scripts/crossings.tcl $*
+
+FORCE:
 
 model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1

@@ -161,3 +161,108 @@ Layout drawn over its last save
 Rebuilding a block drew it on top of the previous run's .mag file in build/layout, because
 load BLOCK -force read the saved cell. The resistors were rotated a second time and LVS reported
 false shorts. The entry script now deletes the saved cell before it draws.
+
+Release at the corner and temperature ends
+------------------------------------------
+
+The release sink's ratios were set so that the release sits well inside the 20 to 100 ms window at
+every corner. Before the change the main bench read 23.8 ms at fast and 0 C, under 4 ms from the
+minimum. The main bench on transistors, with the drawn core extracted, now reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0 C
+     - 70 C
+     - Command
+   * - fast (ff, 1.89 V, low R and C)
+     - 37.8 ms
+     - 36.8 ms
+     - ``signoff sim signoff/nosval.toml main --corner fast --at temp=0,70``
+   * - slow (ss, 1.71 V, high R and C)
+     - 45.8 ms
+     - 48.8 ms
+     - ``signoff sim signoff/nosval.toml main --corner slow --at temp=0,70``
+
+The release is read from per-cycle peaks, so it resolves 1 ms. The spread over corners shrank with
+the new sink (23.8 to 53.8 ms before), because the short output device carried most of the corner
+and temperature dependence of the current.
+
+Corner crossings
+----------------
+
+Each block's shortest bench was run once at the crossings that the supply, temperature and process
+ranges allow, with ``make crossings`` (scripts/crossings.tcl, one folder build/crossings for the four
+crossings). The drawn blocks are simulated from their extraction and the rest from the schematic.
+Every figure met its row, so no crossing became a row of its own. The margins of the gain span are
+the closest: gain_low 1.19 against 1.25 at ss with low resistors, and gain_high 5.34 against 5 at ff
+and 1.71 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - slow and cold (ss, 1.71 V, 0 C, high R and C)
+     - fast and hot at low supply (ff, 1.71 V, 70 C, low R and C)
+     - ss with low R and C (1.89 V, 70 C)
+     - ff with high R and C (1.71 V, 0 C)
+   * - stability (stab), deg
+     - 66.75
+     - 62.44
+     - 63.53
+     - 65.30
+   * - detector_closed_na (stab), nA
+     - 10
+     - 60
+     - 110
+     - 30
+   * - s2d_stability (s2dstab), deg
+     - 86.43
+     - 84.24
+     - 85.51
+     - 85.55
+   * - d2s_stability (d2sstab), deg
+     - 64.93
+     - 66.49
+     - 67.79
+     - 63.89
+   * - divider_step (dividerstep), %
+     - 1.764
+     - 1.764
+     - 1.764
+     - 1.764
+   * - gain_low (vga)
+     - 1.077
+     - 1.014
+     - 1.192
+     - 0.986
+   * - gain_high (vga)
+     - 6.27
+     - 5.34
+     - 5.75
+     - 5.72
+   * - gain_rail (vga)
+     - 1.076
+     - 0.996
+     - 1.185
+     - 0.984
+   * - vga_span (vgaspan)
+     - 5.84
+     - 5.67
+     - 5.44
+     - 5.84
+   * - release_sink_spread (irel, 8 seeds)
+     - 0.020
+     - 0.019
+     - 0.016
+     - 0.020
+   * - regulation (regulate), %
+     - 1.66
+     - 1.57
+     - 1.64
+     - 1.58
+
+At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
+at the row's limit. At that corner the op-amp output already sits 70 to 110 mV from VDD in
+regulation at code 1111, and the next point of the sweep is 30 nA.
