@@ -264,5 +264,5 @@ and 1.71 V.
      - 1.58
 
 At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
-at the row's limit. At that corner the op-amp output already sits 70 to 110 mV from VDD in
-regulation at code 1111, and the next point of the sweep is 30 nA.
+at the row's limit. The stab log of that run shows the op-amp output at 1.554 V for 1 nA, 1.596 V for
+3 nA and 1.657 V for 10 nA, and at 1.708 V (2 mV from VDD) from 30 nA up.
