@@ -266,3 +266,14 @@ and 1.71 V.
 At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
 at the row's limit. The stab log of that run shows the op-amp output at 1.554 V for 1 nA, 1.596 V for
 3 nA and 1.657 V for 10 nA, and at 1.708 V (2 mV from VDD) from 30 nA up.
+
+Trim register missing its load edge in make trim
+------------------------------------------------
+
+After the drawn core and the new sink, `make trim CORNER=ss SEED=3` read 462.9 mV at code 0111 and
+507.6 mV at code 1000, a step of five codes. Saving the register's outputs showed that the flops had
+not taken TRIM_D on the TRIM_LD edge (0111 was held as 0000 without mismatch), while the same deck
+with the register alone loaded correctly. The tester's decks ran at ngspice's default relative
+tolerance, and the flops' internal nodes were not resolved at the clock edge in the larger circuit.
+The decks of make trim and make trim-check now use the sign-off benches' reltol of 1e-4, and the
+same command finds code 0111 (1.51 % before trim, 0.27 % after).

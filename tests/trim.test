@@ -201,8 +201,8 @@ test deck-corner-models {slow corner: ss devices, high resistance and capacitanc
     list [regexp {parameters_fet_ss\.spice} $header] [regexp {parameters_res_high\.spice} $header] \
         [regexp {parameters_cap_high\.spice} $header] [regexp {res_high__cap_high\.spice} $header] \
         [regexp {mc_mm_switch=1} $header] [regexp {\.option seed=3} $header] \
-        [regexp {\.temp 0\n} $header] [regexp {vdd=1.71 } $header]
-} -result {1 1 1 1 1 1 1 1}
+        [regexp {\.temp 0\n} $header] [regexp {vdd=1.71 } $header] [regexp {\.option reltol=1e-4} $header]
+} -result {1 1 1 1 1 1 1 1 1}
 
 test deck-no-mismatch {no seed, no mismatch} -body {
     set header [trim::model_header ff]

@@ -286,6 +286,9 @@ proc trim::model_header {corner {seed ""} {kit_name ""}} {
     if {$seed ne ""} {
         lappend lines ".option seed=$seed"
     }
+
+    # the sign-off benches' tolerance: at the default the register's flops can miss a load edge
+    lappend lines ".option reltol=1e-4"
     lappend lines ".temp $temp" ".param vdd=$vdd vref=1.2"
     return [join $lines \n]
 }
