@@ -212,7 +212,10 @@ ngspice job, and CI ran up to 8 at once on the 8 cores. `make test` took 1426 s 
 | noise | 3 | 29 |
 | irel | 24 | 12 |
 
-MAIN_RATE
+The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 420 s of CPU time in
+the CI run, which is 25.7 ms per CPU-minute against the plan's 30 (325 s and 33 ms per CPU-minute on
+the schematic before the core was drawn). Run alone outside CI (`make sim`, with three other jobs on
+the machine) it took 465 s of user time. The shortfall is listed in signoff/pending.
 
 ## Documents
 
