@@ -6,9 +6,9 @@ XMT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 W=3 L=4 nf=1 ad=0.87 as=0.87 pd=6
 XMP out ibias vdd vdd sky130_fd_pr__pfet_01v8 W=14 L=4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ output source at 14/4 of the reference
 
 * boost sources, self-cascoded
-XMX1A x1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ boost source at 6/4 of the reference, long bottom device
+XMX1A x1 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=12 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ boost source at 6/4 of the reference; L=12 for match, its mismatch dominates the offset
 XMX1B d1 ibias x1 vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ short top device of the self-cascode, low headroom
-XMX2A x2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=6 L=4 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ boost source at 6/4 of the reference, long bottom device
+XMX2A x2 ibias vdd vdd sky130_fd_pr__pfet_01v8 W=18 L=12 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ boost source at 6/4 of the reference; L=12 for match, its mismatch dominates the offset
 XMX2B o1 ibias x2 vdd sky130_fd_pr__pfet_01v8 W=24 L=0.5 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58  $ short top device of the self-cascode, low headroom
 
 * input pair, folded into the load midpoints
