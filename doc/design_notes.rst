@@ -277,3 +277,25 @@ with the register alone loaded correctly. The tester's decks ran at ngspice's de
 tolerance, and the flops' internal nodes were not resolved at the clock edge in the larger circuit.
 The decks of make trim and make trim-check now use the sign-off benches' reltol of 1e-4, and the
 same command finds code 0111 (1.51 % before trim, 0.27 % after).
+
+Converter offset at full gain
+-----------------------------
+
+With the drawn core and the new sink in place, the comp bench with 8 seeds read 4.79 dB at tt and
+5.45 dB at fast (compression_mismatch): on the 100 mV plateau samples 1 to 3 reached only 298 to
+440 mV. The sink's added unit devices renumber every mismatch draw, so these seeds met the row
+before only by their draws. With VC forced on sample 3, the path's offset referred to VIN was 53 to
+57 mV at every VC from 0.4 to 1.8 V, and 50 mV of it came from the S2D. Its inverting stage gains the
+signal by 0.25 but its op-amp's offset by 1.25, and the unity inverter doubles its own, so the S2D
+multiplies the first op-amp's offset by five and the second's by four at the input. The regulated
+positive peak is the gain times the input peak less that offset, so at 100 mV the loop needed a gain
+of 10.7 against 7.15 at the rail, and VC crept up by release.
+
+A unity buffer of the PMOS op-amp read 4.28 mV sigma over 16 seeds. Enlarging one device pair at a
+time with the same W/L (the draws stay the same) gave 2.31 mV for the boost sources at four times the
+area, and 4.16 to 4.31 mV for the input pair, the load bottoms and the cascodes. The boost sources
+carry four times the pair's current, so their mismatch, divided by the pair's small
+transconductance, set the offset. They are now 18 by 12 um (nine times the area, 1.84 mV sigma), and
+the comp bench with the converters on the schematic reads at most 0.27 dB at tt and 0.29 dB at fast
+over the same 8 seeds. An S2D that attenuates after its op-amps, not before, would lower the offset
+further but changes the converters' ratios and layout.
