@@ -97,20 +97,6 @@ proc convstab::probe {text cell loops} {
     return [join $body \n]
 }
 
-proc convstab::margin {folder name} {
-    lassign [measure::read_wrdata [file join $folder ${name}_v.txt] 1 1] frequencies vx
-    lassign [measure::read_wrdata [file join $folder ${name}_i.txt] 1 1] check currents
-    if {[llength $check] != [llength $frequencies]} {
-        error "$name: the two runs differ in length"
-    }
-    set samples {}
-    foreach frequency $frequencies x $vx current $currents {
-        set y [list [expr {[lindex $x 0] + 1.0}] [lindex $x 1]]
-        lappend samples [list $frequency {*}[measure::tian $x $y $current]]
-    }
-    return [measure::phase_margin $samples]
-}
-
 # kit mirrors from one 1 uA reference: nfet sinks on the named nodes
 proc convstab::bias {sinks} {
     set lines {
@@ -224,7 +210,7 @@ proc convstab::run {block} {
     set unmeasured {}
     foreach case $cases {
         set name [lindex $case 0]
-        if {[catch {margin $folder $name} result]} {
+        if {[catch {measure::probe_margin $folder $name} result]} {
             lappend unmeasured "$name: $result"
             continue
         }

@@ -172,21 +172,6 @@ proc stab::control {name path instance net settings} {
     return $lines
 }
 
-proc stab::margin {folder name} {
-    lassign [measure::read_wrdata [file join $folder ${name}_v.txt] 1 1] frequencies vx
-    lassign [measure::read_wrdata [file join $folder ${name}_i.txt] 1 1] check currents
-    if {[llength $check] != [llength $frequencies]} {
-        error "$name: the two runs differ in length"
-    }
-    set samples {}
-    foreach frequency $frequencies x $vx current $currents {
-        set y [list [expr {[lindex $x 0] + 1.0}] [lindex $x 1]]
-        set loop [measure::tian $x $y $current]
-        lappend samples [list $frequency {*}$loop]
-    }
-    return [measure::phase_margin $samples]
-}
-
 proc stab::run {} {
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
@@ -259,7 +244,7 @@ proc stab::run {} {
     set results {}
     foreach case $cases {
         set name [lindex $case 0]
-        if {[catch {margin $folder $name} result]} {
+        if {[catch {measure::probe_margin $folder $name} result]} {
             dict set results $name [list error $result]
         } else {
             dict set results $name [list margin {*}$result]

@@ -282,3 +282,20 @@ proc measure::phase_margin {samples} {
     }
     error "loop gain never falls to one"
 }
+
+# phase margin of a loop probed by Tian's method: NAME_v.txt holds the probe
+# node's voltage with the voltage source driven, NAME_i.txt the source's
+# current with the current source driven
+proc measure::probe_margin {folder name} {
+    lassign [read_wrdata [file join $folder ${name}_v.txt] 1 1] frequencies vx
+    lassign [read_wrdata [file join $folder ${name}_i.txt] 1 1] check currents
+    if {[llength $check] != [llength $frequencies]} {
+        error "$name: the two runs differ in length"
+    }
+    set samples {}
+    foreach frequency $frequencies x $vx current $currents {
+        set y [list [expr {[lindex $x 0] + 1.0}] [lindex $x 1]]
+        lappend samples [list $frequency {*}[tian $x $y $current]]
+    }
+    return [phase_margin $samples]
+}

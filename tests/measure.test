@@ -143,6 +143,25 @@ test tian-two-pole {Tian's probe matches the return ratio of a loaded loop} -bod
     list [expr {$worst < 1e-4}] [expr {abs($probed - $expected) < 0.05}] [expr {$expected > 10 && $expected < 20}]
 } -result {1 1 1}
 
+test probe-margin {the probe's two captures give the margin of the known return ratio} -body {
+    set folder [makeDirectory probe_run]
+    file copy -force [file join $cases tian_two_pole.sp] $folder
+    exec sh -c "cd $folder && ngspice -b tian_two_pole.sp" > [file join $folder log.txt] 2>@1
+    file rename [file join $folder tian_voltage.txt] [file join $folder loop_v.txt]
+    file rename [file join $folder tian_current.txt] [file join $folder loop_i.txt]
+    lassign [measure::read_wrdata [file join $folder tian_reference.txt] 1 1] frequencies reference
+    set exact {}
+    foreach f $frequencies r $reference {
+        lappend exact [list $f {*}$r]
+    }
+    set expected [lindex [measure::phase_margin $exact] 0]
+    set probed [lindex [measure::probe_margin $folder loop] 0]
+    file delete [file join $folder loop_i.txt]
+    set missing [catch {measure::probe_margin $folder loop}]
+    removeDirectory probe_run
+    list [expr {abs($probed - $expected) < 0.05}] $missing
+} -result {1 1}
+
 test noise-total-unit {onoise_total is the rms voltage, as the noise bench reads it} -body {
     set folder [makeDirectory noise_run]
     file copy -force [file join $cases noise_resistor.sp] $folder
