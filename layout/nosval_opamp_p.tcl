@@ -239,22 +239,55 @@ proc draw::opamp {tag ox oy} {
     via2 [dict get $column inp] $y
     dict set lows inp $y
 
+    # boost sources, two rows crossed under the miller capacitor
+    # Only metal1 and metal2 run under the capacitor, and metal3 keeps 1.34 um
+    # from it (capm.11), so the x2 riser is placed over the dummy at the pair end.
+    set boost_x [expr {$ox + 67.9}]
+    set low_yb [expr {$oy + 10.4}]
+    set high_yb [expr {$oy + 21.0}]
+    lassign [row $boost_x $low_yb 0 [list \
+        [list ${tag}_mxa_low pfet_01v8 9 12 2 {x1 vdd x2}]]] -> low
+    lassign [row $boost_x $high_yb 0 [list \
+        [list ${tag}_mxa_high pfet_01v8 9 12 2 {x2 vdd x1}]]] -> boost
+    set x1_y [expr {$oy + 26.4}]
+    set x2_y [expr {$oy + 28.8}]
+    set riser_x [expr {$ox + 67.0}]
+    set x2_x [expr {$ox + 65.5}]
+    set y [expr {$low_yb + 7.6}]
+    track $y [dict get $low x1] $riser_x
+    rect metal2 [expr {$riser_x - 0.16}] [expr {$y - 0.16}] [expr {$riser_x + 0.16}] [expr {$x1_y + 0.16}]
+    set y [expr {$low_yb + 6.6}]
+    track $y [dict get $low x2] $x2_x
+    via2 $x2_x $y
+    column $x2_x $y $x2_y
+    via2 $x2_x $x2_y
+    set vdd_x [lindex [dict get $low vdd] 0]
+    foreach y [list [expr {$low_yb + 8.6}] [expr {$high_yb + 0.6}] [expr {$high_yb + 8.6}] [expr {$oy + 32.3}]] {
+        via1 $vdd_x $y
+    }
+    rect metal2 [expr {$vdd_x - 0.16}] [expr {$low_yb + 8.44}] [expr {$vdd_x + 0.16}] [expr {$high_yb + 0.76}]
+    rect metal2 [expr {$vdd_x - 0.16}] [expr {$high_yb + 8.44}] [expr {$vdd_x + 0.16}] [expr {$oy + 32.46}]
+
+    # boost gates joined between the rows, out to the bias strip at the left
+    set gate_x [expr {$ox + 67.4}]
+    set y0 [expr {$low_yb + 9.205}]
+    set y1 [expr {$high_yb - 0.205}]
+    rect metal1 $gate_x $y0 [expr {$vdd_x + 12.125}] $y1
+    rect metal1 $gate_x $y0 [expr {$gate_x + 0.3}] [expr {$oy + 23.995}]
+
     # bias row, every gate on ibias
     set yb [expr {$oy + 24.2}]
     lassign [row $left $yb 0.3 [list \
         [list ${tag}_mb pfet_01v8 4 4 1 {vdd ibias}] \
         [list ${tag}_mt pfet_01v8 3 4 1 {vdd tail}] \
         [list ${tag}_mp pfet_01v8 7 4 2 {vdd out vdd}] \
-        [list ${tag}_mx1a pfet_01v8 6 4 1 {vdd x1}] \
         [list ${tag}_mx1b pfet_01v8 6 0.5 4 {x1 d1 x1 d1 x1}] \
-        [list ${tag}_mx2a pfet_01v8 6 4 1 {vdd x2}] \
         [list ${tag}_mx2b pfet_01v8 6 0.5 4 {x2 o1 x2 o1 x2}]]] bias stripes x
-    foreach {net level} {vdd 0.4 tail 1.0 ibias 1.6 x1 2.2 x2 2.2 out 2.8 d1 3.4 o1 4.0} {
+    foreach {net y} [list x1 $x1_y x2 $x2_y] {
+        track $y [concat [dict get $stripes $net] [dict get $boost $net]]
+    }
+    foreach {net level} {vdd 0.4 tail 1.0 ibias 1.6 out 2.8 d1 3.4 o1 4.0} {
         set y [expr {$yb + $level}]
-        if {$net in {x1 x2}} {
-            track $y [dict get $stripes $net]
-            continue
-        }
         set extra [dict get $column $net]
         if {$net eq "out"} {
             set stub_x [expr {$mim_x - 2.0}]
@@ -269,6 +302,7 @@ proc draw::opamp {tag ox oy} {
         dict set highs $net $y
     }
     set y [gate_strip [dict values $bias] [expr {[dict get $column ibias] - 0.16}]]
+    rect metal1 [dict get $column ibias] [expr {$y - 0.07}] [expr {$gate_x + 0.3}] [expr {$y + 0.16}]
     via1 [dict get $column ibias] $y
     via2 [dict get $column ibias] $y
     dict set lows ibias $y
