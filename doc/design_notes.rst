@@ -167,7 +167,7 @@ Release at the corner and temperature ends
 
 The release sink's ratios were set so that the release sits well inside the 20 to 100 ms window at
 every corner. Before the change the main bench read 23.8 ms at fast and 0 C, under 4 ms from the
-minimum. The main bench on transistors, with the drawn core extracted, now reads:
+minimum. The main bench on transistors, with the drawn core extracted, now reads (commit a63acb4):
 
 .. list-table::
    :header-rows: 1
@@ -193,8 +193,8 @@ Corner crossings
 ----------------
 
 Each block's shortest bench was run once at the crossings that the supply, temperature and process
-ranges allow, with ``make crossings`` (scripts/crossings.tcl, one folder build/crossings for the four
-crossings). The drawn blocks are simulated from their extraction and the rest from the schematic.
+ranges allow, with ``make crossings`` (scripts/crossings.tcl, results in build/crossings) on commit
+a63acb4. The drawn blocks are simulated from their extraction and the rest from the schematic.
 Every figure met its row, so no crossing became a row of its own. The margins of the gain span are
 the closest: gain_low 1.19 against 1.25 at ss with low resistors, and gain_high 5.34 against 5 at ff
 and 1.71 V.
@@ -218,15 +218,15 @@ and 1.71 V.
      - 110
      - 30
    * - s2d_stability (s2dstab), deg
-     - 86.43
-     - 84.24
-     - 85.51
-     - 85.55
+     - 86.72
+     - 84.69
+     - 85.94
+     - 86.00
    * - d2s_stability (d2sstab), deg
-     - 64.93
-     - 66.49
-     - 67.79
-     - 63.89
+     - 64.99
+     - 66.56
+     - 67.85
+     - 63.95
    * - divider_step (dividerstep), %
      - 1.764
      - 1.764
@@ -258,10 +258,10 @@ and 1.71 V.
      - 0.016
      - 0.020
    * - regulation (regulate), %
-     - 1.66
-     - 1.57
      - 1.64
-     - 1.58
+     - 1.54
+     - 1.62
+     - 1.57
 
 At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
 at the row's limit. The stab log of that run shows the op-amp output at 1.554 V for 1 nA, 1.596 V for
@@ -297,5 +297,5 @@ area, and 4.16 to 4.31 mV for the input pair, the load bottoms and the cascodes.
 carry four times the pair's current, so their mismatch, divided by the pair's small
 transconductance, set the offset. They are now 18 by 12 um (nine times the area, 1.84 mV sigma), and
 the comp bench with the converters on the schematic reads at most 0.27 dB at tt and 0.29 dB at fast
-over the same 8 seeds. An S2D that attenuates after its op-amps, not before, would lower the offset
+over the same 8 seeds, and 0.45 dB at tt with the drawn core extracted. An S2D that attenuates after its op-amps, not before, would lower the offset
 further but changes the converters' ratios and layout.
