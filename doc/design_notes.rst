@@ -299,3 +299,14 @@ transconductance, set the offset. They are now 18 by 12 um (nine times the area,
 the comp bench with the converters on the schematic reads at most 0.27 dB at tt and 0.29 dB at fast
 over the same 8 seeds, and 0.45 dB at tt with the drawn core extracted. An S2D that attenuates after its op-amps, not before, would lower the offset
 further but changes the converters' ratios and layout.
+
+Trim register flipping back to its reset code
+---------------------------------------------
+
+A CI run of the trimstep bench read 508.1 mV for its first code, 1111, which is the level of code
+1000, and so a largest step of 10.8 % at tt. Saving the register's outputs in the same deck with the
+sign-off start-up file showed code 1111 loaded at 60 us and all three reset flops falling back to 0
+at 340 us, with no edge on any input. Under the trapezoidal rule the flops' storage nodes rang at a
+long time step and the keepers settled the wrong way. The same deck held its codes with gear
+integration, and also with 20 ns load edges. The trim decks (trimstep, trimrange, trimcheck, make
+trim and make trim-check) now integrate with gear, and trimstep then read 1.85 % at tt.
