@@ -53,7 +53,7 @@ extraction.
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/nosval.toml` on commit eaff08a
+The figures below come from the CI run of `signoff run signoff/nosval.toml` on commit 1a471e4
 (2026-12-24) and are read from its build/signoff/nosval/spec/values.csv and bench logs. The level
 column says what was simulated: "extracted core" means that the VGA, the converters and the divider
 ran from their extracted layouts (capacitance only) and the other blocks from the schematic, with
@@ -62,26 +62,26 @@ mismatch give the worst of 8 fixed seeds at each corner. No figure comes from th
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 1.90 % | | | extracted core | met |
-| regulation | regulate | ≤ 10 % | 1.61 % | 1.66 % | 1.56 % | extracted core | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.30 % | 0.21 % | 0.49 % | extracted core | met |
-| trim_range | trimrange, 8 seeds | ≥ 0 % | 11.5 % | 11.6 % | 11.5 % | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 1.88 % | | | extracted core | met |
+| regulation | regulate | ≤ 10 % | 1.60 % | 1.64 % | 1.53 % | extracted core | met |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.31 % | 0.19 % | 0.51 % | extracted core | met |
+| trim_range | trimrange, 8 seeds | ≥ 0 % | 11.0 % | 11.0 % | 11.1 % | extracted core | met |
 | trim_step | trimstep | ≤ 2 % | 1.85 % | 1.94 % | 1.80 % | extracted core | met |
 | compression | comp | ≤ 1 dB | 0.23 dB | 0.20 dB | 0.20 dB | extracted core | met |
-| compression_mismatch (own row) | comp, 8 seeds | ≤ 1 dB | 4.79 dB | 4.41 dB | 5.45 dB | extracted core | missed, listed in signoff/pending |
+| compression_mismatch (own row) | comp, 8 seeds | ≤ 1 dB | 0.45 dB | 0.74 dB | 0.27 dB | extracted core | met |
 | attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
 | startup | startup | ≤ 20 ms | 1.73 ms | 2.73 ms | 1.73 ms | extracted core | met |
 | stability | stab | ≥ 55 deg | 65.2 deg | 66.8 deg | 62.4 deg | extracted core | met |
 | detector_closed_na (own row) | stab | ≥ 10 nA | 60 nA | 10 nA | 110 nA | extracted core | met |
 | release_sink_spread (own row) | irel, 8 seeds | σ/mean ≤ 0.03 | 0.018 | 0.020 | 0.017 | schematic | met |
-| supply_current | idd | ≤ 150 µA | 71.4 µA | | | extracted core | met |
+| supply_current | idd | ≤ 150 µA | 70.1 µA | | | extracted core | met |
 | gain_low | vga | ≤ 1.25 | 1.10 | 1.08 | 1.00 | extracted core | met |
 | gain_high | vga | ≥ 5 | 5.95 | 6.27 | 5.46 | extracted core | met |
 | gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.98 | extracted core | met |
-| loop_gain | loop | ≥ 6 | 35.7 | 45.0 | 28.1 | extracted core | met |
-| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 2.68 % | 2.62 % | 2.66 % | extracted core | met |
+| loop_gain | loop | ≥ 6 | 35.7 | 45.4 | 28.1 | extracted core | met |
+| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.23 % | 3.17 % | 3.20 % | extracted core | met |
 | thd (stretch) | thd | ≤ 1 % | 0.35 % | 0.29 % | 0.54 % | extracted core | met |
-| output_noise (stretch, no bound) | noise | none | 432 µV rms | 426 µV rms | 30.6 mV rms | extracted core | reported; the fast figure is from a failed operating point, see below |
+| output_noise (stretch, no bound) | noise | none | 378 µV rms | 378 µV rms | 32.5 mV rms | extracted core | reported; the fast figure is from a failed operating point, see below |
 | release | model | 20 to 100 ms | | | | | model not built |
 | amplitude_trimmed_mismatch, model_agreement | model | | | | | | model not built |
 | logic_bench, logic_reset, flow_* | trim register | | | | | | not built |
@@ -94,13 +94,18 @@ blocks, and every row met on the extraction.
 |---|---|---|---|---|---|---|
 | vga_span | nosval_vga | vgaspan | ≥ 4 | 5.93 | 5.84 | 6.59 |
 | divider_step | nosval_divider | dividerstep | ≤ 2 % | 1.764 % | 1.764 % | 1.764 % |
-| s2d_stability | nosval_s2d | s2dstab | ≥ 55 deg | 85.7 deg | 86.4 deg | 84.6 deg |
-| d2s_stability | nosval_d2s | d2sstab | ≥ 55 deg | 65.8 deg | 64.9 deg | 66.8 deg |
+| s2d_stability | nosval_s2d | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg |
+| d2s_stability | nosval_d2s | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg |
 
-The main bench (make sim) read 505.1 mV on the first 180 mV plateau, 509.5 mV at 300 mV and 505.1 mV
+The main bench (make sim) read 505.0 mV on the first 180 mV plateau, 509.4 mV at 300 mV and 505.0 mV
 after the return to 180 mV, with an attack of 1.73 ms and a release of 42.8 ms. Outside CI the same
 bench read a release of 37.8 and 36.8 ms at fast (0 and 70 C) and 45.8 and 48.8 ms at slow (0 and
-70 C), with the drawn core extracted. The release row itself is judged on the model once it exists.
+70 C), with the drawn core extracted (commit a63acb4). The release row itself is judged on the model
+once it exists.
+
+Outside CI, in a clone of 1a471e4, `make trim CORNER=ss SEED=3` found code 0111 (2.16 % at code 1000,
+0.38 % after trim), and `make trim-check CORNER=ss SEED=3` read at most 0.87 % over supply and
+temperature with that code. Both run on the schematic of every block.
 
 The stab bench sweeps the detector's conduction from 200 pA to 110 nA at codes 1000 and 1111 and
 prints every margin. A case without a crossover passes only with the op-amp output shown at its rail.
@@ -110,12 +115,9 @@ fast) and of the detector at 10 nA at slow (66.8 deg). The converters' op-amps a
 extraction in the core's configuration, so stab covers the VCM buffer, the detector, the hold buffer
 and the inverting stage, and fails on any other set.
 
-compression_mismatch, the project's own row with 8 seeds, is missed on samples 1 to 3 at every corner:
-on the 100 mV plateau VOUT sits about 0.2 V below VCM, and the positive peak reaches only 298 to
-440 mV. The offset grows with the gain, since the same seeds meet trim_range and untrimmed at 250 mV.
-Its cause is not found yet, and the row is listed in signoff/pending with what was tried. At fast the
-noise bench's operating point failed gmin and source stepping under the sparse solver that .noise needs,
-so its figure comes from the transient fallback and is listed as well.
+At fast the noise bench's operating point failed gmin and source stepping under the sparse solver that
+.noise needs, so its figure comes from the transient fallback and is listed in signoff/pending. The
+same circuit's plain operating point converges and regulates (VOUT 1.089 V against VTGT 1.085 V).
 
 ## Ports
 
@@ -192,30 +194,32 @@ on the wrong net, and LVS catches it.
 
 CPU time of each testbench in that CI run, summed over its runs (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from its files). Every run is one single-threaded
-ngspice job, and CI ran up to 8 at once on the 8 cores. `make test` took 1426 s of wall time.
+ngspice job. CI ran up to 8 at once on the 8 cores, and this run shared the machine with `make trim`
+and `make trim-check`, so its times are higher than with the machine to itself. `make test` took
+2078 s of wall time (1426 s in the CI run of eaff08a, which had the machine to itself).
 
 | Testbench | Runs | CPU seconds |
 |---|---|---|
-| comp | 27 | 3570 |
-| trimrange | 24 | 1746 |
-| trimcheck | 3 | 849 |
-| trimstep | 3 | 729 |
-| step | 3 | 486 |
-| stab | 3 | 465 |
-| main | 1 | 420 |
-| loop | 3 | 378 |
-| startup | 3 | 262 |
-| thd | 3 | 162 |
-| regulate | 3 | 125 |
-| vga | 3 | 39 |
-| idd | 1 | 35 |
-| noise | 3 | 29 |
-| irel | 24 | 12 |
+| comp | 27 | 5047 |
+| trimrange | 24 | 2588 |
+| trimcheck | 3 | 1639 |
+| trimstep | 3 | 930 |
+| main | 1 | 694 |
+| stab | 3 | 692 |
+| step | 3 | 691 |
+| loop | 3 | 526 |
+| startup | 3 | 427 |
+| regulate | 3 | 252 |
+| thd | 3 | 238 |
+| vga | 3 | 59 |
+| idd | 1 | 50 |
+| noise | 3 | 38 |
+| irel | 24 | 11 |
 
-The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 420 s of CPU time in
-the CI run, which is 25.7 ms per CPU-minute against the plan's 30 (325 s and 33 ms per CPU-minute on
-the schematic before the core was drawn). Run alone outside CI (`make sim`, with three other jobs on
-the machine) it took 465 s of user time. The shortfall is listed in signoff/pending.
+The main bench simulates 180 ms of the whole AGC with the drawn core extracted. In the CI run of
+eaff08a it took 420 s of CPU time, which is 25.7 ms per CPU-minute against the plan's 30 (325 s and
+33 ms per CPU-minute on the schematic before the core was drawn). The shortfall is listed in
+signoff/pending.
 
 ## Documents
 
