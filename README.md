@@ -116,8 +116,9 @@ extraction in the core's configuration, so stab covers the VCM buffer, the detec
 and the inverting stage, and fails on any other set.
 
 At fast the noise bench's operating point failed gmin and source stepping under the sparse solver that
-.noise needs, so its figure comes from the transient fallback and is listed in signoff/pending. The
-same circuit's plain operating point converges and regulates (VOUT 1.089 V against VTGT 1.085 V).
+.noise needs, so its figure comes from the transient fallback and is listed in signoff/pending. A plain
+operating point of the same deck, printed once before the op-amp change of 0de9680, converged and
+regulated (VOUT 1.089 V against VTGT 1.085 V).
 
 ## Ports
 
