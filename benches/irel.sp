@@ -9,7 +9,7 @@ vvdd vdd 0 {vdd}
 ibias 0 ibias 1u
 ribias ibias 0 100meg
 
-* the other bias outputs into their op-amp diodes
+* the other bias outputs, loaded by resistors at their usual levels
 xbias ibias sink1 sink2 sink3 sink4 isrc_det src_hold src_inv src_vga isrc_rel vdd 0 nosval_bias
 rsink1 sink1 vdd 1meg
 rsink2 sink2 vdd 1meg

@@ -54,19 +54,11 @@ proc port_box {name layer x1 y1 x2 y2} {
 }
 
 # substrate and well ties
-proc ptap_rail {x1 x2 y} {
-    rect psubstratepdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+proc tap_rail {kind x1 x2 y} {
+    rect ${kind}substrate${kind}diff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
     rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect psubstratepcontact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-    rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
-}
-
-proc ntap_rail {x1 x2 y} {
-    rect nsubstratendiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect locali $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
-    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
-    rect nsubstratencontact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
+    rect ${kind}substrate${kind}contact [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
@@ -194,8 +186,8 @@ proc draw_nosval_divider {} {
     foreach x [list 0 [expr {137 * $pitch}]] {
         vwire metal1 $x $pad_top $y_vss_top
     }
-    ptap_rail $x_left $x_right $y_vss_bot
-    ptap_rail $x_left $x_right $y_vss_top
+    tap_rail p $x_left $x_right $y_vss_bot
+    tap_rail p $x_left $x_right $y_vss_top
     vwire metal1 [expr {$x_left + 0.3}] $y_vss_bot $y_vss_top 0.6
     port_box vss metal1 $x_left [expr {$y_vss_bot - 0.25}] [expr {$x_left + 0.6}] [expr {$y_vss_bot + 0.25}]
 
@@ -312,7 +304,7 @@ proc draw_nosval_divider {} {
     set x1 [expr {[column_x 0] - 1.0}]
     set x2 [expr {[column_x 37] + 2.0}]
     rect nwell $x1 [expr {$y_p - 1.0}] $x2 [expr {$y_vdd + 0.6}]
-    ntap_rail [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $y_vdd
+    tap_rail n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $y_vdd
     port_box vdd metal1 [expr {$x1 + 0.4}] [expr {$y_vdd - 0.25}] [expr {$x1 + 1.0}] [expr {$y_vdd + 0.25}]
 
     paint_vias
