@@ -46,69 +46,6 @@ proc measure::read_wrdata {path nvectors {complex 0}} {
     return $columns
 }
 
-# vertex of the parabola through three points
-proc measure::vertex {x0 y0 x1 y1 x2 y2} {
-    set denominator [expr {($x0 - $x1) * ($x0 - $x2) * ($x1 - $x2)}]
-    if {$denominator == 0} {
-        return [list $x1 $y1]
-    }
-    set a [expr {($x2 * ($y1 - $y0) + $x1 * ($y0 - $y2) + $x0 * ($y2 - $y1)) / $denominator}]
-    set b [expr {($x2 * $x2 * ($y0 - $y1) + $x1 * $x1 * ($y2 - $y0) + $x0 * $x0 * ($y1 - $y2)) / $denominator}]
-    if {$a >= 0} {
-        return [list $x1 $y1]
-    }
-    set c [expr {$y0 - $a * $x0 * $x0 - $b * $x0}]
-    set xv [expr {-$b / (2.0 * $a)}]
-    if {$xv < $x0 || $xv > $x2} {
-        return [list $x1 $y1]
-    }
-    return [list $xv [expr {$c - $b * $b / (4.0 * $a)}]]
-}
-
-# positive peak of each whole period in [start, stop]
-proc measure::cycle_peaks {times values period start stop} {
-    if {$period <= 0} {
-        error "period must be positive"
-    }
-    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
-    if {$count < 1} {
-        error "no whole period between $start and $stop"
-    }
-    if {[lindex $times end] < $start + $count * $period - 0.01 * $period} {
-        error "capture ends at [lindex $times end], before $stop"
-    }
-    set peaks {}
-    set last [expr {[llength $times] - 1}]
-    set index 0
-    for {set cycle 0} {$cycle < $count} {incr cycle} {
-        set low [expr {$start + $cycle * $period}]
-        set high [expr {$low + $period}]
-        set best -1
-        while {$index <= $last && [lindex $times $index] < $low} {
-            incr index
-        }
-        while {$index <= $last && [lindex $times $index] < $high} {
-            if {$best < 0 || [lindex $values $index] > [lindex $values $best]} {
-                set best $index
-            }
-            incr index
-        }
-        if {$best < 0} {
-            error "no sample in the period from $low to $high"
-        }
-        if {$best > 0 && $best < $last} {
-            set peak [vertex \
-                [lindex $times [expr {$best - 1}]] [lindex $values [expr {$best - 1}]] \
-                [lindex $times $best] [lindex $values $best] \
-                [lindex $times [expr {$best + 1}]] [lindex $values [expr {$best + 1}]]]
-        } else {
-            set peak [list [lindex $times $best] [lindex $values $best]]
-        }
-        lappend peaks $peak
-    }
-    return $peaks
-}
-
 proc measure::difference {a b} {
     if {[llength $a] != [llength $b]} {
         error "vectors differ in length"
@@ -118,16 +55,6 @@ proc measure::difference {a b} {
         lappend result [expr {$x - $y}]
     }
     return $result
-}
-
-# mean of the last cycles' peaks before stop
-proc measure::settled_peak {times values period stop cycles} {
-    set start [expr {$stop - $cycles * $period}]
-    set sum 0.0
-    foreach peak [cycle_peaks $times $values $period $start $stop] {
-        set sum [expr {$sum + [lindex $peak 1]}]
-    }
-    return [expr {$sum / $cycles}]
 }
 
 # time from start until every later peak stays within tolerance of target

@@ -2,10 +2,10 @@
 # usage: tclsh measure/post.tcl BENCH [FOLDER]
 
 source [file join [file dirname [info script]] measure.tcl]
+source [file join [file dirname [info script]] .. trim tester.tcl]
 
 namespace eval post {
     variable period 1e-3
-    variable target 0.5
 }
 
 proc post::capture {folder bench} {
@@ -14,8 +14,7 @@ proc post::capture {folder bench} {
 }
 
 proc post::error_pct {peak} {
-    variable target
-    return [expr {100.0 * abs($peak - $target) / $target}]
+    return [tester::error_pct [expr {1e3 * $peak}]]
 }
 
 # each bench returns its figures as "name = value" lines
@@ -33,12 +32,12 @@ proc post::run {bench folder} {
 # settled peak over the three cycles before stop
 proc post::settled {times values stop} {
     variable period
-    return [measure::settled_peak $times $values $period $stop 3]
+    return [tester::settled_peak $times $values $period $stop 3]
 }
 
 proc post::settling {times values start stop} {
     variable period
-    set peaks [measure::cycle_peaks $times $values $period $start $stop]
+    set peaks [tester::cycle_peaks $times $values $period $start $stop]
     set final [settled $times $values $stop]
     return [expr {1e3 * [measure::settle_time $peaks $start $final 0.1]}]
 }

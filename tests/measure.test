@@ -34,25 +34,25 @@ proc capture_file {path segments} {
 
 test peak-known-sine {a 0.5 V sine is found within 0.5 %} -body {
     lassign [sine 0.5 0.0 1 1e3 13e-6 10e-3] times values
-    set peak [measure::settled_peak $times $values 1e-3 10e-3 3]
+    set peak [tester::settled_peak $times $values 1e-3 10e-3 3]
     expr {abs($peak - 0.5) / 0.5 < 0.005}
 } -result 1
 
 test peak-offset-and-sign {offset and inverted sine still give the positive peak} -body {
     lassign [sine 0.25 0.6 -1 1e3 7e-6 5e-3] times values
-    set peak [measure::settled_peak $times $values 1e-3 5e-3 3]
+    set peak [tester::settled_peak $times $values 1e-3 5e-3 3]
     format %.4f $peak
 } -result 0.8500
 
 test peak-not-half {a factor of two is not hidden by the refinement} -body {
     lassign [sine 0.2 0.0 1 1e3 50e-6 4e-3] times values
-    set peak [measure::settled_peak $times $values 1e-3 4e-3 3]
+    set peak [tester::settled_peak $times $values 1e-3 4e-3 3]
     expr {abs($peak - 0.2) < 0.001}
 } -result 1
 
 test peak-too-short {a capture shorter than the window fails} -body {
     lassign [sine 0.5 0.0 1 1e3 10e-6 2e-3] times values
-    measure::settled_peak $times $values 1e-3 5e-3 3
+    tester::settled_peak $times $values 1e-3 5e-3 3
 } -returnCodes error -match glob -result *
 
 test settle-rising {settling from below: the first peak inside the band counts} -body {

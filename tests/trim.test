@@ -10,9 +10,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. trim trim.tcl]
 set cases [file join $here cases]
 
+# settled peak over the cycles that end with the capture
 proc case_peak {name cycles} {
     global cases
-    return [trim::settled_peak [trim::read_capture [file join $cases $name]] 1000.0 $cycles]
+    lassign [trim::output_mv [trim::read_capture [file join $cases $name]]] times values
+    return [tester::settled_peak $times $values 1e-3 [lindex $times end] $cycles]
 }
 
 proc within {value expected percent} {
@@ -72,11 +74,10 @@ test peak-too-few-cycles {five cycles cannot give ten} -body {
     case_peak trim_short.txt 10
 } -returnCodes error -match glob -result {*shorter than 10 cycles*}
 
-test peak-before-load {samples up to a load edge} -body {
+test peak-before-load {the cycles before each load edge, not those at the end of the capture} -body {
     set samples [trim::read_capture [file join $cases trim_settling.txt]]
-    set early [trim::samples_before $samples 5e-3]
-    list [format %.0f [trim::settled_peak $early 1000.0 3]] [format %.6f [lindex $early end 0]]
-} -result {300 0.005000}
+    lmap peak [trim::hold_peaks $samples {5e-3 15e-3} 3] {format %.1f $peak}
+} -result {300.0 500.0}
 
 # broken captures
 test capture-missing {a missing capture is an error} -body {
@@ -121,48 +122,48 @@ test capture-times {the two time columns must agree} -setup {
 test search-upper-nearer {final code 0111 below, upper neighbour nearer} -setup {
     set ::calls {}
 } -body {
-    set result [trim::search [list table_measure [linear_table 430.0 9.0]]]
+    set result [tester::search [list table_measure [linear_table 430.0 9.0]]]
     list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
 } -result {1000 502.0 {1000 0100 0110 0111}}
 
 test search-lower-nearer {final code 0111 below, kept when nearer} -setup {
     set ::calls {}
 } -body {
-    set result [trim::search [list table_measure [linear_table 435.0 9.0]]]
+    set result [tester::search [list table_measure [linear_table 435.0 9.0]]]
     list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
 } -result {0111 498.0 {1000 0100 0110 0111}}
 
 test search-from-above-lower {last trial 0111 above, final 0110 nearer} -setup {
     set ::calls {}
 } -body {
-    set result [trim::search [list table_measure [linear_table 445.0 9.0]]]
+    set result [tester::search [list table_measure [linear_table 445.0 9.0]]]
     list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
 } -result {0110 499.0 {1000 0100 0110 0111}}
 
 test search-from-above-upper {last trial 0111 above, upper 0111 nearer} -setup {
     set ::calls {}
 } -body {
-    set result [trim::search [list table_measure [linear_table 441.0 9.0]]]
+    set result [tester::search [list table_measure [linear_table 441.0 9.0]]]
     list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
 } -result {0111 504.0 {1000 0100 0110 0111}}
 
 test search-all-below {every code below 500 mV gives 1111} -body {
-    trim::bits [dict get [trim::search [list table_measure [linear_table 300.0 5.0]]] code]
+    trim::bits [dict get [tester::search [list table_measure [linear_table 300.0 5.0]]] code]
 } -result 1111
 
 test search-all-above {every code above 500 mV gives the nearer of 0000 and 0001} -setup {
     set ::calls {}
 } -body {
-    set result [trim::search [list table_measure [linear_table 520.0 5.0]]]
+    set result [tester::search [list table_measure [linear_table 520.0 5.0]]]
     list [trim::bits [dict get $result code]] [lmap code $::calls {trim::bits $code}]
 } -result {0000 {1000 0100 0010 0001 0000}}
 
 test search-bad-measure {a measurer that gives no number is an error} -body {
-    trim::search [list apply {{code} {return "no peak"}}]
+    tester::search [list apply {{code} {return "no peak"}}]
 } -returnCodes error -match glob -result {*gave 'no peak'*}
 
 test search-measure-fails {a failing measurer stops the search} -body {
-    trim::search [list apply {{code} {error "ngspice failed"}}]
+    tester::search [list apply {{code} {error "ngspice failed"}}]
 } -returnCodes error -result {ngspice failed}
 
 # figures that pick a worst
@@ -267,8 +268,8 @@ test ngspice-capture {a known sine through ngspice and wrdata} -setup {
 } -body {
     set text "sine on vcm\nvcm vcm 0 0.6\nrcm vcm 0 1k\nvsig vout vcm sin(0 0.5 1k)\nrout vout 0 1k\n"
     append text ".control\nset num_threads=1\ntran 10u 12m 1m 10u\nwrdata capture.txt v(vout) v(vcm)\n.endc\n.end\n"
-    set peak [trim::settled_peak [trim::simulate $folder $text] 1000.0 10]
-    within $peak 500.0 0.5
+    lassign [trim::output_mv [trim::simulate $folder $text]] times values
+    within [tester::settled_peak $times $values 1e-3 12e-3 10] 500.0 0.5
 } -cleanup {
     removeDirectory trim_ngspice_sine
 } -result 1

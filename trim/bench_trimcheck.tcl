@@ -3,7 +3,7 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
 if {[catch {
     set folder [trim::signoff_folder trimcheck]
-    set result [trim::search [list trim::measure_code [file join $folder trim] {-signoff 1 -vdd 1.8 -temp 27}]]
+    set result [tester::search [list trim::measure_code [file join $folder trim] {-signoff 1 -vdd 1.8 -temp 27}]]
     set code [dict get $result code]
 
     set peaks {}

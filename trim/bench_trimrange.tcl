@@ -11,4 +11,4 @@ if {[catch {
 }
 
 puts [format "margin_pct = %.4f" [trim::margin_pct $lowest $highest]]
-puts [format "untrimmed_err_pct = %.4f" [trim::error_pct $untrimmed]]
+puts [format "untrimmed_err_pct = %.4f" [tester::error_pct $untrimmed]]

@@ -7,7 +7,7 @@ if {[catch {
     set label [expr {$seed eq "" ? "none" : $seed}]
     set folder [file join $trim::root build trim run_${corner}_$label]
     set deck_options [list -corner $corner -seed $seed]
-    set result [trim::search [list trim::measure_code $folder $deck_options]]
+    set result [tester::search [list trim::measure_code $folder $deck_options]]
 
     set code [dict get $result code]
     set before [dict get $result peaks $trim::untrimmed]
@@ -26,6 +26,6 @@ foreach trial [dict get $result trials] {
     puts [format "code %s  peak %.2f mV" [trim::bits $trial] [dict get $result peaks $trial]]
 }
 puts [format "code found: %s" [trim::bits $code]]
-puts [format "error before trim (code 1000): %.2f %%  (%.2f mV)" [trim::error_pct $before] $before]
-puts [format "error after trim: %.2f %%  (%.2f mV)" [trim::error_pct $after] $after]
+puts [format "error before trim (code 1000): %.2f %%  (%.2f mV)" [tester::error_pct $before] $before]
+puts [format "error after trim: %.2f %%  (%.2f mV)" [tester::error_pct $after] $after]
 puts "saved in $path"

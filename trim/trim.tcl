@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] tester.tcl]
+
 namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -5,7 +7,6 @@ namespace eval trim {
     variable hold_start 1.09
     variable control_start 0.95
 
-    variable target_mv 500.0
     variable input_peak 0.25
     variable frequency 1000.0
     variable untrimmed 8
@@ -47,31 +48,26 @@ proc trim::code_of {bits} {
     return $code
 }
 
-proc trim::error_pct {peak_mv} {
-    variable target_mv
-    return [expr {abs($peak_mv - $target_mv)/$target_mv*100.0}]
-}
-
 proc trim::worst_error_pct {peaks_mv} {
     if {[llength $peaks_mv] == 0} {
         return -code error "trim: no peaks to judge"
     }
     set worst 0.0
     foreach peak $peaks_mv {
-        set worst [expr {max($worst, [error_pct $peak])}]
+        set worst [expr {max($worst, [tester::error_pct $peak])}]
     }
     return $worst
 }
 
 # positive when 500 mV lies between the two end codes
 proc trim::margin_pct {peak_lowest_mv peak_highest_mv} {
-    variable target_mv
+    set target_mv $tester::target_mv
     set margin [expr {min($target_mv - $peak_lowest_mv, $peak_highest_mv - $target_mv)}]
     return [expr {$margin/$target_mv*100.0}]
 }
 
 proc trim::step_max_pct {peaks_mv} {
-    variable target_mv
+    set target_mv $tester::target_mv
     if {[llength $peaks_mv] < 2} {
         return -code error "trim: fewer than two peaks for a step"
     }
@@ -123,125 +119,27 @@ proc trim::read_capture {path} {
     return $samples
 }
 
-# vertex of the parabola through three points, spacing need not be equal
-proc trim::parabola_peak {t0 y0 t1 y1 t2 y2} {
-    set h0 [expr {double($t0 - $t1)}]
-    set h2 [expr {double($t2 - $t1)}]
-    if {$h0 >= 0 || $h2 <= 0} {
-        return $y1
-    }
-    set slope0 [expr {($y0 - $y1)/$h0}]
-    set slope2 [expr {($y2 - $y1)/$h2}]
-    set curve [expr {($slope2 - $slope0)/($h2 - $h0)}]
-    if {$curve >= 0} {
-        return $y1
-    }
-    set linear [expr {$slope2 - $curve*$h2}]
-    set offset [expr {-$linear/(2.0*$curve)}]
-    set offset [expr {min(max($offset, $h0), $h2)}]
-    return [expr {$y1 + $linear*$offset + $curve*$offset*$offset}]
-}
-
-# mean positive peak of vout - vcm over the last whole cycles, in mV
-proc trim::settled_peak {samples frequency cycles} {
-    if {$cycles < 1} {
-        return -code error "trim: cycle count $cycles is below 1"
-    }
-    if {[llength $samples] < 3} {
-        return -code error "trim: only [llength $samples] samples in the capture"
-    }
-    set period [expr {1.0/$frequency}]
-    set end [lindex $samples end 0]
-    set start [expr {$end - $cycles*$period}]
-    if {[lindex $samples 0 0] > $start + 1e-3*$period} {
-        return -code error "trim: capture is shorter than $cycles cycles"
-    }
-
+# output against vcm in mV, as times and values for the tester
+proc trim::output_mv {samples} {
     set times {}
     set values {}
     foreach sample $samples {
         lassign $sample time vout vcm
         lappend times $time
-        lappend values [expr {$vout - $vcm}]
+        lappend values [expr {1000.0*($vout - $vcm)}]
     }
-
-    set total 0.0
-    set last [expr {[llength $times] - 1}]
-    for {set cycle 0} {$cycle < $cycles} {incr cycle} {
-        set low [expr {$end - ($cycle + 1)*$period}]
-        set high [expr {$end - $cycle*$period}]
-        set best -1
-        for {set index $last} {$index >= 0} {incr index -1} {
-            set time [lindex $times $index]
-            if {$time <= $low} break
-            if {$time > $high} continue
-            if {$best < 0 || [lindex $values $index] > [lindex $values $best]} {
-                set best $index
-            }
-        }
-        if {$best < 0} {
-            return -code error "trim: no samples in cycle $cycle of the capture"
-        }
-        set peak [lindex $values $best]
-        if {$best > 0 && $best < $last} {
-            set peak [parabola_peak \
-                [lindex $times $best-1] [lindex $values $best-1] \
-                [lindex $times $best] $peak \
-                [lindex $times $best+1] [lindex $values $best+1]]
-        }
-        set total [expr {$total + $peak}]
-    }
-    return [expr {1000.0*$total/$cycles}]
+    return [list $times $values]
 }
 
-# samples up to a time, for the peak before the next load
-proc trim::samples_before {samples time} {
-    set kept {}
-    foreach sample $samples {
-        if {[lindex $sample 0] > $time} break
-        lappend kept $sample
+# peak over the cycles that end at each load edge or stop, in mV
+proc trim::hold_peaks {samples ends cycles} {
+    variable frequency
+    lassign [output_mv $samples] times values
+    set peaks {}
+    foreach end $ends {
+        lappend peaks [tester::settled_peak $times $values [expr {1.0/$frequency}] $end $cycles]
     }
-    return $kept
-}
-
-# successive approximation from the MSB, then the nearer of the final code and the next
-proc trim::search {measure} {
-    variable target_mv
-    set peaks [dict create]
-    set trials {}
-    set code 0
-    for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set trial [expr {$code | (1 << $bit)}]
-        set peak [measure_once $measure $trial peaks trials]
-        if {$peak < $target_mv} {
-            set code $trial
-        }
-    }
-
-    set chosen $code
-    set peak [measure_once $measure $code peaks trials]
-    if {$code < 15} {
-        set upper [expr {$code + 1}]
-        set upper_peak [measure_once $measure $upper peaks trials]
-        if {abs($upper_peak - $target_mv) < abs($peak - $target_mv)} {
-            set chosen $upper
-            set peak $upper_peak
-        }
-    }
-    return [dict create code $chosen peak $peak peaks $peaks trials $trials]
-}
-
-proc trim::measure_once {measure code peaks_name trials_name} {
-    upvar 1 $peaks_name peaks $trials_name trials
-    if {![dict exists $peaks $code]} {
-        set peak [{*}$measure $code]
-        if {![string is double -strict $peak]} {
-            return -code error "trim: measurer gave '$peak' for code [bits $code]"
-        }
-        dict set peaks $code $peak
-        lappend trials $code
-    }
-    return [dict get $peaks $code]
+    return $peaks
 }
 
 # corner models assembled as in the kit library sections
@@ -496,21 +394,16 @@ proc trim::measure_code {folder deck_options code} {
     set capture_start [expr {$single_stop - 4.0/$frequency}]
     set run [deck -codes [list $code] -capture_start $capture_start {*}$deck_options]
     set samples [simulate [file join $folder code_[bits $code]] [dict get $run text]]
-    return [settled_peak $samples $frequency 3]
+    return [lindex [hold_peaks $samples [list [dict get $run stop]] 3] 0]
 }
 
 # several codes in one run, peak over the last cycles of each hold, in mV
 proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold ""}} {
-    variable frequency
     set run [deck -codes $codes -hold $hold -first_hold $first_hold {*}$deck_options]
     set samples [simulate $folder [dict get $run text]]
     set ends [lrange [dict get $run edges] 1 end]
     lappend ends [dict get $run stop]
-    set peaks {}
-    foreach end $ends {
-        lappend peaks [settled_peak [samples_before $samples [expr {$end + 1e-9}]] $frequency $cycles]
-    }
-    return $peaks
+    return [hold_peaks $samples $ends $cycles]
 }
 
 # command-line options of the form -name value

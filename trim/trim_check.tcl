@@ -36,6 +36,6 @@ if {[catch {
 puts "code [trim::bits $code] on corner $corner"
 foreach row $rows {
     lassign $row vdd temp peak
-    puts [format "vdd %.2f V  temp %3d C  peak %.2f mV  error %.2f %%" $vdd $temp $peak [trim::error_pct $peak]]
+    puts [format "vdd %.2f V  temp %3d C  peak %.2f mV  error %.2f %%" $vdd $temp $peak [tester::error_pct $peak]]
 }
 puts [format "worst error: %.2f %%" [trim::worst_error_pct $peaks]]
