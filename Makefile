@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := nosval_vga nosval_divider nosval_s2d nosval_d2s
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist sim trim trim-check test test-tcl signoff model layout lvs pex crossings datasheet clean
+.PHONY: all netlist sim trim trim-check rtl flow test test-tcl signoff model layout lvs pex crossings datasheet clean
 
 all: netlist
 
@@ -25,6 +25,12 @@ trim: netlist
 
 trim-check: netlist
 	tclsh trim/trim_check.tcl -corner $(CORNER) $(if $(SEED),-seed $(SEED))
+
+rtl:
+	tclsh rtl/bench_rtl.tcl
+
+flow:
+	tclsh flow/flow.tcl
 
 test-tcl:
 	tclsh tests/all.tcl
