@@ -62,8 +62,14 @@ build/crossings/%.log: scripts/crossings.tcl FORCE
 
 FORCE:
 
-model datasheet:
+model:
 	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+
+# RUN names the sign-off run whose build/signoff/ results are read, e.g. RUN="CI run of 1a471e4"
+datasheet:
+	@if [ -z "$(RUN)" ]; then echo 'make datasheet: give the run that made build/signoff, e.g. make datasheet RUN="CI run of 1a471e4"' >&2; exit 1; fi
+	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing (Debian package gnuplot-nox)" >&2; exit 1; }
+	tclsh scripts/datasheet.tcl -run "$(RUN)"
 
 clean:
 	rm -rf build

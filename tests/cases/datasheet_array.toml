@@ -1,0 +1,4 @@
+[[spec]]
+name = "spread"
+corners = ["tt",
+  "slow"]

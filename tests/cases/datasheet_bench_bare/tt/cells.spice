@@ -1,0 +1,2 @@
+.subckt nosval_bias a
+.ends nosval_bias

@@ -1,0 +1,3 @@
+[[spec]]
+name = "spread
+max = 4

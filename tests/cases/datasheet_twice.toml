@@ -1,0 +1,3 @@
+[[spec]]
+name = "spread"
+name = "again"
