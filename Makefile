@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BLOCKS := nosval_vga nosval_divider nosval_s2d nosval_d2s
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist sim trim trim-check rtl flow test test-tcl signoff model layout lvs pex crossings datasheet clean
+.PHONY: all netlist sim trim trim-check rtl flow test test-tcl signoff model release-check layout lvs pex crossings datasheet clean
 
 all: netlist
 
@@ -68,8 +68,11 @@ build/crossings/%.log: scripts/crossings.tcl FORCE
 
 FORCE:
 
-model:
-	@echo "make $@: not built yet, see signoff/pending" >&2; exit 1
+release-check: layout netlist
+	tclsh scripts/release_check.tcl
+
+model: netlist
+	tclsh model/run_model.tcl -corner $(CORNER) $(if $(SEED),-seed $(SEED))
 
 # RUN names the sign-off run whose build/signoff/ results are read, e.g. RUN="CI run of 1a471e4"
 datasheet:

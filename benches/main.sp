@@ -13,9 +13,12 @@ vsig2 s1 s2 sin(0 0.12 1k 40m)
 vsig3 s2 s3 sin(0 -0.12 1k 70m)
 rsource s3 vin 10k
 
+* gear up to 5 us: it held the register's reset code and ran faster than the trapezoidal rule at 2 us
+.option method=gear
+
 .control
 set num_threads=1
-tran 10u 180m 0 2u uic
+tran 10u 180m 0 5u uic
 wrdata main.txt v(vout) v(vcm)
 .endc
 .end

@@ -310,3 +310,33 @@ at 340 us, with no edge on any input. Under the trapezoidal rule the flops' stor
 long time step and the keepers settled the wrong way. The same deck held its codes with gear
 integration, and also with 20 ns load edges. The trim decks (trimstep, trimrange, trimcheck, make
 trim and make trim-check) now integrate with gear, and trimstep then read 1.85 % at tt.
+
+Model decks under the sign-off's start-up file
+----------------------------------------------
+
+The model's first DC deck took 440 s for one condition when signoff ran it, against 24 s by hand.
+Every point of its sweeps had fallen back to dynamic gmin stepping. The command bench's ngspice
+inherits the sign-off's start-up file, which sets ngbehavior=hsa, and with only that line removed the
+same sweep needed gmin stepping at 11 of its 135 points instead of all of them. The model's
+transistor decks now run with a start-up file of their own (one thread, no model check) in each
+run folder, and the DC deck takes about 10 s for each supply and temperature. The trim decks still
+run under the sign-off's file, because they are transients.
+
+Gain curve of the signal path
+-----------------------------
+
+The model first took G(VC) as the gain to a 500 mV crest, found on a DC sweep of the input from 0
+to 400 mV. On a mismatch sample at tt the degree-6 polynomial then missed the point at VC = 0.6 V by
+more than 3 %. Below a gain of about 1.4 the path compresses before its output reaches 500 mV (at
+slow and 1.71 V it gave 467 mV at 350 mV in and 498 mV at 400 mV), and above a gain of 7 every input
+beyond 100 mV clips, so the curve had a kink at each end. G(VC) is now the gain over the first
+100 mV of input, which stays below the output swing at every VC, and the swing is taken from its own
+two points with the path driven hard both ways. Only VC at the settled state depends on G, and H
+moves by 1/A of that, so the trimmed amplitude does not depend on the difference.
+
+A parameter that the model does not know
+----------------------------------------
+
+ngspice accepts an unknown parameter on a .model line with a warning and keeps the default, so a
+misspelt name would have left the model on its built-in value. The model runner now fails on that
+warning, and a test passes it a parameter that the module lacks.

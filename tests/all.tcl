@@ -40,5 +40,5 @@ if {$passed + $failed == 0} {
 foreach miss $misses {
     puts "miss: $miss"
 }
-puts "trim: $passed passed, $failed failed"
+puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

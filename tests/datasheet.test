@@ -223,7 +223,7 @@ test level-no-runs {a bench folder without runs fails} -body {
     datasheet::bench_level [case no_such_bench]
 } -returnCodes error -match glob -result {*no run of * holds a cells.spice*}
 
-test level-planned {rows not run take the level of their planned bench} -body {
+test level-fixed {model and logic rows take their bench's level, run or not} -body {
     set config [datasheet::read_config [file join $project signoff nosval.toml]]
     lmap name {release model_agreement amplitude_trimmed_mismatch logic_bench flow_hold_fast} {
         datasheet::row_level [row_named $config $name] {} [case no_such_spec]
@@ -307,6 +307,30 @@ test command-no-values {a run folder without values fails before anything is wri
 } -cleanup {
     removeDirectory datasheet_out
 } -result {1 {}}
+
+# release of the model beside the transistors
+test release-read {transistor releases by corner and temperature, with their source} -body {
+    lassign [datasheet::read_releases [case datasheet_release.csv]] source releases
+    list $source [dict get $releases "slow 0"] [dict get $releases "slow 70"] [dict size $releases]
+} -result {{the main bench, commit abc1234, drawn core extracted} 45.80 48.80 4}
+
+test release-table {model and transistor release side by side, a missing model figure not run} -body {
+    lassign [datasheet::read_releases [case datasheet_release.csv]] source releases
+    datasheet::release_table [datasheet::read_values [case datasheet_values_release.csv]] $releases
+} -result {| Corner | Temperature | Model | Transistors |
+|---|---|---|---|
+| slow | 0 C | 44.8 ms | 45.8 ms |
+| slow | 70 C | not run | 48.8 ms |
+| tt | 0 C | 40.8 ms | 41.8 ms |
+| tt | 70 C | 42.8 ms | 43.9 ms |}
+
+test release-garbled {a release that is not a number fails} -body {
+    datasheet::read_releases [case datasheet_release_garbled.csv]
+} -returnCodes error -match glob -result {*not a release line*}
+
+test release-missing {a missing release file fails} -body {
+    datasheet::read_releases [case no_such_release.csv]
+} -returnCodes error -match glob -result {*make release-check*}
 
 cleanupTests
 file delete -force $scratch

@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# usage: tclsh model/bench.tcl model|agree|trimmodel, from signoff
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+
+namespace eval bench {
+    variable input 0.25
+    variable untrimmed 8
+    variable sweep {{1.71 0} {1.71 70} {1.89 0} {1.89 70}}
+}
+
+proc bench::environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        return -code error "model: $name is not set"
+    }
+    return $::env($name)
+}
+
+proc bench::corner_condition {} {
+    return [list [environment SIGNOFF_VDD] [environment SIGNOFF_TEMP]]
+}
+
+# release after the step down, with the sink and leakage at this temperature
+proc bench::model {folder} {
+    set parameters [lindex [model::characterise $folder [list [corner_condition]] signoff "" ""] 0]
+    model::report $parameters
+    set osdi [model::compile $folder]
+    set release [model::release [file join $folder release] $osdi $parameters]
+    foreach name {release_ms peak_300_mv peak_180_mv} {
+        model::print $name [dict get $release $name]
+    }
+    model::print i_rel_pa [expr {1e12*[dict get $parameters i_rel]}]
+    model::print crest_error_mv [dict get $parameters crest_error]
+}
+
+# settled peak at 250 mV and code 1000, model against transistors
+proc bench::agree {folder} {
+    variable input
+    variable untrimmed
+    set parameters [lindex [model::characterise $folder [list [corner_condition]] signoff "" ""] 0]
+    model::report $parameters
+    set osdi [model::compile $folder]
+    set modelled [model::peak [file join $folder settle] $osdi $parameters $untrimmed $input]
+    set simulated [trim::measure_code [file join $folder transistors] {-signoff 1} $untrimmed]
+    model::print model_peak_mv $modelled
+    model::print transistor_peak_mv $simulated
+    model::print amp_diff_pct [expr {100.0*abs($modelled - $simulated)/$simulated}]
+}
+
+proc bench::trim_peak {folder osdi parameters code} {
+    variable input
+    return [model::peak $folder $osdi $parameters $code $input]
+}
+
+# trim on the model at 1.8 V and 27 C, then the worst error over supply and temperature
+proc bench::trimmodel {folder} {
+    variable input
+    variable untrimmed
+    variable sweep
+    set conditions [linsert $sweep 0 {1.8 27}]
+    set all [model::characterise $folder $conditions signoff "" ""]
+    set osdi [model::compile $folder]
+
+    set nominal [lindex $all 0]
+    model::report $nominal
+    set result [tester::search [list bench::trim_peak [file join $folder trim] $osdi $nominal]]
+    set code [dict get $result code]
+    set before [dict get $result peaks]
+
+    set peaks {}
+    foreach condition $sweep parameters [lrange $all 1 end] {
+        set peak [model::peak [file join $folder check] $osdi $parameters $code $input]
+        puts stderr [format "vdd %s V temp %s C peak %.2f mV" {*}$condition $peak]
+        lappend peaks $peak
+    }
+    set untrimmed_peak [model::peak [file join $folder untrimmed] $osdi $nominal $untrimmed $input]
+    model::print amp_err_pct [trim::worst_error_pct $peaks]
+    model::print untrimmed_err_pct [tester::error_pct $untrimmed_peak]
+    puts "code = $code"
+}
+
+if {[catch {
+    set name [lindex $argv 0]
+    if {[info commands bench::$name] eq "" || $name in {environment corner_condition trim_peak}} {
+        return -code error "model: unknown bench '$name'"
+    }
+    bench::$name [file normalize [bench::environment SIGNOFF_DIR]]
+} message]} {
+    puts stderr $message
+    exit 1
+}

@@ -140,16 +140,24 @@ output pole below its unity-gain frequency.
 
 ## Using it
 
-The tools come with the machine image: ngspice, Yosys, Magic, netgen, KLayout, Tcl with tcllib, GNU
-make and `signoff`. The project needs `signoff`, the sign-off command, and the kit under `PDK_ROOT`.
+The tools come with the machine image: ngspice, OpenVAF, Yosys, Icarus Verilog, OpenROAD with its
+stock flow, Magic, netgen, KLayout, Tcl with tcllib, GNU make and `signoff`. The project needs
+`signoff`, the sign-off command, and the kit under `PDK_ROOT`. The datasheet's plots need gnuplot
+(Debian package gnuplot-nox), which .ci/run installs.
 
 ```
-make sim        # the whole AGC at tt, 1.8 V, 27 C, input 180, 300, 180 mV peak
-make test       # layout, Tcl tests, then signoff run on each configuration in signoff/
-make layout     # the four drawn blocks into build/layout/
-make lvs        # DRC and LVS of the drawn blocks
-make pex        # the regulate bench at tt on the extracted core
-make crossings  # each block's shortest bench at the crossings of the ranges
+make sim            # the whole AGC at tt, 1.8 V, 27 C, input 180, 300, 180 mV peak
+make trim CORNER=ss SEED=3   # the tester's search on transistors
+make trim-check CORNER=ss SEED=3   # that code over supply and temperature
+make model CORNER=ss         # the Verilog-A model from block benches at that corner
+make rtl            # the trim register's Icarus testbench and reset test
+make flow           # the trim register through the stock OpenROAD flow
+make test           # layout, Tcl tests, then signoff run on each configuration in signoff/
+make layout         # the four drawn blocks into build/layout/
+make lvs            # DRC and LVS of the drawn blocks
+make pex            # the regulate bench at tt on the extracted core
+make crossings      # each block's shortest bench at the crossings of the ranges
+make release-check  # the main bench at every corner at 0 and 70 C into doc/release_transistors.csv
 make datasheet RUN="CI run of 1a471e4"  # doc/datasheet.md from build/signoff/
 ```
 
@@ -160,7 +168,47 @@ SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
 
 The trim search sets the bits from the MSB down at 250 mV peak and 1 kHz, keeps a bit while the settled
 peak stays below 500 mV, and returns the nearer of the last two codes. A settled peak is the mean
-positive peak over the last 3 cycles of a 12 ms run.
+positive peak over the last 3 cycles of a 12 ms run. The search and the settled peak are in
+trim/tester.tcl, which the trim testbenches, the model's trim and the transient post-processing share.
+
+## Model
+
+model/nosval_agc.va is the Verilog-A model of the loop, compiled by OpenVAF and run in ngspice. It
+holds the loop's equations in continuous time:
+
+| Part | Equation | Parameters from |
+|---|---|---|
+| signal path | VOUT = VCM + OS(VC) + G(VC) (VIN − VCM), inside the output swing | DC sweep of S2D, VGA and D2S over VC from 0.3 to 1.7 V, G as the gain over the first 100 mV of input (degree-6 polynomial), OS as a cubic |
+| detector | current (min(VOUT − e, D_max) − H)/R_att into H while positive | 1 kHz transient of the detector with H held at 1.1 V: the crest above H at which its charge balances the sink, less an ideal rectifier's share, gives e; the peak of D on a 1.45 V input gives D_max |
+| hold | sink I_rel out of H, CH from H to VC | DC current out of H (sink and leakage) and AC of CH at the run's temperature |
+| difference amplifier | VC = VTGT + vc_os + A (VTGT − H), between its rails | DC sweep of H around the code 1000 tap |
+| divider | VTGT = tap of the loaded code, VCM | DC over the 16 codes |
+
+model/model.tcl writes two transistor decks (the divider, path and difference amplifier at DC, and the
+detector alone), reads their figures, fits the parameters and runs the model. The transistor decks
+include the sign-off's header and netlist, so the drawn blocks run from their extraction and a
+mismatch sample carries its draws into the model. They run with a start-up file of their own
+(design notes). Three command benches use it:
+
+| Testbench | Row | What it runs |
+|---|---|---|
+| model | release | parameters at the corner's supply and the row's temperature (0 and 70 C), then the model with the input stepping 180, 300 and 180 mV peak |
+| agree | model_agreement | the model's settled peak at 250 mV and code 1000 against the same on transistors (the trim deck with the drawn core extracted) |
+| trimmodel | amplitude_trimmed_mismatch | parameters at 1.8 V and 27 C and at VDD 1.71 and 1.89 V by 0 and 70 C for one mismatch sample, the tester's search on the model at 1.8 V and 27 C, then that code at the four other conditions |
+
+`make model CORNER=ss` runs the same outside sign-off, on the schematic of every block, at the
+corner's own temperature and at 0 and 70 C, and prints the parameters that set the release with the
+release and the settled peak at 250 mV.
+
+## Trim register
+
+rtl/nosval_trim_reg.sv holds TRIM_D on the rising edge of TRIM_LD and resets asynchronously to 1000
+while RST_N is low. Yosys maps it to sky130_fd_sc_hd cells for the analog testbenches (make netlist).
+`make rtl` runs its self-checking Icarus testbench and its reset test and prints failures and
+unknown_after_reset. `make flow` places and routes it with the stock OpenROAD flow on sky130hd at a
+20 ns TRIM_LD period into build/flow, and prints the routing violations and the setup and hold slack
+at the slow and fast corners with a 5 % derate. The kit has no Liberty at 1.71 V and 0 C or at 1.89 V
+and 70 C, so slow is timed with ss_100C_1v60 and fast with ff_n40C_1v95, which are slower and faster than those corners.
 
 ## Layout
 
@@ -181,18 +229,21 @@ The four blocks take 61,920 µm². doc/core.png shows them, drawn from the GDS b
 
 `signoff run signoff/nosval.toml` runs every testbench at the corners tt (1.8 V, 27 C), slow (ss,
 1.71 V, 0 C, high resistors and capacitors) and fast (ff, 1.89 V, 70 C, low), with 8 fixed mismatch
-seeds where matching matters, and holds each figure to the specification. `signoff run
-signoff/nosval_core.toml` checks DRC and LVS of the drawn blocks and judges one row on each block
-alone, on its extraction. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that everything that failed is listed in signoff/pending, which CI prints. That list holds every row
-not met, with its best figure and the reason, and every part not built yet: the Verilog-A model and
-the rows it judges, the trim register's logic bench and OpenROAD flow, the datasheet, and two of the
-four planted faults.
+seeds where matching matters (20 for the model's trimmed amplitude), and holds each figure to the
+specification. `signoff run signoff/nosval_core.toml` checks DRC and LVS of the drawn blocks and
+judges one row on each block alone, on its extraction. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
+prints. That list holds every row not met, with its best figure and the reason, and every item not
+finished.
 
-Two planted faults are in place. tests/faults/hold_loop_default_cc.patch leaves the hold loop's
-inverting stage on the default Miller capacitor, and the stability row catches it (24.5 deg at tt).
-tests/faults/layout_pair_drain.patch draws one finger of the converters' op-amp pair with its drain
-on the wrong net, and LVS catches it.
+Four planted faults are in place, each a patch that signoff applies to a copy of the project:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/hold_loop_default_cc.patch | the hold loop's inverting stage left on the op-amp's default Miller capacitor | stability |
+| tests/faults/release_sink_one_unit.patch | the release sink's output stack cut to one unit, a 1:10 mirror in place of 1:100 | release, on the model |
+| tests/faults/layout_pair_drain.patch | one finger of the converters' op-amp pair drawn with its drain on the wrong net | LVS |
+| tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 
 CPU time of each testbench in that CI run, summed over its runs (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from its files). Every run is one single-threaded
