@@ -340,3 +340,14 @@ A parameter that the model does not know
 ngspice accepts an unknown parameter on a .model line with a warning and keeps the default, so a
 misspelt name would have left the model on its built-in value. The model runner now fails on that
 warning, and a test passes it a parameter that the module lacks.
+
+Main bench CPU time
+-------------------
+
+With the drawn core extracted the main bench simulated 180 ms in 420 s of CPU time (25.7 ms per
+CPU-minute), short of the plan's 30. Its time step was held to 2 us because the trim register's flops
+had flipped at 10 us steps under the trapezoidal rule. Under gear integration the register holds its
+code at long steps (see the trim register note above), so the main bench now runs gear with steps of
+up to 5 us. Side by side on a loaded machine the old settings took 566.8 s and the new ones 370.9 s,
+and the new run read the same plateaus (505.1, 509.4 and 505.1 mV), attack (1.73 ms) and release
+(42.75 ms) as the CI run of 1a471e4.
