@@ -78,7 +78,7 @@ model: netlist
 datasheet:
 	@if [ -z "$(RUN)" ]; then echo 'make datasheet: give the run that made build/signoff, e.g. make datasheet RUN="CI run of 1a471e4"' >&2; exit 1; fi
 	@command -v gnuplot >/dev/null || { echo "make datasheet: gnuplot is missing (Debian package gnuplot-nox)" >&2; exit 1; }
-	tclsh scripts/datasheet.tcl -run "$(RUN)"
+	tclsh -encoding utf-8 scripts/datasheet.tcl -run "$(RUN)"
 
 clean:
 	rm -rf build

@@ -483,10 +483,8 @@ proc model::diff_line {path target} {
 }
 
 # crest above h at which the detector's charge balances the sink, then the model's share of it
-proc model::detector_crest {values index frequency} {
+proc model::detector_crest {values index} {
     variable crest_offsets
-    variable hold_level
-    variable output_centre
     set sink [value $values c${index}_i_rel]
     set currents {}
     set segment 0
@@ -523,7 +521,6 @@ proc model::parameters {folder index} {
     variable frequency
     variable hold_level
     variable output_centre
-    variable crest_offsets
 
     set values [dict merge [read_values [file_text [file join $folder dc ngspice.log]]] \
         [read_values [file_text [file join $folder detector ngspice.log]]]]
@@ -576,7 +573,7 @@ proc model::parameters {folder index} {
     }
     set resistance [expr {[value $values c${index}_att_v]/$attack_current}]
     set amplitude [expr {$hold_level - $output_centre}]
-    set crest [detector_crest $values $index $frequency]
+    set crest [detector_crest $values $index]
     dict set parameters i_rel $sink
     dict set parameters r_att $resistance
     dict set parameters ch [value $values c${index}_ch]

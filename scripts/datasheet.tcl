@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh scripts/datasheet.tcl -run "CI run of 1a471e4" [-from build/signoff] [-out doc]
+# usage: tclsh -encoding utf-8 scripts/datasheet.tcl -run "CI run of 1a471e4" [-from build/signoff] [-out doc]
 
 package require csv
 package require json
@@ -997,7 +997,7 @@ proc datasheet::release_table {values releases} {
         dict set model "[dict get $entry corner] [dict get $conditions temp]" [dict get $entry value]
     }
     set lines [list "| Corner | Temperature | Model | Transistors |" "|---|---|---|---|"]
-    foreach key [lsort -dictionary [dict keys $releases]] {
+    foreach key [dict keys $releases] {
         lassign $key corner temp
         set modelled [expr {[dict exists $model $key] ? "[datasheet::number_text [dict get $model $key]] ms" : "not run"}]
         lappend lines "| $corner | $temp C | $modelled | [datasheet::number_text [dict get $releases $key]] ms |"
@@ -1251,8 +1251,8 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
     append text "## Release\n\n"
     append text [datasheet::paragraph "The release row is judged on the Verilog-A model, whose sink,
         hold-node leakage, detector and gain curve come from block benches at the same corner and
-        temperature in the $run. The transistor column is the main bench with the drawn core
-        extracted, from $release_source, at the same corners and temperatures."]
+        temperature in the $run. The transistor column comes from make release-check ($release_source)
+        at the same corners and temperatures."]
     append text "$release_table\n\n"
 
     append text "## Plots\n\n"

@@ -9,7 +9,7 @@ set misses {}
 
 foreach path [lsort [glob -nocomplain -directory $here *.test]] {
     set name [file tail $path]
-    set status [catch {exec [info nameofexecutable] $path 2>@1} output]
+    set status [catch {exec [info nameofexecutable] -encoding utf-8 $path 2>@1} output]
     puts $output
     if {[regexp -line "^[string map {. \\.} $name]:\\s+Total\\s+(\\d+)\\s+Passed\\s+(\\d+)\\s+Skipped\\s+(\\d+)\\s+Failed\\s+(\\d+)" \
             $output -> total file_passed file_skipped file_failed]} {

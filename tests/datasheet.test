@@ -8,7 +8,7 @@ configure -tmpdir $scratch
 
 set here [file dirname [file normalize [info script]]]
 set script [file join $here .. scripts datasheet.tcl]
-source $script
+source -encoding utf-8 $script
 set cases [file join $here cases]
 set project [file dirname $here]
 
@@ -314,15 +314,15 @@ test release-read {transistor releases by corner and temperature, with their sou
     list $source [dict get $releases "slow 0"] [dict get $releases "slow 70"] [dict size $releases]
 } -result {{the main bench, commit abc1234, drawn core extracted} 45.80 48.80 4}
 
-test release-table {model and transistor release side by side, a missing model figure not run} -body {
+test release-table {model and transistor release side by side in the file's order, a missing model figure not run} -body {
     lassign [datasheet::read_releases [case datasheet_release.csv]] source releases
     datasheet::release_table [datasheet::read_values [case datasheet_values_release.csv]] $releases
 } -result {| Corner | Temperature | Model | Transistors |
 |---|---|---|---|
-| slow | 0 C | 44.8 ms | 45.8 ms |
-| slow | 70 C | not run | 48.8 ms |
 | tt | 0 C | 40.8 ms | 41.8 ms |
-| tt | 70 C | 42.8 ms | 43.9 ms |}
+| tt | 70 C | 42.8 ms | 43.9 ms |
+| slow | 70 C | not run | 48.8 ms |
+| slow | 0 C | 44.8 ms | 45.8 ms |}
 
 test release-garbled {a release that is not a number fails} -body {
     datasheet::read_releases [case datasheet_release_garbled.csv]

@@ -157,7 +157,7 @@ test detector-crest {the balance point of synthetic segment currents, 2 mV of la
         dict set values c0_segment${index}_i [expr {$current - $sink}]
         incr index
     }
-    format %.2f [expr {1000.0*([model::detector_crest $values 0 1000.0] - $ideal)}]
+    format %.2f [expr {1000.0*([model::detector_crest $values 0] - $ideal)}]
 } -result 2.00
 
 test detector-never-balances {a detector that always gives less than the sink fails} -body {
@@ -167,7 +167,7 @@ test detector-never-balances {a detector that always gives less than the sink fa
         dict set values c0_segment${index}_i -150e-12
         incr index
     }
-    model::detector_crest $values 0 1000.0
+    model::detector_crest $values 0
 } -returnCodes error -match glob -result {*never balances*}
 
 test values-read {printed values by name} -body {

@@ -53,42 +53,49 @@ extraction.
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/nosval.toml` on commit 1a471e4
-(2026-12-24) and are read from its build/signoff/nosval/spec/values.csv and bench logs. The level
-column says what was simulated: "extracted core" means that the VGA, the converters and the divider
-ran from their extracted layouts (capacitance only) and the other blocks from the schematic, with
-junction areas and estimated wire loads; "schematic" means a bench without the drawn blocks. Rows with
-mismatch give the worst of 8 fixed seeds at each corner. No figure comes from the model yet.
+The figures below come from the CI run of `signoff run signoff/nosval.toml` on commit f66280c
+(2026-12-24), which ended SIGNOFF PASS, and are read from its build/signoff/nosval/spec/values.csv and
+bench logs. doc/datasheet.md carries the same table with every plot. The level column says what was
+simulated: "extracted core" means that the VGA, the converters and the divider ran from their extracted
+layouts (capacitance only) and the other blocks from the schematic, with junction areas and estimated
+wire loads; "extracted" that every cell of the bench is drawn; "schematic" a bench without the drawn
+blocks; "model" the Verilog-A model, with its parameters from block benches on the extracted core.
+Rows with mismatch give the worst seed at each corner.
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 1.88 % | | | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 1.89 % | | | extracted core | met |
 | regulation | regulate | ≤ 10 % | 1.60 % | 1.64 % | 1.53 % | extracted core | met |
 | amplitude_trimmed | trimcheck | ≤ 4 % | 0.31 % | 0.19 % | 0.51 % | extracted core | met |
+| amplitude_trimmed_mismatch | trimmodel, 20 seeds | ≤ 4 % | 1.07 % | 0.99 % | 0.93 % | model | met |
 | trim_range | trimrange, 8 seeds | ≥ 0 % | 11.0 % | 11.0 % | 11.1 % | extracted core | met |
 | trim_step | trimstep | ≤ 2 % | 1.85 % | 1.94 % | 1.80 % | extracted core | met |
 | compression | comp | ≤ 1 dB | 0.23 dB | 0.20 dB | 0.20 dB | extracted core | met |
-| compression_mismatch (own row) | comp, 8 seeds | ≤ 1 dB | 0.45 dB | 0.74 dB | 0.27 dB | extracted core | met |
+| compression_mismatch (own row) | comp, 8 seeds | ≤ 1 dB | 0.45 dB | 0.74 dB | 0.28 dB | extracted core | met |
 | attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
+| release | model, 0 and 70 C | 20 to 100 ms | 41.8 / 43.8 ms | 45.8 / 48.8 ms | 38.8 / 38.8 ms | model | met |
 | startup | startup | ≤ 20 ms | 1.73 ms | 2.73 ms | 1.73 ms | extracted core | met |
 | stability | stab | ≥ 55 deg | 65.2 deg | 66.8 deg | 62.4 deg | extracted core | met |
 | detector_closed_na (own row) | stab | ≥ 10 nA | 60 nA | 10 nA | 110 nA | extracted core | met |
 | release_sink_spread (own row) | irel, 8 seeds | σ/mean ≤ 0.03 | 0.018 | 0.020 | 0.017 | schematic | met |
 | supply_current | idd | ≤ 150 µA | 70.1 µA | | | extracted core | met |
-| gain_low | vga | ≤ 1.25 | 1.10 | 1.08 | 1.00 | extracted core | met |
-| gain_high | vga | ≥ 5 | 5.95 | 6.27 | 5.46 | extracted core | met |
-| gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.98 | extracted core | met |
+| gain_low | vga | ≤ 1.25 | 1.10 | 1.08 | 1.00 | extracted | met |
+| gain_high | vga | ≥ 5 | 5.95 | 6.27 | 5.46 | extracted | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.98 | extracted | met |
 | loop_gain | loop | ≥ 6 | 35.7 | 45.4 | 28.1 | extracted core | met |
+| model_agreement | agree | ≤ 2 % | 0.13 % | 0.13 % | 0.11 % | model against the extracted core | met |
 | untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.23 % | 3.17 % | 3.20 % | extracted core | met |
 | thd (stretch) | thd | ≤ 1 % | 0.35 % | 0.29 % | 0.54 % | extracted core | met |
 | output_noise (stretch, no bound) | noise | none | 378 µV rms | 378 µV rms | 32.5 mV rms | extracted core | reported; the fast figure is from a failed operating point, see below |
-| release | model | 20 to 100 ms | | | | | model not built |
-| amplitude_trimmed_mismatch, model_agreement | model | | | | | | model not built |
-| logic_bench, logic_reset, flow_* | trim register | | | | | | not built |
+| logic_bench, logic_reset | rtl | 0 | 0, 0 | | | logic | met |
+| flow_violations | flow | 0 | 0 | | | logic | met |
+| flow_setup_slow, flow_hold_slow | flow | ≥ 0 ns | 14.1, 3.29 ns | | | logic | met |
+| flow_setup_fast, flow_hold_fast | flow | ≥ 0 ns | 15.4, 3.79 ns | | | logic | met |
 
-The drawn core has its own configuration, and `signoff run signoff/nosval_core.toml` ended SIGNOFF PASS
-in the same CI run: DRC clean in the KLayout deck and Magic's rules and LVS matched for the four
-blocks, and every row met on the extraction.
+The logic and flow rows run once, with no corner, and time slow and fast themselves. The drawn core has
+its own configuration, and `signoff run signoff/nosval_core.toml` ended SIGNOFF PASS in the same CI
+run: DRC clean in the KLayout deck and Magic's rules and LVS matched for the four blocks, and every row
+met on the extraction.
 
 | Row | Block | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|---|
@@ -97,11 +104,17 @@ blocks, and every row met on the extraction.
 | s2d_stability | nosval_s2d | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg |
 | d2s_stability | nosval_d2s | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg |
 
-The main bench (make sim) read 505.0 mV on the first 180 mV plateau, 509.4 mV at 300 mV and 505.0 mV
-after the return to 180 mV, with an attack of 1.73 ms and a release of 42.8 ms. Outside CI the same
-bench read a release of 37.8 and 36.8 ms at fast (0 and 70 C) and 45.8 and 48.8 ms at slow (0 and
-70 C), with the drawn core extracted (commit a63acb4). The release row itself is judged on the model
-once it exists.
+The main bench (make sim) read 505.1 mV on the first 180 mV plateau, 509.4 mV at 300 mV and 505.1 mV
+after the return to 180 mV, with an attack of 1.73 ms and a release of 42.8 ms. The release row is
+judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
+comparison (doc/release_transistors.csv, commit 3a00300, drawn core extracted). The two agree within
+2 ms at every point:
+
+| Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
+|---|---|---|---|---|
+| tt | 41.8 ms | 41.8 ms | 43.8 ms | 42.8 ms |
+| slow | 45.8 ms | 45.8 ms | 48.8 ms | 48.8 ms |
+| fast | 38.8 ms | 37.8 ms | 38.8 ms | 36.8 ms |
 
 Outside CI, in a clone of 1a471e4, `make trim CORNER=ss SEED=3` found code 0111 (2.16 % at code 1000,
 0.38 % after trim), and `make trim-check CORNER=ss SEED=3` read at most 0.87 % over supply and
@@ -245,34 +258,38 @@ Four planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/layout_pair_drain.patch | one finger of the converters' op-amp pair drawn with its drain on the wrong net | LVS |
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 
-CPU time of each testbench in that CI run, summed over its runs (`tclsh scripts/bench_times.tcl
-build/signoff/nosval`, which takes each run's time from its files). Every run is one single-threaded
-ngspice job. CI ran up to 8 at once on the 8 cores, and this run shared the machine with `make trim`
-and `make trim-check`, so its times are higher than with the machine to itself. `make test` took
-2078 s of wall time (1426 s in the CI run of eaff08a, which had the machine to itself).
+Time of each testbench in the CI run of f66280c, summed over its runs (`tclsh scripts/bench_times.tcl
+build/signoff/nosval`, which takes each run's time from the times of its files). Every run is one
+single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
+is at least its CPU time. `make test` took 2000 s of wall time, and the whole of .ci/run 33 minutes,
+against the 30 that CI aims at.
 
-| Testbench | Runs | CPU seconds |
+| Testbench | Runs | Seconds |
 |---|---|---|
-| comp | 27 | 5047 |
-| trimrange | 24 | 2588 |
-| trimcheck | 3 | 1639 |
-| trimstep | 3 | 930 |
-| main | 1 | 694 |
-| stab | 3 | 692 |
-| step | 3 | 691 |
-| loop | 3 | 526 |
-| startup | 3 | 427 |
-| regulate | 3 | 252 |
-| thd | 3 | 238 |
-| vga | 3 | 59 |
-| idd | 1 | 50 |
-| noise | 3 | 38 |
-| irel | 24 | 11 |
+| comp | 27 | 3524 |
+| trimmodel | 60 | 3443 |
+| trimrange | 24 | 1630 |
+| trimcheck | 3 | 985 |
+| trimstep | 3 | 637 |
+| stab | 3 | 486 |
+| step | 3 | 445 |
+| loop | 3 | 338 |
+| main | 1 | 310 |
+| startup | 3 | 259 |
+| regulate | 3 | 160 |
+| agree | 3 | 152 |
+| thd | 3 | 151 |
+| model | 6 | 87 |
+| flow | 1 | 57 |
+| vga | 3 | 44 |
+| noise | 3 | 35 |
+| idd | 1 | 28 |
+| irel | 24 | 10 |
+| rtl | 1 | 0 |
 
-The main bench simulates 180 ms of the whole AGC with the drawn core extracted. In the CI run of
-eaff08a it took 420 s of CPU time, which is 25.7 ms per CPU-minute against the plan's 30 (325 s and
-33 ms per CPU-minute on the schematic before the core was drawn). The shortfall is listed in
-signoff/pending.
+The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 310 s, so at least
+34.8 ms per CPU-minute against the plan's 30. It was 25.7 in the CI run of eaff08a, before it ran gear
+integration with steps of up to 5 us (design notes).
 
 ## Documents
 
@@ -284,4 +301,4 @@ doc/datasheet.md is generated by `make datasheet` from the results of the last s
 build/signoff/ (spec/values.csv, report.json and the bench captures of both configurations). RUN must
 name that run, since the datasheet quotes it under every table and plot, and the target refuses to run
 without it. The plots need gnuplot, from the Debian package gnuplot-nox, which the machine image does not
-carry.
+carry and .ci/run installs. CI writes the datasheet of its own run at the end.
