@@ -17,7 +17,7 @@ build/nosval_trim_reg.v: rtl/nosval_trim_reg.sv rtl/synth_trim_reg.tcl
 build/nosval_trim_reg.spice: build/nosval_trim_reg.v rtl/gate_spice.tcl
 	tclsh rtl/gate_spice.tcl build/nosval_trim_reg.v $@
 
-sim: netlist
+sim: netlist layout
 	signoff sim signoff/nosval.toml main --corner tt
 
 trim: netlist
