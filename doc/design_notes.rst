@@ -316,11 +316,13 @@ Model decks under the sign-off's start-up file
 
 The model's first DC deck took 440 s for one condition when signoff ran it, against 24 s by hand.
 Every point of its sweeps had fallen back to dynamic gmin stepping. The command bench's ngspice
-inherits the sign-off's start-up file, which sets ngbehavior=hsa, and with only that line removed the
-same sweep needed gmin stepping at 11 of its 135 points instead of all of them. The model's
+inherits the sign-off's start-up file, which sets ngbehavior=hsa. Run by hand with that file, one
+condition's path sweep of 135 points had fallen back 77 times when it was stopped after 100 s, and
+with only the ngbehavior line removed the same sweep fell back at 11 points. The model's
 transistor decks now run with a start-up file of their own (one thread, no model check) in each
-run folder, and the DC deck takes about 10 s for each supply and temperature. The trim decks still
-run under the sign-off's file, because they are transients.
+run folder, and a trimmodel sample, whose two decks cover five supplies and temperatures, took
+57 s on average in the CI run of f66280c. The trim decks still run under the sign-off's file, because
+they are transients.
 
 Gain curve of the signal path
 -----------------------------

@@ -8,7 +8,10 @@ if {[catch {
     set folder [file join $model::root build model ${corner}_$label]
     set vdd [dict get $trim::corners $corner vdd]
     set temp [dict get $trim::corners $corner temp]
-    set conditions [list [list $vdd $temp] [list $vdd 0] [list $vdd 70]]
+    set conditions {}
+    foreach temperature [lsort -unique -integer [list $temp 0 70]] {
+        lappend conditions [list $vdd $temperature]
+    }
 
     set all [model::characterise $folder $conditions standalone $corner $seed]
     set osdi [model::compile $folder]

@@ -107,7 +107,7 @@ met on the extraction.
 The main bench (make sim) read 505.1 mV on the first 180 mV plateau, 509.4 mV at 300 mV and 505.1 mV
 after the return to 180 mV, with an attack of 1.73 ms and a release of 42.8 ms. The release row is
 judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
-comparison (doc/release_transistors.csv, commit 3a00300, drawn core extracted). The two agree within
+comparison (doc/release_transistors.csv, commit 61dc9a0, drawn core extracted). The two agree within
 2 ms at every point:
 
 | Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
@@ -116,9 +116,15 @@ comparison (doc/release_transistors.csv, commit 3a00300, drawn core extracted). 
 | slow | 45.8 ms | 45.8 ms | 48.8 ms | 48.8 ms |
 | fast | 38.8 ms | 37.8 ms | 38.8 ms | 36.8 ms |
 
-Outside CI, in a clone of 1a471e4, `make trim CORNER=ss SEED=3` found code 0111 (2.16 % at code 1000,
-0.38 % after trim), and `make trim-check CORNER=ss SEED=3` read at most 0.87 % over supply and
-temperature with that code. Both run on the schematic of every block.
+Outside CI, in a fresh clone of 9a15532 (61dc9a0 from `make sim` on, which differs only in the
+Makefile's sim target), with an empty HOME:
+
+- `make trim CORNER=ss SEED=3` found code 0111 (2.16 % at code 1000, 0.38 % after trim), and
+  `make trim-check CORNER=ss SEED=3` read at most 0.87 % over supply and temperature with that code.
+  Both run on the schematic of every block.
+- `make sim` read the same plateaus, attack and release as the CI run.
+- `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled peak of
+  507.6 mV at 250 mV, with every block from the schematic.
 
 The stab bench sweeps the detector's conduction from 200 pA to 110 nA at codes 1000 and 1111 and
 prints every margin. A case without a crossover passes only with the op-amp output shown at its rail.
