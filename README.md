@@ -60,7 +60,8 @@ simulated: "extracted core" means that the VGA, the converters and the divider r
 layouts (capacitance only) and the other blocks from the schematic, with junction areas and estimated
 wire loads; "extracted" that every cell of the bench is drawn; "schematic" a bench without the drawn
 blocks; "model" the Verilog-A model, with its parameters from block benches on the extracted core.
-Rows with mismatch give the worst seed at each corner.
+Rows with mismatch give the worst seed at each corner. The CI run of 610d743 read the same figure on
+every row, ended SIGNOFF PASS for both configurations as well, and wrote doc/datasheet.md.
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
