@@ -19,11 +19,16 @@ proc bench::corner_condition {} {
     return [list [environment SIGNOFF_VDD] [environment SIGNOFF_TEMP]]
 }
 
-# release after the step down, with the sink and leakage at this temperature
-proc bench::model {folder} {
+# parameters at the corner's supply and temperature, and the compiled model
+proc bench::corner_model {folder} {
     set parameters [lindex [model::characterise $folder [list [corner_condition]] signoff "" ""] 0]
     model::report $parameters
-    set osdi [model::compile $folder]
+    return [list $parameters [model::compile $folder]]
+}
+
+# release after the step down, with the sink and leakage at this temperature
+proc bench::model {folder} {
+    lassign [corner_model $folder] parameters osdi
     set release [model::release [file join $folder release] $osdi $parameters]
     foreach name {release_ms peak_300_mv peak_180_mv} {
         model::print $name [dict get $release $name]
@@ -36,9 +41,7 @@ proc bench::model {folder} {
 proc bench::agree {folder} {
     variable input
     variable untrimmed
-    set parameters [lindex [model::characterise $folder [list [corner_condition]] signoff "" ""] 0]
-    model::report $parameters
-    set osdi [model::compile $folder]
+    lassign [corner_model $folder] parameters osdi
     set modelled [model::peak [file join $folder settle] $osdi $parameters $untrimmed $input]
     set simulated [trim::measure_code [file join $folder transistors] {-signoff 1} $untrimmed]
     model::print model_peak_mv $modelled
@@ -64,7 +67,6 @@ proc bench::trimmodel {folder} {
     model::report $nominal
     set result [tester::search [list bench::trim_peak [file join $folder trim] $osdi $nominal]]
     set code [dict get $result code]
-    set before [dict get $result peaks]
 
     set peaks {}
     foreach condition $sweep parameters [lrange $all 1 end] {
@@ -80,7 +82,7 @@ proc bench::trimmodel {folder} {
 
 if {[catch {
     set name [lindex $argv 0]
-    if {[info commands bench::$name] eq "" || $name in {environment corner_condition trim_peak}} {
+    if {[info commands bench::$name] eq "" || $name in {environment corner_condition corner_model trim_peak}} {
         return -code error "model: unknown bench '$name'"
     }
     bench::$name [file normalize [bench::environment SIGNOFF_DIR]]

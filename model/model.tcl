@@ -238,42 +238,11 @@ set num_threads=1}]
 
 # one ngspice run in a folder of its own; returns the log
 proc model::ngspice {folder text} {
-    file mkdir $folder
-    set deck [file join $folder deck.sp]
-    set log [file join $folder ngspice.log]
-    file delete -force $log
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-    if {[auto_execok ngspice] eq ""} {
-        return -code error "model: ngspice is not on the path"
-    }
     # ngspice's own mode: under the sign-off's ngbehavior=hsa every point of the dc sweeps
-    # fell back to gmin stepping, and a point could take seconds
-    set channel [open [file join $folder .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck"
-    close $channel
-    set status [catch {
-        exec -ignorestderr sh -c {cd "$1" && SPICE_USERINIT_DIR="$1" exec ngspice -b deck.sp > ngspice.log 2>&1} \
-            sh [file normalize $folder]
-    } message]
-    if {![file isfile $log]} {
-        return -code error "model: ngspice wrote no log in $folder"
-    }
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    foreach line [split $output \n] {
-        if {[string match "Circuit: *" $line]} continue
-        # ngspice only warns of a parameter it does not know, and keeps the default
-        if {[regexp -nocase {(^|\s)error\y|timestep too small|simulation\(s\) aborted|failed|unrecognized parameter} $line]} {
-            return -code error "model: ngspice reported '[string trim $line]' in $folder"
-        }
-    }
-    if {$status} {
-        return -code error "model: ngspice failed in $folder: $message"
-    }
-    return $output
+    # fell back to gmin stepping, and a point could take seconds.
+    # ngspice only warns of a parameter it does not know, and keeps the default.
+    return [trim::run_ngspice $folder $text "set num_threads=1\nset ng_nomodcheck" \
+        {failed|unrecognized parameter}]
 }
 
 # "name = value" lines of a log, each name once

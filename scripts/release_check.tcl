@@ -8,22 +8,11 @@ set corners {tt slow fast}
 set temps {0 70}
 set output [file join doc release_transistors.csv]
 
+source -encoding utf-8 [file join $root scripts datasheet.tcl]
+
+# the post script's figures of one run
 proc figures {path} {
-    if {![file isfile $path]} {
-        return -code error "release: $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set figures {}
-    foreach line [split $text \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            if {![string is double -strict $value]} {
-                return -code error "release: $path gives $name = $value"
-            }
-            dict set figures $name $value
-        }
-    }
+    set figures [datasheet::read_figures $path]
     foreach name {release_ms peak_180_mv peak_300_mv} {
         if {![dict exists $figures $name]} {
             return -code error "release: $path has no $name"

@@ -352,13 +352,14 @@ proc trim::deck {args} {
     return [dict create text [join $lines \n] edges $edges stop ${-stop}]
 }
 
-# one ngspice run in its own folder; returns the captured samples
-proc trim::simulate {folder text} {
+# one ngspice run in its own folder; returns its log
+# init: lines of a start-up file of the folder's own, in place of the caller's
+# fatal: log lines beyond the usual errors that fail the run
+proc trim::run_ngspice {folder text {init ""} {fatal ""}} {
     file mkdir $folder
     set deck [file join $folder deck.sp]
     set log [file join $folder ngspice.log]
-    set capture [file join $folder capture.txt]
-    file delete -force $capture $log
+    file delete -force $log
     set channel [open $deck w]
     puts -nonewline $channel $text
     close $channel
@@ -366,25 +367,44 @@ proc trim::simulate {folder text} {
     if {[auto_execok ngspice] eq ""} {
         return -code error "trim: ngspice is not on the path"
     }
-    set status [catch {
-        exec -ignorestderr sh -c {cd "$1" && exec ngspice -b deck.sp > ngspice.log 2>&1} sh $folder
-    } message]
-    set output ""
-    if {[file isfile $log]} {
-        set channel [open $log r]
-        set output [read $channel]
+    set environment ""
+    if {$init ne ""} {
+        set channel [open [file join $folder .spiceinit] w]
+        puts $channel $init
         close $channel
+        set environment {SPICE_USERINIT_DIR="$1" }
+    }
+    set status [catch {
+        exec -ignorestderr sh -c "cd \"\$1\" && ${environment}exec ngspice -b deck.sp > ngspice.log 2>&1" \
+            sh [file normalize $folder]
+    } message]
+    if {![file isfile $log]} {
+        return -code error "trim: ngspice wrote no log in $folder"
+    }
+    set channel [open $log r]
+    set output [read $channel]
+    close $channel
+    set pattern {(^|\s)error\y|timestep too small|simulation\(s\) aborted}
+    if {$fatal ne ""} {
+        append pattern |$fatal
     }
     foreach line [split $output \n] {
         if {[string match "Circuit: *" $line]} continue
-        if {[regexp -nocase {(^|\s)error\y|timestep too small|simulation\(s\) aborted} $line]} {
+        if {[regexp -nocase $pattern $line]} {
             return -code error "trim: ngspice reported '[string trim $line]' in $folder"
         }
     }
     if {$status} {
         return -code error "trim: ngspice failed in $folder: $message"
     }
-    return [read_capture $capture]
+    return $output
+}
+
+# one ngspice run that writes capture.txt; returns the captured samples
+proc trim::simulate {folder text} {
+    file delete -force [file join $folder capture.txt]
+    run_ngspice $folder $text
+    return [read_capture [file join $folder capture.txt]]
 }
 
 # peak at one code for the search, in mV
