@@ -3,6 +3,7 @@ nosval comp: 100, 250 and 400 mV peak at 1 kHz, 15 ms each, from a preset hold s
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=20u cvcm=20p
 .include benches/fixture.spice
+.include benches/modes_off.spice
 * the hold capacitor starts charged for a high gain, so 100 mV settles by attack
 .param h0=1.09 vc0=1.6
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}

@@ -1,5 +1,5 @@
 * macro under test
-xagc vdd 0 vin vout vcm vref ibias trim_d3 trim_d2 trim_d1 trim_d0 trim_ld rst_n nosval_agc
+xagc vdd 0 vin vout vcm vref ibias trim_d3 trim_d2 trim_d1 trim_d0 trim_ld rst_n pwrdn gain_hold nosval_agc
 
 * reference and bias current
 vvref vref_source 0 {vref}
@@ -15,6 +15,10 @@ rtrim_d2 trim_d2 0 100
 rtrim_d1 trim_d1 0 100
 rtrim_d0 trim_d0 0 100
 rtrim_ld trim_ld 0 100
+
+* mode pins, driven by the deck
+rpwrdn pwrdn_s pwrdn 100
+rgain_hold gain_hold_s gain_hold 100
 
 * loads: ADC input on VOUT, front end on VCM
 cvout vout 0 5p

@@ -3,6 +3,7 @@ nosval idd: supply current while regulating 250 mV peak at 1 kHz
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=20u cvcm=20p
 .include benches/fixture.spice
+.include benches/modes_off.spice
 .include benches/preset.spice
 
 vvdd vdd 0 {vdd}

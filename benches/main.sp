@@ -3,6 +3,7 @@ nosval main: power-up, then 180, 300 and 180 mV peak at 1 kHz
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=200u cvcm=20p
 .include benches/fixture.spice
+.include benches/modes_off.spice
 
 * supply ramp
 vvdd vdd 0 pwl(0 0 100u {vdd})

@@ -3,6 +3,7 @@ nosval noise: output noise from .noise while regulating a DC input
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=20u cvcm=20p
 .include benches/fixture.spice
+.include benches/modes_off.spice
 
 vvdd vdd 0 {vdd}
 * a DC input regulates like a peak and gives the loop its operating point

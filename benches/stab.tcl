@@ -289,6 +289,7 @@ proc stab::deck {folder code blocks register cases nominal vdd} {
         error "benches/fixture.spice has no reset source '$reset'"
     }
     lappend deck [string map [list $reset "vrst rst_source 0 dc 0"] $fixture]
+    lappend deck ".include [file join $root benches modes_off.spice]"
     lappend deck "vvdd vdd 0 {vdd}"
     lappend deck "* a DC input regulates like a peak, so the loop has an operating point"
     lappend deck "vsig s1 vcm dc 0.2"

@@ -3,6 +3,7 @@ nosval startup: supply ramp with 250 mV peak applied, reset held through the ram
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=200u cvcm=20p
 .include benches/fixture.spice
+.include benches/modes_off.spice
 
 vvdd vdd 0 pwl(0 0 100u {vdd})
 vsig vcm s1 sin(0 0.25 1k 0)

@@ -3,6 +3,7 @@ nosval step: power-up at 180 mV peak, then 300 mV peak from 40 ms
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=200u cvcm=20p
 .include benches/fixture.spice
+.include benches/modes_off.spice
 
 vvdd vdd 0 pwl(0 0 100u {vdd})
 vsig1 vcm s1 sin(0 0.18 1k 0)

@@ -1,4 +1,4 @@
-.subckt nosval_agc vdd vss vin vout vcm vref ibias trim_d3 trim_d2 trim_d1 trim_d0 trim_ld rst_n
+.subckt nosval_agc vdd vss vin vout vcm vref ibias trim_d3 trim_d2 trim_d1 trim_d0 trim_ld rst_n pwrdn gain_hold
 
 * bias and references
 xbias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel vdd vss nosval_bias

@@ -317,12 +317,12 @@ proc trim::deck {args} {
         lappend lines ".param vdd=${-vdd}"
     }
 
-    lappend lines "" "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn nosval_agc" ""
+    lappend lines "" "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc" ""
     lappend lines "vvdd vdd_s 0 {vdd}" "rvdd vdd_s vdd 1"
     lappend lines "vvref vref_s 0 {vref}" "rvref vref_s vref 100"
     lappend lines "iibias vdd ibias 1u" "ribias vdd ibias 100meg"
     lappend lines "vsig vin_s vcm sin(0 ${-input_peak} $frequency)" "rsig vin_s vin 10k"
-    lappend lines "cload vout 0 5p" ""
+    lappend lines "cload vout 0 5p" "rpwrdn pwrdn 0 100" "rgain_hold gain_hold 0 100" ""
 
     # reset, data and load edges
     set vdd_level "{vdd}"
