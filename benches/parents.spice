@@ -2,3 +2,4 @@
 .include spice/nosval_agc.spice
 .include spice/nosval_det.spice
 .include spice/nosval_diff.spice
+.include spice/nosval_mode.spice

@@ -30,8 +30,8 @@ proc stab::probe_block {text} {
     set probes {}
     foreach line [split $text \n] {
         set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] >= 8 && [string match -nocase x* [lindex $fields 0]]
-                && [regexp {^nosval_opamp_[pn]$} [lindex $fields 7]]} {
+        set model [lsearch -inline -regexp [lrange $fields 7 end] {^nosval_opamp_[pn]$}]
+        if {[string match -nocase x* [lindex $fields 0]] && $model ne ""} {
             set instance [lindex $fields 0]
             set net [lindex $fields 3]
             lset fields 3 ${net}_probe

@@ -5,8 +5,9 @@ The architecture was reviewed before design against the specification alone. Eac
 with a failing case, was fixed in the architecture, and is covered by the bench or run named in the last
 column. A second reading of the architecture and the specification added findings 9 and 10, and the
 first transistor runs added finding 11. A review of the detector's headroom and of the drawn core,
-made on the plan, the circuits and their first results, added findings 12 to 16. No limit of the
-specification was eased.
+made on the plan, the circuits and their first results, added findings 12 to 16. A review of the
+power-down and gain-hold modes and of the finer trim step, made on the plan and the circuits, added
+findings 17 to 19. No limit of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -150,3 +151,37 @@ specification was eased.
      - The vga_span figure is the ratio of signed gains and is 0 if any gain of the sweep is at or
        below zero. The absolute gains stay judged on the whole path.
      - vgaspan (row vga_span); vga bench (rows gain_low, gain_high, gain_rail)
+   * - 17
+     - HOLD for 100 ms at fast and 70 C with the detector's drive held at VSS. The diode-connected
+       PMOS then has Vgs = 0 with 1.1 V across it, and its subthreshold current (near 10 pA) is drawn
+       from H through R_att, so the output peak rises 5 to 7 % against a 2 % row.
+     - serious
+     - In the hold state the detector op-amp's bias is cut, its output-stage gate is pulled to VDD,
+       and drive is tied to hbuf through a transmission gate, so the diode sees only the hold
+       buffer's offset. The release sink's cascode gate goes to VSS. The net current into H is held
+       to 2.5 pA at every corner.
+     - holdleak bench (row hold_leak) and holddrift bench (row hold_drift), every corner; fault
+       hold_sink_running
+   * - 18
+     - HOLD raised after the artefact has started: 40 us after VOUT passes its old crest on a 250 to
+       400 mV step, the gain is already 5 % low, and at the first artefact peak 37 % low. A bench
+       that raises HOLD before the artefact passes a macro that only works with a leading HOLD.
+     - serious
+     - The port table states the timing: HOLD rises before the artefact reaches VIN or within 20 us
+       of VOUT first passing its regulated crest. Lead-off and motion detection are too slow to raise
+       it and are not claimed.
+     - holdreturn bench (row hold_return), HOLD 20 us after VOUT passes its crest, every corner; the
+       bench fails when the edge is more than 3 us away from that time
+   * - 19
+     - Power-down for 50 ms, then wake. A wake that loses the held gain to the high-gain state is an
+       ordinary start-up and passes a 20 ms wake row; a detector that wakes first at its current
+       limit costs 25 % of gain in 35 to 135 us; and entering power-down moves VCM, VTGT and VOUT
+       while the detector and the hold loop still run.
+     - serious
+     - PD forces the hold state from the pin through the mode block, ahead of the bias and divider
+       switches, and keeps it for about 0.3 ms after PD falls (16.7 nA into 6.4 pF). A retention row
+       compares the crests from 2 ms after PD falls with the peak before PD rose, at code 0011, over
+       two cycles with edges at and between crests; the wake row starts from either end of the held
+       range.
+     - pdretention bench (rows pd_retention and pd_retention_crest) and wake bench (row wake), every
+       corner

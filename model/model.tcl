@@ -76,7 +76,9 @@ proc model::dc_deck {conditions mode corner seed} {
 vvdd vdd 0 {vdd}
 ibias 0 ibias 1u
 ribias ibias 0 100meg
-xbias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel vdd 0 nosval_bias
+xbias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel isrc_wake pwrdn vdd 0 nosval_bias
+rpwrdn pwrdn 0 100
+rsrc_wake isrc_wake 0 600k
 rsrc_det isrc_det 0 600k
 rsrc_rel isrc_rel 0 600k
 
@@ -104,7 +106,7 @@ cvout vout 0 5p
 * difference amplifier, h from a source
 vhold hold_s 0 1.1
 rhold hold_s hold 1k
-xdiff hold vtgt vcd vdd 0 isrc_hold isrc_inv nosval_diff
+xdiff hold vtgt vcd hbuf pwrdn vdd 0 isrc_hold isrc_inv nosval_diff
 cvcd vcd 0 40p
 
 .control
@@ -186,7 +188,9 @@ proc model::detector_deck {conditions mode corner seed} {
 vvdd vdd 0 {vdd}
 ibias 0 ibias 1u
 ribias ibias 0 100meg
-xbias ibias sink1 sink2 sink3 sink4 isrc_det src_hold src_inv src_vga isrc_rel vdd 0 nosval_bias
+xbias ibias sink1 sink2 sink3 sink4 isrc_det src_hold src_inv src_vga isrc_rel src_wake pwrdn vdd 0 nosval_bias
+rpwrdn pwrdn 0 100
+rsrc_wake src_wake 0 600k
 rsink1 sink1 vdd 1meg
 rsink2 sink2 vdd 1meg
 rsink3 sink3 vdd 1meg
@@ -204,7 +208,11 @@ vh h_s 0 @HOLD@
 rh h_s h 1k
 vhb hb_s 0 dc 0.9 ac 1
 rhb hb_s hb 1k
-xdet out h hb vdd 0 isrc_det isrc_rel nosval_det
+* hold state released, the parking switch open
+rfreeze freeze 0 100
+vhbuf hbuf_s 0 @HOLD@
+rhbuf hbuf_s hbuf 10k
+xdet out h hb hbuf freeze vdd 0 isrc_det isrc_rel nosval_det
 
 .control
 set num_threads=1}]
@@ -606,7 +614,7 @@ proc model::model_deck {osdi parameters code steps stop} {
         lappend names "$name=[format %.10g [dict get $parameters $name]]"
     }
     set lines [list "nosval model run" ".control" "pre_osdi $osdi" ".endc"]
-    lappend lines ".model agc nosval_agc code=$code [join $names]" "nagc vin vout vcm h vc agc"
+    lappend lines ".model agc nosval_agc code=$code [join $names]" "nagc vin vout vcm h vc gain_hold agc" "vgain_hold gain_hold 0 0"
     set node vcm
     set previous 0.0
     set index 0

@@ -1,8 +1,8 @@
 `include "disciplines.vams"
 
-module nosval_agc(vin, vout, vcm, h, vc);
-    inout vin, vout, vcm, h, vc;
-    electrical vin, vout, vcm, h, vc;
+module nosval_agc(vin, vout, vcm, h, vc, gain_hold);
+    inout vin, vout, vcm, h, vc, gain_hold;
+    electrical vin, vout, vcm, h, vc, gain_hold;
 
     // divider taps and the loaded code
     parameter integer code = 8 from [0:15];
@@ -57,7 +57,11 @@ module nosval_agc(vin, vout, vcm, h, vc);
 
     parameter real w_clip = 5e-3 from (0:inf);
 
-    real vtgt, x, gain, offset, drive, d, i_det, control;
+    // gain hold: above the threshold the detector and the sink stop
+    parameter real hold_threshold = 0.9;
+    parameter real w_hold = 0.02 from (0:inf);
+
+    real vtgt, x, gain, offset, drive, d, i_det, control, running;
 
     analog function real softplus;
         input value, width;
@@ -117,8 +121,9 @@ module nosval_agc(vin, vout, vcm, h, vc);
         d = d - softplus(d - d_max, w_clip);
         i_det = softplus(d - V(h), w_det)/r_att;
 
-        // miller hold: sink and leakage out of h, ch from h to vc
-        I(h) <+ i_rel - i_det;
+        // miller hold: sink and leakage out of h, ch from h to vc; both stop while held
+        running = 1.0/(1.0 + exp((V(gain_hold) - hold_threshold)/w_hold));
+        I(h) <+ running*(i_rel - i_det);
         I(h, vc) <+ ch*ddt(V(h, vc));
 
         // inverting difference amplifier, vc = vtgt + vc_os + a (vtgt - h)

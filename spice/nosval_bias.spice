@@ -1,4 +1,16 @@
-.subckt nosval_bias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel vdd vss
+.subckt nosval_bias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel isrc_wake pwrdn vdd vss
+
+* power-down buffer
+xpwp pwrdn_b pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpwn pwrdn_b pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpw2p pwrdn_on pwrdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpw2n pwrdn_on pwrdn_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* power-down switches: every mirror line to its off rail
+* The chip's bias source may stay on; its current then flows through the shunt.
+xoffn ibias pwrdn_on vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ shunt: a few millivolts at 1 ua
+xoffp pref pwrdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xoffr prel pwrdn_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference diode, self-cascoded
 XND ibias ibias nd vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ top of the self-cascoded reference diode, W/L=16 keeps it in saturation
@@ -67,6 +79,11 @@ XPR29 pr prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2
 XPO isrc_rel prel po vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ top of the release output, 1:60 of the 1 uA reference gives 16.7 nA
 XPOA po prel pob vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit device W=1 L=20 as in the reference, two in series for the ratio and the match
 XPOB pob prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second series unit
+
+* wake timer source, the same as the release output
+XPW isrc_wake prel pw vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 16.7 na charges the mode block's timer
+XPWA pw prel pwb vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ unit device as in the release reference
+XPWB pwb prel vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second series unit
 
 * wire estimates; the bias lines run to every block
 cw_ibias ibias vss 20f

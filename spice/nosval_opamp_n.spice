@@ -1,4 +1,4 @@
-.subckt nosval_opamp_n inp inn out vdd vss ibias cc_l=40 pair_w=50 pair_l=5
+.subckt nosval_opamp_n inp inn out vdd vss ibias o1 cc_l=40 pair_w=50 pair_l=5
 
 * bias mirror
 XMB ibias ibias vss vss sky130_fd_pr__nfet_01v8 W=2 L=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reference diode for 1 uA; L=8 for mirror accuracy

@@ -221,11 +221,11 @@ test deck-signoff {signoff deck: header, netlist, the blocks above the leaf cell
     set text [dict get [trim::deck -codes {5} -signoff 1 -vdd 1.71 -temp 70] text]
     set lines [split $text \n]
     set agc [lsearch -glob $lines ".include */spice/nosval_agc.spice"]
-    set diff [lsearch -glob $lines ".include */spice/nosval_diff.spice"]
+    set diff [lsearch -glob $lines ".include */spice/nosval_mode.spice"]
     list [lindex $lines 0] [lsearch -exact $lines ".include $header"] [lsearch -exact $lines ".include $netlist"] \
         $agc [expr {$diff > $agc}] \
         [expr {[lsearch -exact $lines ".temp 70"] - $diff}] [expr {[lsearch -exact $lines ".param vdd=1.71"] - $diff}] \
-        [expr {[lsearch -exact $lines "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn nosval_agc"] > 0}] \
+        [expr {[lsearch -exact $lines "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc"] > 0}] \
         [expr {[lsearch -exact $lines ".ic v(xagc.h)=1.09 v(xagc.vc)=0.95"] > 0}] \
         [expr {[lsearch -exact $lines "set num_threads=1"] > 0}] \
         [expr {[lsearch -exact $lines "vsig vin_s vcm sin(0 0.25 1000.0)"] > 0}] \

@@ -252,6 +252,10 @@ proc trim::edges {codes hold first_hold} {
 
 # deck for one run: the codes are loaded in turn, one per hold
 # options: -codes -hold -first_hold -stop -capture_start -corner -seed -signoff -vdd -temp -input_peak
+#   -modes: levels of the pins pwrdn and gain_hold as {time value} lists, low when not given
+#   -preset: h and vc at the start, -max_step: the transient's largest step
+#   -measures: control lines run after the transient
+#   -input_steps: {time change} pairs, each a sine of that peak added from a zero crossing
 proc trim::deck {args} {
     variable hold_start
     variable control_start
@@ -267,7 +271,8 @@ proc trim::deck {args} {
     variable untrimmed
 
     set options [dict create -codes [list $untrimmed] -hold "" -first_hold "" -stop "" -capture_start 0 \
-        -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak]
+        -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak \
+        -modes {} -preset [list $hold_start $control_start] -max_step $max_step -measures {} -input_steps {}]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             return -code error "trim: unknown deck option $name"
@@ -320,9 +325,25 @@ proc trim::deck {args} {
     lappend lines "" "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc" ""
     lappend lines "vvdd vdd_s 0 {vdd}" "rvdd vdd_s vdd 1"
     lappend lines "vvref vref_s 0 {vref}" "rvref vref_s vref 100"
-    lappend lines "iibias vdd ibias 1u" "ribias vdd ibias 100meg"
-    lappend lines "vsig vin_s vcm sin(0 ${-input_peak} $frequency)" "rsig vin_s vin 10k"
-    lappend lines "cload vout 0 5p" "rpwrdn pwrdn 0 100" "rgain_hold gain_hold 0 100" ""
+    # the chip's bias source has a supply of its own, so vvdd carries the macro's current alone
+    lappend lines "vbias_supply bias_s 0 {vdd}" "iibias bias_s ibias 1u" "ribias bias_s ibias 100meg"
+    set node vcm
+    set index 0
+    foreach {time change} [concat {*}${-input_steps}] {
+        lappend lines "vstep$index step$index $node sin(0 $change $frequency $time)"
+        set node step$index
+        incr index
+    }
+    lappend lines "vsig vin_s $node sin(0 ${-input_peak} $frequency)" "rsig vin_s vin 10k"
+    lappend lines "cload vout 0 5p"
+    foreach pin {pwrdn gain_hold} {
+        if {[dict exists ${-modes} $pin]} {
+            lappend lines "v$pin ${pin}_s 0 [pwl [dict get ${-modes} $pin]]" "r$pin ${pin}_s $pin 100"
+        } else {
+            lappend lines "r$pin $pin 0 100"
+        }
+    }
+    lappend lines ""
 
     # reset, data and load edges
     set vdd_level "{vdd}"
@@ -345,9 +366,11 @@ proc trim::deck {args} {
     # gear integration: under the trapezoidal rule the flops' storage nodes can ring and
     # flip back to the reset code long after a load, as seen at 340 us in a trimstep run
     lappend lines "" ".option method=gear"
-    lappend lines "" ".ic v(xagc.h)=$hold_start v(xagc.vc)=$control_start" ""
+    lassign ${-preset} h0 vc0
+    lappend lines "" ".ic v(xagc.h)=$h0 v(xagc.vc)=$vc0" ""
     lappend lines ".control" "set num_threads=1"
-    lappend lines [format "tran %g %.9g %.9g %g" $print_step ${-stop} ${-capture_start} $max_step]
+    lappend lines [format "tran %g %.9g %.9g %g" $print_step ${-stop} ${-capture_start} ${-max_step}]
+    lappend lines {*}${-measures}
     lappend lines "wrdata capture.txt v(vout) v(vcm)" ".endc" ".end" ""
     return [dict create text [join $lines \n] edges $edges stop ${-stop}]
 }

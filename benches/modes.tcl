@@ -1,0 +1,240 @@
+# power-down and gain-hold benches on the whole macro, run by the sign-off tool
+# usage: tclsh benches/modes.tcl pdcurrent|pdretention|wake|holddrift|holdreturn
+
+source [file join [file dirname [file normalize [info script]]] .. trim trim.tcl]
+source [file join [file dirname [file normalize [info script]]] .. measure measure.tcl]
+
+namespace eval modes {
+    variable period 1e-3
+
+    # the trim deck's input is vcm + sin, so its crests fall a quarter period after each zero crossing
+    variable crest_phase 0.25e-3
+
+    # held gain at either end of its range: h and vc where 400 and 100 mV regulate at tt
+    variable low_gain {1.094 0.561}
+    variable high_gain {1.081 1.345}
+
+    # gear steps: 5 us where the pins only switch the hold state, 2 us across a wake, where the
+    # register's flops flipped from 1000 to 1111 at 5 us as the mode block's timer switched
+    variable long_step 5e-6
+    variable wake_step 2e-6
+}
+
+# troughs between the crests, at or before and at or after a time
+proc modes::trough_before {time} {
+    variable period
+    variable crest_phase
+    set offset [expr {$crest_phase + $period/2.0}]
+    return [expr {$offset + floor(($time - $offset)/$period + 1e-6)*$period}]
+}
+
+proc modes::trough_after {time} {
+    variable period
+    variable crest_phase
+    set offset [expr {$crest_phase + $period/2.0}]
+    return [expr {$offset + ceil(($time - $offset)/$period - 1e-6)*$period}]
+}
+
+# settled peak over the two whole cycles before time
+proc modes::peak_before {times values time} {
+    variable period
+    return [tester::settled_peak $times $values $period [trough_before $time] 2]
+}
+
+# crests of the whole cycles between the troughs around start and stop
+proc modes::crests {times values start stop} {
+    variable period
+    set from [trough_after $start]
+    set to [trough_before $stop]
+    return [lmap peak [tester::cycle_peaks $times $values $period $from $to] {lindex $peak 1}]
+}
+
+proc modes::largest_sample {times values start stop} {
+    set largest ""
+    foreach time $times value $values {
+        if {$time >= $start && $time <= $stop && ($largest eq "" || $value > $largest)} {
+            set largest $value
+        }
+    }
+    if {$largest eq ""} {
+        error "no sample between $start and $stop"
+    }
+    return $largest
+}
+
+# largest distance of the crests from a reference, in % of it
+proc modes::deviation_pct {crests reference} {
+    if {[llength $crests] == 0} {
+        error "no crest to judge"
+    }
+    if {$reference <= 0} {
+        error "reference peak $reference is not positive"
+    }
+    set worst 0.0
+    foreach crest $crests {
+        set worst [expr {max($worst, abs($crest - $reference)/double($reference)*100.0)}]
+    }
+    return $worst
+}
+
+# first time at or after start at which the values reach level
+proc modes::first_crossing {times values start level} {
+    set previous_time ""
+    foreach time $times value $values {
+        if {$time >= $start} {
+            if {$value >= $level} {
+                if {$previous_time eq "" || $previous_value >= $level} {
+                    return $time
+                }
+                return [expr {$previous_time + ($level - $previous_value)*($time - $previous_time)/($value - $previous_value)}]
+            }
+            set previous_time $time
+            set previous_value $value
+        }
+    }
+    error "the values never reach $level after $start"
+}
+
+# each power-down cycle {rise fall}: peaks from 2 ms after the fall against the peak before the rise,
+# and the largest sample from the fall on against the same peak, 0 when it stays below
+proc modes::retention {times values cycles} {
+    set error 0.0
+    set excess 0.0
+    foreach cycle $cycles {
+        lassign $cycle rise fall
+        set before [peak_before $times $values $rise]
+        set late [crests $times $values [expr {$fall + 1.5e-3}] [expr {$fall + 4e-3}]]
+        set error [expr {max($error, [deviation_pct $late $before])}]
+        set largest [largest_sample $times $values $fall [expr {$fall + 4e-3}]]
+        set excess [expr {max($excess, ($largest - $before)/double($before)*100.0)}]
+    }
+    return [list $error $excess]
+}
+
+# time from start until every later crest stays within 10 % of the 500 mV target, in ms
+proc modes::wake_ms {times values start} {
+    variable period
+    set peaks [tester::cycle_peaks $times $values $period [trough_after $start] [trough_before [lindex $times end]]]
+    return [expr {1e3*[measure::settle_time $peaks $start $tester::target_mv 0.1]}]
+}
+
+proc modes::figures {lines} {
+    return [join [lmap {name value} $lines {format "%s = %.6g" $name $value}] \n]
+}
+
+proc modes::output {samples} {
+    return [trim::output_mv $samples]
+}
+
+proc modes::pdcurrent {folder} {
+    set measures {
+        "meas tran idd_avg avg i(vvdd) from=6m to=7m"
+        "meas tran iref_avg avg i(vvref) from=6m to=7m"
+        "let idd_na = -1e9*idd_avg"
+        "let iref_na = -1e9*iref_avg"
+        "let total_na = idd_na + iref_na"
+        {echo "pd_idd_na = $&idd_na"}
+        {echo "pd_iref_na = $&iref_na"}
+        {echo "pd_current_na = $&total_na"}
+    }
+    set run [trim::deck -signoff 1 -stop 7e-3 -capture_start 6e-3 -max_step 5e-6 \
+        -modes {pwrdn {{0 0} {1e-3 {vdd}}}} -measures $measures]
+    set log [trim::run_ngspice $folder [dict get $run text]]
+    set lines {}
+    foreach name {pd_idd_na pd_iref_na pd_current_na} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![tester::finite $value]} {
+            error "no figure $name in the log of $folder"
+        }
+        lappend lines $name $value
+    }
+    return [figures $lines]
+}
+
+# code 0011 at 250 mV; edges of the first cycle at crests, of the second between them
+proc modes::pdretention {folder} {
+    variable wake_step
+    set cycles {{8.25e-3 28.25e-3} {33e-3 53e-3}}
+    set levels {{0 0}}
+    foreach cycle $cycles {
+        lassign $cycle rise fall
+        lappend levels [list $rise {{vdd}}] [list $fall 0]
+    }
+    set run [trim::deck -signoff 1 -codes {3} -stop 57e-3 -capture_start 5e-3 -max_step $wake_step \
+        -modes [list pwrdn $levels]]
+    lassign [output [trim::simulate $folder [dict get $run text]]] times values
+    lassign [retention $times $values $cycles] error excess
+    return [figures [list pd_peak_before_mv [peak_before $times $values 8.25e-3] \
+        retention_pct $error crest_excess_pct $excess]]
+}
+
+# power-down from the start with the gain held at either end of its range, then wake at 1 ms
+proc modes::wake {folder} {
+    variable wake_step
+    variable low_gain
+    variable high_gain
+    set lines {}
+    set worst 0.0
+    foreach {name preset stop} [list high $high_gain 10e-3 low $low_gain 22e-3] {
+        set run [trim::deck -signoff 1 -stop $stop -max_step $wake_step -preset $preset \
+            -modes {pwrdn {{0 {vdd}} {1e-3 0}}}]
+        lassign [output [trim::simulate [file join $folder $name] [dict get $run text]]] times values
+        set time [wake_ms $times $values 1e-3]
+        lappend lines wake_${name}_gain_ms $time
+        set worst [expr {max($worst, $time)}]
+    }
+    lappend lines wake_ms $worst
+    return [figures $lines]
+}
+
+# hold for 100 ms at 250 mV
+proc modes::holddrift {folder} {
+    variable long_step
+    set rise 8e-3
+    set fall 108e-3
+    set run [trim::deck -signoff 1 -stop $fall -capture_start 5e-3 -max_step $long_step \
+        -modes [list gain_hold [list {0 0} [list $rise {{vdd}}]]]]
+    lassign [output [trim::simulate $folder [dict get $run text]]] times values
+    set before [peak_before $times $values $rise]
+    set held [crests $times $values [expr {$rise + 0.5e-3}] $fall]
+    return [figures [list hold_peak_before_mv $before drift_pct [deviation_pct $held $before]]]
+}
+
+# a 400 mV artefact for 100 ms with hold raised 20 us after vout first passes its regulated crest;
+# the output 1 ms after hold falls against the peak before the artefact
+proc modes::holdreturn {folder} {
+    variable long_step
+    variable period
+    set start 8e-3
+    set end 108e-3
+    set delay 20e-6
+    set pi [expr {acos(-1)}]
+    # vout lags the input by about 2 us at tt; the lag actually seen is checked below
+    set crossing [expr {$start + asin(0.25/0.4)/(2*$pi)*$period + 2e-6}]
+    set rise [expr {$crossing + $delay}]
+    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 5e-3 -max_step $long_step \
+        -input_steps [list [list $start 0.15] [list $end -0.15]] \
+        -modes [list gain_hold [list {0 0} [list $rise {{vdd}}] [list $end 0]]]]
+    lassign [output [trim::simulate $folder [dict get $run text]]] times values
+    set before [peak_before $times $values $start]
+    set passed [first_crossing $times $values $start $before]
+    set lag [expr {$rise - $passed}]
+    if {abs($lag - $delay) > 3e-6} {
+        error [format "hold rose %.1f us after vout passed its crest, not %.0f us" [expr {1e6*$lag}] [expr {1e6*$delay}]]
+    }
+    set artefact [tester::settled_peak $times $values $period [trough_before $end] 3]
+    set after [crests $times $values [expr {$end + 0.75e-3}] [expr {$end + 1.75e-3}]]
+    return [figures [list hold_peak_before_mv $before hold_delay_us [expr {1e6*$lag}] \
+        artefact_peak_mv $artefact return_pct [deviation_pct $after $before]]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
+    set bench [lindex $argv 0]
+    if {$bench ni {pdcurrent pdretention wake holddrift holdreturn}} {
+        puts stderr "usage: tclsh benches/modes.tcl pdcurrent|pdretention|wake|holddrift|holdreturn"
+        exit 2
+    }
+    if {[catch {puts [modes::$bench [trim::signoff_folder $bench]]} message]} {
+        puts stderr "$bench: $message"
+        exit 1
+    }
+}
