@@ -49,19 +49,6 @@ proc modes::crests {times values start stop} {
     return [lmap peak [tester::cycle_peaks $times $values $period $from $to] {lindex $peak 1}]
 }
 
-proc modes::largest_sample {times values start stop} {
-    set largest ""
-    foreach time $times value $values {
-        if {$time >= $start && $time <= $stop && ($largest eq "" || $value > $largest)} {
-            set largest $value
-        }
-    }
-    if {$largest eq ""} {
-        error "no sample between $start and $stop"
-    }
-    return $largest
-}
-
 # largest distance of the crests from a reference, in % of it
 proc modes::deviation_pct {crests reference} {
     if {[llength $crests] == 0} {
@@ -95,20 +82,38 @@ proc modes::first_crossing {times values start level} {
     error "the values never reach $level after $start"
 }
 
-# each power-down cycle {rise fall}: peaks from 2 ms after the fall against the peak before the rise,
-# and the largest sample from the fall on against the same peak, 0 when it stays below
+# each power-down cycle {rise fall} against the peak before the rise: the crests from 2 ms after the
+# fall, the crests of every whole cycle after the fall (0 when they stay below), and the time that the
+# output spends above 1.1 times that peak before the first whole cycle, while the output stages restart
 proc modes::retention {times values cycles} {
     set error 0.0
     set excess 0.0
+    set restart 0.0
     foreach cycle $cycles {
         lassign $cycle rise fall
         set before [peak_before $times $values $rise]
         set late [crests $times $values [expr {$fall + 1.5e-3}] [expr {$fall + 4e-3}]]
         set error [expr {max($error, [deviation_pct $late $before])}]
-        set largest [largest_sample $times $values $fall [expr {$fall + 4e-3}]]
-        set excess [expr {max($excess, ($largest - $before)/double($before)*100.0)}]
+        foreach crest [crests $times $values $fall [expr {$fall + 4e-3}]] {
+            set excess [expr {max($excess, ($crest - $before)/double($before)*100.0)}]
+        }
+        set restart [expr {max($restart, [time_above $times $values $fall [trough_after $fall] [expr {1.1*$before}]])}]
     }
-    return [list $error $excess]
+    return [list $error $excess $restart]
+}
+
+# time that the values spend above level between start and stop, from the samples
+proc modes::time_above {times values start stop level} {
+    set total 0.0
+    set previous ""
+    foreach time $times value $values {
+        if {$time > $start && $time <= $stop && $previous ne "" && $value > $level && $previous > $level} {
+            set total [expr {$total + $time - $previous_time}]
+        }
+        set previous $value
+        set previous_time $time
+    }
+    return $total
 }
 
 # time from start until every later crest stays within 10 % of the 500 mV target, in ms
@@ -162,9 +167,9 @@ proc modes::pdretention {folder} {
     set run [trim::deck -signoff 1 -codes {3} -stop 57e-3 -capture_start 5e-3 -max_step $wake_step \
         -modes [list pwrdn $levels]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
-    lassign [retention $times $values $cycles] error excess
+    lassign [retention $times $values $cycles] error excess restart
     return [figures [list pd_peak_before_mv [peak_before $times $values 8.25e-3] \
-        retention_pct $error crest_excess_pct $excess]]
+        retention_pct $error crest_excess_pct $excess restart_us [expr {1e6*$restart}]]]
 }
 
 # power-down from the start with the gain held at either end of its range, then wake at 1 ms

@@ -1190,7 +1190,19 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
 | TRIM_D[3:0] | digital input | 0 / VDD | trim code |
 | TRIM_LD | digital input | 0 / VDD | loads TRIM_D on its rising edge |
 | RST_N | digital input | 0 / VDD | asserted low, resets the code to 1000, held low during the supply ramp |
+| PD | digital input | 0 / VDD | power-down while high, the trim code and the held gain kept |
+| HOLD | digital input | 0 / VDD | gain hold while high, raised before an artefact reaches VIN or within 20 µs of VOUT first passing its regulated crest |
     }] \n\n
+    append text [datasheet::paragraph {While PD is high every bias current of the macro is zero, the
+        divider string floats up to VREF, and VOUT and VCM are not driven, so the ADC and the front end
+        must not rely on them. The trim code and the charge on the hold capacitor are kept, and the loop
+        restarts near the gain that it had. While HOLD is high the detector and the release sink are
+        stopped, and VOUT follows VIN at the held gain. HOLD must rise before the artefact reaches VIN
+        or within 20 µs of VOUT first passing its regulated crest, which suits a pacemaker-pulse or
+        stimulation-artefact signal from the chip's own logic. Lead-off and motion detectors are too
+        slow. PD overrides HOLD, and a HOLD raised during start-up keeps the uncharged high-gain state
+        until it falls. The Verilog-A model carries HOLD (it stops the detector current and the sink)
+        and does not model power-down.}]
 
     append text "## Results\n\n"
     set words {}

@@ -42,6 +42,12 @@ test retention-known {crests 3 % above the peak before power-down, one crest 8 %
     list [near $error 3.0 0.01] [near $excess 8.0 0.01]
 } -result {1 1}
 
+test retention-restart {a 10 us swing to 1.2 V right after the fall counts as restart time, not as a crest} -body {
+    lassign [wave {{0 500} {8.25e-3 0} {28.25e-3 1200} {28.26e-3 515}} 1e-6 33e-3] times values
+    lassign [modes::retention $times $values {{8.25e-3 28.25e-3}}] error excess restart
+    list [near $error 3.0 0.01] [near $excess 3.0 0.01] [near [expr {1e6*$restart}] 9.0 1.5]
+} -result {1 1 1}
+
 test retention-low {crests below the peak before count as an error and no excess} -body {
     lassign [wave {{0 500} {8.25e-3 0} {28.25e-3 450}} 5e-6 33e-3] times values
     lassign [modes::retention $times $values {{8.25e-3 28.25e-3}}] error excess

@@ -153,10 +153,47 @@ regulated (VOUT 1.089 V against VTGT 1.085 V).
 | TRIM_D[3:0] | digital input | 0 / VDD | trim code |
 | TRIM_LD | digital input | 0 / VDD | loads TRIM_D on its rising edge |
 | RST_N | digital input | 0 / VDD | asserted low, resets the code to 1000; hold it low during the supply ramp |
+| PD (net pwrdn) | digital input | 0 / VDD | power-down while high; the trim code and the held gain are kept |
+| HOLD (net gain_hold) | digital input | 0 / VDD | gain hold while high; raise it before an artefact reaches VIN or within 20 µs of VOUT first passing its regulated crest |
 
 The VCM and VOUT load limits are the range over which the stability row is run (stab testbench, VCM
 at 0 and 20 pF, sourcing and sinking 1 µA, VOUT at 0 and 5 pF). A decoupled VCM puts the buffer's
 output pole below its unity-gain frequency.
+
+## Power-down and gain hold
+
+Both modes rest on one hold state, in which nothing charges or discharges H. The detector op-amp's
+bias is cut, its output-stage gate is pulled to VDD and its output is parked on the hold buffer's
+output through a transmission gate, so the MOS diode sees only the buffer's offset. The release
+sink's cascode gate is pulled to VSS. spice/nosval_mode.spice makes the hold-state line from both
+pins, and each block buffers the pins it uses with its own inverters.
+
+While HOLD is high the macro is in the hold state, and the hold buffer, the inverting stage and the
+signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
+arrives before the detector has charged H on the artefact: on a step from 250 to 400 mV peak the gain
+falls by about 1.4 % in the first 20 µs after VOUT passes its regulated crest and by 5 % in 40 µs.
+HOLD must therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its
+regulated crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own
+logic. Lead-off and motion detectors take milliseconds and are too slow.
+
+While PD is high every bias current is zero: IBIAS is shunted to VSS (the chip's bias source may stay
+on, and its current is then the source's, not the macro's), the PMOS reference lines are tied to VDD,
+the output stages of the difference amplifier's op-amps are held off, and the divider's bottom switch
+opens, so the string floats up to VREF. VOUT and VCM are not driven while PD is high and must not be
+relied on. The trim register keeps its code (only RST_N resets it), and the charge on CH, which is the
+held gain, is kept except for leakage. PD forces the hold state directly from the pin, ahead of the
+bias and divider switches, and the hold state stays for about 0.3 ms after PD falls (16.7 nA into
+6.4 pF) while the bias lines, VCM, VTGT and the hold loop settle. PD overrides HOLD. RST_N is
+independent of both.
+
+A held gain that leaked to its low end during a long power-down would come back at the release rate
+(37 ms at tt in the first wake run). After every hold state the detector therefore seeks: a second
+sink of five times the release current runs until the detector op-amp first drives its output stage,
+sensed on a fifth-size copy of that stage, or for at most about 15 ms. A held gain that was right
+ends the seek at the first crest.
+
+A HOLD raised during start-up freezes the uncharged high-gain state, and the output clips until HOLD
+falls. Power-up with PD or HOLD high is an ordinary attack once they fall.
 
 ## Using it
 
