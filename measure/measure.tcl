@@ -226,3 +226,132 @@ proc measure::probe_margin {folder name} {
     }
     return [phase_margin $samples]
 }
+
+# "name = number" lines of a log; a name printed twice keeps its last value
+proc measure::read_figures {path} {
+    if {![file exists $path]} {
+        error "no log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set figures {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+proc measure::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "no figure $name"
+    }
+    set value [dict get $figures $name]
+    if {![string is double -strict $value] || [catch {expr {abs($value) <= 1.7976931348623157e308}} finite] || !$finite} {
+        error "$name is '$value', not a finite number"
+    }
+    return $value
+}
+
+# noise sources from ngspice's integrated noise plot ("print all" after noise with a summary):
+# onoise_total, then each device's total and each of its sources, for example
+#   onoise_total.m.xagc.xs2d.x19.msky130_fd_pr__nfet_01v8.1overf  (MOS: 1overf, id, ig*, r*)
+#   onoise_total_r.xagc.xd2s.x4.x0.rbody_thermal                 (resistor: *_thermal, *_1overf)
+# Only the sources are kept, so no device counts twice; their powers must add up to the total.
+proc measure::noise_sources {path} {
+    if {![file exists $path]} {
+        error "no noise summary $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set total ""
+    set sources {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*onoise_total(\S*)\s*=\s*(\S+)\s*$} $line -> key value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "$path: onoise_total$key is '$value', not a number"
+        }
+        if {$key eq ""} {
+            set total $value
+            continue
+        }
+        set name [string range $key 1 end]
+        if {[regexp {^(m\..*)\.(1overf|id|ig[bds]|r[a-z]+)$} $name -> device source]} {
+            lappend sources [list $device $source $value]
+        } elseif {[regexp {^(.*)\.((?:rbody|rhead)_(?:thermal|1overf))$} $name -> device source]
+                || [regexp {^(r[^.]*)_(thermal|1overf)$} $name -> device source]} {
+            lappend sources [list $device $source $value]
+        }
+    }
+    if {$total eq ""} {
+        error "$path has no onoise_total"
+    }
+    if {[llength $sources] == 0} {
+        error "$path has no noise source"
+    }
+    set power 0.0
+    foreach source $sources {
+        set power [expr {$power + [lindex $source 2] ** 2}]
+    }
+    if {abs(sqrt($power) - $total) > 0.01 * $total} {
+        error "$path: the sources add up to [format %.4g [expr {sqrt($power)}]] V rms against a total of $total"
+    }
+    return [list $total $sources]
+}
+
+# macro block of a device: the instance below xagc, or "bench" for the testbench's own parts
+proc measure::noise_block {device} {
+    set parts [split [regsub {^[a-z]\.} $device ""] .]
+    if {[lindex $parts 0] ne "xagc"} {
+        return bench
+    }
+    if {[llength $parts] < 3} {
+        return agc
+    }
+    return [regsub {^x} [lindex $parts 1] ""]
+}
+
+# {name rms flicker_rms} for each block, largest first
+proc measure::noise_blocks {sources} {
+    set power {}
+    set flicker {}
+    foreach source $sources {
+        lassign $source device kind value
+        set block [noise_block $device]
+        if {![dict exists $power $block]} {
+            dict set power $block 0.0
+            dict set flicker $block 0.0
+        }
+        dict set power $block [expr {[dict get $power $block] + $value ** 2}]
+        if {[string match *1overf $kind]} {
+            dict set flicker $block [expr {[dict get $flicker $block] + $value ** 2}]
+        }
+    }
+    set blocks {}
+    dict for {block sum} $power {
+        lappend blocks [list $block [expr {sqrt($sum)}] [expr {sqrt([dict get $flicker $block])}]]
+    }
+    return [lsort -real -decreasing -index 1 $blocks]
+}
+
+# {device rms} for each device, largest first
+proc measure::noise_devices {sources} {
+    set power {}
+    foreach source $sources {
+        lassign $source device kind value
+        if {![dict exists $power $device]} {
+            dict set power $device 0.0
+        }
+        dict set power $device [expr {[dict get $power $device] + $value ** 2}]
+    }
+    set devices {}
+    dict for {device sum} $power {
+        lappend devices [list $device [expr {sqrt($sum)}]]
+    }
+    return [lsort -real -decreasing -index 1 $devices]
+}

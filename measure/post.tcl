@@ -6,6 +6,13 @@ source [file join [file dirname [info script]] .. trim tester.tcl]
 
 namespace eval post {
     variable period 1e-3
+
+    # VC at path gains 1.25 and 5, the vga bench's vc_at_g1p25 and vc_at_g5 at each corner
+    variable vc_window {tt {0.511 1.334} slow {0.571 1.304} fast {0.498 1.405}}
+
+    # with a DC input the detector conducts the sink current all the time, so VOUT sits a few
+    # millivolts above H, and H within (VC - VTGT)/60 of VTGT: under 15 mV over the VC window
+    variable vout_window_mv 20
 }
 
 proc post::capture {folder bench} {
@@ -94,6 +101,126 @@ proc post::thd {folder} {
     variable period
     lassign [capture $folder thd] times values
     print thd_pct [measure::thd $times $values [expr {1.0 / $period}] [lindex $times end] 4 9]
+}
+
+# settled peak and trough at each input and front-end offset, in plateau order; the
+# amplitude is half the peak-to-peak and its change is taken from the zero offset, in % of 500 mV
+proc post::offset {folder} {
+    lassign [capture $folder offset] times values
+    set inverted [lmap value $values {expr {-$value}}]
+    set stop 0.0
+    set worst 0.0
+    foreach input {100 250} plateau {12e-3 8e-3} {
+        set amplitudes {}
+        foreach offset {-20 0 20} {
+            set stop [expr {$stop + $plateau}]
+            set peak [settled $times $values $stop]
+            set trough [settled $times $inverted $stop]
+            set name ${input}_[offset_name $offset]
+            print peak_${name}_mv [expr {1e3 * $peak}]
+            print trough_${name}_mv [expr {1e3 * $trough}]
+            set amplitude [expr {500.0 * ($peak + $trough)}]
+            print amp_${name}_mv $amplitude
+            dict set amplitudes $offset $amplitude
+        }
+        set centre [dict get $amplitudes 0]
+        foreach offset {-20 20} {
+            set change [expr {100.0 * ([dict get $amplitudes $offset] - $centre) / 500.0}]
+            print amp_change_${input}_[offset_name $offset]_pct $change
+            if {abs($change) > abs($worst)} {
+                set worst $change
+            }
+        }
+    }
+    print amp_change_worst_pct $worst
+}
+
+proc post::offset_name {offset} {
+    if {$offset < 0} {
+        return m[expr {-$offset}]
+    }
+    if {$offset > 0} {
+        return p$offset
+    }
+    return 0
+}
+
+# the .noise operating point must be a regulating state, else the run is void
+proc post::noise_state {figures corner} {
+    variable vc_window
+    variable vout_window_mv
+    if {![dict exists $vc_window $corner]} {
+        error "no VC window for corner '$corner'"
+    }
+    lassign [dict get $vc_window $corner] low high
+    set vout [measure::figure $figures op_vout_v]
+    set vtgt [measure::figure $figures op_vtgt_v]
+    set vc [measure::figure $figures op_vc_v]
+    set distance [expr {1e3 * ($vout - $vtgt)}]
+    if {abs($distance) > $vout_window_mv} {
+        error [format "VOUT %.4f V is %.1f mV from VTGT %.4f V, beyond %g mV: not a regulating state" \
+            $vout $distance $vtgt $vout_window_mv]
+    }
+    if {$vc < $low || $vc > $high} {
+        error [format "VC %.4f V lies outside %g to %g V, its span for gains 1.25 to 5 at %s: not a regulating state" \
+            $vc $low $high $corner]
+    }
+    return [list $distance $vc]
+}
+
+# output noise by block and its largest devices, after the operating point is checked
+proc post::noise {folder} {
+    global env
+    if {![info exists env(SIGNOFF_CORNER)]} {
+        error "SIGNOFF_CORNER is not set"
+    }
+    set figures [measure::read_figures [file join $folder run.log]]
+    lassign [noise_state $figures $env(SIGNOFF_CORNER)] distance vc
+    print op_vout_from_vtgt_mv $distance
+    noise_contributions [file join $folder noise_devices.txt]
+}
+
+proc post::noise_contributions {path} {
+    variable lines
+    lassign [measure::noise_sources $path] total sources
+    set flicker 0.0
+    foreach block [measure::noise_blocks $sources] {
+        lassign $block name rms block_flicker
+        set flicker [expr {$flicker + $block_flicker ** 2}]
+        if {$rms < 1e-3 * $total} {
+            continue
+        }
+        print block_${name}_uvrms [expr {1e6 * $rms}]
+        print block_${name}_flicker_pct [expr {100.0 * ($block_flicker / $rms) ** 2}]
+    }
+    print flicker_pct [expr {100.0 * $flicker / $total ** 2}]
+    set rank 0
+    foreach device [lrange [measure::noise_devices $sources] 0 4] {
+        lassign $device name rms
+        incr rank
+        lappend lines [format "contributor %d: %s %.1f uV rms, %.1f %% of the power" \
+            $rank [device_label $name] [expr {1e6 * $rms}] [expr {100.0 * ($rms / $total) ** 2}]]
+    }
+}
+
+# m.xagc.xs2d.x19.msky130_fd_pr__nfet_01v8 reads xs2d.x19 (nfet_01v8)
+proc post::device_label {device} {
+    set parts [split $device .]
+    set kind [lindex $parts 0]
+    if {$kind eq "m"} {
+        set model [regsub {^msky130_fd_pr__} [lindex $parts end] ""]
+        set parts [lrange $parts 1 end-1]
+    } else {
+        set model resistor
+        set parts [lrange $parts 1 end]
+        if {[llength $parts] == 0} {
+            return "$device (resistor)"
+        }
+    }
+    if {[lindex $parts 0] eq "xagc"} {
+        set parts [lrange $parts 1 end]
+    }
+    return "[join $parts .] ($model)"
 }
 
 # loop gain from the amplitude's response to a 2 % input step

@@ -208,4 +208,134 @@ test post-comp-order {the spread takes the largest over the smallest in either o
     removeDirectory comp_down
 } -result {1.743 1.743}
 
+# capture of plateaus shifted off VCM: start, stop, amplitude, shift
+proc shifted_capture {path segments} {
+    global pi
+    set channel [open $path w]
+    foreach segment $segments {
+        lassign $segment start stop amplitude shift
+        for {set t $start} {$t < $stop - 1e-12} {set t [expr {$t + 10e-6}]} {
+            puts $channel [format " %.9e %.9e %.9e %.9e" $t [expr {0.6 + $shift + $amplitude * sin(2 * $pi * 1e3 * $t)}] $t 0.6]
+        }
+    }
+    close $channel
+}
+
+proc figure_of {text name} {
+    if {![regexp "(?n)^$name = (\\S+)$" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+set offset_plateaus {0 12e-3 24e-3 36e-3 44e-3 52e-3 60e-3}
+
+proc offset_case {path amplitudes shifts} {
+    global offset_plateaus
+    set segments {}
+    foreach amplitude $amplitudes shift $shifts start [lrange $offset_plateaus 0 end-1] stop [lrange $offset_plateaus 1 end] {
+        lappend segments [list $start $stop $amplitude $shift]
+    }
+    shifted_capture $path $segments
+}
+
+test post-offset-known {peak, trough and amplitude change of each plateau, worst by magnitude} -setup {
+    set folder [makeDirectory offset_run]
+    offset_case [file join $folder offset.txt] {0.55 0.5 0.42 0.54 0.5 0.47} {-0.05 0 0.08 -0.04 0 0.03}
+} -body {
+    set text [post::run post::offset $folder]
+    list [format %.1f [figure_of $text peak_100_m20_mv]] [format %.1f [figure_of $text trough_100_m20_mv]] \
+        [format %.1f [figure_of $text amp_100_p20_mv]] [format %.2f [figure_of $text amp_change_100_m20_pct]] \
+        [format %.2f [figure_of $text amp_change_100_p20_pct]] [format %.2f [figure_of $text amp_change_250_m20_pct]] \
+        [format %.2f [figure_of $text amp_change_250_p20_pct]] [format %.2f [figure_of $text amp_change_worst_pct]]
+} -cleanup {
+    removeDirectory offset_run
+} -result {500.0 600.0 420.0 10.00 -16.00 8.00 -6.00 -16.00}
+
+test post-offset-order {the worst change is found whichever offset gives it} -setup {
+    set folder [makeDirectory offset_order]
+    offset_case [file join $folder offset.txt] {0.42 0.5 0.55 0.5 0.5 0.53} {0 0 0 0 0 0}
+} -body {
+    set text [post::run post::offset $folder]
+    list [format %.2f [figure_of $text amp_change_100_m20_pct]] [format %.2f [figure_of $text amp_change_worst_pct]]
+} -cleanup {
+    removeDirectory offset_order
+} -result {-16.00 -16.00}
+
+test post-offset-short {a capture that ends before the last plateau fails} -setup {
+    set folder [makeDirectory offset_short]
+    shifted_capture [file join $folder offset.txt] {{0 40e-3 0.5 0}}
+} -body {
+    post::run post::offset $folder
+} -cleanup {
+    removeDirectory offset_short
+} -returnCodes error -match glob -result *
+
+# operating point of the noise bench at tt: VOUT 3.6 mV above VTGT, VC inside 0.511 to 1.334 V
+set good_state {op_vout_v 1.0886 op_vtgt_v 1.0850 op_vc_v 0.8865}
+
+test noise-state-good {a regulating state passes and gives VOUT's distance from VTGT} -body {
+    lassign [post::noise_state $good_state tt] distance vc
+    list [format %.1f $distance] $vc
+} -result {3.6 0.8865}
+
+test noise-state-vout-high {VOUT near the rail fails} -body {
+    post::noise_state [dict replace $good_state op_vout_v 1.7582] fast
+} -returnCodes error -match glob -result {*673.2 mV from VTGT*}
+
+test noise-state-vout-low {VOUT 30 mV under VTGT fails} -body {
+    post::noise_state [dict replace $good_state op_vout_v 1.0550] tt
+} -returnCodes error -match glob -result {*-30.0 mV from VTGT*}
+
+test noise-state-vc {VC below the gain-1.25 point or above the gain-5 point fails} -body {
+    list [catch {post::noise_state [dict replace $good_state op_vc_v 0.50] tt} low] \
+        [catch {post::noise_state [dict replace $good_state op_vc_v 1.34] tt} high] \
+        [catch {post::noise_state [dict replace $good_state op_vc_v 0.55] slow}] \
+        [catch {post::noise_state [dict replace $good_state op_vc_v 1.35] fast}]
+} -result {1 1 1 0}
+
+test noise-state-missing {a missing or non-numeric figure, or an unknown corner, fails} -body {
+    list [catch {post::noise_state [dict remove $good_state op_vc_v] tt} missing] \
+        [catch {post::noise_state [dict replace $good_state op_vtgt_v nan] tt} garbled] \
+        [catch {post::noise_state $good_state nokit_typical} corner] \
+        [string match *op_vc_v* $missing] [string match *op_vtgt_v* $garbled]
+} -result {1 1 1 1 1}
+
+test noise-sources-known {each source once, totals and sums left out} -body {
+    lassign [measure::noise_sources [file join $cases noise_devices.txt]] total sources
+    set blocks [measure::noise_blocks $sources]
+    set devices [measure::noise_devices $sources]
+    list $total [llength $sources] \
+        [lmap block $blocks {list [lindex $block 0] [format %.2f [expr {1e6 * [lindex $block 1]}]] [format %.2f [expr {1e6 * [lindex $block 2]}]]}] \
+        [lmap device $devices {post::device_label [lindex $device 0]}]
+} -result {5.0000000000e-06 10 {{vga 4.00 0.00} {s2d 3.00 2.40} {bench 0.00 0.00}} {{xvga.x2.x0 (resistor)} {xs2d.x1 (nfet_01v8)} {rsource (resistor)}}}
+
+test noise-blocks-order {blocks and devices rank largest first in either order} -body {
+    set sources {
+        {m.xagc.xdiff.xamp.xm1.msky130_fd_pr__nfet_01v8 1overf 1e-6}
+        {m.xagc.xs2d.x7.msky130_fd_pr__nfet_01v8 id 2e-6}
+        {r.xagc.xdet.xatt1.r0 rbody_thermal 3e-6}
+    }
+    list [lmap block [measure::noise_blocks $sources] {lindex $block 0}] \
+        [lmap block [measure::noise_blocks [lreverse $sources]] {lindex $block 0}] \
+        [lindex [measure::noise_devices $sources] 0 0]
+} -result {{det s2d diff} {det s2d diff} r.xagc.xdet.xatt1.r0}
+
+test noise-contributions-print {block figures and flicker shares from the summary} -body {
+    set post::lines {}
+    post::noise_contributions [file join $cases noise_devices.txt]
+    set text [join $post::lines \n]
+    list [figure_of $text block_vga_uvrms] [figure_of $text block_s2d_flicker_pct] [figure_of $text flicker_pct] \
+        [regexp {contributor 1: xvga.x2.x0 \(resistor\) 4.0 uV rms, 64.0 % of the power} $text] \
+        [regexp {block_bench} $text]
+} -result {4 64 23.04 1 0}
+
+test noise-sources-bad {a missing file or total, a garbled value or sources that miss the total fail} -body {
+    list [catch {measure::noise_sources [file join $cases no_such_summary.txt]}] \
+        [catch {measure::noise_sources [file join $cases noise_devices_no_total.txt]} total] \
+        [catch {measure::noise_sources [file join $cases noise_devices_garbled.txt]} garbled] \
+        [catch {measure::noise_sources [file join $cases noise_devices_short.txt]} short] \
+        [string match *onoise_total* $total] [string match *nan* $garbled] [string match {*add up*} $short]
+} -result {1 1 1 1 1 1 1}
+
 cleanupTests
