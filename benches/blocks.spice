@@ -1,6 +1,7 @@
 * every block of the macro
 .include benches/parents.spice
-.include spice/nosval_opamp_p.spice
+* nosval_opamp_p is left to the sign-off's cells. Its file also defines nosval_opamp_p_core, which
+* is no cell, so a copy here would define the core a second time.
 .include spice/nosval_opamp_n.spice
 .include spice/nosval_bias.spice
 .include spice/nosval_divider.spice
