@@ -39,6 +39,8 @@ noise v(vout) vsig dec 10 1 10k 1
 let vout_uvrms = 1e6 * onoise_total
 echo "vout_uvrms = $&vout_uvrms"
 print all > noise_devices.txt
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum inoise_spectrum
 
 * ECG and EMG bands
 noise v(vout) vsig dec 10 0.5 150
