@@ -353,3 +353,76 @@ code at long steps (see the trim register note above), so the main bench now run
 up to 5 us. Side by side on a loaded machine the old settings took 566.8 s and the new ones 370.9 s,
 and the new run read the same plateaus (505.1, 509.4 and 505.1 mV), attack (1.73 ms) and release
 (42.75 ms) as the CI run of 1a471e4.
+
+Noise bench on a transient operating point
+------------------------------------------
+
+At fast the noise bench read 32.5 mV rms in the CI run of 1a471e4. The sparse solver that .noise
+needs (KLU breaks .noise) failed gmin and source stepping on the operating point of the noise run,
+and ngspice then fell back to its default 10 us transient, which ended with VOUT at 1.758 V against
+VTGT at 1.084 V. A plain op in the same deck converged and regulated, but .noise solves its own
+operating point and failed again. The deck now skips the stepping methods and takes the operating
+point of every analysis from 5 ms of transient with 10 us steps, by which the loop has settled from
+power-up at every corner, and it holds the reset asserted so that the register keeps code 1000. At
+fast that state agrees with the converged op within 2 uV on VOUT and VC.
+
+The post script fails the run unless VOUT lies within 20 mV of VTGT and VC lies inside the corner's
+span for gains 1.25 to 5, as the vga bench measures it (0.511 to 1.334 V at tt, 0.571 to 1.304 V at
+slow, 0.498 to 1.405 V at fast). Put back on the 10 us fallback, the run at fast is voided with VOUT
+674 mV from VTGT. On commit 41651b0 (signoff sim, drawn core extracted) every corner regulates, with
+VOUT 3.0 to 3.7 mV above VTGT and VC at 0.887 V (tt), 0.914 V (slow) and 0.881 V (fast).
+
+Output noise at typical and slow
+--------------------------------
+
+The noise bench read nearly the same output noise at tt (27 C) and at slow (0 C). The same bench with
+the temperatures swapped (``signoff sim signoff/nosval.toml noise --corner tt --at temp=0`` and
+``--corner slow --at temp=27``, commit 41651b0, drawn core extracted) separates the two effects. The
+flicker part is the share of the power that ngspice gives to the 1/f sources, and the thermal part
+the rest (channel thermal noise, resistor noise and gate currents).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Total, 1 Hz to 10 kHz
+     - Flicker part
+     - Thermal part
+   * - tt, 27 C
+     - 378.1 uV rms
+     - 275.6 uV rms
+     - 258.9 uV rms
+   * - tt, 0 C
+     - 361.0 uV rms
+     - 268.0 uV rms
+     - 241.9 uV rms
+   * - slow, 27 C
+     - 392.8 uV rms
+     - 289.3 uV rms
+     - 265.7 uV rms
+   * - slow, 0 C
+     - 377.9 uV rms
+     - 283.6 uV rms
+     - 249.7 uV rms
+
+The S2D gives 79 % of the output noise power at tt, and the load bottoms of its two op-amps (XM3A and
+XM4A, 2 by 16 um nfet, extracted as x19 and x72 in the first op-amp and x7 and x83 in the second)
+give 56 % on their own. The op-amp's pair runs at 0.375 uA a side, so its transconductance divides
+the current noise of the loads and boost sources only a little, and the converter attenuates the
+signal by 4 ahead of its op-amps, so their noise is referred to VIN five times larger (a noise gain
+of 1.25 against a stage gain of 0.25).
+
+About half of the power is flicker noise (53 % at tt), which has no temperature term, so only the
+other half scales with kT. Temperature does reach the thermal sources: from 27 to 0 C at tt the
+thermal part falls by 6.6 % (4.6 % from kT alone, the rest from the bias) and the total by 4.5 %.
+At equal temperature the slow process and supply raise the total by 3.9 %, with the flicker part up
+5.0 % and the thermal part 2.6 %. The two effects are of nearly equal size and opposite sign, and
+their sum happens to be close to zero.
+
+No resistor and no bandwidth sets the figure. Every resistor of the macro together carries under
+0.1 % of the power (6.8 uV rms from each half of R_att), and the 10 kohm source 3.1 uV rms. With a DC
+input the detector conducts all the time, so the loop holds the output noise down up to about 1 kHz,
+and 93 % of the power lies between 1 and 10 kHz. There the spectrum stays between 3.4 and 4.2 uV
+per root hertz at both corners, and the gain from the source at 10 kHz is 2.60 at tt and 2.59 at
+slow. The 10 kHz limit is the bench's own. The ECG and EMG band figures are those of this DC state,
+in which the loop suppresses the path's own noise below about 1 kHz.

@@ -39,9 +39,9 @@ specification was eased.
        ratio drawn as unit devices in series against unit devices in parallel, so its spread from
        mismatch is 2 % (sigma over mean). The slope g is centred at 3.7 /V within 30 %, and the H
        leakage is held under 30 pA at 70 C.
-     - irel bench with 8 seeds at every corner (row release_sink_spread); release row of the model
-       (not built yet, listed in signoff/pending); main bench release at the four corner and
-       temperature ends, recorded in the design notes
+     - irel bench with 8 seeds at every corner (row release_sink_spread); release row, judged on the
+       model at 0 and 70 C at every corner; main bench release at the four corner and temperature
+       ends, recorded in the design notes, and make release-check on transistors
    * - 4
      - At 100 mV input at the slow corner the loop gain is 4.2 to 6 with A = 30, and the compression
        reaches 1.2 dB.
@@ -62,7 +62,7 @@ specification was eased.
      - serious
      - A 1 kHz transient of the detector measures the peak-to-H error at each corner, and the model
        carries it.
-     - agree bench of the model (not built yet, listed in signoff/pending)
+     - agree bench at every corner (row model_agreement)
    * - 7
      - With TRIM[3:0] driven from bench sources, a wrong reset value or a lost load edge would pass.
      - serious
