@@ -405,16 +405,17 @@ the rest (channel thermal noise, resistor noise and gate currents).
      - 283.6 uV rms
      - 249.7 uV rms
 
-The S2D gives 79 % of the output noise power at tt, and the load bottoms of its two op-amps (XM3A and
-XM4A, 2 by 16 um nfet, extracted as x19 and x72 in the first op-amp and x7 and x83 in the second)
-give 56 % on their own. The op-amp's pair runs at 0.375 uA a side, so its transconductance divides
-the current noise of the loads and boost sources only a little, and the converter attenuates the
-signal by 4 ahead of its op-amps, so their noise is referred to VIN five times larger (a noise gain
-of 1.25 against a stage gain of 0.25).
+The S2D gives 79 % of the output noise power at tt, and the load bottoms of its two op-amps (XM3A
+and XM4A, 2 by 16 um nfet, extracted as x19 and x72 in the inverting stage and x7 and x83 in the
+unity inverter) give 56 % on their own. The op-amp's pair runs at 0.375 uA a side, so its transconductance divides
+the current noise of the loads and boost sources only a little. The converter also attenuates the
+signal by 4 ahead of its op-amps. Referred to VIN, the inverting stage's op-amp noise is therefore
+five times its own (a noise gain of 1.25 against a signal gain of 0.25) and the unity
+inverter's four times, which matches the 17 % and 11 % shares of each of their load devices.
 
 About half of the power is flicker noise (53 % at tt), which has no temperature term, so only the
 other half scales with kT. Temperature does reach the thermal sources: from 27 to 0 C at tt the
-thermal part falls by 6.6 % (4.6 % from kT alone, the rest from the bias) and the total by 4.5 %.
+thermal part falls by 6.6 % (kT alone accounts for 4.6 %) and the total by 4.5 %.
 At equal temperature the slow process and supply raise the total by 3.9 %, with the flicker part up
 5.0 % and the thermal part 2.6 %. The two effects are of nearly equal size and opposite sign, and
 their sum happens to be close to zero.
