@@ -191,9 +191,9 @@ proc post::noise_contributions {path} {
             continue
         }
         print block_${name}_uvrms [expr {1e6 * $rms}]
-        print block_${name}_flicker_pct [expr {100.0 * ($block_flicker / $rms) ** 2}]
+        print block_${name}_flicker_pct [format %.2f [expr {100.0 * ($block_flicker / $rms) ** 2}]]
     }
-    print flicker_pct [expr {100.0 * $flicker / $total ** 2}]
+    print flicker_pct [format %.2f [expr {100.0 * $flicker / $total ** 2}]]
     set rank 0
     foreach device [lrange [measure::noise_devices $sources] 0 4] {
         lassign $device name rms

@@ -663,6 +663,84 @@ proc datasheet::trim_points {path} {
     return $points
 }
 
+# output noise of one corner: the deck prints the bands, the post script the blocks
+proc datasheet::noise_bands {log} {
+    set figures [datasheet::read_figures $log]
+    set bands {}
+    foreach name {vout_uvrms ecg_uvrms emg_uvrms} {
+        if {![dict exists $figures $name]} {
+            return -code error "datasheet: $log has no $name"
+        }
+        lappend bands [dict get $figures $name]
+    }
+    return $bands
+}
+
+# {block uvrms flicker_pct} largest first, the overall flicker share, and the contributor lines
+proc datasheet::noise_blocks {path} {
+    set figures [datasheet::read_figures $path]
+    set blocks {}
+    dict for {name value} $figures {
+        if {![regexp {^block_(\w+)_uvrms$} $name -> block]} {
+            continue
+        }
+        if {![dict exists $figures block_${block}_flicker_pct]} {
+            return -code error "datasheet: $path gives no flicker share for block $block"
+        }
+        lappend blocks [list $block $value [dict get $figures block_${block}_flicker_pct]]
+    }
+    if {[llength $blocks] == 0} {
+        return -code error "datasheet: $path names no block"
+    }
+    if {![dict exists $figures flicker_pct]} {
+        return -code error "datasheet: $path has no flicker_pct"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set devices {}
+    foreach line [split $text \n] {
+        if {![string match "contributor *" $line]} {
+            continue
+        }
+        if {![regexp {^contributor (\d+): (\S+) \(([\w.]+)\) (\S+) uV rms, (\S+) % of the power$} $line -> rank device kind rms share]
+                || ![datasheet::is_finite $rms] || ![datasheet::is_finite $share]} {
+            return -code error "datasheet: $path: cannot read '$line'"
+        }
+        lappend devices [list $device $kind $rms $share]
+    }
+    if {[llength $devices] == 0} {
+        return -code error "datasheet: $path names no contributor"
+    }
+    return [list [lsort -real -decreasing -index 1 $blocks] [dict get $figures flicker_pct] $devices]
+}
+
+# settled peak, trough, amplitude and amplitude change of each input and front-end offset
+proc datasheet::offset_points {path} {
+    set figures [datasheet::read_figures $path]
+    set points {}
+    foreach input {100 250} {
+        foreach offset {-20 0 20} word {m20 0 p20} {
+            set point [list $input $offset]
+            foreach name [list peak_${input}_${word}_mv trough_${input}_${word}_mv amp_${input}_${word}_mv] {
+                if {![dict exists $figures $name]} {
+                    return -code error "datasheet: $path has no $name"
+                }
+                lappend point [dict get $figures $name]
+            }
+            if {$offset == 0} {
+                lappend point 0.0
+            } elseif {[dict exists $figures amp_change_${input}_${word}_pct]} {
+                lappend point [dict get $figures amp_change_${input}_${word}_pct]
+            } else {
+                return -code error "datasheet: $path has no amp_change_${input}_${word}_pct"
+            }
+            lappend points $point
+        }
+    }
+    return $points
+}
+
 proc datasheet::spice_number {word} {
     if {![regexp -nocase {^([+-]?[0-9]*\.?[0-9]+(?:e[+-]?[0-9]+)?)(meg|[fpnumkgt])?} $word -> mantissa suffix]} {
         return -code error "datasheet: '$word' is not a SPICE number"
@@ -1064,6 +1142,16 @@ proc datasheet::main {arguments} {
     set comp_level [datasheet::bench_level [file join $spec comp]]
     set trim_level [datasheet::bench_level [file join $spec trimstep]]
 
+    # noise at each corner, its contributors and the front-end offset at tt
+    set noise {}
+    foreach corner [dict keys $corners] {
+        lappend noise $corner [datasheet::noise_bands [file join $spec noise $corner run.log]]
+    }
+    set sections [datasheet::noise_text $run [datasheet::bench_level [file join $spec noise]] $noise \
+        [datasheet::noise_blocks [file join $spec noise tt post.log]]]
+    append sections [datasheet::offset_text $run [datasheet::bench_level [file join $spec offset]] \
+        [datasheet::offset_points [file join $spec offset tt post.log]]]
+
     if {[catch {exec git -C $root log -1 --format=%h -- doc/core.png} core_commit] || $core_commit eq ""} {
         return -code error "datasheet: git cannot date doc/core.png: $core_commit"
     }
@@ -1081,12 +1169,70 @@ proc datasheet::main {arguments} {
 
     set text [datasheet::document $run $corner_words $verdicts $tables $missing $pending $main_figures $steps \
         [list main $main_level comp $comp_level trimstep $trim_level] $core_commit \
-        [list $release_source $release_table]]
+        [list $release_source $release_table] $sections]
     foreach name {datasheet_main datasheet_compression datasheet_trim} {
         file copy -force [file join $stage $name.png] [file join $out $name.png]
     }
     datasheet::write_file [file join $out datasheet.md] $text
     puts "datasheet: wrote [file join $out datasheet.md] and three plots from the $run"
+}
+
+proc datasheet::noise_text {run level noise contributors} {
+    lassign $contributors blocks flicker devices
+    set text "## Noise\n\n"
+    append text [datasheet::paragraph "The noise bench regulates a DC input 0.2 V above VCM at code 1000
+        and runs .noise from the input source to VOUT at an operating point that its post script
+        checks: VOUT within 20 mV of VTGT and VC inside the corner's span for gains 1.25 to 5. The
+        output noise below is from the $run on the [datasheet::level_phrase $level]. With a DC input
+        the detector conducts all the time, so the loop holds down the noise of the signal path up
+        to about 1 kHz, and the ECG and EMG bands are read in that state."]
+    append text "| Corner | 1 Hz to 10 kHz | ECG band, 0.5 to 150 Hz | EMG band, 20 to 500 Hz |\n|---|---|---|---|\n"
+    foreach {corner bands} $noise {
+        append text "| $corner | [join [lmap band $bands {datasheet::with_unit [datasheet::number_text $band] uV}] { | }] |\n"
+    }
+    append text \n
+    append text [datasheet::paragraph "At tt, [datasheet::number_text $flicker] % of the output noise
+        power from 1 Hz to 10 kHz is flicker noise. Each block's share, from ngspice's noise
+        contributions of its devices:"]
+    append text "| Block | Output noise | Flicker share |\n|---|---|---|\n"
+    foreach block $blocks {
+        lassign $block name rms share
+        append text "| $name | [datasheet::with_unit [datasheet::number_text $rms] uV] | [datasheet::number_text $share] % |\n"
+    }
+    append text \n
+    append text [datasheet::paragraph "The largest single contributors at tt, named as in the
+        extracted netlist of their block:"]
+    append text "| Device | Kind | Output noise | Share of the power |\n|---|---|---|---|\n"
+    foreach device $devices {
+        lassign $device name kind rms share
+        append text "| $name | $kind | [datasheet::with_unit [datasheet::number_text $rms] uV] | [datasheet::number_text $share] % |\n"
+    }
+    return "$text\n"
+}
+
+proc datasheet::offset_text {run level points} {
+    set text "## Front-end offset\n\n"
+    append text [datasheet::paragraph "The offset bench holds VIN 20 mV below, at and 20 mV above VCM
+        at 100 and 250 mV peak input, code 1000, tt, starting from a preset hold state. The loop
+        regulates the positive peak, so a DC difference at the input moves the amplitude (half the
+        peak-to-peak) by about the path gain times the difference. Figures from the $run on the
+        [datasheet::level_phrase $level], settled over the last 3 cycles of each plateau, with the
+        change of the amplitude from the zero offset in % of 500 mV."]
+    append text "| Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change |\n|---|---|---|---|---|---|\n"
+    foreach point $points {
+        lassign $point input offset peak trough amplitude change
+        set cells [list "$input mV" [expr {$offset == 0 ? "0 mV" : [format "%+d mV" $offset]}]]
+        foreach value [list $peak $trough $amplitude] {
+            lappend cells "[format %.1f $value] mV"
+        }
+        lappend cells [expr {$offset == 0 ? "" : "[format %+.1f $change] %"}]
+        append text "| [join $cells { | }] |\n"
+    }
+    append text \n
+    if {[tcl::mathfunc::max {*}[lmap point $points {lindex $point 3}]] >= 590} {
+        append text [datasheet::paragraph "A trough near 600 mV is VOUT clipped at ground."]
+    }
+    return $text
 }
 
 # markdown paragraph, wrapped
@@ -1157,7 +1303,7 @@ proc datasheet::steps_text {steps} {
     return "$text."
 }
 
-proc datasheet::document {run corner_words verdicts tables missing pending main_figures steps levels core_commit release} {
+proc datasheet::document {run corner_words verdicts tables missing pending main_figures steps levels core_commit release sections} {
     set text "# Nosval datasheet\n\n"
     append text [datasheet::paragraph "This file and its plots (doc/datasheet_*.png) are generated by
         scripts/datasheet.tcl (make datasheet) from the $run, and are rewritten at the next generation."]
@@ -1254,6 +1400,7 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
         temperature in the $run. The transistor column comes from make release-check ($release_source)
         at the same corners and temperatures."]
     append text "$release_table\n\n"
+    append text $sections
 
     append text "## Plots\n\n"
     append text "!\[make sim transient\](datasheet_main.png)\n\n"

@@ -89,7 +89,7 @@ test limits-project {the project's limits: attack a max, stability a min, releas
         lappend result $name [dict get $row min] [dict get $row max] [dict get $row own]
     }
     lappend result [llength [dict get $config rows]] [dict get [row_named $config release] at]
-} -result {attack {} 10 0 stability 55 {} 0 release 20 100 0 compression_mismatch {} 1.0 1 trim_range 0 {} 0 untrimmed {} 5 0 30 {temp {0 70}}}
+} -result {attack {} 10 0 stability 55 {} 0 release 20 100 0 compression_mismatch {} 1.0 1 trim_range 0 {} 0 untrimmed {} 5 0 31 {temp {0 70}}}
 
 test limits-core {the core's four rows} -body {
     set config [datasheet::read_config [file join $project signoff nosval_core.toml]]
@@ -331,6 +331,63 @@ test release-garbled {a release that is not a number fails} -body {
 test release-missing {a missing release file fails} -body {
     datasheet::read_releases [case no_such_release.csv]
 } -returnCodes error -match glob -result {*make release-check*}
+
+test noise-bands-known {total, ECG and EMG band in that order} -body {
+    datasheet::noise_bands [case datasheet_noise_run.txt]
+} -result {378.093 41.4756 48.3488}
+
+test noise-bands-missing {a log without the EMG band fails} -body {
+    datasheet::noise_bands [case datasheet_noise_run_short.txt]
+} -returnCodes error -match glob -result {*no emg_uvrms*}
+
+test noise-blocks-known {blocks largest first whatever the file's order, flicker share and contributors} -body {
+    lassign [datasheet::noise_blocks [case datasheet_noise_post.txt]] blocks flicker devices
+    lassign [datasheet::noise_blocks [case datasheet_noise_post_order.txt]] reordered
+    list [lrange [lmap block $blocks {lindex $block 0}] 0 3] [lrange [lmap block $reordered {lindex $block 0}] 0 3] \
+        [lindex $blocks 0 2] $flicker [llength $devices] [lindex $devices 0] [lindex $devices 4 1]
+} -result {{s2d vga d2s diff} {s2d vga d2s diff} 54.7124 53.127 5 {xs2d.x19 nfet_01v8 155.7 17.0} pfet_01v8}
+
+test noise-blocks-flicker {a block without its flicker share fails} -body {
+    datasheet::noise_blocks [case datasheet_noise_post_flicker.txt]
+} -returnCodes error -match glob -result {*no flicker share for block s2d*}
+
+test noise-blocks-contributor {a contributor line in another unit fails} -body {
+    datasheet::noise_blocks [case datasheet_noise_post_contributor.txt]
+} -returnCodes error -match glob -result {*cannot read 'contributor 1:*}
+
+test noise-blocks-empty {a log of other figures fails} -body {
+    datasheet::noise_blocks [case datasheet_noise_run.txt]
+} -returnCodes error -match glob -result {*names no block*}
+
+test noise-text {one band row per corner and one row per block} -body {
+    set text [datasheet::noise_text "CI run of 1234567" "extracted core" {tt {378.093 41.4756 48.3488} slow {377.9 40.786 50.035}} \
+        [datasheet::noise_blocks [case datasheet_noise_post.txt]]]
+    list [regexp {\| tt \| 378 µV \| 41.5 µV \| 48.3 µV \|} $text] [regexp {\| slow \| 378 µV \| 40.8 µV \| 50.0 µV \|} $text] \
+        [regexp {\| s2d \| 335 µV \| 54.7 % \|} $text] [regexp {\| xs2d.x19 \| nfet_01v8 \| 156 µV \| 17.0 % \|} $text] \
+        [regexp {53.1 % of the output noise} $text]
+} -result {1 1 1 1 1}
+
+test offset-known {six points in plateau order, no change at zero offset} -body {
+    set points [datasheet::offset_points [case datasheet_offset_post.txt]]
+    list [llength $points] [lmap point $points {lrange $point 0 1}] [lindex $points 0 2] [lindex $points 2 5] [lindex $points 1 5]
+} -result {6 {{100 -20} {100 0} {100 20} {250 -20} {250 0} {250 20}} 497.732 -16.3647 0.0}
+
+test offset-missing {a missing trough fails} -body {
+    datasheet::offset_points [case datasheet_offset_post_short.txt]
+} -returnCodes error -match glob -result {*no trough_250_p20_mv*}
+
+test offset-text {signed offsets, the change left blank at zero} -body {
+    set text [datasheet::offset_text "CI run of 1234567" "extracted core" [datasheet::offset_points [case datasheet_offset_post.txt]]]
+    list [regexp {\| 100 mV \| \+20 mV \| 499.8 mV \| 332.6 mV \| 416.2 mV \| -16.4 % \|} $text] \
+        [regexp {\| 250 mV \| 0 mV \| 508.3 mV \| 508.5 mV \| 508.4 mV \|  \|} $text] \
+        [regexp {\| 250 mV \| -20 mV \| [^\n]* \| \+8.6 % \|} $text] [regexp {clipped at ground} $text]
+} -result {1 1 1 1}
+
+test offset-text-unclipped {no clipping sentence while every trough stays under 590 mV} -body {
+    set points {{100 -20 500 580 540 8.4} {100 0 500 500 500 0.0} {100 20 500 420 460 -8.0}
+        {250 -20 508 560 534 5.2} {250 0 508 508 508 0.0} {250 20 508 460 484 -4.8}}
+    regexp {clipped} [datasheet::offset_text "CI run of 1234567" "extracted core" $points]
+} -result 0
 
 cleanupTests
 file delete -force $scratch
