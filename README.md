@@ -87,7 +87,7 @@ every row, ended SIGNOFF PASS for both configurations as well, and wrote doc/dat
 | model_agreement | agree | ≤ 2 % | 0.13 % | 0.13 % | 0.11 % | model against the extracted core | met |
 | untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.23 % | 3.17 % | 3.20 % | extracted core | met |
 | thd (stretch) | thd | ≤ 1 % | 0.35 % | 0.29 % | 0.54 % | extracted core | met |
-| output_noise (stretch, no bound) | noise | none | 378 µV rms | 378 µV rms | 32.5 mV rms | extracted core | reported; the fast figure is from a failed operating point, see below |
+| output_noise (stretch, no bound) | noise | none | 378 µV rms | 378 µV rms | 32.5 mV rms | extracted core | reported; the fast figure came from a failed operating point, which the bench now rejects (see below) |
 | logic_bench, logic_reset | rtl | 0 | 0, 0 | | | logic | met |
 | flow_violations | flow | 0 | 0 | | | logic | met |
 | flow_setup_slow, flow_hold_slow | flow | ≥ 0 ns | 14.1, 3.29 ns | | | logic | met |
@@ -135,10 +135,44 @@ fast) and of the detector at 10 nA at slow (66.8 deg). The converters' op-amps a
 extraction in the core's configuration, so stab covers the VCM buffer, the detector, the hold buffer
 and the inverting stage, and fails on any other set.
 
-At fast the noise bench's operating point failed gmin and source stepping under the sparse solver that
-.noise needs, so its figure comes from the transient fallback and is listed in signoff/pending. A plain
-operating point of the same deck, printed once before the op-amp change of 0de9680, converged and
-regulated (VOUT 1.089 V against VTGT 1.085 V).
+The noise bench regulates a DC input 0.2 V above VCM and takes the operating point of its .noise runs
+from 5 ms of transient (design notes), since under the sparse solver that .noise needs the stepping
+methods failed at fast and the default transient fallback left VOUT near the rail. Its post script
+voids the run unless VOUT lies within 20 mV of VTGT and VC inside the corner's span for gains 1.25
+to 5 (vga bench). `signoff sim signoff/nosval.toml noise` on commit 41651b0 (drawn core extracted)
+read these rms output noise figures from checked operating points, in 33, 30 and 26 s of CPU time:
+
+| Corner | 1 Hz to 10 kHz | ECG band, 0.5 to 150 Hz | EMG band, 20 to 500 Hz | Flicker share | VOUT − VTGT | VC |
+|---|---|---|---|---|---|---|
+| tt | 378.1 µV | 41.5 µV | 48.3 µV | 53 % | 3.6 mV | 0.887 V |
+| slow | 377.9 µV | 40.8 µV | 50.0 µV | 56 % | 3.0 mV | 0.914 V |
+| fast | 387.6 µV | 43.3 µV | 47.8 µV | 49 % | 3.7 mV | 0.881 V |
+
+The post script also prints each block's share of the noise from ngspice's device contributions, and
+the five largest devices. At every corner the S2D gives 74 to 81 % of the power, and the load bottoms
+(XM3A, XM4A) of its two op-amps give 53 to 56 %, followed by the VGA and the D2S. The design notes
+explain why tt and slow read nearly the same figure.
+
+The offset bench (tt only, row offset_amplitude, which binds nothing) holds VIN 20 mV below, at and
+20 mV above VCM at 100 and 250 mV peak input, from a preset hold state, and took 169 s of CPU time
+(`signoff sim signoff/nosval.toml offset --corner tt`, commit 01368e0, drawn core extracted). The loop
+regulates the positive peak, which moves by at most 2.1 mV, so the offset moves the amplitude (half
+the peak-to-peak) by about the path gain times the offset:
+
+| Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change, % of 500 mV |
+|---|---|---|---|---|---|
+| 100 mV | −20 mV | 497.7 mV | 598.3 mV | 548.0 mV | +10.0 % |
+| 100 mV | 0 | 498.9 mV | 497.1 mV | 498.0 mV | |
+| 100 mV | +20 mV | 499.8 mV | 332.6 mV | 416.2 mV | −16.4 % |
+| 250 mV | −20 mV | 508.9 mV | 593.7 mV | 551.3 mV | +8.6 % |
+| 250 mV | 0 | 508.3 mV | 508.5 mV | 508.4 mV | |
+| 250 mV | +20 mV | 508.4 mV | 435.2 mV | 471.8 mV | −7.3 % |
+
+At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 548 mV where the path
+gain would give about 625 mV. The 100 mV peaks still fell by up to 0.6 mV per millisecond at the end
+of their 12 ms plateaus. The rows that judge the amplitude read the positive peak, which the offset
+does not move. The negative half of the output takes the whole change instead, so a 20 mV difference
+between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV.
 
 ## Ports
 
