@@ -427,3 +427,51 @@ and 93 % of the power lies between 1 and 10 kHz. There the spectrum stays betwee
 per root hertz at both corners, and the gain from the source at 10 kHz is 2.60 at tt and 2.59 at
 slow. The 10 kHz limit is the bench's own. The ECG and EMG band figures are those of this DC state,
 in which the loop suppresses the path's own noise below about 1 kHz.
+
+Wake from the low end of the held range
+---------------------------------------
+
+With the held gain preset where 400 mV regulates (VC 0.56 V) and 250 mV applied, the output came
+back after power-down at the release rate and took 37.3 ms to reach 10 % of target (wake bench, tt,
+schematic), against 2.2 ms from the high end. The state is the same as after a 300 to 180 mV step,
+which the release row requires to take at least 20 ms, so no change of the sink alone could meet
+both. The detector now seeks after every hold state: a 1:20 sink (five times the release current)
+joins the release sink until the detector op-amp first drives its output stage, sensed on a
+fifth-size copy of that stage, or for at most about 15 ms. The same case reads 7.25 ms, and a held
+gain that was right ends the seek at its first crest.
+
+Detector op-amp restart
+-----------------------
+
+The first seek ended within a microsecond of the hold state: as the op-amp's bias returned, its
+second-stage gate o1 dipped to 0.7 V for about 4 us before the loads came up, so the output stage
+drove for a moment, the sense copy fired and the seek was cut short (wake bench, tt). The clamp on
+o1 now lets go about 10 us after the bias, through a long pull-up on its gate and 2 pF, and o1 no
+longer falls below 1.62 V in that run.
+
+Trim register across the wake timer
+-----------------------------------
+
+At a 5 us largest step the trim register's four flops turned from 1000 to 1111 without a load edge
+at the moment the mode block's timer switched the hold state off, 0.26 ms after PD fell (wake
+bench, tt). VTGT rose by 62 mV and the loop followed it. At 2 us the same run kept 1000. The wake and
+retention benches therefore run at 2 us, and the hold benches, whose pins do not switch the timer,
+at 5 us.
+
+Bias source current in the power-down current
+---------------------------------------------
+
+The trim decks fed IBIAS from VDD, so the pdcurrent bench first counted the 1 uA that the shunt
+takes from the chip's bias source (IDD 1020 nA at tt). That current belongs to the source, not to
+the macro, and the decks now feed IBIAS from a supply of its own. IDD then reads 2 nA at tt and 109
+nA at fast.
+
+Output restart after power-down
+-------------------------------
+
+The retention bench first took the largest sample of the output after PD fell and read 157 % above
+the peak before power-down at tt. For about 6 us after PD falls the converters' op-amps restart and
+VOUT swings to 1.79 V before it settles, which is not a crest of the signal. Letting the bias shunt
+go over a few microseconds instead of nanoseconds left the swing unchanged. The bench now judges the
+crests of whole cycles after PD falls and reports the time that the output spends above 1.1 times
+the earlier peak before them (restart_us); the port table says that VOUT is not valid until then.
