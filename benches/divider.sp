@@ -20,7 +20,11 @@ rtrim1 trim1_s trim1 100
 rtrim2 trim2_s trim2 100
 rtrim3 trim3_s trim3 100
 
-xdiv vref vcmtap vtgt trim3 trim2 trim1 trim0 vdd 0 nosval_divider
+* power-down from 165 us
+vpwrdn pwrdn_s 0 pwl(0 0 165u 0 165.002u {vdd})
+rpwrdn pwrdn_s pwrdn 100
+
+xdiv vref vcmtap vtgt trim3 trim2 trim1 trim0 pwrdn vdd 0 nosval_divider
 
 * loads: op-amp input gate on vtgt, buffer gate on vcmtap
 xgtgt tail_t vtgt tail_t 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -30,11 +34,17 @@ vtail_c tail_c 0 0.2
 
 .control
 set num_threads=1
-tran 20n 160u 0 50n
+tran 20n 200u 0 50n
 
 meas tran vcm_tap find v(vcmtap) at=155u
 meas tran ivref find i(vvref) at=155u
 let ivref_ua = -ivref*1e6
+meas tran foot find v(xdiv.string_foot) at=155u
+meas tran vref_on find v(vref) at=155u
+let switch_pct = 100*foot/vref_on
+meas tran ivref_off find i(vvref) at=199u
+meas tran vtgt_off find v(vtgt) at=199u
+let ivref_off_na = -ivref_off*1e9
 foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let at = ($k + 1)*10u - 200n
   meas tran vtgt_code$k find v(vtgt) at=$&at
@@ -64,5 +74,8 @@ end
 echo "lsb_mv_min = $&lsb_mv_min"
 echo "lsb_mv_max = $&lsb_mv_max"
 echo "ivref_ua = $&ivref_ua"
+echo "switch_pct = $&switch_pct"
+echo "ivref_off_na = $&ivref_off_na"
+echo "vtgt_off = $&vtgt_off"
 .endc
 .end

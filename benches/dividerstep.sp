@@ -19,7 +19,11 @@ rtrim1 trim1_s trim1 100
 rtrim2 trim2_s trim2 100
 rtrim3 trim3_s trim3 100
 
-xdiv vref vcmtap vtgt trim3 trim2 trim1 trim0 vdd 0 nosval_divider
+* power-down held low
+vpwrdn pwrdn_s 0 0
+rpwrdn pwrdn_s pwrdn 100
+
+xdiv vref vcmtap vtgt trim3 trim2 trim1 trim0 pwrdn vdd 0 nosval_divider
 
 * loads: the difference amplifier's nmos input on vtgt, the vcm buffer's lvt pmos input on vcmtap
 xgtgt tail_t vtgt tail_t 0 sky130_fd_pr__nfet_01v8 w=50 l=5 ad=14.5 as=14.5 pd=100.58 ps=100.58

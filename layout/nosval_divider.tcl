@@ -1,5 +1,10 @@
+set units 200
+set unit_l 10
+set first_tap 173
 set pitch 1.89
-set tree_x0 [expr {68.5 * $pitch - 7.5 * $pitch}]
+set pad_bot 1.08
+set pad_top [expr {$pad_bot + $unit_l + 2.0}]
+set tree_x0 [expr {(($units + 1) / 2.0 - 7.5) * $pitch}]
 
 proc grid {v} {
     return [format %.3f [expr {round($v * 200) / 200.0}]]
@@ -68,73 +73,79 @@ proc device {kind name x y} {
         n   {set dx 0.365; set dy 0.495; set gen nfet_01v8; set params {w 0.42 topc 0 botc 1}}
         p   {set dx 0.545; set dy 0.70;  set gen pfet_01v8; set params {w 0.42 topc 1 botc 0}}
         p84 {set dx 0.545; set dy 0.91;  set gen pfet_01v8; set params {w 0.84 topc 1 botc 0}}
+        n8  {set dx 0.365; set dy 4.285; set gen nfet_01v8; set params {w 8 topc 1 botc 0}}
     }
     box [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um [grid [expr {$x - $dx}]]um [grid [expr {$y - $dy}]]um
     magic::gencell sky130::sky130_fd_pr__$gen $name {*}$params l 0.15 nf 1 guard 0
 }
 
-# units 1..68 fill |d| 35..68 on both sides and 69..114 fill |d| 12..34, so the vcm tap is
-# an exact mirror. units 115..136 alternate across the centre from |d| 11 inwards: every even
-# target tap is then exact and an odd one is a single unit off, which no 1-d order avoids.
-# d = +-69 are the dummies.
-proc slot_of_unit {j} {
-    if {$j <= 34} {
-        set d [expr {$j - 69}]
-    } elseif {$j <= 68} {
-        set d $j
-    } elseif {$j <= 91} {
-        set d [expr {103 - $j}]
-    } elseif {$j <= 114} {
-        set d [expr {80 - $j}]
-    } elseif {$j % 2} {
-        set d [expr {($j - 115) / 2 - 11}]
-    } else {
-        set d [expr {11 - ($j - 116) / 2}]
-    }
-    return [expr {$d < 0 ? $d + 69 : $d + 68}]
+# inverter with its output on the right drain, supplies on metal3 to the rails
+proc inverter {nname pname x y_n y_p y_vss y_vdd} {
+    device n $nname $x $y_n
+    device p84 $pname $x $y_p
+    rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.055}] [expr {$x + 0.335}] [expr {$y_p + 0.24}]
+
+    stack [expr {$x - 0.35}] [expr {$y_n + 0.155}]
+    vwire metal3 [expr {$x - 0.35}] $y_vss [expr {$y_n + 0.155}]
+    stack [expr {$x - 0.35}] $y_vss
+    stack [expr {$x - 0.35}] [expr {$y_p - 0.18}]
+    vwire metal3 [expr {$x - 0.35}] [expr {$y_p - 0.18}] $y_vdd
+    stack [expr {$x - 0.35}] $y_vdd
 }
 
-# track heights
-proc y_bot {t} {expr {-0.57 - 0.6 * $t}}
-proc y_top {t} {expr {18.73 + 0.6 * $t}}
-proc y_ngate {t} {expr {30.8 - 0.6 * $t}}
-proc y_pgate {t} {expr {44.2 + 0.6 * $t}}
-proc y_route {t} {expr {34.0 + 0.6 * $t}}
+# units 1..100 fill |d| 51..100 on both sides and 101..172 fill |d| 15..50, so the vcm tap is
+# an exact mirror. units 173..200 alternate across the centre from |d| 14 inwards: every even
+# target tap is then exact and an odd one is a single unit off, which no 1-d order avoids.
+# d = +-101 are the dummies.
+proc slot_of_unit {j} {
+    if {$j <= 50} {
+        set d [expr {$j - 101}]
+    } elseif {$j <= 100} {
+        set d $j
+    } elseif {$j <= 136} {
+        set d [expr {151 - $j}]
+    } elseif {$j <= 172} {
+        set d [expr {122 - $j}]
+    } elseif {$j % 2} {
+        set d [expr {($j - 173) / 2 - 14}]
+    } else {
+        set d [expr {14 - ($j - 174) / 2}]
+    }
+    return [expr {$d < 0 ? $d + 101 : $d + 100}]
+}
+
+# track heights; the tree sits on the upper vss rail at ::base
+proc y_bot {t} {expr {$::pad_bot - 1.65 - 0.6 * $t}}
+proc y_top {t} {expr {$::pad_top + 1.65 + 0.6 * $t}}
+proc y_ngate {t} {expr {$::base + 5.2 - 0.6 * $t}}
+proc y_pgate {t} {expr {$::base + 18.6 + 0.6 * $t}}
+proc y_route {t} {expr {$::base + 8.4 + 0.6 * $t}}
 
 proc column_x {c} {
     return [expr {$::tree_x0 + $c * $::pitch}]
 }
 
 proc draw_nosval_divider {} {
-    global pitch
-
-    # heights
-    set pad_bot 1.08
-    set pad_top 17.08
-    set y_vss_bot -9.3
-    set y_vss_top 25.6
-    set y_n 31.75
-    set y_land 32.75
-    set y_join 33.35
-    set y_p 43.0
-    set y_vdd 49.3
+    global pitch units first_tap pad_bot pad_top
+    set last [expr {$units + 1}]
     set x_left -2.0
-    set x_right [expr {137 * $pitch + 2.0}]
+    set x_right [expr {$last * $pitch + 2.0}]
 
     # resistor row
     box -0.705um 0um -0.705um 0um
-    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 string w 1.41 l 14 nx 138 guard 0
+    magic::gencell sky130::sky130_fd_pr__res_high_po_1p41 string w 1.41 l $::unit_l nx [expr {$units + 2}] guard 0
 
     # tap inputs of the tree, level 0
     for {set m 0} {$m < 16} {incr m} {
         set side [expr {$m % 2 ? 0.22 : -0.22}]
-        set tap_x([expr {115 + $m}]) [expr {[column_x $m] + $side}]
+        set tap_x([expr {$first_tap + $m}]) [expr {[column_x $m] + $side}]
     }
 
     # string joints: neighbours share a bridge, the rest get a track of their own
     set top_track 0
     set bot_track 0
-    for {set j 1} {$j <= 135} {incr j} {
+    set lands {}
+    for {set j 1} {$j < $units} {incr j} {
         set a [slot_of_unit $j]
         set b [slot_of_unit [expr {$j + 1}]]
         set xa [expr {$a * $pitch}]
@@ -157,33 +168,52 @@ proc draw_nosval_divider {} {
         if {$is_tap} {
             lappend xs $tap_x($j)
             via2 $tap_x($j) $y
-            vwire metal3 $tap_x($j) $y $y_land
-            stack $tap_x($j) $y_land
+            lappend lands $tap_x($j) $y
         }
         hwire metal2 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
         foreach x [list $xa $xb] {
             vwire metal1 $x $pad $y
             via1 $x $y
         }
-        if {$j == 68} {
+        if {$j == $units / 2} {
             set x [tcl::mathfunc::max $xa $xb]
             port_box vcmtap metal2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
         }
     }
 
-    # vref end, at the bottom of unit 136
-    set x [expr {[slot_of_unit 136] * $pitch}]
+    # vref end, at the bottom of the last unit
+    set x [expr {[slot_of_unit $units] * $pitch}]
     set y [y_bot $bot_track]
+    incr bot_track
     vwire metal1 $x $pad_bot $y
     via1 $x $y
     hwire metal2 0 $x $y
     port_box vref metal2 -0.15 [expr {$y - 0.15}] 0.15 [expr {$y + 0.15}]
 
-    # vss end and dummies, shorted to the rails
-    foreach x [list 0 $pitch [expr {137 * $pitch}]] {
-        vwire metal1 $x $y_vss_bot $pad_bot
+    # foot of the string, on to the switch
+    set y_foot [y_bot $bot_track]
+    incr bot_track
+    set x_foot [expr {[slot_of_unit 1] * $pitch}]
+    vwire metal1 $x_foot $pad_bot $y_foot
+    via1 $x_foot $y_foot
+
+    # rails clear of the tracks
+    set y_vss_bot [expr {[y_bot $bot_track] - 0.33}]
+    set y_vss_top [expr {[y_top $top_track] + 0.27}]
+    set ::base $y_vss_top
+    set y_n [expr {$y_vss_top + 6.15}]
+    set y_land [expr {$y_n + 1.0}]
+    set y_join [expr {$y_n + 1.6}]
+    set y_p [expr {$y_vss_top + 17.4}]
+    set y_vdd [expr {$y_vss_top + 23.7}]
+    foreach {x y} $lands {
+        vwire metal3 $x $y $y_land
+        stack $x $y_land
     }
-    foreach x [list 0 [expr {137 * $pitch}]] {
+
+    # dummies, shorted to the rails
+    foreach x [list 0 [expr {$last * $pitch}]] {
+        vwire metal1 $x $y_vss_bot $pad_bot
         vwire metal1 $x $pad_top $y_vss_top
     }
     tap_rail p $x_left $x_right $y_vss_bot
@@ -199,8 +229,8 @@ proc draw_nosval_divider {} {
         for {set k 0} {$k < $pairs} {incr k} {
             set cl [expr {[dict get $base $level] + 2 * $k}]
             if {$level == 0} {
-                set in_l s[expr {115 + 2 * $k}]
-                set in_h s[expr {116 + 2 * $k}]
+                set in_l s[expr {$first_tap + 2 * $k}]
+                set in_h s[expr {$first_tap + 1 + 2 * $k}]
             } else {
                 set in_l m[expr {$level - 1}]_[expr {2 * $k}]
                 set in_h m[expr {$level - 1}]_[expr {2 * $k + 1}]
@@ -258,16 +288,7 @@ proc draw_nosval_divider {} {
     # bit complements, each with its trim input joined on metal3
     for {set bit 0} {$bit < 4} {incr bit} {
         set x [column_x [expr {31 + 2 * $bit}]]
-        device n ninv$bit $x $y_n
-        device p84 pinv$bit $x $y_p
-        rect metal1 [expr {$x + 0.105}] [expr {$y_n - 0.055}] [expr {$x + 0.335}] [expr {$y_p + 0.24}]
-
-        stack [expr {$x - 0.35}] [expr {$y_n + 0.155}]
-        vwire metal3 [expr {$x - 0.35}] $y_vss_top [expr {$y_n + 0.155}]
-        stack [expr {$x - 0.35}] $y_vss_top
-        stack [expr {$x - 0.35}] [expr {$y_p - 0.18}]
-        vwire metal3 [expr {$x - 0.35}] [expr {$y_p - 0.18}] $y_vdd
-        stack [expr {$x - 0.35}] $y_vdd
+        inverter ninv$bit pinv$bit $x $y_n $y_p $y_vss_top $y_vdd
 
         via1 $x [expr {$y_n - 0.40}]
         vwire metal2 $x [expr {$y_n - 0.40}] [y_ngate $bit]
@@ -300,8 +321,41 @@ proc draw_nosval_divider {} {
         hwire metal1 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] [y_pgate $track]
     }
 
+    # string switch left of the tree, its gate on top; the source drops straight to the rail
+    set x_switch [expr {[column_x 0] - 2.0}]
+    set y_switch [expr {$y_n + 1.0}]
+    device n8 nswitch $x_switch $y_switch
+    set x_source [expr {$x_switch - 0.22}]
+    vwire metal1 $x_source $y_vss_top [expr {$y_switch - 4.0}] 0.23
+    set x_drain [expr {$x_switch + 0.22}]
+    hwire metal2 $x_foot $x_drain $y_foot
+    via2 $x_drain $y_foot
+    vwire metal3 $x_drain $y_foot $y_switch
+    stack $x_drain $y_switch
+
+    # power-down inverter, its output on the switch gate
+    set x_inverter [expr {$x_switch - 2.5}]
+    inverter ninvpwrdn pinvpwrdn $x_inverter $y_n $y_p $y_vss_top $y_vdd
+    set y_gate [expr {$y_switch + 4.19}]
+    via1 $x_switch $y_gate
+    via1 [expr {$x_inverter + 0.35}] $y_gate
+    hwire metal2 [expr {$x_inverter + 0.35}] $x_switch $y_gate
+
+    # pwrdn pin on a metal2 loop round the inverter's supply stacks
+    set x_pin [expr {$x_inverter - 1.2}]
+    set y_low [expr {$y_n - 1.0}]
+    set y_high [expr {$y_p + 1.2}]
+    via1 $x_inverter [expr {$y_n - 0.40}]
+    via1 $x_inverter [expr {$y_p + 0.66}]
+    vwire metal2 $x_inverter $y_low [expr {$y_n - 0.40}]
+    vwire metal2 $x_inverter [expr {$y_p + 0.66}] $y_high
+    hwire metal2 $x_pin $x_inverter $y_low
+    hwire metal2 $x_pin $x_inverter $y_high
+    vwire metal2 $x_pin $y_low $y_high
+    port_box pwrdn metal2 [expr {$x_pin - 0.15}] $y_n [expr {$x_pin + 0.15}] [expr {$y_n + 0.3}]
+
     # well and its tie
-    set x1 [expr {[column_x 0] - 1.0}]
+    set x1 [expr {$x_inverter - 1.0}]
     set x2 [expr {[column_x 37] + 2.0}]
     rect nwell $x1 [expr {$y_p - 1.0}] $x2 [expr {$y_vdd + 0.6}]
     tap_rail n [expr {$x1 + 0.4}] [expr {$x2 - 0.4}] $y_vdd

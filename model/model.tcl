@@ -18,7 +18,7 @@ namespace eval model {
     variable fit_controls {0.3 1.5}
 
     # string node of code 0000, and how far the tree may move the selected tap
-    variable first_tap 115
+    variable first_tap 173
     variable tap_tolerance 2e-4
 
     # detector with h held: crest above h per segment, then one saturating segment
@@ -87,7 +87,8 @@ rt3 vdd trim3 100
 rt2 0 trim2 100
 rt1 0 trim1 100
 rt0 0 trim0 100
-xdivider vref vcmtap vtgt trim3 trim2 trim1 trim0 vdd 0 nosval_divider
+rpwrdn 0 pwrdn 100
+xdivider vref vcmtap vtgt trim3 trim2 trim1 trim0 pwrdn vdd 0 nosval_divider
 xvcm vcmtap vcm vcm vdd 0 isnk_vcm nosval_opamp_p
 cvcm vcm 0 20p
 

@@ -2,7 +2,7 @@
 
 * bias and references
 xbias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel vdd vss nosval_bias
-xdivider vref vcmtap vtgt trim3 trim2 trim1 trim0 vdd vss nosval_divider
+xdivider vref vcmtap vtgt trim3 trim2 trim1 trim0 pwrdn vdd vss nosval_divider
 xvcm vcmtap vcm vcm vdd vss isnk_vcm nosval_opamp_p
 
 * trim register, gate netlist from synthesis
