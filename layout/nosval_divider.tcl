@@ -95,7 +95,7 @@ proc inverter {nname pname x y_n y_p y_vss y_vdd} {
 
 # units 1..100 fill |d| 51..100 on both sides and 101..172 fill |d| 15..50, so the vcm tap is
 # an exact mirror. units 173..200 alternate across the centre from |d| 14 inwards: every even
-# target tap is then exact and an odd one is a single unit off, which no 1-d order avoids.
+# target node (odd code) is then exact and an odd one a single unit off, which no 1-d order avoids.
 # d = +-101 are the dummies.
 proc slot_of_unit {j} {
     if {$j <= 50} {

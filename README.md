@@ -4,7 +4,7 @@ Nosval is an automatic gain control hard macro for the ECG and EMG channel of a 
 SKY130. It takes 100 to 400 mV peak at 1 kHz from the notch filter and delivers 500 mV peak around VCM
 to the ADC. The ADC reference (VREF, 1.2 V) feeds the macro's res_high_po divider, so the output common
 mode (VREF/2) and the regulated peak are ratiometric to the ADC's full scale. A 4-bit trim register
-sets the target in steps of 9 mV (1.8 % of 500 mV), and the Tcl procedure in trim/ finds the code on a
+sets the target in steps of 6 mV (1.2 % of 500 mV), and the Tcl procedure in trim/ finds the code on a
 tester.
 
 The loop is proportional. A peak detector charges the hold node H, a difference amplifier compares H
@@ -45,7 +45,7 @@ extraction.
 | spice/nosval_d2s.spice | differential-to-single converter, gain 4 |
 | spice/nosval_det.spice | super-diode peak detector, R_att, release sink, hold capacitor |
 | spice/nosval_diff.spice | hold buffer and inverting difference amplifier (A = 60) |
-| spice/nosval_divider.spice | res_high_po string, VCM tap, 16 target taps, transmission-gate tree |
+| spice/nosval_divider.spice | res_high_po string of 200 units, VCM tap, 16 target taps, transmission-gate tree, power-down switch at the string's foot |
 | spice/nosval_opamp_p.spice, spice/nosval_opamp_n.spice | two-stage Miller op-amps with indirect compensation, PMOS and NMOS input; the PMOS one as a core (drawn inside the converters) and a wrapper with wire estimates (VCM buffer) |
 | spice/nosval_bias.spice | IBIAS mirrors for every block |
 | rtl/nosval_trim_reg.sv | trim register, reset to 1000 |
@@ -104,6 +104,24 @@ met on the extraction.
 | divider_step | nosval_divider | dividerstep | ≤ 2 % | 1.764 % | 1.764 % | 1.764 % |
 | s2d_stability | nosval_s2d | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg |
 | d2s_stability | nosval_d2s | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg |
+
+The divider was redrawn after that run, with 200 units, 6 mV taps and a power-down switch, so the
+divider_step row above and the trim rows of the first table describe the old 9 mV string. The rows
+that the new string bears on read as follows in `signoff sim` on the extracted core, on commit 938710d
+for divider_step and on e8f40c4 (which adds only the own row) for the others:
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| divider_step | dividerstep | ≤ 2 % | 1.200 % | 1.200 % | 1.200 % |
+| trim_step | trimstep | ≤ 2 % | 1.26 % | 1.32 % | 1.22 % |
+| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.26 % | 1.32 % | 1.22 % |
+| trim_range | trimrange, 8 seeds | ≥ 0 % | 7.26 % | 7.29 % | 7.33 % |
+| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 2.46 % | 2.44 % | 2.39 % |
+| model_agreement | agree | ≤ 2 % | 0.13 % | | |
+
+The schematic's own bench (benches/divider.sp, not part of sign-off) read every step within 6.00 ±
+0.01 mV, 2.32 µA from VREF at tt, the switch at 0.018 to 0.020 % of the string at tt, ss and ff, and
+at most 0.3 nA through VREF in power-down, with VTGT at VREF.
 
 The main bench (make sim) read 505.1 mV on the first 180 mV plateau, 509.4 mV at 300 mV and 505.1 mV
 after the return to 180 mV, with an attack of 1.73 ms and a release of 42.8 ms. The release row is
@@ -233,16 +251,18 @@ and 70 C, so slow is timed with ss_100C_1v60 and fast with ff_n40C_1v95, which a
 ## Layout
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
-the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run.
+the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run,
+except the divider's, which comes from `signoff run signoff/nosval_core.toml --only drc,lvs` (clean) on
+commit 938710d.
 
 | Block | Area | Matching |
 |---|---|---|
 | nosval_vga | 22,167 µm² | quad common-centroid in a 2 by 2 well cross with dummies at the row ends, pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
-| nosval_divider | 15,679 µm² | one row of 136 units plus an end dummy each side, mirrored about the centre so that the VCM tap and the even target taps are common-centroid (odd taps half a unit off) |
+| nosval_divider | 22,962 µm² | one row of 200 units plus an end dummy each side, mirrored about the centre so that the VCM tap and the odd codes' taps are common-centroid (the even codes' taps, 1000 among them, one unit off); switch and inverter left of the tree |
 | nosval_s2d | 9,127 µm² | each op-amp pair interdigitated ABBA with dummies, resistor units interleaved common-centroid with end dummies |
 | nosval_d2s | 14,947 µm² | as the S2D |
 
-The four blocks take 61,920 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
+The four blocks take 69,203 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
 (`$PYTHON_EXE doc/core_plot.py` after `make layout`).
 
 ## Sign-off
