@@ -152,6 +152,16 @@ proc modes::pdcurrent {folder} {
         }
         lappend lines $name $value
     }
+
+    # where the undriven outputs sit
+    set samples [trim::read_capture [file join $folder capture.txt]]
+    foreach name {pd_vout_mv pd_vcm_mv} column {1 2} {
+        set total 0.0
+        foreach sample $samples {
+            set total [expr {$total + [lindex $sample $column]}]
+        }
+        lappend lines $name [expr {1e3*$total/[llength $samples]}]
+    }
     return [figures $lines]
 }
 

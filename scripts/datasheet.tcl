@@ -1313,7 +1313,7 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
         notch filter, takes 100 to 400 mV peak at 1 kHz and holds the output to the ADC at 500 mV peak
         around VCM. The ADC reference (VREF, 1.2 V) feeds a res_high_po divider that sets both the
         common mode (VREF/2) and the target, so the regulated peak is ratiometric to the ADC's full
-        scale. A 4-bit trim register sets the target in steps of about 9 mV (1.8 % of 500 mV), and a
+        scale. A 4-bit trim register sets the target in steps of 6 mV (1.2 % of 500 mV), and a
         Tcl procedure finds the code on a tester.}]
     append text [datasheet::paragraph {The loop is proportional. A super-diode peak detector charges
         the hold node H, and a difference amplifier with a gain of 60 compares H with the trimmed

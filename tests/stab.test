@@ -88,4 +88,9 @@ test held-register-missing {a netlist without the set flop fails} -body {
     stab::held_register ".subckt nosval_trim_reg a\n.ends\n.subckt sky130_fd_sc_hd__dfrtp_1 a\n.ends"
 } -returnCodes error -result {the netlist holds no subcircuit sky130_fd_sc_hd__dfstp_1}
 
+test probe-both-op-amps {op-amps with and without the o1 port and with parameters are probed on their output} -body {
+    set text "xbuf h hbuf hbuf vdd vss ibias_hold buf_o1 nosval_opamp_n\nxamp vtgt sum vc vdd vss ibias_inv amp_o1 nosval_opamp_n cc_l=250\nxvcm vcmtap vcm vcm vdd vss isnk_vcm nosval_opamp_p\nxin hbuf sum vss sky130_fd_pr__res_high_po w=0.35 l=50"
+    lindex [stab::probe_block $text] 1
+} -result {{xbuf hbuf} {xamp vc} {xvcm vcm}}
+
 cleanupTests

@@ -43,11 +43,12 @@ extraction.
 | spice/nosval_s2d.spice | single-to-differential converter, gain 0.25 per side |
 | spice/nosval_vga.spice | Gilbert multiplier (PMOS quad) with its bias mirror |
 | spice/nosval_d2s.spice | differential-to-single converter, gain 4 |
-| spice/nosval_det.spice | super-diode peak detector, R_att, release sink, hold capacitor |
-| spice/nosval_diff.spice | hold buffer and inverting difference amplifier (A = 60) |
+| spice/nosval_det.spice | super-diode peak detector, R_att, release sink, hold capacitor, hold-state switches and the seek sink |
+| spice/nosval_diff.spice | hold buffer and inverting difference amplifier (A = 60), output stages held off in power-down |
 | spice/nosval_divider.spice | res_high_po string of 200 units, VCM tap, 16 target taps, transmission-gate tree, power-down switch at the string's foot |
 | spice/nosval_opamp_p.spice, spice/nosval_opamp_n.spice | two-stage Miller op-amps with indirect compensation, PMOS and NMOS input; the PMOS one as a core (drawn inside the converters) and a wrapper with wire estimates (VCM buffer) |
-| spice/nosval_bias.spice | IBIAS mirrors for every block |
+| spice/nosval_bias.spice | IBIAS mirrors for every block, power-down shunt and pull-ups, wake timer current |
+| spice/nosval_mode.spice | hold-state line from PD and HOLD, wake timer |
 | rtl/nosval_trim_reg.sv | trim register, reset to 1000 |
 | layout/nosval_core.tcl | Magic entry script; draws one block from layout/BLOCK.tcl |
 
