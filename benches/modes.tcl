@@ -14,10 +14,14 @@ namespace eval modes {
     variable low_gain {1.094 0.561}
     variable high_gain {1.081 1.345}
 
-    # gear steps: 5 us where the pins only switch the hold state, 2 us across a wake, where the
-    # register's flops flipped from 1000 to 1111 at 5 us as the mode block's timer switched
+    # Gear steps of 5 us, with RST_N held low so that the register keeps 1000: at 5 us its flops
+    # flipped without a load edge, to 1111 as the mode block's timer switched and to 0000 in a hold
+    # run at fast. The retention run loads 0011 and takes 2 us.
     variable long_step 5e-6
-    variable wake_step 2e-6
+    variable load_step 2e-6
+
+    # RST_N low for the whole of a run that keeps the reset code
+    variable held_reset 1.0
 }
 
 # troughs between the crests, at or before and at or after a time
@@ -142,7 +146,9 @@ proc modes::pdcurrent {folder} {
         {echo "pd_iref_na = $&iref_na"}
         {echo "pd_current_na = $&total_na"}
     }
-    set run [trim::deck -signoff 1 -stop 7e-3 -capture_start 6e-3 -max_step 5e-6 \
+    variable long_step
+    variable held_reset
+    set run [trim::deck -signoff 1 -stop 7e-3 -capture_start 6e-3 -max_step $long_step -reset_end $held_reset \
         -modes {pwrdn {{0 0} {1e-3 {vdd}}}} -measures $measures]
     set log [trim::run_ngspice $folder [dict get $run text]]
     set lines {}
@@ -167,14 +173,14 @@ proc modes::pdcurrent {folder} {
 
 # code 0011 at 250 mV; edges of the first cycle at crests, of the second between them
 proc modes::pdretention {folder} {
-    variable wake_step
+    variable load_step
     set cycles {{8.25e-3 28.25e-3} {33e-3 53e-3}}
     set levels {{0 0}}
     foreach cycle $cycles {
         lassign $cycle rise fall
         lappend levels [list $rise {{vdd}}] [list $fall 0]
     }
-    set run [trim::deck -signoff 1 -codes {3} -stop 57e-3 -capture_start 5e-3 -max_step $wake_step \
+    set run [trim::deck -signoff 1 -codes {3} -stop 57e-3 -capture_start 5e-3 -max_step $load_step \
         -modes [list pwrdn $levels]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
     lassign [retention $times $values $cycles] error excess restart
@@ -184,13 +190,14 @@ proc modes::pdretention {folder} {
 
 # power-down from the start with the gain held at either end of its range, then wake at 1 ms
 proc modes::wake {folder} {
-    variable wake_step
+    variable long_step
+    variable held_reset
     variable low_gain
     variable high_gain
     set lines {}
     set worst 0.0
     foreach {name preset stop} [list high $high_gain 10e-3 low $low_gain 22e-3] {
-        set run [trim::deck -signoff 1 -stop $stop -max_step $wake_step -preset $preset \
+        set run [trim::deck -signoff 1 -stop $stop -max_step $long_step -preset $preset -reset_end $held_reset \
             -modes {pwrdn {{0 {vdd}} {1e-3 0}}}]
         lassign [output [trim::simulate [file join $folder $name] [dict get $run text]]] times values
         set time [wake_ms $times $values 1e-3]
@@ -204,9 +211,10 @@ proc modes::wake {folder} {
 # hold for 100 ms at 250 mV
 proc modes::holddrift {folder} {
     variable long_step
+    variable held_reset
     set rise 8e-3
     set fall 108e-3
-    set run [trim::deck -signoff 1 -stop $fall -capture_start 5e-3 -max_step $long_step \
+    set run [trim::deck -signoff 1 -stop $fall -capture_start 5e-3 -max_step $long_step -reset_end $held_reset \
         -modes [list gain_hold [list {0 0} [list $rise {{vdd}}]]]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
     set before [peak_before $times $values $rise]
@@ -218,6 +226,7 @@ proc modes::holddrift {folder} {
 # the output 1 ms after hold falls against the peak before the artefact
 proc modes::holdreturn {folder} {
     variable long_step
+    variable held_reset
     variable period
     set start 8e-3
     set end 108e-3
@@ -226,7 +235,7 @@ proc modes::holdreturn {folder} {
     # vout lags the input by about 2 us at tt; the lag actually seen is checked below
     set crossing [expr {$start + asin(0.25/0.4)/(2*$pi)*$period + 2e-6}]
     set rise [expr {$crossing + $delay}]
-    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 5e-3 -max_step $long_step \
+    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 5e-3 -max_step $long_step -reset_end $held_reset \
         -input_steps [list [list $start 0.15] [list $end -0.15]] \
         -modes [list gain_hold [list {0 0} [list $rise {{vdd}}] [list $end 0]]]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values

@@ -256,6 +256,7 @@ proc trim::edges {codes hold first_hold} {
 #   -preset: h and vc at the start, -max_step: the transient's largest step
 #   -measures: control lines run after the transient
 #   -input_steps: {time change} pairs, each a sine of that peak added from a zero crossing
+#   -reset_end: time at which RST_N rises
 proc trim::deck {args} {
     variable hold_start
     variable control_start
@@ -272,7 +273,7 @@ proc trim::deck {args} {
 
     set options [dict create -codes [list $untrimmed] -hold "" -first_hold "" -stop "" -capture_start 0 \
         -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak \
-        -modes {} -preset [list $hold_start $control_start] -max_step $max_step -measures {} -input_steps {}]
+        -modes {} -preset [list $hold_start $control_start] -max_step $max_step -measures {} -input_steps {} -reset_end $reset_end]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             return -code error "trim: unknown deck option $name"
@@ -347,7 +348,7 @@ proc trim::deck {args} {
 
     # reset, data and load edges
     set vdd_level "{vdd}"
-    lappend lines "vrstn rstn_s 0 [pwl [list {0 0} [list $reset_end $vdd_level]]]" "rrstn rstn_s rstn 100"
+    lappend lines "vrstn rstn_s 0 [pwl [list {0 0} [list ${-reset_end} $vdd_level]]]" "rrstn rstn_s rstn 100"
     set edges [edges ${-codes} ${-hold} ${-first_hold}]
     set load [list {0 0}]
     foreach edge $edges {
