@@ -455,7 +455,8 @@ Trim register across the wake timer
 At a 5 us largest step the trim register's four flops turned from 1000 to 1111 without a load edge
 at the moment the mode block's timer switched the hold state off, 0.26 ms after PD fell (wake
 bench, tt), and VTGT rose by 62 mV. At 2 us the same run kept 1000. A hold run at fast then read a
-peak of 460 mV before the artefact, the peak of code 0000. The mode benches that keep the reset code
+peak of 460 mV before the artefact, 48 mV below the other hold runs, which is eight codes of the
+new string (the code itself was not printed). The mode benches that keep the reset code
 now hold RST_N low for the whole run and take 5 us steps, and the retention bench, which loads 0011,
 takes 2 us.
 
