@@ -1,8 +1,9 @@
 .subckt nosval_diff h vtgt vc hbuf pwrdn vdd vss ibias_hold ibias_inv
 
 * power-down buffer
-xpwp pwrdn_b pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpwn pwrdn_b pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l=0.5 keeps each inverter's off leakage well below the 18 na of l=0.15 at ff and 70 c
+xpwp pwrdn_b pwrdn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpwn pwrdn_b pwrdn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold buffer: only a gate touches h
 xbuf h hbuf hbuf vdd vss ibias_hold buf_o1 nosval_opamp_n

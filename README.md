@@ -223,17 +223,20 @@ pins, and each block buffers the pins it uses with its own inverters.
 
 While HOLD is high the macro is in the hold state, and the hold buffer, the inverting stage and the
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
-arrives before the detector has charged H on the artefact: on a step from 250 to 400 mV peak the gain
-falls by about 1.4 % in the first 20 µs after VOUT passes its regulated crest and by 5 % in 40 µs.
-HOLD must therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its
-regulated crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own
+arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with
+HOLD raised 20 µs after VOUT first passed its regulated crest, the held gain was 2.5 % below the
+regulated one (holdreturn bench at tt, 793.9 mV against 1.6 times 509.1 mV, commit 556e8b4 with the
+hold benches' reset held low). HOLD must therefore rise before the artefact reaches VIN, or within
+20 µs of VOUT first passing its regulated crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own
 logic. Lead-off and motion detectors take milliseconds and are too slow.
 
 While PD is high every bias current is zero: IBIAS is shunted to VSS (the chip's bias source may stay
 on, and its current is then the source's, not the macro's), the PMOS reference lines are tied to VDD,
 the output stages of the difference amplifier's op-amps are held off, and the divider's bottom switch
 opens, so the string floats up to VREF. VOUT and VCM are not driven while PD is high and must not be
-relied on. The trim register keeps its code (only RST_N resets it), and the charge on CH, which is the
+relied on. In the pdcurrent bench they settled within 3 mV of VSS at every corner. For about 9 µs
+after PD falls, while the converters' op-amps restart, VOUT swings towards VDD (restart_us in the
+pdretention bench), and the ADC must ignore it until the hold state ends. The trim register keeps its code (only RST_N resets it), and the charge on CH, which is the
 held gain, is kept except for leakage. PD forces the hold state directly from the pin, ahead of the
 bias and divider switches, and the hold state stays for about 0.3 ms after PD falls (16.7 nA into
 6.4 pF) while the bias lines, VCM, VTGT and the hold loop settle. PD overrides HOLD. RST_N is
