@@ -484,5 +484,5 @@ Inverter leakage in power-down
 With the mode buffers drawn at the minimum length, the pdcurrent bench read 144 nA at fast, against
 the plan's goal of 100 nA (the row allows 1 uA). A run with every device current saved showed about
 18 nA through the off device of each of the eight inverters at ff and 70 C. The buffers of the bias,
-mode, detector and difference amplifier blocks now use l=0.5, and the same bench reads 38 nA, most of
+mode, detector and difference amplifier blocks now use l=0.5, and the same bench reads 38 nA, about half of
 it the divider's own inverter, which is drawn at l=0.15.
