@@ -19,7 +19,8 @@ xboff amp_bias frz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd
 xoclamp amp_o1 clampg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * the clamp lets go about 10 us after the bias returns: while the first stage
 * starts, o1 dips and the output stage would drive the diode for a few us
-xclp clampg frz vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xclp1 clampg frz clp vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ two units of the release reference's size in series
+xclp2 clp frz vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcln clampg frz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xclcap clampg vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 xparkn drive frz hbuf vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
