@@ -486,3 +486,11 @@ the plan's goal of 100 nA (the row allows 1 uA). A run with every device current
 18 nA through the off device of each of the eight inverters at ff and 70 C. The buffers of the bias,
 mode, detector and difference amplifier blocks now use l=0.5, and the same bench reads 38 nA, about half of
 it the divider's own inverter, which is drawn at l=0.15.
+
+Clamp pull-up outside the kit's bins under mismatch
+---------------------------------------------------
+
+`make trim CORNER=ss SEED=3` stopped at its first run: with mismatch, the 0.42 by 20 um pfet that
+releases the detector op-amp's clamp got a negative Pclm and ngspice refused the model. The pull-up
+is now two 1 by 20 um units in series, the size of the release reference's units. Trim decks of
+every corner with seeds 1 to 20 then passed the parameter check (a 20 us run each).
