@@ -1,4 +1,4 @@
-nosval comp: 100, 250 and 400 mV peak at 1 kHz, 15 ms each, from a preset hold state
+nosval comp: 100, 250 and 400 mV peak at 1 kHz for 12, 10 and 10 ms, from a preset hold state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=20u cvcm=20p
@@ -10,13 +10,16 @@ nosval comp: 100, 250 and 400 mV peak at 1 kHz, 15 ms each, from a preset hold s
 
 vvdd vdd 0 {vdd}
 vsig1 vcm s1 sin(0 0.1 1k 0)
-vsig2 s1 s2 sin(0 0.15 1k 15m)
-vsig3 s2 s3 sin(0 0.15 1k 30m)
+vsig2 s1 s2 sin(0 0.15 1k 12m)
+vsig3 s2 s3 sin(0 0.15 1k 22m)
 rsource s3 vin 10k
+
+* gear up to 5 us, as in the main bench
+.option method=gear
 
 .control
 set num_threads=1
-tran 10u 45m 0 2u
+tran 10u 32m 0 5u
 wrdata comp.txt v(vout) v(vcm)
 .endc
 .end

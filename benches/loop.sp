@@ -13,9 +13,12 @@ vsig1 vcm s1 sin(0 0.1 1k 0)
 vsig2 s1 s2 sin(0 0.002 1k 20m)
 rsource s2 vin 10k
 
+* gear up to 5 us, as in the main bench
+.option method=gear
+
 .control
 set num_threads=1
-tran 10u 40m 0 2u
+tran 10u 40m 0 5u
 wrdata loop.txt v(vout) v(vcm)
 .endc
 .end

@@ -10,9 +10,12 @@ vvdd vdd 0 {vdd}
 vsig vcm s1 sin(0 0.25 1k 0)
 rsource s1 vin 10k
 
+* gear up to 5 us, as in the main bench
+.option method=gear
+
 .control
 set num_threads=1
-tran 10u 15m 0 2u
+tran 10u 12m 0 5u
 wrdata regulate.txt v(vout) v(vcm)
 .endc
 .end

@@ -9,9 +9,12 @@ vvdd vdd 0 pwl(0 0 100u {vdd})
 vsig vcm s1 sin(0 0.25 1k 0)
 rsource s1 vin 10k
 
+* gear up to 5 us, as in the main bench
+.option method=gear
+
 .control
 set num_threads=1
-tran 10u 30m 0 2u uic
+tran 10u 15m 0 5u uic
 wrdata startup.txt v(vout) v(vcm)
 .endc
 .end

@@ -1,4 +1,4 @@
-nosval step: power-up at 180 mV peak, then 300 mV peak from 40 ms
+nosval step: power-up at 180 mV peak, then 300 mV peak from 20 ms
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=200u cvcm=20p
@@ -7,12 +7,15 @@ nosval step: power-up at 180 mV peak, then 300 mV peak from 40 ms
 
 vvdd vdd 0 pwl(0 0 100u {vdd})
 vsig1 vcm s1 sin(0 0.18 1k 0)
-vsig2 s1 s2 sin(0 0.12 1k 40m)
+vsig2 s1 s2 sin(0 0.12 1k 20m)
 rsource s2 vin 10k
+
+* gear up to 5 us, as in the main bench
+.option method=gear
 
 .control
 set num_threads=1
-tran 10u 60m 0 2u uic
+tran 10u 32m 0 5u uic
 wrdata step.txt v(vout) v(vcm)
 .endc
 .end

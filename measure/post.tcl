@@ -69,7 +69,7 @@ proc post::regulate {folder} {
 proc post::comp {folder} {
     lassign [capture $folder comp] times values
     set peaks {}
-    foreach {input stop} {100 15e-3 250 30e-3 400 45e-3} {
+    foreach {input stop} {100 12e-3 250 22e-3 400 32e-3} {
         set peak [settled $times $values $stop]
         print peak_${input}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
@@ -80,14 +80,14 @@ proc post::comp {folder} {
 
 proc post::step {folder} {
     lassign [capture $folder step] times values
-    print peak_300_mv [expr {1e3 * [settled $times $values 60e-3]}]
-    print attack_ms [settling $times $values 40e-3 60e-3]
+    print peak_300_mv [expr {1e3 * [settled $times $values 32e-3]}]
+    print attack_ms [settling $times $values 20e-3 32e-3]
 }
 
 proc post::startup {folder} {
     lassign [capture $folder startup] times values
-    print peak_mv [expr {1e3 * [settled $times $values 30e-3]}]
-    print settle_ms [settling $times $values 0 30e-3]
+    print peak_mv [expr {1e3 * [settled $times $values 15e-3]}]
+    print settle_ms [settling $times $values 0 15e-3]
 }
 
 proc post::thd {folder} {

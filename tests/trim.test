@@ -225,8 +225,8 @@ test deck-signoff {signoff deck: header, netlist, the blocks above the leaf cell
     list [lindex $lines 0] [lsearch -exact $lines ".include $header"] [lsearch -exact $lines ".include $netlist"] \
         $agc [expr {$diff > $agc}] \
         [expr {[lsearch -exact $lines ".temp 70"] - $diff}] [expr {[lsearch -exact $lines ".param vdd=1.71"] - $diff}] \
-        [expr {[lsearch -exact $lines "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn nosval_agc"] > 0}] \
-        [expr {[lsearch -exact $lines ".ic v(xagc.h)=1.09 v(xagc.vc)=0.95"] > 0}] \
+        [expr {[lsearch -exact $lines "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc"] > 0}] \
+        [expr {[lsearch -exact $lines ".ic v(xagc.h)=1.09 v(xagc.vc)=0.89"] > 0}] \
         [expr {[lsearch -exact $lines "set num_threads=1"] > 0}] \
         [expr {[lsearch -exact $lines "vsig vin_s vcm sin(0 0.25 1000.0)"] > 0}] \
         [expr {[lsearch -exact $lines "vld ld_s 0 pwl(0 0 6e-05 0 6.0002e-05 {vdd} 7e-05 {vdd} 7.0002e-05 0)"] > 0}] \

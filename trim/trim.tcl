@@ -3,9 +3,10 @@ source [file join [file dirname [file normalize [info script]]] tester.tcl]
 namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # preset hold state for every transient
+    # preset hold state for every transient: CH (VC less H) starts at -0.20 V, above the -0.26 to
+    # -0.31 V of the settled state at every corner, so the loop still settles by attack
     variable hold_start 1.09
-    variable control_start 0.95
+    variable control_start 0.89
 
     variable input_peak 0.25
     variable frequency 1000.0
@@ -23,9 +24,10 @@ namespace eval trim {
     variable data_lead 20e-6
     variable first_edge 60e-6
     variable load_width 10e-6
-    variable single_stop 12e-3
+    variable single_stop 10e-3
     variable print_step 10e-6
-    # the register's latches can flip under ngspice at longer steps
+    # the register's latches can flip under ngspice at longer steps, under gear too
+    # (code 0101 turned to 1010 two cycles after its load at 5 us)
     variable max_step 2e-6
 }
 
