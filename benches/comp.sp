@@ -14,8 +14,8 @@ vsig2 s1 s2 sin(0 0.15 1k 12m)
 vsig3 s2 s3 sin(0 0.15 1k 22m)
 rsource s3 vin 10k
 
-* gear up to 5 us, as in the main bench
-.option method=gear
+* gear up to 5 us, as in the main bench, and the KLU solver, which is faster here than sparse
+.option method=gear klu
 
 .control
 set num_threads=1

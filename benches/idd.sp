@@ -10,6 +10,9 @@ vvdd vdd 0 {vdd}
 vsig vcm s1 sin(0 0.25 1k 0)
 rsource s1 vin 10k
 
+* faster than the sparse solver, same steps
+.option klu
+
 .control
 set num_threads=1
 tran 10u 10m 0 2u

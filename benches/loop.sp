@@ -13,8 +13,8 @@ vsig1 vcm s1 sin(0 0.1 1k 0)
 vsig2 s1 s2 sin(0 0.002 1k 20m)
 rsource s2 vin 10k
 
-* gear up to 5 us, as in the main bench
-.option method=gear
+* gear up to 5 us, as in the main bench, and the KLU solver, which is faster here than sparse
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -14,8 +14,9 @@ vsig2 s1 s2 sin(0 0.12 1k 40m)
 vsig3 s2 s3 sin(0 -0.12 1k 70m)
 rsource s3 vin 10k
 
-* gear up to 5 us: it held the register's reset code and ran faster than the trapezoidal rule at 2 us
-.option method=gear
+* gear up to 5 us: it held the register's reset code and ran faster than the trapezoidal rule at 2 us;
+* KLU solves the same steps faster than sparse
+.option method=gear klu
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ vvdd vdd 0 {vdd}
 vsig vcm s1 sin(0 0.25 1k 0)
 rsource s1 vin 10k
 
-* gear up to 5 us, as in the main bench
-.option method=gear
+* gear up to 5 us, as in the main bench, and the KLU solver, which is faster here than sparse
+.option method=gear klu
 
 .control
 set num_threads=1

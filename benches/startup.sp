@@ -9,8 +9,8 @@ vvdd vdd 0 pwl(0 0 100u {vdd})
 vsig vcm s1 sin(0 0.25 1k 0)
 rsource s1 vin 10k
 
-* gear up to 5 us, as in the main bench
-.option method=gear
+* gear up to 5 us, as in the main bench, and the KLU solver, which is faster here than sparse
+.option method=gear klu
 
 .control
 set num_threads=1

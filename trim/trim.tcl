@@ -345,8 +345,9 @@ proc trim::deck {args} {
     }
 
     # gear integration: under the trapezoidal rule the flops' storage nodes can ring and
-    # flip back to the reset code long after a load, as seen at 340 us in a trimstep run
-    lappend lines "" ".option method=gear"
+    # flip back to the reset code long after a load, as seen at 340 us in a trimstep run;
+    # KLU takes the same steps in less time than the sparse solver
+    lappend lines "" ".option method=gear klu"
     lappend lines "" ".ic v(xagc.h)=$hold_start v(xagc.vc)=$control_start" ""
     lappend lines ".control" "set num_threads=1"
     lappend lines [format "tran %g %.9g %.9g %g" $print_step ${-stop} ${-capture_start} $max_step]
