@@ -295,6 +295,7 @@ proc stab::deck {folder code blocks register cases nominal vdd} {
     lappend deck "vsig s1 vcm dc 0.2"
     lappend deck "ivcmload vcm 0 dc 0"
     lappend deck "rsource s1 vin 10k"
+    lappend deck ".option klu"
     lappend deck ".control"
     lappend deck "set num_threads=1"
     foreach case $cases {

@@ -353,3 +353,13 @@ code at long steps (see the trim register note above), so the main bench now run
 up to 5 us. Side by side on a loaded machine the old settings took 566.8 s and the new ones 370.9 s,
 and the new run read the same plateaus (505.1, 509.4 and 505.1 mV), attack (1.73 ms) and release
 (42.75 ms) as the CI run of 1a471e4.
+
+Trim register flipping at 5 us steps under gear
+-----------------------------------------------
+
+To shorten CI, the trim decks were tried with gear integration at steps of up to 5 us, as in the
+main bench. In a trimstep run at tt, code 0101 read 481.3 and 481.2 mV for two cycles after its load
+and then 526.0 mV, the level of code 1010, with no edge on any input, and the largest step read
+7.77 %. The main bench only holds the reset code, which the flops kept at 5 us, but a loaded code can
+flip. The trim decks keep their 2 us limit. Under the KLU solver with that limit every code held, and
+trimstep read 1.85 % at tt.

@@ -219,8 +219,7 @@ set num_threads=1}]
             "let value = v(xdet.d) - v(h)" "echo \"c${index}_att_v = \$&value\"" \
             "let value = -i(vh)" "echo \"c${index}_att_i = \$&value\"" \
             "alter vh dc=$hold_level" "alter vshift dc=0"
-        # 5 us steps still resolve the crest pulses: the segment currents moved by 0.4 % at most
-        lappend lines [format "tran 5u %.9g 0 5u" $stop]
+        lappend lines [format "tran 5u %.9g 0 2u" $stop]
         set segment_index 0
         foreach segment $segments {
             lassign $segment start stop
