@@ -1,10 +1,11 @@
-nosval comp: 100, 250 and 400 mV peak at 1 kHz for 12, 10 and 10 ms, from a preset hold state
+nosval comp: 100, 250 and 400 mV peak at 1 kHz for 12, 10 and 13 ms, from a preset hold state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=20u cvcm=20p
 .include benches/fixture.spice
 .include benches/modes_off.spice
-* the hold capacitor starts charged for a high gain, so 100 mV settles by attack
+* the hold capacitor starts charged for a high gain, so 100 mV settles by attack;
+* 400 mV has the longest plateau, since it settles slowest (at slow, with mismatch)
 .param h0=1.09 vc0=1.6
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
@@ -19,7 +20,7 @@ rsource s3 vin 10k
 
 .control
 set num_threads=1
-tran 10u 32m 0 5u
+tran 10u 35m 0 5u
 wrdata comp.txt v(vout) v(vcm)
 .endc
 .end
