@@ -1,18 +1,18 @@
-nosval comp: 100, 250 and 400 mV peak at 1 kHz for 12, 10 and 13 ms, from a preset hold state
+nosval comp: 100, 250 and 400 mV peak at 1 kHz for 14, 10 and 13 ms, from a preset hold state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=20u cvcm=20p
 .include benches/fixture.spice
 .include benches/modes_off.spice
 * the hold capacitor starts charged for a high gain, so 100 mV settles by attack;
-* 400 mV has the longest plateau, since it settles slowest (at slow, with mismatch)
+* 100 and 400 mV have the longest plateaus, since they settle slowest at slow
 .param h0=1.09 vc0=1.6
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
 vvdd vdd 0 {vdd}
 vsig1 vcm s1 sin(0 0.1 1k 0)
-vsig2 s1 s2 sin(0 0.15 1k 12m)
-vsig3 s2 s3 sin(0 0.15 1k 22m)
+vsig2 s1 s2 sin(0 0.15 1k 14m)
+vsig3 s2 s3 sin(0 0.15 1k 24m)
 rsource s3 vin 10k
 
 * gear up to 5 us, as in the main bench, and the KLU solver, which is faster here than sparse
@@ -20,7 +20,7 @@ rsource s3 vin 10k
 
 .control
 set num_threads=1
-tran 10u 35m 0 5u
+tran 10u 37m 0 5u
 wrdata comp.txt v(vout) v(vcm)
 .endc
 .end

@@ -69,7 +69,7 @@ proc post::regulate {folder} {
 proc post::comp {folder} {
     lassign [capture $folder comp] times values
     set peaks {}
-    foreach {input stop} {100 12e-3 250 22e-3 400 35e-3} {
+    foreach {input stop} {100 14e-3 250 24e-3 400 37e-3} {
         set peak [settled $times $values $stop]
         print peak_${input}_mv [expr {1e3 * $peak}]
         lappend peaks $peak

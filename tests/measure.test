@@ -197,8 +197,8 @@ test post-loop-falls {an output that falls on a rising input fails} -setup {
 test post-comp-order {the spread takes the largest over the smallest in either order} -setup {
     set up [makeDirectory comp_up]
     set down [makeDirectory comp_down]
-    capture_file [file join $up comp.txt] {{0 12e-3 0.45} {12e-3 22e-3 0.5} {22e-3 35e-3 0.55}}
-    capture_file [file join $down comp.txt] {{0 12e-3 0.55} {12e-3 22e-3 0.5} {22e-3 35e-3 0.45}}
+    capture_file [file join $up comp.txt] {{0 14e-3 0.45} {14e-3 24e-3 0.5} {24e-3 37e-3 0.55}}
+    capture_file [file join $down comp.txt] {{0 14e-3 0.55} {14e-3 24e-3 0.5} {24e-3 37e-3 0.45}}
 } -body {
     set first [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $up]] 1]
     set second [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $down]] 1]

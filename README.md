@@ -188,7 +188,7 @@ SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
 
 The trim search sets the bits from the MSB down at 250 mV peak and 1 kHz, keeps a bit while the settled
 peak stays below 500 mV, and returns the nearer of the last two codes. A settled peak is the mean
-positive peak over the last 3 cycles of a 12 ms run. The search and the settled peak are in
+positive peak over the last 3 cycles of a 10 ms run. The search and the settled peak are in
 trim/tester.tcl, which the trim testbenches, the model's trim and the transient post-processing share.
 
 ## Model
