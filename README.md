@@ -265,38 +265,56 @@ Four planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/layout_pair_drain.patch | one finger of the converters' op-amp pair drawn with its drain on the wrong net | LVS |
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 
-Time of each testbench in the CI run of f66280c, summed over its runs (`tclsh scripts/bench_times.tcl
-build/signoff/nosval`, which takes each run's time from the times of its files). Every run is one
-single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
-is at least its CPU time. `make test` took 2000 s of wall time, and the whole of .ci/run 33 minutes,
-against the 30 that CI aims at.
+Time of each testbench, summed over its runs. The third column is from the CI run of f66280c
+(`tclsh scripts/bench_times.tcl build/signoff/nosval`, which takes each run's time from the times of its
+files). Every run is one single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8
+cores, so a run's time is at least its CPU time. Note that signoff can write a run's command file before
+the run starts (seen with `signoff sim -j 1`), so a run that waited for a core may count its wait too.
+`make test` took 2000 s of wall time, and the whole of .ci/run 33 minutes, against the 30 that CI aims
+at.
 
-| Testbench | Runs | Seconds |
-|---|---|---|
-| comp | 27 | 3524 |
-| trimmodel | 60 | 3443 |
-| trimrange | 24 | 1630 |
-| trimcheck | 3 | 985 |
-| trimstep | 3 | 637 |
-| stab | 3 | 486 |
-| step | 3 | 445 |
-| loop | 3 | 338 |
-| main | 1 | 310 |
-| startup | 3 | 259 |
-| regulate | 3 | 160 |
-| agree | 3 | 152 |
-| thd | 3 | 151 |
-| model | 6 | 87 |
-| flow | 1 | 57 |
-| vga | 3 | 44 |
-| noise | 3 | 35 |
-| idd | 1 | 28 |
-| irel | 24 | 10 |
-| rtl | 1 | 0 |
+The benches were shortened after that run. The comp plateaus are 14, 10 and 13 ms, the step bench
+steps at 20 ms and ends at 32 ms, the startup bench ends at 15 ms and the regulate bench at 12 ms,
+and these and the loop bench run gear integration with steps of up to 5 us, as the main bench does.
+The trim decks start from VC at 0.89 V (CH at -0.20 V, above the -0.26 to -0.31 V of the settled state
+at every corner, so the loop still settles by attack), a single trim run lasts 10 ms and the first
+trimrange hold 9 ms. The whole-AGC transient benches, the trim decks and the stab deck use the KLU
+solver. The trim decks keep their 2 us step, because a loaded code flipped at 5 us (design notes).
 
-The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 310 s, so at least
-34.8 ms per CPU-minute against the plan's 30. It was 25.7 in the CI run of eaff08a, before it ran gear
-integration with steps of up to 5 us (design notes).
+The fourth column gives the user CPU time of one run of `signoff sim` without mismatch, old bench
+(commit 7d6a731) and new bench (6aca4ef) side by side on the same machine, at the corner named.
+The estimate scales the CI figure by their ratio. It is not a CI figure, since the machine was shared
+with other simulations, and the next CI run replaces the column. Rows without a side-by-side run keep the
+CI figure.
+
+| Testbench | Runs | CI of f66280c (s) | One run, old and new (s) | Estimate (s) |
+|---|---|---|---|---|
+| comp | 27 | 3524 | 163 and 82 at tt, 119 and 60 at slow | 1773 |
+| trimmodel | 60 | 3443 | unchanged | 3443 |
+| trimrange | 24 | 1630 | 78 and 56 at slow | 1174 |
+| trimcheck | 3 | 985 | 298 and 179 at tt | 593 |
+| trimstep | 3 | 637 | 212 and 163 at tt | 489 |
+| stab | 3 | 486 | 203 and 141 at tt | 338 |
+| step | 3 | 445 | 153 and 55 at tt | 159 |
+| loop | 3 | 338 | 118 and 67 at tt | 193 |
+| main | 1 | 310 | 331 and 265 at tt | 248 |
+| startup | 3 | 259 | 91 and 38 at tt | 107 |
+| regulate | 3 | 160 | 73 and 35 at tt | 77 |
+| agree | 3 | 152 | not run | 152 |
+| thd | 3 | 151 | 55 and 38 at tt | 106 |
+| model | 6 | 87 | unchanged | 87 |
+| flow | 1 | 57 | unchanged | 57 |
+| vga | 3 | 44 | unchanged | 44 |
+| noise | 3 | 35 | unchanged | 35 |
+| idd | 1 | 28 | not run | 28 |
+| irel | 24 | 10 | unchanged | 10 |
+| rtl | 1 | 0 | unchanged | 0 |
+
+The estimate for the testbenches adds up to 9113 s against 12781 s, 61 CPU-minutes less. The stab bench also runs again at every corner for the hold-loop fault, which the table does not
+count. The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 310 s in the
+CI run, so at least 34.8 ms per CPU-minute against the plan's 30. It was 25.7 in the CI run of
+eaff08a, before it ran gear integration with steps of up to 5 us (design notes), and the KLU solver
+took a fifth off its time since.
 
 ## Documents
 
