@@ -24,7 +24,7 @@ namespace eval trim {
     variable data_lead 20e-6
     variable first_edge 60e-6
     variable load_width 10e-6
-    variable single_stop 10e-3
+    variable single_stop 12e-3
     variable print_step 10e-6
     # the register's latches can flip under ngspice at longer steps, under gear too
     # (code 0101 turned to 1010 two cycles after its load at 5 us)

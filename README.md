@@ -188,7 +188,7 @@ SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
 
 The trim search sets the bits from the MSB down at 250 mV peak and 1 kHz, keeps a bit while the settled
 peak stays below 500 mV, and returns the nearer of the last two codes. A settled peak is the mean
-positive peak over the last 3 cycles of a 10 ms run. The search and the settled peak are in
+positive peak over the last 3 cycles of a 12 ms run. The search and the settled peak are in
 trim/tester.tcl, which the trim testbenches, the model's trim and the transient post-processing share.
 
 ## Model
@@ -277,9 +277,10 @@ The benches were shortened after that run. The comp plateaus are 14, 10 and 13 m
 steps at 20 ms and ends at 32 ms, the startup bench ends at 15 ms and the regulate bench at 12 ms,
 and these and the loop bench run gear integration with steps of up to 5 us, as the main bench does.
 The trim decks start from VC at 0.89 V (CH at -0.20 V, above the -0.26 to -0.31 V of the settled state
-at every corner, so the loop still settles by attack), a single trim run lasts 10 ms and the first
-trimrange hold 9 ms. The whole-AGC transient benches, the trim decks and the stab deck use the KLU
-solver. The trim decks keep their 2 us step, because a loaded code flipped at 5 us (design notes).
+at every corner, so the loop still settles by attack), and the first trimrange hold lasts 9 ms. A
+single trim run keeps its 12 ms, because at slow a 10 ms run read the trimcheck error 0.03 % higher.
+The whole-AGC transient benches, the trim decks and the stab deck use the KLU solver. The trim decks
+keep their 2 us step, because a loaded code flipped at 5 us (design notes).
 
 The fourth column gives the user CPU time of one run of `signoff sim` without mismatch, old bench
 (commit 7d6a731) and new bench (6aca4ef) side by side on the same machine, at the corner named.
@@ -292,8 +293,8 @@ CI figure.
 | comp | 27 | 3524 | 163 and 82 at tt, 119 and 60 at slow | 1773 |
 | trimmodel | 60 | 3443 | unchanged | 3443 |
 | trimrange | 24 | 1630 | 78 and 56 at slow | 1174 |
-| trimcheck | 3 | 985 | 298 and 179 at tt | 593 |
-| trimstep | 3 | 637 | 212 and 163 at tt | 489 |
+| trimcheck | 3 | 985 | 298 and 179 at tt, with 10 ms runs (times 1.2 for 12 ms) | 712 |
+| trimstep | 3 | 637 | 212 and 163 at tt, 219 and 170 at slow | 492 |
 | stab | 3 | 486 | 203 and 141 at tt | 338 |
 | step | 3 | 445 | 153 and 55 at tt | 159 |
 | loop | 3 | 338 | 118 and 67 at tt | 193 |
@@ -310,7 +311,7 @@ CI figure.
 | irel | 24 | 10 | unchanged | 10 |
 | rtl | 1 | 0 | unchanged | 0 |
 
-The estimate for the testbenches adds up to 9113 s against 12781 s, 61 CPU-minutes less. The stab bench also runs again at every corner for the hold-loop fault, which the table does not
+The estimate for the testbenches adds up to 9235 s against 12781 s, 59 CPU-minutes less. The stab bench also runs again at every corner for the hold-loop fault, which the table does not
 count. The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 310 s in the
 CI run, so at least 34.8 ms per CPU-minute against the plan's 30. It was 25.7 in the CI run of
 eaff08a, before it ran gear integration with steps of up to 5 us (design notes), and the KLU solver
