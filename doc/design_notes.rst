@@ -494,3 +494,13 @@ Clamp pull-up outside the kit's bins under mismatch
 releases the detector op-amp's clamp got a negative Pclm and ngspice refused the model. The pull-up
 is now two 1 by 20 um units in series, the size of the release reference's units. Trim decks of
 every corner with seeds 1 to 20 then passed the parameter check (a 20 us run each).
+
+Trim register flipping at 5 us steps under gear
+-----------------------------------------------
+
+To shorten CI, the trim decks were tried with gear integration at steps of up to 5 us, as in the
+main bench. In a trimstep run at tt, code 0101 read 481.3 and 481.2 mV for two cycles after its load
+and then 526.0 mV, the level of code 1010, with no edge on any input, and the largest step read
+7.77 %. The main bench only holds the reset code, which the flops kept at 5 us, but a loaded code can
+flip. The trim decks keep their 2 us limit. Under the KLU solver with that limit every code held, and
+trimstep read 1.85 % at tt.

@@ -3,9 +3,10 @@ source [file join [file dirname [file normalize [info script]]] tester.tcl]
 namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # preset hold state for every transient
+    # preset hold state for every transient: CH (VC less H) starts at -0.20 V, above the -0.26 to
+    # -0.31 V of the settled state at every corner, so the loop still settles by attack
     variable hold_start 1.09
-    variable control_start 0.95
+    variable control_start 0.89
 
     variable input_peak 0.25
     variable frequency 1000.0
@@ -25,7 +26,8 @@ namespace eval trim {
     variable load_width 10e-6
     variable single_stop 12e-3
     variable print_step 10e-6
-    # the register's latches can flip under ngspice at longer steps
+    # the register's latches can flip under ngspice at longer steps, under gear too
+    # (code 0101 turned to 1010 two cycles after its load at 5 us)
     variable max_step 2e-6
 }
 
@@ -365,8 +367,9 @@ proc trim::deck {args} {
     }
 
     # gear integration: under the trapezoidal rule the flops' storage nodes can ring and
-    # flip back to the reset code long after a load, as seen at 340 us in a trimstep run
-    lappend lines "" ".option method=gear"
+    # flip back to the reset code long after a load, as seen at 340 us in a trimstep run;
+    # KLU takes the same steps in less time than the sparse solver
+    lappend lines "" ".option method=gear klu"
     lassign ${-preset} h0 vc0
     lappend lines "" ".ic v(xagc.h)=$h0 v(xagc.vc)=$vc0" ""
     lappend lines ".control" "set num_threads=1"
