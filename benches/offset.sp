@@ -1,7 +1,8 @@
 nosval offset: 100 and 250 mV peak at 1 kHz with VIN at -20, 0 and +20 mV from VCM, from a preset hold state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/blocks.spice
-.param vdd=1.8 vref=1.2 trst=20u cvcm=20p
+.param vdd=1.8 vref=1.2 trst=1 cvcm=20p
+* reset held for the whole run, so the flops keep 1000 at 5 us steps
 .include benches/fixture.spice
 .include benches/modes_off.spice
 * the hold capacitor starts charged for a gain above the first plateau's 6.25, so it settles by attack
