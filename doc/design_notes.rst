@@ -504,3 +504,13 @@ and then 526.0 mV, the level of code 1010, with no edge on any input, and the la
 7.77 %. The main bench only holds the reset code, which the flops kept at 5 us, but a loaded code can
 flip. The trim decks keep their 2 us limit. Under the KLU solver with that limit every code held, and
 trimstep read 1.85 % at tt.
+
+Seek window held open by leakage at fast and hot
+------------------------------------------------
+
+The first CI run with the seek read a model release of 7.75 ms at fast and 70 C, with the release
+current measured at 1121 pA against 188 pA at 0 C. The minimum-length pfet that charges the seek
+timer leaked about 18 nA when off, far more than the 380 pA that runs the timer down, so the seek
+stayed open and the boost sink ran all the time. That pfet is now 4 um long and the discharge nfet
+1 um, and the same corner reads 38.75 ms with 208.8 pA. The mode block's timer reset switch went to
+0.5 um for the same reason, since the timer is charged by 16.7 nA.

@@ -109,8 +109,8 @@ xcn caught caught_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 * seek window: charged in the hold state, run down by a 1:50 copy of the sink
 * (twice the release current into 6.4 pF) in about 15 ms, cut short once the detector drives. A latch here could power
 * up seeking in an operating point; the timer cannot.
-xseekc seekt frz_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xseekd seekt caught vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xseekc seekt frz_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=4: at l=0.15 its off leakage (18 na at ff and 70 c) outran the 380 pa run-down
+xseekd seekt caught vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=1 for the same reason
 xseekcap1 seekt vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xseekcap2 seekt vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xseeks seekt relg seekm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42

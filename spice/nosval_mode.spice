@@ -13,7 +13,7 @@ xhdn hold_b gain_hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.
 * After power-down, and after power-up, the hold state stays until the bias
 * lines, vcm, vtgt and the hold loop have settled: 16.7 na into 6.4 pF
 * reaches the inverter's threshold in about 0.3 ms.
-xtreset timer pwrdn_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtreset timer pwrdn_on vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ l=0.5 keeps its off leakage far below the 16.7 na that charges the timer
 xtcap1 timer vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xtcap2 timer vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * long devices keep the crossbar current of the slow ramp small
