@@ -61,18 +61,9 @@ proc model::condition_lines {condition} {
     return [list "option temp=$temp" "alter vvdd dc=$vdd"]
 }
 
-# divider, vcm buffer, signal path and difference amplifier at dc
-proc model::dc_deck {conditions mode corner seed} {
-    variable first_tap
-    variable control_points
-    variable gain_input
-    variable swing_input
-    variable hold_low
-    variable hold_high
-    variable hold_step
-
-    set lines [deck_head "nosval model: dc of the divider, signal path and difference amplifier" $mode $corner $seed]
-    lappend lines {
+# divider, vcm buffer, signal path and difference amplifier: the circuit of the dc decks
+proc model::dc_circuit {} {
+    return {
 vvdd vdd 0 {vdd}
 ibias 0 ibias 1u
 ribias ibias 0 100meg
@@ -108,9 +99,63 @@ vhold hold_s 0 1.1
 rhold hold_s hold 1k
 xdiff hold vtgt vcd hbuf pwrdn vdd 0 isrc_hold isrc_inv nosval_diff
 cvcd vcd 0 40p
+}
+}
 
-.control
-set num_threads=1}
+# the operating point of the dc circuit at one condition, every node's voltage printed to op.txt
+proc model::op_deck {condition mode corner seed} {
+    set lines [deck_head "nosval model: operating point of the dc circuit" $mode $corner $seed]
+    lappend lines [dc_circuit] ".control" "set num_threads=1" {*}[condition_lines $condition] \
+        "op" "print all > op.txt" ".endc" ".end" ""
+    return [join $lines \n]
+}
+
+# .nodeset lines from an op.txt of op_deck: the nets of the cells, not the nodes inside a device
+proc model::nodeset {path} {
+    if {![file isfile $path]} {
+        return -code error "model: no operating point $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            return -code error "model: unread line in $path: '$line'"
+        }
+        if {[string match *#branch $name] || [string match m.* $name]} continue
+        lappend pairs "v($name)=$value"
+    }
+    if {[llength $pairs] == 0} {
+        return -code error "model: $path holds no node voltage"
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $pairs]} {incr index 8} {
+        lappend lines "[expr {$index == 0 ? ".nodeset" : "+"}] [join [lrange $pairs $index [expr {$index + 7}]]]"
+    }
+    return [join $lines \n]
+}
+
+# the dc sweeps at each condition. Without a nodeset the first points of each sweep fell back to
+# dynamic gmin stepping; with the first condition's operating point as a nodeset a typical deck of
+# five conditions took 74 s in place of 135 s, its outputs within 2 uV (75 uV on one railed swing point).
+proc model::dc_deck {conditions mode corner seed {nodeset ""}} {
+    variable first_tap
+    variable control_points
+    variable gain_input
+    variable swing_input
+    variable hold_low
+    variable hold_high
+    variable hold_step
+
+    set lines [deck_head "nosval model: dc of the divider, signal path and difference amplifier" $mode $corner $seed]
+    lappend lines [dc_circuit]
+    if {$nodeset ne ""} {
+        lappend lines $nodeset
+    }
+    lappend lines "" ".control" "set num_threads=1"
 
     set index 0
     foreach condition $conditions {
@@ -579,7 +624,9 @@ proc model::file_text {path} {
 
 # both transistor decks for a list of conditions
 proc model::characterise {folder conditions mode corner seed} {
-    ngspice [file join $folder dc] [dc_deck $conditions $mode $corner $seed]
+    ngspice [file join $folder op] [op_deck [lindex $conditions 0] $mode $corner $seed]
+    set start [nodeset [file join $folder op op.txt]]
+    ngspice [file join $folder dc] [dc_deck $conditions $mode $corner $seed $start]
     ngspice [file join $folder detector] [detector_deck $conditions $mode $corner $seed]
     set result {}
     for {set index 0} {$index < [llength $conditions]} {incr index} {
