@@ -35,10 +35,17 @@ flow:
 test-tcl:
 	tclsh tests/all.tcl
 
-signoff: netlist
-	@status=0; for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || status=1; \
+# both configurations at once, so that the drawn core's checks fill the cores that the long
+# transistor benches leave idle at the end; each log is printed whole when both have ended
+signoff: netlist layout
+	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		signoff run $$config > build/signoff-$$name.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config"; cat build/signoff-$$name.log; \
 	done; exit $$status
 
 test: netlist layout test-tcl signoff
