@@ -514,3 +514,27 @@ timer leaked about 18 nA when off, far more than the 380 pA that runs the timer 
 stayed open and the boost sink ran all the time. That pfet is now 4 um long and the discharge nfet
 1 um, and the same corner reads 38.75 ms with 208.8 pA. The mode block's timer reset switch went to
 0.5 um for the same reason, since the timer is charged by 16.7 nA.
+
+Drive sense switching at every crest
+------------------------------------
+
+A compression run at tt took 365 s of CPU for 37 ms, about twice its time before the modes were
+added. Twelve milliseconds of the same deck at tt needed 20004 Newton iterations over 5745 time
+points; with the sense inverter's input tied, 15340, and with the sense device off as well, 13876,
+as many as the deck without the modes (13518). The detector's drive sense and the caught inverters
+switched at every crest in regulation, and ngspice resolved each edge with short steps. The sense
+load is now switched on only in the seek window, and a pull-up holds sense high once the window has
+closed, which is the caught state it reached anyway. The same 12 ms took 13686 iterations, and the
+hold node and the output peaks matched the earlier run within 3 uV.
+
+Model dc deck in gmin stepping
+------------------------------
+
+The model's dc deck (five supply and temperature conditions, each with the path, swing and
+difference amplifier sweeps) took 135 s of a trimmodel run's 220 s at tt: the first points of
+each sweep fell back to dynamic gmin stepping, 23000 Newton iterations in all. The model now runs
+an operating point at the first condition and gives the dc deck its cell nets as a nodeset; the
+deck took 74 s, and its outputs moved by at most 2 uV (75 uV on one railed swing point). The
+points that still step gmin are the first ones at 0 C and 1.71 V and on the railed swing and
+difference sweeps; a nodeset for each condition would need a deck per condition, whose parsing
+costs about as much as it saves.

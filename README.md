@@ -246,7 +246,7 @@ A held gain that leaked to its low end during a long power-down would come back 
 (37 ms at tt in the first wake run). After every hold state the detector therefore seeks: a second
 sink of five times the release current runs until the detector op-amp first drives its output stage,
 sensed on a fifth-size copy of that stage, or for at most about 15 ms. A held gain that was right
-ends the seek at the first crest.
+ends the seek at the first crest. The sense draws current and switches only while the seek lasts.
 
 A HOLD raised during start-up freezes the uncharged high-gain state, and the output clips until HOLD
 falls. Power-up with PD or HOLD high is an ordinary attack once they fall.
@@ -265,7 +265,7 @@ make trim-check CORNER=ss SEED=3   # that code over supply and temperature
 make model CORNER=ss         # the Verilog-A model from block benches at that corner
 make rtl            # the trim register's Icarus testbench and reset test
 make flow           # the trim register through the stock OpenROAD flow
-make test           # layout, Tcl tests, then signoff run on each configuration in signoff/
+make test           # layout, Tcl tests, then signoff run on both configurations in signoff/ at once
 make layout         # the four drawn blocks into build/layout/
 make lvs            # DRC and LVS of the drawn blocks
 make pex            # the regulate bench at tt on the extracted core
@@ -351,7 +351,7 @@ signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/
 prints. That list holds every row not met, with its best figure and the reason, and every item not
 finished.
 
-Four planted faults are in place, each a patch that signoff applies to a copy of the project:
+Five planted faults are in place, each a patch that signoff applies to a copy of the project:
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -359,6 +359,7 @@ Four planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/release_sink_one_unit.patch | the release sink's output stack cut to one unit, a 1:10 mirror in place of 1:100 | release, on the model |
 | tests/faults/layout_pair_drain.patch | one finger of the converters' op-amp pair drawn with its drain on the wrong net | LVS |
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
+| tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
 Time of each testbench, summed over its runs. The third column is from the CI run of f66280c
 (`tclsh scripts/bench_times.tcl build/signoff/nosval`, which takes each run's time from the times of its
