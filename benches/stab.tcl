@@ -227,17 +227,11 @@ proc stab::run {} {
                 lappend group $case
             }
         }
-        set deckfile [file join $folder stab_$code.sp]
-        write $deckfile [deck $folder $code $blocks $register $group $nominal $vdd]
-        set log [file join $folder stab_$code.log]
-        set errors [file join $folder stab_$code.err]
-        cd $folder
-        if {[catch {exec ngspice -b $deckfile > $log 2> $errors} message]} {
-            error "ngspice failed: $message (see $log)"
-        }
-        if {[regexp -line {^.*(Error|error:).*$} "[read_text $log]\n[read_text $errors]" line]} {
-            error "ngspice reported: $line"
-        }
+        # the nominal operating point first, as the nodeset of the runs: without it every op and ac
+        # of the deck fell back to gmin stepping, 4000 Newton iterations each
+        spice $folder stab_${code}_start [deck $folder $code $blocks $register {} $nominal $vdd]
+        set start [measure::nodeset [file join $folder stab_${code}_start.op]]
+        set log [spice $folder stab_$code [deck $folder $code $blocks $register $group $nominal $vdd $start]]
         set states [dict merge $states [states [read_text $log]]]
     }
 
@@ -258,7 +252,25 @@ proc stab::run {} {
     }
 }
 
-proc stab::deck {folder code blocks register cases nominal vdd} {
+# one deck in the run folder as NAME.sp, its output in NAME.log and NAME.err; returns the log
+proc stab::spice {folder name text} {
+    set deckfile [file join $folder $name.sp]
+    write $deckfile $text
+    set log [file join $folder $name.log]
+    set errors [file join $folder $name.err]
+    cd $folder
+    if {[catch {exec ngspice -b $deckfile > $log 2> $errors} message]} {
+        error "ngspice failed: $message (see $log)"
+    }
+    if {[regexp -line {^.*(Error|error:).*$} "[read_text $log]\n[read_text $errors]" line]} {
+        error "ngspice reported: $line"
+    }
+    return $log
+}
+
+# the deck of one code's cases; with no case, the nominal operating point alone, printed to
+# stab_CODE_start.op; start holds the .nodeset lines of the runs
+proc stab::deck {folder code blocks register cases nominal vdd {start ""}} {
     global env
     variable root
     set deck {}
@@ -295,9 +307,18 @@ proc stab::deck {folder code blocks register cases nominal vdd} {
     lappend deck "vsig s1 vcm dc 0.2"
     lappend deck "ivcmload vcm 0 dc 0"
     lappend deck "rsource s1 vin 10k"
+    if {$start ne ""} {
+        lappend deck $start
+    }
     lappend deck ".option klu"
     lappend deck ".control"
     lappend deck "set num_threads=1"
+    if {[llength $cases] == 0} {
+        foreach setting $nominal {
+            lappend deck "alter $setting"
+        }
+        lappend deck "op" "print all > stab_${code}_start.op"
+    }
     foreach case $cases {
         lassign $case name path instance net settings
         lappend deck {*}[control $name $path $instance $net [concat $nominal $settings]]

@@ -355,3 +355,32 @@ proc measure::noise_devices {sources} {
     }
     return [lsort -real -decreasing -index 1 $devices]
 }
+
+# .nodeset lines from an operating point that ngspice's "print all > FILE" wrote: the nets of the
+# cells, not the nodes inside a device or the branch currents
+proc measure::nodeset {path} {
+    if {![file isfile $path]} {
+        return -code error "nodeset: no operating point $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set pairs {}
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            return -code error "nodeset: unread line in $path: '$line'"
+        }
+        if {[string match *#branch $name] || [string match m.* $name]} continue
+        lappend pairs "v($name)=$value"
+    }
+    if {[llength $pairs] == 0} {
+        return -code error "nodeset: $path holds no node voltage"
+    }
+    set lines {}
+    for {set index 0} {$index < [llength $pairs]} {incr index 8} {
+        lappend lines "[expr {$index == 0 ? ".nodeset" : "+"}] [join [lrange $pairs $index [expr {$index + 7}]]]"
+    }
+    return [join $lines \n]
+}

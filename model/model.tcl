@@ -110,34 +110,6 @@ proc model::op_deck {condition mode corner seed} {
     return [join $lines \n]
 }
 
-# .nodeset lines from an op.txt of op_deck: the nets of the cells, not the nodes inside a device
-proc model::nodeset {path} {
-    if {![file isfile $path]} {
-        return -code error "model: no operating point $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set pairs {}
-    foreach line [split $text \n] {
-        if {[string trim $line] eq ""} continue
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
-                || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            return -code error "model: unread line in $path: '$line'"
-        }
-        if {[string match *#branch $name] || [string match m.* $name]} continue
-        lappend pairs "v($name)=$value"
-    }
-    if {[llength $pairs] == 0} {
-        return -code error "model: $path holds no node voltage"
-    }
-    set lines {}
-    for {set index 0} {$index < [llength $pairs]} {incr index 8} {
-        lappend lines "[expr {$index == 0 ? ".nodeset" : "+"}] [join [lrange $pairs $index [expr {$index + 7}]]]"
-    }
-    return [join $lines \n]
-}
-
 # the dc sweeps at each condition. Without a nodeset the first points of each sweep fell back to
 # dynamic gmin stepping; with the first condition's operating point as a nodeset a typical deck of
 # five conditions took 74 s in place of 135 s, its outputs within 2 uV (75 uV on one railed swing point).
@@ -625,7 +597,7 @@ proc model::file_text {path} {
 # both transistor decks for a list of conditions
 proc model::characterise {folder conditions mode corner seed} {
     ngspice [file join $folder op] [op_deck [lindex $conditions 0] $mode $corner $seed]
-    set start [nodeset [file join $folder op op.txt]]
+    set start [measure::nodeset [file join $folder op op.txt]]
     ngspice [file join $folder dc] [dc_deck $conditions $mode $corner $seed $start]
     ngspice [file join $folder detector] [detector_deck $conditions $mode $corner $seed]
     set result {}

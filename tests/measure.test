@@ -5,6 +5,11 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. measure measure.tcl]
 source [file join $here .. measure post.tcl]
 set cases [file join $here cases]
+
+# scratch folder outside the work tree, for the files that makeFile writes
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] nosval_measure_tests_[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
 set pi [expr {acos(-1)}]
 
 # sampled sine: amplitude, offset, sign, period, step, length
@@ -338,4 +343,30 @@ test noise-sources-bad {a missing file or total, a garbled value or sources that
         [string match *onoise_total* $total] [string match *nan* $garbled] [string match {*add up*} $short]
 } -result {1 1 1 1 1 1 1}
 
+# operating point as ngspice's print all writes it
+test nodeset-nets {the nets of an operating point become a nodeset, the device nodes and branches left out} -body {
+    measure::nodeset [makeFile "vcm = 6.000000e-01\nm.xbias.xnd.msky130_fd_pr__nfet_01v8#dbody = 1.0e-01\nxbias.pref = 1.234500e+00\nvvdd#branch = -7.0e-05\n" op_small.txt]
+} -result {.nodeset v(vcm)=6.000000e-01 v(xbias.pref)=1.234500e+00}
+
+test nodeset-continued {more than eight nets go on continuation lines} -body {
+    set lines {}
+    for {set index 0} {$index < 10} {incr index} {
+        lappend lines "n$index = 0.$index"
+    }
+    split [measure::nodeset [makeFile "[join $lines \n]\n" op_long.txt]] \n
+} -result {{.nodeset v(n0)=0.0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5 v(n6)=0.6 v(n7)=0.7} {+ v(n8)=0.8 v(n9)=0.9}}
+
+test nodeset-garbled {an unread line fails} -body {
+    measure::nodeset [makeFile "vcm = 6.0e-01\nvout = nan\n" op_garbled.txt]
+} -returnCodes error -match glob -result {*unread line*}
+
+test nodeset-empty {an operating point without nets fails} -body {
+    measure::nodeset [makeFile "vvdd#branch = -7.0e-05\n" op_empty.txt]
+} -returnCodes error -match glob -result {*no node voltage*}
+
+test nodeset-missing {a missing operating point fails} -body {
+    measure::nodeset [file join [temporaryDirectory] no_such_op.txt]
+} -returnCodes error -match glob -result {*no operating point*}
+
 cleanupTests
+file delete -force $scratch

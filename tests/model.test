@@ -187,31 +187,6 @@ test values-missing {a value the extraction needs and the log lacks fails} -body
     model::value [model::read_values "c0_ch = 1\n"] c0_i_rel
 } -returnCodes error -match glob -result {*no value for c0_i_rel*}
 
-# operating point as ngspice's print all writes it
-test nodeset-nets {the nets of an operating point become a nodeset, the device nodes and branches left out} -body {
-    model::nodeset [write_file op_small.txt "vcm = 6.000000e-01\nm.xbias.xnd.msky130_fd_pr__nfet_01v8#dbody = 1.0e-01\nxbias.pref = 1.234500e+00\nvvdd#branch = -7.0e-05\n"]
-} -result {.nodeset v(vcm)=6.000000e-01 v(xbias.pref)=1.234500e+00}
-
-test nodeset-continued {more than eight nets go on continuation lines} -body {
-    set lines {}
-    for {set index 0} {$index < 10} {incr index} {
-        lappend lines "n$index = 0.$index"
-    }
-    split [model::nodeset [write_file op_long.txt "[join $lines \n]\n"]] \n
-} -result {{.nodeset v(n0)=0.0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5 v(n6)=0.6 v(n7)=0.7} {+ v(n8)=0.8 v(n9)=0.9}}
-
-test nodeset-garbled {an unread line fails} -body {
-    model::nodeset [write_file op_garbled.txt "vcm = 6.0e-01\nvout = nan\n"]
-} -returnCodes error -match glob -result {*unread line*}
-
-test nodeset-empty {an operating point without nets fails} -body {
-    model::nodeset [write_file op_empty.txt "vvdd#branch = -7.0e-05\n"]
-} -returnCodes error -match glob -result {*no node voltage*}
-
-test nodeset-missing {a missing operating point fails} -body {
-    model::nodeset [file join [temporaryDirectory] no_such_op.txt]
-} -returnCodes error -match glob -result {*no operating point*}
-
 # the model itself in ngspice
 proc linear_parameters {} {
     set parameters [dict create vc_mid 0.9 vc_half 0.8 g0 2.5 g1 3.2 g2 0 g3 0 g4 0 g5 0 g6 0 \
