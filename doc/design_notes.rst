@@ -518,8 +518,8 @@ stayed open and the boost sink ran all the time. That pfet is now 4 um long and 
 Drive sense switching at every crest
 ------------------------------------
 
-A compression run at tt took 365 s of CPU for 37 ms, about twice its time before the modes were
-added. Twelve milliseconds of the same deck at tt needed 20004 Newton iterations over 5745 time
+A compression run at tt took 353 s of CPU for 37 ms on an otherwise idle machine, twice the 179 s
+of the same bench before the modes were added (both at tt on one machine). Twelve milliseconds of the same deck at tt needed 20004 Newton iterations over 5745 time
 points; with the sense inverter's input tied, 15340, and with the sense device off as well, 13876,
 as many as the deck without the modes (13518). The detector's drive sense and the caught inverters
 switched at every crest in regulation, and ngspice resolved each edge with short steps. The sense
@@ -538,3 +538,12 @@ deck took 74 s, and its outputs moved by at most 2 uV (75 uV on one railed swing
 points that still step gmin are the first ones at 0 C and 1.71 V and on the railed swing and
 difference sweeps; a nodeset for each condition would need a deck per condition, whose parsing
 costs about as much as it saves.
+
+Stab decks in gmin stepping
+---------------------------
+
+In a stab run at tt with the mode rows running beside it, each of the 60 operating points (an op and
+two ac analyses per case) failed dynamic gmin stepping and took true gmin stepping, about 4000 Newton
+iterations, and the run took 1184 s. The bench now solves the nominal operating point of each code
+first and gives the runs its cell nets as a nodeset. The same corner then needed gmin stepping in 27
+of the 60, the run took 384 s alone on the machine, and every margin read as before within 0.01 deg.
