@@ -35,8 +35,8 @@ flow:
 test-tcl:
 	tclsh tests/all.tcl
 
-# both configurations at once, so that the drawn core's checks fill the cores that the long
-# transistor benches leave idle at the end; each log is printed whole when both have ended
+# both configurations at once, so that the drawn core's checks share the cores with the
+# transistor benches instead of running after them; each log is printed whole when both have ended
 signoff: netlist layout
 	@mkdir -p build; status=0; pids=""; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -519,13 +519,20 @@ Drive sense switching at every crest
 ------------------------------------
 
 A compression run at tt took 353 s of CPU for 37 ms on an otherwise idle machine, twice the 179 s
-of the same bench before the modes were added (both at tt on one machine). Twelve milliseconds of the same deck at tt needed 20004 Newton iterations over 5745 time
-points; with the sense inverter's input tied, 15340, and with the sense device off as well, 13876,
-as many as the deck without the modes (13518). The detector's drive sense and the caught inverters
-switched at every crest in regulation, and ngspice resolved each edge with short steps. The sense
-load is now switched on only in the seek window, and a pull-up holds sense high once the window has
-closed, which is the caught state it reached anyway. The same 12 ms took 13686 iterations, and the
-hold node and the output peaks matched the earlier run within 3 uV.
+of the same bench before the modes were added (both at tt on one machine). Twelve milliseconds of
+the same deck at tt needed 20004 Newton iterations over 5745 time points; with the sense
+inverter's input tied, 15340, and with the sense device off as well, 13876, as many as the deck
+without the modes (13518). The detector's drive sense and the caught inverters switch at every
+crest in regulation, and ngspice resolves each edge with short steps.
+
+A sense load switched on only in the seek window, with a pull-up holding sense high once the window
+had closed, took the 12 ms to 13686 iterations, with the hold node and the output peaks within 3 uV
+of the earlier run, and every mode row stayed met at every corner. It closed a loop at DC, though,
+from sense through caught and the seek timer back to sense. In the CI run of 90732c5 the model's
+detector deck, whose runner fails on any failed stepping method, then stopped on "Dynamic gmin
+stepping failed" in 24 of its 69 runs, so amplitude_trimmed_mismatch and release had no value and
+the release fault could not be judged. The detector went back to the sense of 15bef83. A sense
+that stays quiet outside the seek window needs a way to it without that loop.
 
 Model dc deck in gmin stepping
 ------------------------------

@@ -97,13 +97,9 @@ xbgn relg seek boostg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 p
 xbgp relg seek_b boostg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xbgoff boostg seek_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* drive sense: a fifth of the output stage against 0.1 ua, live only in the seek window.
-* Outside it sense is held high (caught), so that it does not switch at every crest: its edges
-* and those of caught took a third of the whole macro's transient steps in regulation.
+* drive sense: a fifth of the output stage against 0.1 ua
 xsense sense amp_o1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58
-xsload sense amp_bias sl vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xslen sl seek vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ the 0.1 ua load only while seeking: no static current once caught
-xspu sense seek vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ holds sense high once the window has closed; off in the hold state, where seek is high and xsoff pulls sense low
+xsload sense amp_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xsoff sense frz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbp caught_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcbn caught_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -246,7 +246,7 @@ A held gain that leaked to its low end during a long power-down would come back 
 (37 ms at tt in the first wake run). After every hold state the detector therefore seeks: a second
 sink of five times the release current runs until the detector op-amp first drives its output stage,
 sensed on a fifth-size copy of that stage, or for at most about 15 ms. A held gain that was right
-ends the seek at the first crest. The sense draws current and switches only while the seek lasts.
+ends the seek at the first crest.
 
 A HOLD raised during start-up freezes the uncharged high-gain state, and the output clips until HOLD
 falls. Power-up with PD or HOLD high is an ordinary attack once they fall.
