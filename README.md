@@ -56,7 +56,7 @@ extraction.
 
 The figures below come from the CI run of `signoff run signoff/nosval.toml` on commit f66280c
 (2026-12-24), which ended SIGNOFF PASS, and are read from its build/signoff/nosval/spec/values.csv and
-bench logs. doc/datasheet.md carries the same table with every plot. The level column says what was
+bench logs. doc/datasheet.md carries the table of the CI run of 90732c5 with every plot. The level column says what was
 simulated: "extracted core" means that the VGA, the converters and the divider ran from their extracted
 layouts (capacitance only) and the other blocks from the schematic, with junction areas and estimated
 wire loads; "extracted" that every cell of the bench is drawn; "schematic" a bench without the drawn
@@ -120,6 +120,17 @@ for divider_step and on e8f40c4 (which adds only the own row) for the others:
 | untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 2.46 % | 2.44 % | 2.39 % |
 | model_agreement | agree | ≤ 2 % | 0.13 % | | |
 
+The CI run of 90732c5 on a fresh clone ran every row with the 6 mV string and the modes, with a
+detector whose drive sense was gated by the seek window (since reverted, design notes). It met every
+row except amplitude_trimmed_mismatch and release, whose model runs stopped on that detector (README,
+Sign-off). Among its figures at tt, slow and fast: regulation 1.75, 1.80 and 1.68 %; amplitude_trimmed
+0.67, 0.66 and 0.46 %; trim_step and trim_step_fine 1.26, 1.30 and 1.22 %; trim_range at least 7.44,
+7.47 and 7.51 % over 8 seeds; compression_mismatch at most 0.24, 0.21 and 0.23 dB; model_agreement
+0.13, 0.13 and 0.12 %; output_noise 378.2, 378.0 and 387.9 µV from checked operating points; and
+regulation_typical 2.03 % at tt. The model runs of c66a649 (`signoff sim` of the model bench at every
+corner) read a release of 41.75 and 43.75 ms at tt (0 and 70 C), 45.75 and 48.75 ms at slow and 38.75
+ms at fast.
+
 The schematic's own bench (benches/divider.sp, not part of sign-off) read every step within 6.00 ±
 0.01 mV, 2.32 µA from VREF at tt, the switch at 0.018 to 0.020 % of the string at tt, ss and ff, and
 at most 0.3 nA through VREF in power-down, with VTGT at VREF.
@@ -136,15 +147,19 @@ comparison (doc/release_transistors.csv, commit 61dc9a0, drawn core extracted). 
 | slow | 45.8 ms | 45.8 ms | 48.8 ms | 48.8 ms |
 | fast | 38.8 ms | 37.8 ms | 38.8 ms | 36.8 ms |
 
-Outside CI, in a fresh clone of 9a15532 (61dc9a0 from `make sim` on, which differs only in the
-Makefile's sim target), with an empty HOME:
+Outside CI, in a fresh clone of c66a649 with an empty HOME, each on the schematic of every block
+except make sim, which runs the drawn core extracted:
 
-- `make trim CORNER=ss SEED=3` found code 0111 (2.16 % at code 1000, 0.38 % after trim), and
-  `make trim-check CORNER=ss SEED=3` read at most 0.87 % over supply and temperature with that code.
-  Both run on the schematic of every block.
-- `make sim` read the same plateaus, attack and release as the CI run.
+- `make trim CORNER=ss SEED=3` found code 0111 (0.76 % at code 1000, 0.46 % after trim), and
+  `make trim-check CORNER=ss SEED=3` read at most 0.46 % over supply and temperature with that code.
+- `make sim` read 505.78, 510.14 and 505.78 mV on the plateaus, an attack of 1.73 ms and a release of
+  42.75 ms.
 - `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled peak of
-  507.6 mV at 250 mV, with every block from the schematic.
+  508.28 and 509.66 mV at 250 mV.
+
+`make datasheet` ran at the end of the CI run of 90732c5 in its clone, and doc/datasheet.md and its plots
+are the ones it generated. They give amplitude_trimmed_mismatch and release as not run, since that run
+had no value for them, and the figures of that run's detector, whose drive sense has been reverted since.
 
 The stab bench sweeps the detector's conduction from 200 pA to 110 nA at codes 1000 and 1111 and
 prints every margin. A case without a crossover passes only with the op-amp output shown at its rail.
@@ -247,6 +262,22 @@ A held gain that leaked to its low end during a long power-down would come back 
 sink of five times the release current runs until the detector op-amp first drives its output stage,
 sensed on a fifth-size copy of that stage, or for at most about 15 ms. A held gain that was right
 ends the seek at the first crest.
+
+The mode rows are the project's own, in signoff/nosval.toml, at every corner. pd_retention,
+pd_retention_crest, wake, hold_drift and hold_return below are from `signoff sim signoff/nosval.toml
+pdretention wake holddrift holdreturn --corner tt,slow,fast` on commit c66a649; pd_current and hold_leak
+from the CI run of 90732c5, whose detector differed only in its drive sense (design notes), which
+neither bench's figure passes through. Every block ran from its schematic.
+
+| Row | Bench | Limit | tt | slow | fast |
+|---|---|---|---|---|---|
+| pd_current | pdcurrent | ≤ 1000 nA | 1.49 nA | 0.89 nA | 38.3 nA |
+| pd_retention | pdretention | ≤ 4 % | 1.19 % | 1.23 % | 1.58 % |
+| pd_retention_crest | pdretention | ≤ 10 % | 2.73 % | 3.15 % | 4.31 % |
+| wake | wake | ≤ 20 ms | 7.25 ms | 10.25 ms | 5.25 ms |
+| hold_leak | holdleak | ≤ 2.5 pA | 0.067 pA | 0.0067 pA | 1.35 pA |
+| hold_drift | holddrift | ≤ 2 % | 0.49 % | 0.48 % | 1.16 % |
+| hold_return | holdreturn | ≤ 4 % | 0.21 % | 0.27 % | 0.35 % |
 
 A HOLD raised during start-up freezes the uncharged high-gain state, and the output clips until HOLD
 falls. Power-up with PD or HOLD high is an ordinary attack once they fall.
@@ -361,57 +392,65 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs. The third column is from the CI run of f66280c
+Time of each testbench, summed over its runs, from the CI run of 90732c5 on a fresh clone
 (`tclsh scripts/bench_times.tcl build/signoff/nosval`, which takes each run's time from the times of its
-files). Every run is one single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8
-cores, so a run's time is at least its CPU time. Note that signoff can write a run's command file before
-the run starts (seen with `signoff sim -j 1`), so a run that waited for a core may count its wait too.
-`make test` took 2000 s of wall time, and the whole of .ci/run 33 minutes, against the 30 that CI aims
-at.
+files), beside the CI run of f66280c. Every run is one single-threaded ngspice job or Tcl command, and CI
+ran up to 8 at once on the 8 cores, so a run's time is at least its CPU time. signoff can write a run's
+command file before the run starts, so a run that waited for a core may count its wait too.
 
-The benches were shortened after that run. The comp plateaus are 14, 10 and 13 ms, the step bench
-steps at 20 ms and ends at 32 ms, the startup bench ends at 15 ms and the regulate bench at 12 ms,
-and these and the loop bench run gear integration with steps of up to 5 us, as the main bench does.
-The trim decks start from VC at 0.89 V (CH at -0.20 V, above the -0.26 to -0.31 V of the settled state
-at every corner, so the loop still settles by attack), and the first trimrange hold lasts 9 ms. A
-single trim run keeps its 12 ms, because at slow a 10 ms run read the trimcheck error 0.03 % higher.
-The whole-AGC transient benches, the trim decks and the stab deck use the KLU solver. The trim decks
-keep their 2 us step, because a loaded code flipped at 5 us (design notes).
+| Testbench | Runs | CI of 90732c5 (s) | CI of f66280c (s) |
+|---|---|---|---|
+| trimmodel | 60 | 12234 | 3443 |
+| comp | 27 | 7978 | 3524 |
+| trimrange | 24 | 5625 | 1630 |
+| trimcheck | 3 | 3274 | 985 |
+| trimstep | 3 | 2176 | 637 |
+| stab | 3 | 1618 | 486 |
+| pdretention | 3 | 1599 | not built |
+| holdreturn | 3 | 1502 | not built |
+| main | 1 | 1140 | 310 |
+| holddrift | 3 | 1092 | not built |
+| wake | 3 | 780 | not built |
+| loop | 3 | 764 | 338 |
+| offset | 1 | 755 | not built |
+| step | 3 | 709 | 445 |
+| agree | 3 | 559 | 152 |
+| noise | 3 | 519 | 35 |
+| startup | 3 | 469 | 259 |
+| thd | 3 | 434 | 151 |
+| regulate | 3 | 357 | 160 |
+| model | 6 | 305 | 87 |
+| pdcurrent | 3 | 161 | not built |
+| flow | 1 | 142 | 57 |
+| vga | 3 | 112 | 44 |
+| idd | 1 | 108 | 28 |
+| irel | 24 | 27 | 10 |
+| holdleak | 3 | 6 | not built |
+| rtl | 1 | 0 | 0 |
 
-The fourth column gives the user CPU time of one run of `signoff sim` without mismatch, old bench
-(commit 7d6a731) and new bench (6aca4ef) side by side on the same machine, at the corner named.
-The estimate scales the CI figure by their ratio. It is not a CI figure, since the machine was shared
-with other simulations, and the next CI run replaces the column. Rows without a side-by-side run keep the
-CI figure.
+The testbenches add up to 44445 s (741 CPU-minutes), and the sign-off's spec check took 5840 s of wall
+time, so about 7.6 cores were busy on average. The faults check then took 717 s, most of it the stab
+bench again at every corner for the hold-loop fault. `make test` took 6603 s and the whole of .ci/run
+110 minutes (45498 s of user CPU time), against the 30 minutes that CI aims at. That run ended SIGNOFF
+FAIL for signoff/nosval.toml: the detector then had a sense gated by the seek window, and the model's
+detector deck stopped on a failed gmin stepping in 23 trimmodel runs and one model run (design notes),
+so trimmodel's time above lacks the model runs of those 23;
+the detector is back to its earlier sense since. signoff/nosval_core.toml ended SIGNOFF PASS.
 
-| Testbench | Runs | CI of f66280c (s) | One run, old and new (s) | Estimate (s) |
-|---|---|---|---|---|
-| comp | 27 | 3524 | 163 and 82 at tt, 119 and 60 at slow | 1773 |
-| trimmodel | 60 | 3443 | unchanged | 3443 |
-| trimrange | 24 | 1630 | 78 and 56 at slow | 1174 |
-| trimcheck | 3 | 985 | 298 and 179 at tt, with 10 ms runs (times 1.2 for 12 ms) | 712 |
-| trimstep | 3 | 637 | 212 and 163 at tt, 219 and 170 at slow | 492 |
-| stab | 3 | 486 | 203 and 141 at tt | 338 |
-| step | 3 | 445 | 153 and 55 at tt | 159 |
-| loop | 3 | 338 | 118 and 67 at tt | 193 |
-| main | 1 | 310 | 331 and 265 at tt | 248 |
-| startup | 3 | 259 | 91 and 38 at tt | 107 |
-| regulate | 3 | 160 | 73 and 35 at tt | 77 |
-| agree | 3 | 152 | not run | 152 |
-| thd | 3 | 151 | 55 and 38 at tt | 106 |
-| model | 6 | 87 | unchanged | 87 |
-| flow | 1 | 57 | unchanged | 57 |
-| vga | 3 | 44 | unchanged | 44 |
-| noise | 3 | 35 | unchanged | 35 |
-| idd | 1 | 28 | not run | 28 |
-| irel | 24 | 10 | unchanged | 10 |
-| rtl | 1 | 0 | unchanged | 0 |
+The per-run times are about three times those of the f66280c run, on benches that changed little (main,
+180 ms of the whole AGC with the drawn core extracted: 1140 s against 310 s). Two causes were measured.
+The machine: the comp bench of 6aca4ef took 179 s at tt here, where the table of that commit gave 82 s.
+The circuit: with the modes, a Newton iteration of the comp deck cost 4.6 ms against 3.6 ms without them
+(two runs side by side), and the detector's drive sense switches at every crest in regulation, so that
+12 ms of the deck took 20004 iterations against 13518 without the modes (design notes). At 1140 s the main bench simulates 9.5 ms per CPU-minute, below the 30 of the
+plan, under a full machine.
 
-The estimate for the testbenches adds up to 9235 s against 12781 s, 59 CPU-minutes less. The stab bench also runs again at every corner for the hold-loop fault, which the table does not
-count. The main bench simulates 180 ms of the whole AGC with the drawn core extracted in 310 s in the
-CI run, so at least 34.8 ms per CPU-minute against the plan's 30. It was 25.7 in the CI run of
-eaff08a, before it ran gear integration with steps of up to 5 us (design notes), and the KLU solver
-took a fifth off its time since.
+The sign-off starts its runs in the order of the rows that use them, the locked rows first, whatever
+the order of the [[bench]] entries; the mode rows, which are the project's own, start last. The model's
+dc deck and the stab decks now start from an operating point given as a nodeset (design notes), which
+took the model's dc deck from 135 to 74 s alone at tt, and left gmin stepping in 27 of the 60 operating
+points of a stab run at tt instead of all 60. The trimmodel runs still spend most of their time in the dc deck's gmin stepping and in the
+detector's 12 ms transients at five conditions.
 
 ## Documents
 
