@@ -129,7 +129,9 @@ Sign-off). Among its figures at tt, slow and fast: regulation 1.75, 1.80 and 1.6
 0.13, 0.13 and 0.12 %; output_noise 378.2, 378.0 and 387.9 µV from checked operating points; and
 regulation_typical 2.03 % at tt. The model runs of c66a649 (`signoff sim` of the model bench at every
 corner) read a release of 41.75 and 43.75 ms at tt (0 and 70 C), 45.75 and 48.75 ms at slow and 38.75
-ms at fast.
+ms at fast, and `signoff sim` of trimmodel and agree with 4 seeds at every corner read
+amplitude_trimmed_mismatch at most 0.63, 0.74 and 0.65 % and model_agreement 0.13, 0.13 and 0.11 %;
+the row's 20 seeds were not run on that commit.
 
 The schematic's own bench (benches/divider.sp, not part of sign-off) read every step within 6.00 ±
 0.01 mV, 2.32 µA from VREF at tt, the switch at 0.018 to 0.020 % of the string at tt, ss and ff, and
@@ -265,9 +267,9 @@ ends the seek at the first crest.
 
 The mode rows are the project's own, in signoff/nosval.toml, at every corner. pd_retention,
 pd_retention_crest, wake, hold_drift and hold_return below are from `signoff sim signoff/nosval.toml
-pdretention wake holddrift holdreturn --corner tt,slow,fast` on commit c66a649; pd_current and hold_leak
-from the CI run of 90732c5, whose detector differed only in its drive sense (design notes), which
-neither bench's figure passes through. Every block ran from its schematic.
+pdretention wake holddrift holdreturn --corner tt,slow,fast` on commit c66a649, and pd_current and
+hold_leak from `signoff sim` of pdcurrent and holdleak at the same corners on the same commit. Every block
+ran from its schematic.
 
 | Row | Bench | Limit | tt | slow | fast |
 |---|---|---|---|---|---|
