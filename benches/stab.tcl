@@ -228,7 +228,7 @@ proc stab::run {} {
             }
         }
         # the nominal operating point first, as the nodeset of the runs: without it every op and ac
-        # of the deck fell back to gmin stepping, 4000 Newton iterations each
+        # of the deck fell back to true gmin stepping (39 of 39 in the code 1000 deck at tt)
         spice $folder stab_${code}_start [deck $folder $code $blocks $register {} $nominal $vdd]
         set start [measure::nodeset [file join $folder stab_${code}_start.op]]
         set log [spice $folder stab_$code [deck $folder $code $blocks $register $group $nominal $vdd $start]]

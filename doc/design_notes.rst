@@ -549,8 +549,9 @@ costs about as much as it saves.
 Stab decks in gmin stepping
 ---------------------------
 
-In a stab run at tt with the mode rows running beside it, each of the 60 operating points (an op and
-two ac analyses per case) failed dynamic gmin stepping and took true gmin stepping, about 4000 Newton
-iterations, and the run took 1184 s. The bench now solves the nominal operating point of each code
-first and gives the runs its cell nets as a nodeset. The same corner then needed gmin stepping in 27
-of the 60, the run took 384 s alone on the machine, and every margin read as before within 0.01 deg.
+In a stab run at tt on 15bef83's bench, each of the 39 operating points of the code 1000 deck (an op
+and two ac analyses per case) and each of the 21 of the code 1111 deck failed dynamic gmin stepping
+and took true gmin stepping; the run took 562 s alone on the machine. The bench now solves the
+nominal operating point of each code first and gives the runs its cell nets as a nodeset. On c66a649
+the decks then took true gmin stepping in 15 of 39 and 12 of 21 operating points, and at tt every
+margin read as without the nodeset within 0.01 deg.

@@ -450,9 +450,10 @@ plan, under a full machine.
 The sign-off starts its runs in the order of the rows that use them, the locked rows first, whatever
 the order of the [[bench]] entries; the mode rows, which are the project's own, start last. The model's
 dc deck and the stab decks now start from an operating point given as a nodeset (design notes), which
-took the model's dc deck from 135 to 74 s alone at tt, and left gmin stepping in 27 of the 60 operating
-points of a stab run at tt instead of all 60. The trimmodel runs still spend most of their time in the dc deck's gmin stepping and in the
-detector's 12 ms transients at five conditions.
+took the model's dc deck from 135 to 74 s at tt (both beside other simulations), and left true gmin
+stepping in 15 of the 39 operating points of the stab bench's code 1000 deck at tt instead of all 39.
+The trimmodel runs still spend most of their time in the dc deck's gmin stepping and in the detector's
+12 ms transients at five conditions.
 
 ## Documents
 
