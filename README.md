@@ -131,7 +131,9 @@ regulation_typical 2.03 % at tt. The model runs of c66a649 (`signoff sim` of the
 corner) read a release of 41.75 and 43.75 ms at tt (0 and 70 C), 45.75 and 48.75 ms at slow and 38.75
 ms at fast, and `signoff sim` of trimmodel and agree with 4 seeds at every corner read
 amplitude_trimmed_mismatch at most 0.63, 0.74 and 0.65 % and model_agreement 0.13, 0.13 and 0.11 %;
-the row's 20 seeds were not run on that commit.
+the row's 20 seeds were not run on that commit. `signoff sim` of trimstep and noise at every corner on c66a649 read
+trim_step_fine 1.26, 1.30 and 1.22 % and output_noise 378.2, 378.0 and 387.9 µV, each noise run from a
+checked operating point.
 
 The schematic's own bench (benches/divider.sp, not part of sign-off) read every step within 6.00 ±
 0.01 mV, 2.32 µA from VREF at tt, the switch at 0.018 to 0.020 % of the string at tt, ss and ff, and
