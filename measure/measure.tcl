@@ -81,6 +81,46 @@ proc measure::settle_time {peaks start target tolerance} {
     return [expr {$entry - $start}]
 }
 
+# the trim register's outputs against the code that it must hold: a wrdata capture of v(vdd) and
+# trim3 to trim0, and windows {start stop code}. A bit reads 1 at or above 0.9 of the supply and 0
+# at or below 0.1 of it, at every sample inside a window, and every window must hold samples.
+proc measure::register_check {path windows} {
+    if {[llength $windows] == 0} {
+        error "register check: no window to check"
+    }
+    lassign [read_wrdata $path 5] times supply bit3 bit2 bit1 bit0
+    foreach window $windows {
+        if {[llength $window] != 3} {
+            error "register check: window '$window' is not {start stop code}"
+        }
+        lassign $window start stop code
+        if {![string is double -strict $start] || ![string is double -strict $stop] || $stop < $start} {
+            error "register check: window '$window' has no valid span"
+        }
+        if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+            error "register check: code '$code' is not 0 to 15"
+        }
+        set count 0
+        foreach time $times vdd $supply v3 $bit3 v2 $bit2 v1 $bit1 v0 $bit0 {
+            if {$time < $start || $time > $stop} {
+                continue
+            }
+            incr count
+            foreach value [list $v3 $v2 $v1 $v0] bit {3 2 1 0} {
+                set expected [expr {($code >> $bit) & 1}]
+                if {$expected ? $value < 0.9 * $vdd : $value > 0.1 * $vdd} {
+                    error [format "register check: trim%d reads %.3f V of %.3f V at %.6g s, where code %s needs %d" \
+                        $bit $value $vdd $time [format %04b $code] $expected]
+                }
+            }
+        }
+        if {$count == 0} {
+            error "register check: no sample from $start to $stop s in $path"
+        }
+    }
+    return [llength $windows]
+}
+
 # value at time by linear interpolation
 proc measure::sample {times values time} {
     set low 0

@@ -368,5 +368,90 @@ test nodeset-missing {a missing operating point fails} -body {
     measure::nodeset [file join [temporaryDirectory] no_such_op.txt]
 } -returnCodes error -match glob -result {*no operating point*}
 
+# register capture as wrdata writes it: time and value for v(vdd) and trim3 to trim0;
+# levels is a list of {from vdd b3 b2 b1 b0}, each holding from its time on
+proc register_file {path levels length} {
+    set channel [open $path w]
+    for {set index 0} {$index * 10e-6 <= $length + 1e-12} {incr index} {
+        set t [expr {$index * 10e-6}]
+        foreach level $levels {
+            if {$t >= [lindex $level 0]} {
+                set values [lrange $level 1 end]
+            }
+        }
+        set fields {}
+        foreach value $values {
+            lappend fields [format %.9e $t] [format %.9e $value]
+        }
+        puts $channel " [join $fields]"
+    }
+    close $channel
+}
+
+test register-holds {code 1000 held at 1.8 V passes both windows} -body {
+    set path [makeFile {} register_holds.txt]
+    register_file $path {{0 1.8 1.8 0 0 0}} 4e-3
+    measure::register_check $path {{1e-3 2e-3 8} {3e-3 4e-3 8}}
+} -result 2
+
+test register-flip {trim1 rising inside the second window fails and names the bit} -body {
+    set path [makeFile {} register_flip.txt]
+    register_file $path {{0 1.8 1.8 0 0 0} {3.5e-3 1.8 1.8 0 1.8 0}} 4e-3
+    list [catch {measure::register_check $path {{1e-3 2e-3 8} {3e-3 4e-3 8}}} message] \
+        [string match "*trim1 reads 1.800 V*code 1000 needs 0*" $message]
+} -result {1 1}
+
+test register-flip-outside {a change between the windows, from 0011 to 1100, passes} -body {
+    set path [makeFile {} register_between.txt]
+    register_file $path {{0 1.8 0 0 1.8 1.8} {2.5e-3 1.8 1.8 1.8 0 0}} 4e-3
+    measure::register_check $path {{1e-3 2e-3 3} {3e-3 4e-3 12}}
+} -result 2
+
+test register-wrong-order {the same capture with the codes swapped fails} -body {
+    set path [makeFile {} register_swapped.txt]
+    register_file $path {{0 1.8 0 0 1.8 1.8} {2.5e-3 1.8 1.8 1.8 0 0}} 4e-3
+    catch {measure::register_check $path {{1e-3 2e-3 12} {3e-3 4e-3 3}}}
+} -result 1
+
+test register-supply-scaled {1.65 V reads 1 at 1.71 V but not at 1.89 V} -body {
+    set low [makeFile {} register_low_supply.txt]
+    set high [makeFile {} register_high_supply.txt]
+    register_file $low {{0 1.71 1.65 0 0 0}} 2e-3
+    register_file $high {{0 1.89 1.65 0 0 0}} 2e-3
+    list [measure::register_check $low {{0 2e-3 8}}] [catch {measure::register_check $high {{0 2e-3 8}}}]
+} -result {1 1}
+
+test register-middle {a bit at half the supply is neither level} -body {
+    set path [makeFile {} register_middle.txt]
+    register_file $path {{0 1.8 1.8 0 0 0.9}} 2e-3
+    catch {measure::register_check $path {{0 2e-3 8}}}
+} -result 1
+
+test register-empty-window {a window past the capture fails} -body {
+    set path [makeFile {} register_short.txt]
+    register_file $path {{0 1.8 1.8 0 0 0}} 2e-3
+    list [catch {measure::register_check $path {{3e-3 4e-3 8}}} message] [string match "*no sample*" $message]
+} -result {1 1}
+
+test register-missing {no capture file fails} -body {
+    catch {measure::register_check [file join $cases no_such_register.txt] {{0 1e-3 8}}}
+} -result 1
+
+test register-garbled {a capture with a text field fails} -body {
+    catch {measure::register_check [file join $cases capture_garbled.txt] {{0 1e-3 8}}}
+} -result 1
+
+test register-no-windows {no window to check fails} -body {
+    set path [makeFile {} register_none.txt]
+    register_file $path {{0 1.8 1.8 0 0 0}} 2e-3
+    catch {measure::register_check $path {}}
+} -result 1
+
+test register-bad-code {a code outside 0 to 15 fails} -body {
+    set path [makeFile {} register_code.txt]
+    register_file $path {{0 1.8 1.8 0 0 0}} 2e-3
+    catch {measure::register_check $path {{0 2e-3 16}}}
+} -result 1
+
 cleanupTests
 file delete -force $scratch

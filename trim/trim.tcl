@@ -375,7 +375,7 @@ proc trim::deck {args} {
     lappend lines ".control" "set num_threads=1"
     lappend lines [format "tran %g %.9g %.9g %g" $print_step ${-stop} ${-capture_start} ${-max_step}]
     lappend lines {*}${-measures}
-    lappend lines "wrdata capture.txt v(vout) v(vcm)" ".endc" ".end" ""
+    lappend lines "wrdata capture.txt v(vout) v(vcm)" "wrdata register.txt [register_vectors]" ".endc" ".end" ""
     return [dict create text [join $lines \n] edges $edges stop ${-stop}]
 }
 
@@ -427,9 +427,14 @@ proc trim::run_ngspice {folder text {init ""} {fatal ""}} {
     return $output
 }
 
+# the supply and the trim register's outputs, for measure::register_check
+proc trim::register_vectors {} {
+    return "v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)"
+}
+
 # one ngspice run that writes capture.txt; returns the captured samples
 proc trim::simulate {folder text} {
-    file delete -force [file join $folder capture.txt]
+    file delete -force [file join $folder capture.txt] [file join $folder register.txt]
     run_ngspice $folder $text
     return [read_capture [file join $folder capture.txt]]
 }
