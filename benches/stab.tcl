@@ -363,12 +363,23 @@ proc stab::judge {cases results states vdd rail_margin} {
             continue
         }
         lassign [dict get $states $name] out trim3 trim2 trim1 trim0
+        set detector [regexp {^detector_([01]{4})_([0-9]+)(pa|na)$} $name -> wanted amount unit]
+        if {!$detector} {
+            set wanted 1000
+        }
+
+        # every case at its deck's code, each output within a tenth of the supply of its rail
         set code ""
         foreach bit [list $trim3 $trim2 $trim1 $trim0] {
-            append code [expr {$bit > $vdd / 2.0 ? 1 : 0}]
+            if {$bit >= 0.9 * $vdd} {
+                append code 1
+            } elseif {$bit <= 0.1 * $vdd} {
+                append code 0
+            } else {
+                append code x
+            }
         }
-        set detector [regexp {^detector_([01]{4})_([0-9]+)(pa|na)$} $name -> wanted amount unit]
-        if {$detector && $code ne $wanted} {
+        if {$code ne $wanted} {
             lappend failures "$name: trim register holds $code"
             continue
         }

@@ -54,6 +54,17 @@ test judge-wrong-code {a detector case on another code fails} -body {
         [dict create detector_1111_10na $code1000] 1.8 0.05] 1
 } -match glob -result {{detector_1111_10na: trim register holds 1000} *}
 
+test judge-wrong-code-other {a loop of another op-amp with the register off 1000 fails} -body {
+    set results {hold_at_vc {margin 87 2e3}}
+    lindex [stab::judge [list [case hold_at_vc]] $results [dict create hold_at_vc $closed] 1.8 0.05] 1
+} -match glob -result {{hold_at_vc: trim register holds 1111} *}
+
+test judge-middle-level {an output between the rails is no code} -body {
+    set results {detector_1111_10na {margin 70 1e5}}
+    lindex [stab::judge [list [case detector_1111_10na]] $results \
+        [dict create detector_1111_10na {1.2 1.8 1.8 0.9 1.8}] 1.8 0.05] 1
+} -match glob -result {{detector_1111_10na: trim register holds 11x1} *}
+
 test judge-missing {a case with no state line fails} -body {
     lindex [stab::judge [list [case hold_at_vc]] {hold_at_vc {margin 87 2e3}} {} 1.8 0.05] 1
 } -match glob -result {{hold_at_vc: not simulated} *}
