@@ -98,8 +98,12 @@ xbgp relg seek_b boostg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12
 xbgoff boostg seek_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * drive sense: a fifth of the output stage against 0.1 ua
+* The load is on only in the sense window. Once the window has closed, sense is
+* held high (caught), so it does not switch at every crest in regulation.
 xsense sense amp_o1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=13.58 ps=13.58
-xsload sense amp_bias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xsload sense amp_bias sense_foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xslen sense_foot window vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ the 0.1 ua load only while the window is open
+xspu sense window vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ off in the hold state, where the window is charged and xsoff pulls sense low
 xsoff sense frz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcbp caught_b sense vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xcbn caught_b sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -125,6 +129,26 @@ xsbn seek_b seekt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=
 xsp seek seek_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xsn seek seek_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* sense window: a replica of the seek timer, charged only in the hold state
+* Gating the sense by the seek itself closed a loop at DC through caught and the seek
+* timer, and gmin stepping failed on it. Nothing cuts the replica short, so it outlasts
+* every seek. Once it closes, xspu holds sense high, which also ends a seek still open.
+xwinc windowt frz_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ l=4: at l=0.15 its off leakage (18 na at ff and 70 c) outran the 380 pa run-down
+xwincap1 windowt vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xwincap2 windowt vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xwincap3 windowt vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20  $ an eighth above the seek timer, several sigma of the two run-downs' mismatch
+xwins windowt relg windowm vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ the seek's run-down, a 1:50 copy of the sink
+xwinm0 windowm refm window1 vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwinm1 window1 refm window2 vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwinm2 window2 refm window3 vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwinm3 window3 refm window4 vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xwinm4 window4 refm vss vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* long devices keep the crossbar current of the slow ramp small
+xwbp window_b windowt vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwbn window_b windowt vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xwp window window_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xwn window window_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * wire estimates
 cw_d d vss 5f
 cw_drive drive vss 5f
@@ -134,5 +158,7 @@ cw_relg relg vss 2f
 cw_boostg boostg vss 2f
 cw_sense sense vss 2f
 cw_seekt seekt vss 2f
+cw_windowt windowt vss 2f
+cw_window window vss 2f
 cw_amp_bias amp_bias vss 2f
 .ends nosval_det
