@@ -26,7 +26,8 @@ proc measure::read_wrdata {path nvectors {complex 0}} {
             error "$path line $number: expected $expected fields, found [llength $fields]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
                 error "$path line $number: not a number: $field"
             }
         }
