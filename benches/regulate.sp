@@ -18,5 +18,6 @@ rsource s1 vin 10k
 set num_threads=1
 tran 10u 12m 0 5u
 wrdata regulate.txt v(vout) v(vcm)
+wrdata sense.txt v(xagc.xdet.sense) v(vdd)
 .endc
 .end

@@ -58,6 +58,34 @@ proc measure::difference {a b} {
     return $result
 }
 
+# crossings of the values through the levels, each as {time rise|fall}, the time interpolated;
+# a sample on its level keeps the side of the one before, so touching the level is no crossing
+proc measure::crossings {times values levels} {
+    if {[llength $values] != [llength $times] || [llength $levels] != [llength $times]} {
+        error "vectors differ in length"
+    }
+    if {[llength $times] < 2} {
+        error "fewer than two samples"
+    }
+    set result {}
+    set side 0
+    foreach time $times value $values level $levels {
+        set distance [expr {$value - $level}]
+        if {$distance == 0} {
+            continue
+        }
+        set now [expr {$distance > 0 ? 1 : -1}]
+        if {$side != 0 && $now != $side} {
+            set at [expr {$last_time + $last_distance / ($last_distance - $distance) * ($time - $last_time)}]
+            lappend result [list $at [expr {$now > 0 ? "rise" : "fall"}]]
+        }
+        set side $now
+        set last_time $time
+        set last_distance $distance
+    }
+    return $result
+}
+
 # time from start until every later peak stays within tolerance of target
 proc measure::settle_time {peaks start target tolerance} {
     if {[llength $peaks] == 0} {

@@ -71,6 +71,14 @@ proc post::regulate {folder} {
     set peak [settled $times $values [lindex $times end]]
     print peak_mv [expr {1e3 * $peak}]
     print amp_err_pct [error_pct $peak]
+    print sense_edges [sense_edges $folder]
+}
+
+# crossings of half the supply by the detector's drive sense over the whole run
+proc post::sense_edges {folder} {
+    lassign [measure::read_wrdata [file join $folder sense.txt] 2] times sense supply
+    set levels [lmap value $supply {expr {$value / 2.0}}]
+    return [llength [measure::crossings $times $sense $levels]]
 }
 
 proc post::comp {folder} {

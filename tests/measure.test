@@ -276,6 +276,117 @@ test post-offset-short {a capture that ends before the last plateau fails} -setu
     removeDirectory offset_short
 } -returnCodes error -match glob -result *
 
+# logic level with 2 us edges between low and high; edges is a list of {time rise|fall}
+proc logic {edges high step length} {
+    set times {}
+    set values {}
+    set count [expr {int(round($length / $step))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set t [expr {$index * $step}]
+        set value [expr {[lindex $edges 0 1] eq "rise" ? 0.0 : $high}]
+        foreach edge $edges {
+            lassign $edge at direction
+            set ramp [expr {min(1.0, max(0.0, ($t - $at + 1e-6) / 2e-6))}]
+            if {$ramp > 0} {
+                set value [expr {$direction eq "rise" ? $ramp * $high : (1.0 - $ramp) * $high}]
+            }
+        }
+        lappend times $t
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+proc levels {times level} {
+    return [lmap t $times {set level}]
+}
+
+test crossings-known {four edges of a pulse train, at their times and in their directions} -body {
+    lassign [logic {{1e-3 rise} {2e-3 fall} {3e-3 rise} {4.5e-3 fall}} 1.8 1.5e-6 6e-3] times values
+    lmap crossing [measure::crossings $times $values [levels $times 0.9]] {
+        list [format %.2f [expr {1e3 * [lindex $crossing 0]}]] [lindex $crossing 1]
+    }
+} -result {{1.00 rise} {2.00 fall} {3.00 rise} {4.50 fall}}
+
+test crossings-inverted {a train that starts high falls first} -body {
+    lassign [logic {{0.5e-3 fall} {1.5e-3 rise} {2.5e-3 fall}} 1.71 1.5e-6 3e-3] times values
+    lmap crossing [measure::crossings $times $values [levels $times 0.855]] {lindex $crossing 1}
+} -result {fall rise fall}
+
+test crossings-quiet {a level held high, or touching half the supply and leaving it, has no crossing} -body {
+    set times {0 1e-3 2e-3 3e-3 4e-3}
+    list [llength [measure::crossings $times {1.8 1.8 1.8 1.8 1.8} [levels $times 0.9]]] \
+        [llength [measure::crossings $times {1.8 1.2 0.9 1.3 1.8} [levels $times 0.9]]] \
+        [llength [measure::crossings $times {1.8 1.2 0.9 0.4 1.8} [levels $times 0.9]]]
+} -result {0 0 2}
+
+test crossings-short {vectors of unequal length, or a single sample, fail} -body {
+    list [catch {measure::crossings {0 1 2} {0 1} {0.5 0.5 0.5}}] [catch {measure::crossings {0} {0} {0.5}}]
+} -result {1 1}
+
+# drive sense capture as wrdata writes it: sense, then the supply
+proc sense_file {path edges supply} {
+    lassign [logic $edges $supply 2e-6 12e-3] times values
+    set channel [open $path w]
+    foreach t $times value $values {
+        puts $channel [format " %.9e %.9e %.9e %.9e" $t $value $t $supply]
+    }
+    close $channel
+}
+
+test post-regulate-sense {three pulses of the sense read six edges, a sense held high none} -setup {
+    set pulses [makeDirectory sense_pulses]
+    set quiet [makeDirectory sense_quiet]
+    foreach folder [list $pulses $quiet] {
+        capture_file [file join $folder regulate.txt] {{0 12e-3 0.5}}
+    }
+    sense_file [file join $pulses sense.txt] {{1.25e-3 rise} {1.3e-3 fall} {2.25e-3 rise} {2.3e-3 fall} {3.25e-3 rise} {3.3e-3 fall}} 1.89
+    sense_file [file join $quiet sense.txt] {{0 rise}} 1.71
+} -body {
+    list [figure_of [post::run post::regulate $pulses] sense_edges] [figure_of [post::run post::regulate $quiet] sense_edges]
+} -cleanup {
+    removeDirectory sense_pulses
+    removeDirectory sense_quiet
+} -result {6 0}
+
+test post-regulate-sense-supply {the level is half of each corner's supply} -setup {
+    set folder [makeDirectory sense_supply]
+    capture_file [file join $folder regulate.txt] {{0 12e-3 0.5}}
+    set channel [open [file join $folder sense.txt] w]
+    foreach t {0 1e-3 2e-3 3e-3} sense {0.9 0.9 0.9 0.9} supply {1.71 1.71 1.89 1.89} {
+        puts $channel [format " %.9e %.9e %.9e %.9e" $t $sense $t $supply]
+    }
+    close $channel
+} -body {
+    figure_of [post::run post::regulate $folder] sense_edges
+} -cleanup {
+    removeDirectory sense_supply
+} -result 1
+
+test post-regulate-sense-missing {a run without the sense capture fails} -setup {
+    set folder [makeDirectory sense_missing]
+    capture_file [file join $folder regulate.txt] {{0 12e-3 0.5}}
+} -body {
+    post::run post::regulate $folder
+} -cleanup {
+    removeDirectory sense_missing
+} -returnCodes error -match glob -result {*no capture file*sense.txt}
+
+test post-regulate-sense-garbled {a garbled or truncated sense capture fails} -setup {
+    set garbled [makeDirectory sense_garbled]
+    set truncated [makeDirectory sense_truncated]
+    foreach folder [list $garbled $truncated] {
+        capture_file [file join $folder regulate.txt] {{0 12e-3 0.5}}
+    }
+    file copy [file join $cases sense_garbled.txt] [file join $garbled sense.txt]
+    file copy [file join $cases capture_truncated.txt] [file join $truncated sense.txt]
+} -body {
+    list [catch {post::run post::regulate $garbled} message] $message [catch {post::run post::regulate $truncated} message] $message
+} -cleanup {
+    removeDirectory sense_garbled
+    removeDirectory sense_truncated
+} -match glob -result {1 {*not a number: nan} 1 {*expected 4 fields*}}
+
 # operating point of the noise bench at tt: VOUT 3.6 mV above VTGT, VC inside 0.511 to 1.334 V
 set good_state {op_vout_v 1.0886 op_vtgt_v 1.0850 op_vc_v 0.8865}
 
