@@ -188,24 +188,113 @@ proc modes::pdretention {folder} {
         retention_pct $error crest_excess_pct $excess restart_us [expr {1e6*$restart}]]]
 }
 
-# power-down from the start with the gain held at either end of its range, then wake at 1 ms
+# power-down from the start with the gain held at either end of its range, then wake at 1 ms;
+# the seek must end within a cycle of the first crest at which the detector drives
 proc modes::wake {folder} {
     variable long_step
     variable held_reset
     variable low_gain
     variable high_gain
+    set wake 1e-3
     set lines {}
     set worst 0.0
     foreach {name preset stop} [list high $high_gain 10e-3 low $low_gain 22e-3] {
         set run [trim::deck -signoff 1 -stop $stop -max_step $long_step -preset $preset -reset_end $held_reset \
-            -modes {pwrdn {{0 {vdd}} {1e-3 0}}}]
-        lassign [output [trim::simulate [file join $folder $name] [dict get $run text]]] times values
-        set time [wake_ms $times $values 1e-3]
+            -modes [list pwrdn [list [list 0 {{vdd}}] [list $wake 0]]] \
+            -measures {"wrdata seek.txt v(xagc.xdet.seek) v(xagc.xdet.amp_o1) v(xagc.xdet.d) v(xagc.h) v(vdd)"}]
+        set run_folder [file join $folder $name]
+        file delete -force [file join $run_folder seek.txt]
+        lassign [output [trim::simulate $run_folder [dict get $run text]]] times values
+        set time [wake_ms $times $values $wake]
         lappend lines wake_${name}_gain_ms $time
         set worst [expr {max($worst, $time)}]
+
+        lappend lines {*}[seek_figures $name [file join $run_folder seek.txt] $wake]
     }
     lappend lines wake_ms $worst
     return [figures $lines]
+}
+
+# seek end, first driving crest and first conducting crest after the wake, in ms from it, from a
+# capture of seek, o1, d, h and vdd. The seek must end within a cycle of the first crest at which
+# the op-amp drives its output stage, the seek's own end condition, judged here on o1 and not on
+# the sense. The first crest at which the detector conducts into h is reported beside it.
+proc modes::seek_figures {name path wake} {
+    variable period
+    variable gate_drive
+    variable conducting
+    lassign [measure::read_wrdata $path 5] times seek o1 d h supply
+    set levels [lmap value $supply {expr {$value/2.0}}]
+    set end [seek_end $times $seek $levels $wake]
+    set drive [first_excursion $times [measure::difference $supply $o1] $wake $gate_drive driving]
+    set conduct [first_excursion $times [measure::difference $d $h] $wake $conducting conducting]
+    if {abs($end - $drive) > $period} {
+        error [format "%s gain: the seek ended at %.3f ms and the detector first drove at %.3f ms, more than a cycle apart" \
+            $name [expr {1e3*$end}] [expr {1e3*$drive}]]
+    }
+    return [list seek_end_${name}_ms [expr {1e3*($end - $wake)}] drive_crest_${name}_ms [expr {1e3*($drive - $wake)}] \
+        conduct_crest_${name}_ms [expr {1e3*($conduct - $wake)}]]
+}
+
+# the seek's fall through half the supply after start; it must be open at start and stay closed
+proc modes::seek_end {times seek levels start} {
+    if {[measure::sample $times $seek $start] <= [measure::sample $times $levels $start]} {
+        error "no seek open at [format %.3f [expr {1e3*$start}]] ms"
+    }
+    set end ""
+    foreach crossing [measure::crossings $times $seek $levels] {
+        lassign $crossing time direction
+        if {$time < $start} continue
+        if {$end ne ""} {
+            error [format "the seek opened again at %.3f ms" [expr {1e3*$time}]]
+        }
+        set end $time
+    }
+    if {$end eq ""} {
+        error "the seek never ended"
+    }
+    return $end
+}
+
+# A crest drives while o1 is more than 0.6 V below vdd. In the wake runs a crest that drives pulls
+# o1 0.9 V or more below vdd at every corner, and the crests before it less than 0.5 V. A crest
+# conducts while d is more than 2 mV above h. Either lasts tens of microseconds, while the end of
+# the hold state kicks d up to 80 mV above h for about 1 us, so an excursion counts from 10 us on.
+namespace eval modes {
+    variable gate_drive 0.6
+    variable conducting 2e-3
+    variable shortest_crest 10e-6
+}
+
+# time of the highest point of the first excursion of the values above level, at or after start,
+# that lasts at least shortest_crest
+proc modes::first_excursion {times values start level what} {
+    variable shortest_crest
+    set crest ""
+    foreach time $times value $values {
+        if {$time < $start} continue
+        if {$crest eq ""} {
+            if {$value > $level} {
+                set from $time
+                set crest $time
+                set highest $value
+            }
+        } elseif {$value > $level} {
+            if {$value > $highest} {
+                set crest $time
+                set highest $value
+            }
+        } else {
+            if {$time - $from >= $shortest_crest} {
+                return $crest
+            }
+            set crest ""
+        }
+    }
+    if {$crest ne ""} {
+        error "the capture ends during a $what crest"
+    }
+    error "no $what crest after [format %.3f [expr {1e3*$start}]] ms"
 }
 
 # hold for 100 ms at 250 mV

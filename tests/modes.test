@@ -104,8 +104,135 @@ test crossing-never {a level above the wave fails} -body {
     modes::first_crossing $times $values 0 450
 } -returnCodes error -match glob -result {*never reach*}
 
+# wake capture as wrdata writes it: seek, o1, d, h and vdd, 2 us apart. The seek falls at fall,
+# o1 rests at 1.5 V and dips to 0.35 V for 60 us at each time of drives, and d rises above h for
+# 60 us by each {time height} of conducts. At the end of the hold state, at 1.264 ms, d is kicked
+# 80 mV above h for 1 us and o1 dips to 0.7 V for 4 us.
+proc seek_capture {path fall drives conducts {supply 1.8} {length 16e-3}} {
+    global pi
+    set channel [open $path w]
+    set count [expr {int(round($length/2e-6))}]
+    for {set index 0} {$index <= $count} {incr index} {
+        set time [expr {$index*2e-6}]
+        set seek [expr {$supply*min(1.0, max(0.0, ($fall + 1e-6 - $time)/2e-6))}]
+        set h 1.09
+        set d $h
+        set o1 1.5
+        if {abs($time - 1.264e-3) < 0.5e-6} {
+            set d [expr {$h + 0.08}]
+        }
+        if {abs($time - 1.266e-3) < 2.5e-6} {
+            set o1 0.7
+        }
+        foreach at $drives {
+            if {abs($time - $at) < 30e-6} {
+                set o1 [expr {1.5 - 1.15*cos($pi*($time - $at)/60e-6)}]
+            }
+        }
+        foreach crest $conducts {
+            lassign $crest at height
+            if {abs($time - $at) < 30e-6} {
+                set d [expr {$h + $height*cos($pi*($time - $at)/60e-6)}]
+            }
+        }
+        puts $channel [format " %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e" \
+            $time $seek $time $o1 $time $d $time $h $time $supply]
+    }
+    close $channel
+}
+
+proc rounded {figures} {
+    return [lmap value $figures {
+        if {[string is double -strict $value]} {format %.3f $value} else {set value}
+    }]
+}
+
+set scratch [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] nosval_modes_tests_[pid]]
+file mkdir $scratch
+
+# as at slow: the output stage drives at 12.268 and 13.27 ms before d first rises above h at 14.26 ms
+set slow_drives {12.268e-3 13.27e-3 14.26e-3 15.256e-3}
+set slow_conducts {{14.26e-3 0.013} {15.256e-3 0.017}}
+
+test seek-figures-known {a seek that ends 25 us before the first crest that drives, 11.268 ms after the wake} -body {
+    set path [file join $scratch seek_known.txt]
+    seek_capture $path 12.243e-3 $slow_drives $slow_conducts 1.71
+    rounded [modes::seek_figures low $path 1e-3]
+} -result {seek_end_low_ms 11.243 drive_crest_low_ms 11.268 conduct_crest_low_ms 13.260}
+
+test seek-figures-late {a seek that outlasts the first driving crest by 2 ms fails} -body {
+    set path [file join $scratch seek_late.txt]
+    seek_capture $path 14.3e-3 $slow_drives $slow_conducts
+    modes::seek_figures low $path 1e-3
+} -returnCodes error -match glob -result {low gain: the seek ended at 14.300 ms and the detector first drove at 12.268 ms*}
+
+test seek-figures-early {a seek cut at the end of the hold state, long before the first driving crest, fails} -body {
+    set path [file join $scratch seek_early.txt]
+    seek_capture $path 1.268e-3 $slow_drives $slow_conducts
+    modes::seek_figures low $path 1e-3
+} -returnCodes error -match glob -result {low gain: the seek ended at 1.268 ms and the detector first drove at 12.268 ms*}
+
+test seek-figures-garbled {a garbled, truncated or missing capture fails} -body {
+    list [catch {modes::seek_figures low [file join $here cases seek_garbled.txt] 1e-3} message] $message \
+        [catch {modes::seek_figures low [file join $here cases capture_truncated.txt] 1e-3} message] $message \
+        [catch {modes::seek_figures low [file join $scratch no_seek.txt] 1e-3} message] $message
+} -match glob -result {1 {*not a number: 1.O9e+00} 1 {*expected 10 fields*} 1 {no capture file*}}
+
+# two crests of 60 us, at 0.5 and 1.5 ms
+proc two_crests {first second} {
+    global pi
+    set times {}
+    set values {}
+    for {set index 0} {$index <= 2000} {incr index} {
+        set time [expr {$index*1e-6}]
+        lappend times $time
+        set value 0.0
+        foreach at {0.5e-3 1.5e-3} height [list $first $second] {
+            if {abs($time - $at) < 30e-6} {
+                set value [expr {$height*cos($pi*($time - $at)/60e-6)}]
+            }
+        }
+        lappend values $value
+    }
+    return [list $times $values]
+}
+
+test excursion-first {the first crest above the level counts, smaller or larger than the next} -body {
+    set result {}
+    foreach heights {{0.004 0.030} {0.030 0.004}} start {0 0} {
+        lassign [two_crests {*}$heights] times values
+        lappend result [expr {1e3*[modes::first_excursion $times $values $start 2e-3 conducting]}]
+    }
+    lassign [two_crests 0.004 0.030] times values
+    lappend result [expr {1e3*[modes::first_excursion $times $values 1e-3 2e-3 conducting]}]
+} -result {0.5 0.5 1.5}
+
+test excursion-short {a kick of 1 us and a crest below the level are no crest} -body {
+    lassign [two_crests 0.0015 0.0] times values
+    lset values 1200 0.08
+    modes::first_excursion $times $values 0 2e-3 conducting
+} -returnCodes error -result {no conducting crest after 0.000 ms}
+
+test excursion-cut {a capture that ends inside the crest fails} -body {
+    modes::first_excursion {0 1e-5 2e-5 3e-5} {0 0.01 0.02 0.03} 0 2e-3 driving
+} -returnCodes error -result {the capture ends during a driving crest}
+
+test seek-end-known {the seek falls through half of a 1.89 V supply at 3.4 ms} -body {
+    set times {0 1e-3 3.399e-3 3.401e-3 5e-3}
+    format %.6f [expr {1e3*[modes::seek_end $times {1.89 1.89 1.89 0 0} [lrepeat 5 0.945] 1e-3]}]
+} -result 3.400000
+
+test seek-end-bad {a seek not open at the wake, one that never ends and one that opens again fail} -body {
+    set times {0 1e-3 2e-3 3e-3 4e-3}
+    set levels [lrepeat 5 0.9]
+    list [catch {modes::seek_end $times {0 0 1.8 0 0} $levels 1e-3} message] $message \
+        [catch {modes::seek_end $times {1.8 1.8 1.8 1.8 1.8} $levels 1e-3} message] $message \
+        [catch {modes::seek_end $times {1.8 1.8 0 1.8 0} $levels 1e-3} message] $message
+} -result {1 {no seek open at 1.000 ms} 1 {the seek never ended} 1 {the seek opened again at 2.500 ms}}
+
 test garbled-capture {a garbled capture fails before any figure} -body {
     trim::read_capture [file join $here cases trim_garbled.txt]
 } -returnCodes error -match glob -result {*non-numeric*}
 
 cleanupTests
+file delete -force $scratch
