@@ -534,6 +534,77 @@ stepping failed" in 24 of its 69 runs, so amplitude_trimmed_mismatch and release
 the release fault could not be judged. The detector went back to the sense of 15bef83. A sense
 that stays quiet outside the seek window needs a way to it without that loop.
 
+Drive sense gated by a replica of the seek timer
+------------------------------------------------
+
+The sense load is now switched by a window of its own. A replica of the seek timer is charged in
+the hold state through its own 4 um pfet and runs down through a 1:50 copy of the sink on the
+seek's cascode gate, into 7.2 pF against the seek timer's 6.4 pF. While the window is open the
+sense works as before. When it closes, the load is switched off and a pull-up holds sense high,
+which also ends a seek that is still open. Only the hold state and the reference act on the
+replica, so no loop closes at DC. At the operating point with the hold state off, the replica sits
+below 0.3 mV, sense at VDD and the seek low, at tt, slow and fast. In a low-gain wake deck
+(schematic, reltol 1e-3) the window closed 21.6 ms after the hold state at tt, 23.5 ms at slow and
+19.4 ms at fast, about an eighth longer than the seek's own time-out by the ratio of the two
+capacitors.
+
+`signoff sim signoff/nosval.toml model --corner tt,slow,fast` on c1058dc (drawn core extracted)
+ran the detector deck at both temperatures of every corner without a failed stepping method, and
+its operating points took dynamic gmin stepping as often as on 8d695a4. The same deck with the
+model's five supply and temperature conditions and mismatch, run by hand at reltol 1e-3, passed
+seeds 1 to 20 at tt and 1 to 5 at ss and ff. With the sense of fae77b4, seeds 6 and 8 of the first
+12 at tt failed dynamic gmin stepping.
+
+The regulate bench counts the sense's crossings of VDD/2 (sense_edges). `signoff sim
+signoff/nosval.toml regulate --corner tt,slow,fast` on 3a6615e read none at every corner, with the
+settled peak at 508.66, 508.92 and 508.32 mV. The wake bench now fails unless the seek ends within
+a cycle of the first crest at which the op-amp drives its output stage, and reports the first crest
+at which the detector conducts into H beside it. The table gives `signoff sim signoff/nosval.toml
+wake --corner tt`, then slow and fast, on 7016036 (drawn core extracted), in ms after PD falls.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Seek end, high / low
+     - First driving crest, high / low
+     - First conducting crest, low
+     - wake_ms
+   * - tt
+     - 0.268 / 9.207
+     - 0.274 / 9.228
+     - 9.234
+     - 7.25
+   * - slow
+     - 0.291 / 11.248
+     - 0.297 / 11.267
+     - 13.270
+     - 10.25
+   * - fast
+     - 0.244 / 7.214
+     - 0.250 / 7.235
+     - 7.243
+     - 5.25
+
+At slow from the low end, the op-amp drives at two crests before the detector first conducts. In the
+schematic deck, drive rises to 0.36 V and then 1.30 V before the crest passes, short of the 1.57 V
+that it reaches once the diode conducts. The seek ends at the first of them, 2 ms before the
+detector conducts, as it did on 8d695a4 (schematic deck at ss, seek end 11.243 ms after PD falls on
+both). The wake row is met with 10.25 ms. Every mode row stayed met at tt, slow and fast (`signoff
+sim` of pdretention, holddrift, holdreturn, pdcurrent and holdleak on c1058dc), the largest figures
+all at fast: pd_retention 1.58 %, pd_retention_crest 4.31 %, hold_drift 1.16 %, hold_return 0.36 %,
+pd_current 38.3 nA and hold_leak 1.35 pA.
+
+At the sign-off's reltol=1e-3 the saving is small. Run by hand with rusage, the regulate deck at tt
+took 11306 transient iterations and 20.3 s of CPU, against 11399 and 20.7 s on 8d695a4. At
+reltol=1e-4 the same pair took 13412 and 20327 iterations (23.5 and 31.7 s), so the looser
+tolerance had already removed most of the cost of the sense's edges. Where a seek opens, the window
+stays open for the whole startup run and for both wake runs, and those benches cannot gain. Side by
+side with 8d695a4 at tt (`signoff sim`, both at once, on a machine shared with other runs), startup
+took 35.1 and 38.4 s against 33.3 and 29.6 s in two pairs (19233 against 18746 iterations by hand),
+and wake 54.8 s against 53.4 s (31741 against 34374 iterations for its two runs). Every figure of
+both benches read the same on both commits.
+
 Model dc deck in gmin stepping
 ------------------------------
 
