@@ -26,7 +26,8 @@ proc measure::read_wrdata {path nvectors {complex 0}} {
             error "$path line $number: expected $expected fields, found [llength $fields]"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
                 error "$path line $number: not a number: $field"
             }
         }
@@ -53,6 +54,34 @@ proc measure::difference {a b} {
     set result {}
     foreach x $a y $b {
         lappend result [expr {$x - $y}]
+    }
+    return $result
+}
+
+# crossings of the values through the levels, each as {time rise|fall}, the time interpolated;
+# a sample on its level keeps the side of the one before, so touching the level is no crossing
+proc measure::crossings {times values levels} {
+    if {[llength $values] != [llength $times] || [llength $levels] != [llength $times]} {
+        error "vectors differ in length"
+    }
+    if {[llength $times] < 2} {
+        error "fewer than two samples"
+    }
+    set result {}
+    set side 0
+    foreach time $times value $values level $levels {
+        set distance [expr {$value - $level}]
+        if {$distance == 0} {
+            continue
+        }
+        set now [expr {$distance > 0 ? 1 : -1}]
+        if {$side != 0 && $now != $side} {
+            set at [expr {$last_time + $last_distance / ($last_distance - $distance) * ($time - $last_time)}]
+            lappend result [list $at [expr {$now > 0 ? "rise" : "fall"}]]
+        }
+        set side $now
+        set last_time $time
+        set last_distance $distance
     }
     return $result
 }
