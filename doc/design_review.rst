@@ -7,7 +7,10 @@ column. A second reading of the architecture and the specification added finding
 first transistor runs added finding 11. A review of the detector's headroom and of the drawn core,
 made on the plan, the circuits and their first results, added findings 12 to 16. A review of the
 power-down and gain-hold modes and of the finer trim step, made on the plan and the circuits, added
-findings 17 to 19. No limit of the specification was eased.
+findings 17 to 19. A review of the simulation budget (a looser solver tolerance, a drive sense quiet
+outside the seek window, preset hold states with short captures and a mismatch model from DC
+benches), made on the plan, the benches and their post-processing, added findings 20 to 23. No limit
+of the specification was eased.
 
 .. list-table::
    :header-rows: 1
@@ -185,3 +188,45 @@ findings 17 to 19. No limit of the specification was eased.
        range.
      - pdretention bench (rows pd_retention and pd_retention_crest) and wake bench (row wake), every
        corner
+   * - 20
+     - The attack and start-up figures judge each crest against the mean of the same run's last 3
+       crests, and startup stops at 15 ms against a 20 ms row. A design whose output still rises at
+       the release rate at 15 ms (25 % low) settles against its own level and reads 5.8 ms against a
+       true 31 ms; an attack that decays with a 7.9 ms constant reads 6.4 ms against a true 15 ms.
+     - serious
+     - Both rows judge the crests against the 500 mV target, as the specification words them.
+       startup runs past its 20 ms bound, and every settling bench fails unless its last 3 crests
+       agree within 1 %.
+     - startup (row startup), step (row attack) and main, every corner
+   * - 21
+     - A preset bench with short plateaus reads high while unsettled, and a failing design settles
+       slowest. At the loop_gain limit (6) the 100 mV plateau at slow settles with a time constant
+       near 16 ms, so a 1.3 dB compression can read under 1 dB at a 6 ms capture. A 3 ms lead before
+       HOLD or PD leaves the reference about 6 mV high and hides half of hold_drift's margin.
+     - serious
+     - Every bench that starts from a preset fails unless the crests of each capture and of each
+       reference agree within a tenth of the row's margin. Plateaus and leads are sized from the
+       settling at the row's limit.
+     - comp, loop, regulate, thd, offset, idd, noise, trimrange, trimstep, trimcheck, agree and the
+       mode benches, every corner
+   * - 22
+     - The looser tolerance with a released trim register. The register once missed its load edge at
+       reltol=1e-3 and flipped without an edge at 5 us steps, and a flip to 0000 in step or startup
+       at slow lowers H by 48 mV while both rows judge against their own settled peak.
+     - serious
+     - Every whole-circuit deck saves the register's four outputs, and its post fails unless they
+       hold the intended code (reset or loaded) over every capture. The tolerance was chosen from a
+       table of every row at all three corners at reltol=1e-4 and 1e-3, on decks with RST_N released
+       and held (design notes).
+     - every whole-circuit bench; stab checks the code of every case
+   * - 23
+     - A sense enabled by a fixed delayed copy of the hold-state line cannot both end every seek and
+       stay quiet. If it expires before the first driving crest (about 12 ms after a wake from the
+       low end at slow), the boost sink keeps drawing from H while the detector regulates; if it
+       outlasts the timer, the sense switches at every crest for 15 ms after every hold state.
+     - serious
+     - The sense's enable is a replica of the seek timer, with the same run-down, a larger
+       capacitor (7.2 against 6.4 pF), charged in the same hold state and cut by nothing, so it
+       outlasts every seek, and no loop closes at DC.
+     - wake bench, which fails unless the seek ends within a cycle of the first driving crest;
+       regulate bench (row sense_edges, none in regulation), every corner
