@@ -79,6 +79,88 @@ test peak-before-load {the cycles before each load edge, not those at the end of
     lmap peak [trim::hold_peaks $samples {5e-3 15e-3} 3] {format %.1f $peak}
 } -result {300.0 500.0}
 
+# settling guard
+test crests-known {crest of each cycle: 300 mV, then 500 mV} -body {
+    set samples [trim::read_capture [file join $cases trim_settling.txt]]
+    lmap crest [trim::capture_crests $samples 7e-3 4] {format %.1f $crest}
+} -result {300.0 300.0 500.0 500.0}
+
+test crests-short {cycles before the capture fail} -body {
+    set samples [trim::read_capture [file join $cases trim_short.txt]]
+    trim::capture_crests $samples 5e-3 6
+} -returnCodes error -match glob -result {*shorter than 6 cycles*}
+
+test settle-widest {the widest spread, whichever capture holds it} -body {
+    set narrow {narrow {500.00 500.02 500.05}}
+    set wide {wide {499.90 500.00 499.95}}
+    list [format %.3f [trim::settle_check [list $narrow $wide] 0.2 test]] \
+        [format %.3f [trim::settle_check [list $wide $narrow] 0.2 test]]
+} -result {0.100 0.100}
+
+test settle-refused {a capture wider than the tolerance fails and is named, in either order} -body {
+    set good {good {500.00 500.02 500.05}}
+    set bad {bad {499.70 500.00 499.85}}
+    list [catch {trim::settle_check [list $good $bad] 0.2 "a test's margin"} first] \
+        [string match "*capture bad not settled*0.300 mV*0.200 mV*a test's margin*" $first] \
+        [catch {trim::settle_check [list $bad $good] 0.2 test} second] [string match "*capture bad*" $second]
+} -result {1 1 1 1}
+
+test settle-no-margin {a figure at or past its bound leaves nothing to judge against} -body {
+    trim::settle_check {{only {500.0 500.0 500.0}}} 0.0 test
+} -returnCodes error -match glob -result {*no margin left*}
+
+test settle-garbled {a crest or tolerance that is no number, or too few crests, fails} -body {
+    list [catch {trim::settle_check {{a {500.0 nan 500.0}}} 0.2 test}] \
+        [catch {trim::settle_check {{a {500.0 500.0 500.0}}} x test}] \
+        [catch {trim::settle_check {{a {500.0}}} 0.2 test}] \
+        [catch {trim::settle_check {} 0.2 test}]
+} -result {1 1 1 1}
+
+test tenth-margin {a tenth of the distance inside a bound, below a max or above a min} -body {
+    list [format %.4f [trim::tenth_margin 1.26 1.4 max]] [format %.3f [trim::tenth_margin 7.3 0 min]] \
+        [format %.2f [trim::tenth_margin 4.5 4 max]] [catch {trim::tenth_margin 1 2 middle}] \
+        [catch {trim::tenth_margin nan 2 max}]
+} -result {0.0140 0.730 -0.05 1 1}
+
+# a trimstep deck at tt: code 1000 loaded at 8.06 ms after code 1111. Three cycles after the load
+# its crests still move by 1.15 mV; eight cycles after, by 0.03 mV. trim_step_fine's figure there
+# was 1.256 %, so a tenth of its margin is 0.072 mV.
+test settle-captured {the unsettled capture of a staircase is refused, the settled one passes} -body {
+    set samples [trim::read_capture [file join $cases trim_step_capture.txt]]
+    set tolerance [expr {[trim::tenth_margin 1.256 1.4 max]*5.0}]
+    set early [list early [trim::capture_crests $samples 11.06e-3 3]]
+    set late [list late [trim::capture_crests $samples 16.06e-3 3]]
+    list [catch {trim::settle_check [list $late $early] $tolerance test} message] \
+        [string match "*capture early not settled*" $message] \
+        [format %.3f [trim::settle_check [list $late] $tolerance test]]
+} -result {1 1 0.026}
+
+# register windows of a staircase
+test hold-windows {each code from the end of its load pulse to just before the next edge} -body {
+    lmap window [trim::hold_windows {15 8 0} {60e-6 7.06e-3 13.06e-3} {7.06e-3 13.06e-3 19.06e-3}] {
+        lassign $window start stop code
+        format "%.5f %.7f %d" $start $stop $code
+    }
+} -result {{0.00007 0.0070599 15} {0.00707 0.0130599 8} {0.01307 0.0190599 0}}
+
+test hold-windows-lengths {lists of different lengths fail} -body {
+    trim::hold_windows {15 8} {60e-6} {7.06e-3 13.06e-3}
+} -returnCodes error -match glob -result {*2 codes, 1 edges*}
+
+# the register outputs of a trimstep deck at slow at the sign-off's reltol of 1e-3: code 0010
+# loaded at 58.06 ms, trim3 rising at 60.319 ms with no edge on any input
+test register-captured-flip {the hold of the flipped code fails, its span before the flip passes} -body {
+    set path [file join $cases trim_register_flip.txt]
+    list [catch {measure::register_check $path [trim::hold_windows {2} {58.06e-3} {62.06e-3}]} message] \
+        [string match "*trim3 reads 1.7*at 0.0603189*code 0010 needs 0*" $message] \
+        [measure::register_check $path {{58.3e-3 60.3e-3 2}}]
+} -result {1 1 1}
+
+# preset hold states
+test preset-codes {h on the code's tap, ch at -0.2 V} -body {
+    list [trim::preset 8] [trim::preset 15] [trim::preset 0] [catch {trim::preset 16}]
+} -result {{1.0900 0.8900} {1.1320 0.9320} {1.0420 0.8420} 1}
+
 # broken captures
 test capture-missing {a missing capture is an error} -body {
     trim::read_capture [file join $cases trim_no_such_capture.txt]
@@ -257,6 +339,24 @@ test deck-first-hold {the first code held 10 ms, the others 6 ms} -body {
     set run [trim::deck -codes {15 8 0} -hold 6e-3 -first_hold 10e-3 -corner tt]
     list [lmap edge [dict get $run edges] {format %.5f $edge}] [format %.5f [dict get $run stop]]
 } -result {{0.00006 0.01006 0.01606} 0.02206}
+
+test deck-reltol {a deck's own tolerance follows the models; none by default} -setup {
+    set header [makeFile "* header" trim_header.spice]
+    set netlist [makeFile "* netlist" trim_netlist.spice]
+    set saved [array get ::env SIGNOFF_*]
+    set ::env(SIGNOFF_HEADER) $header
+    set ::env(SIGNOFF_NETLIST) $netlist
+} -body {
+    set lines [split [dict get [trim::deck -codes {5} -signoff 1 -reltol 1e-4] text] \n]
+    set plain [split [dict get [trim::deck -codes {5} -signoff 1] text] \n]
+    list [expr {[lsearch -exact $lines ".option reltol=1e-4"] > [lsearch -exact $lines ".include $netlist"]}] \
+        [lsearch -glob $plain "*reltol*"] [catch {trim::deck -codes {5} -signoff 1 -reltol tight}]
+} -cleanup {
+    unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
+    array set ::env $saved
+    removeFile trim_header.spice
+    removeFile trim_netlist.spice
+} -result {1 -1 1}
 
 test deck-bad-code {a code outside 0 to 15 is an error} -body {
     trim::deck -codes {16}

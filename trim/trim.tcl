@@ -1,12 +1,15 @@
 source [file join [file dirname [file normalize [info script]]] tester.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure measure.tcl]
 
 namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # preset hold state for every transient: CH (VC less H) starts at -0.20 V, above the -0.26 to
-    # -0.31 V of the settled state at every corner, so the loop still settles by attack
+    # preset hold state for every transient: CH (VC less H) starts at -0.20 V, above the -0.25 to
+    # -0.31 V of the settled state at every corner and code, so the loop still settles by attack;
+    # a code's preset moves H and VC by its tap, 6 mV a code
     variable hold_start 1.09
     variable control_start 0.89
+    variable tap_step 0.006
 
     variable input_peak 0.25
     variable frequency 1000.0
@@ -29,6 +32,16 @@ namespace eval trim {
     # the register's latches can flip under ngspice at longer steps, under gear too
     # (code 0101 turned to 1010 two cycles after its load at 5 us)
     variable max_step 2e-6
+
+    # Decks that load a code run at this relative tolerance, under the sign-off's 1e-3. At 1e-3
+    # the register's outputs turned to another code with no clock edge, in quiet time steps and
+    # at the data edges before a load (design notes).
+    variable register_reltol 1e-4
+
+    # single-code runs of the search and the check, and their captures
+    variable code_stop 8e-3
+    variable capture_cycles 3
+    variable captures {}
 }
 
 proc trim::bits {code} {
@@ -259,6 +272,7 @@ proc trim::edges {codes hold first_hold} {
 #   -measures: control lines run after the transient
 #   -input_steps: {time change} pairs, each a sine of that peak added from a zero crossing
 #   -reset_end: time at which RST_N rises
+#   -reltol: the deck's own relative tolerance, after the models, none when empty
 proc trim::deck {args} {
     variable hold_start
     variable control_start
@@ -275,7 +289,8 @@ proc trim::deck {args} {
 
     set options [dict create -codes [list $untrimmed] -hold "" -first_hold "" -stop "" -capture_start 0 \
         -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak \
-        -modes {} -preset [list $hold_start $control_start] -max_step $max_step -measures {} -input_steps {} -reset_end $reset_end]
+        -modes {} -preset [list $hold_start $control_start] -max_step $max_step -measures {} -input_steps {} -reset_end $reset_end \
+        -reltol ""]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             return -code error "trim: unknown deck option $name"
@@ -323,6 +338,12 @@ proc trim::deck {args} {
     }
     if {${-vdd} ne ""} {
         lappend lines ".param vdd=${-vdd}"
+    }
+    if {${-reltol} ne ""} {
+        if {![string is double -strict ${-reltol}] || ${-reltol} <= 0} {
+            return -code error "trim: reltol '${-reltol}' is not a positive number"
+        }
+        lappend lines ".option reltol=${-reltol}"
     }
 
     lappend lines "" "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc" ""
@@ -439,22 +460,131 @@ proc trim::simulate {folder text} {
     return [read_capture [file join $folder capture.txt]]
 }
 
-# peak at one code for the search, in mV
-proc trim::measure_code {folder deck_options code} {
-    variable frequency
-    variable single_stop
-    set capture_start [expr {$single_stop - 4.0/$frequency}]
-    set run [deck -codes [list $code] -capture_start $capture_start {*}$deck_options]
-    set samples [simulate [file join $folder code_[bits $code]] [dict get $run text]]
-    return [lindex [hold_peaks $samples [list [dict get $run stop]] 3] 0]
+# preset hold state of a code: h on its tap, ch as at code 1000
+proc trim::preset {code} {
+    variable hold_start
+    variable control_start
+    variable tap_step
+    variable untrimmed
+    bits $code
+    set shift [expr {$tap_step*($code - $untrimmed)}]
+    return [list [format %.4f [expr {$hold_start + $shift}]] [format %.4f [expr {$control_start + $shift}]]]
 }
 
-# several codes in one run, peak over the last cycles of each hold, in mV
+# crest of each cycle that ends at stop, in mV
+proc trim::capture_crests {samples stop cycles} {
+    variable frequency
+    lassign [output_mv $samples] times values
+    set period [expr {1.0/$frequency}]
+    return [lmap peak [tester::cycle_peaks $times $values $period [expr {$stop - $cycles*$period}] $stop] {
+        lindex $peak 1
+    }]
+}
+
+# captures that a bench judges once its figure is known: a label and the crests of each
+proc trim::record {label crests} {
+    variable captures
+    lappend captures [list $label $crests]
+}
+
+# every capture's crests must lie within tolerance_mv of each other; returns the widest spread
+proc trim::settle_check {captures tolerance_mv reason} {
+    if {![tester::finite $tolerance_mv]} {
+        return -code error "trim: tolerance '$tolerance_mv' is not a number"
+    }
+    if {[llength $captures] == 0} {
+        return -code error "trim: no capture to judge"
+    }
+    set widest 0.0
+    foreach capture $captures {
+        lassign $capture label crests
+        if {[llength $crests] < 2} {
+            return -code error "trim: capture $label holds [llength $crests] crests"
+        }
+        foreach crest $crests {
+            if {![tester::finite $crest]} {
+                return -code error "trim: capture $label has a crest '$crest'"
+            }
+        }
+        set sorted [lsort -real $crests]
+        set spread [expr {[lindex $sorted end] - [lindex $sorted 0]}]
+        if {$tolerance_mv <= 0} {
+            return -code error "trim: no margin left to judge capture $label against ($reason)"
+        }
+        if {$spread > $tolerance_mv} {
+            return -code error [format "trim: capture %s not settled: crests %s mV differ by %.3f mV,\
+                more than %.3f mV (%s)" $label [join [lmap crest $crests {format %.3f $crest}] ", "] \
+                $spread $tolerance_mv $reason]
+        }
+        set widest [expr {max($widest, $spread)}]
+    }
+    return $widest
+}
+
+# a tenth of a figure's distance inside its row's bound, in the figure's unit; zero or less outside
+proc trim::tenth_margin {figure bound side} {
+    foreach value [list $figure $bound] {
+        if {![tester::finite $value]} {
+            return -code error "trim: '$value' is not a number"
+        }
+    }
+    switch -- $side {
+        max {return [expr {($bound - $figure)/10.0}]}
+        min {return [expr {($figure - $bound)/10.0}]}
+        default {return -code error "trim: bound side '$side' is neither max nor min"}
+    }
+}
+
+# settled peak at one code for the search, in mV: a run of its own from the code's preset, with
+# the register held to the code over the saved span
+proc trim::measure_code {folder deck_options code} {
+    variable frequency
+    variable code_stop
+    variable capture_cycles
+    variable register_reltol
+    set period [expr {1.0/$frequency}]
+    set capture_start [expr {$code_stop - ($capture_cycles + 1)*$period}]
+    set run [deck -codes [list $code] -stop $code_stop -capture_start $capture_start -preset [preset $code] \
+        -reltol $register_reltol {*}$deck_options]
+    set run_folder [file join $folder code_[bits $code]]
+    set samples [simulate $run_folder [dict get $run text]]
+    set stop [dict get $run stop]
+    measure::register_check [file join $run_folder register.txt] [list [list $capture_start $stop $code]]
+    set crests [capture_crests $samples $stop $capture_cycles]
+    record "[file tail $folder]/code_[bits $code]" $crests
+    return [lindex [hold_peaks $samples [list $stop] $capture_cycles] 0]
+}
+
+# register windows {start stop code} of a staircase: each code from the end of its load pulse
+# to just before the next load edge
+proc trim::hold_windows {codes edges ends} {
+    variable load_width
+    if {[llength $codes] != [llength $edges] || [llength $codes] != [llength $ends]} {
+        return -code error "trim: [llength $codes] codes, [llength $edges] edges and [llength $ends] ends"
+    }
+    set windows {}
+    foreach code $codes edge $edges end $ends {
+        lappend windows [list [expr {$edge + $load_width}] [expr {$end - 1e-7}] $code]
+    }
+    return $windows
+}
+
+# several codes in one run, peak over the last cycles of each hold, in mV; the register must hold
+# each code from its load pulse to the next load edge
 proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold ""}} {
-    set run [deck -codes $codes -hold $hold -first_hold $first_hold {*}$deck_options]
+    variable register_reltol
+    set run [deck -codes $codes -hold $hold -first_hold $first_hold -reltol $register_reltol {*}$deck_options]
     set samples [simulate $folder [dict get $run text]]
-    set ends [lrange [dict get $run edges] 1 end]
+    set edges [dict get $run edges]
+    set ends [lrange $edges 1 end]
     lappend ends [dict get $run stop]
+
+    measure::register_check [file join $folder register.txt] [hold_windows $codes $edges $ends]
+
+    foreach code $codes end $ends {
+        record [format "code %s (hold ending at %.2f ms)" [bits $code] [expr {1e3*$end}]] \
+            [capture_crests $samples $end $cycles]
+    }
     return [hold_peaks $samples $ends $cycles]
 }
 
