@@ -1,14 +1,35 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] trim.tcl]
 
+# bounds of trim_range and of the stretch row untrimmed, % of 500 mV
+set range_bound 0.0
+set untrimmed_bound 5.0
+
 if {[catch {
     set folder [trim::signoff_folder trimrange]
-    lassign [trim::measure_sequence $folder {15 8 0} 6e-3 3 {-signoff 1} 9e-3] highest untrimmed lowest
+    set codes {15 8 0}
+    set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]]]
+    lassign [trim::measure_sequence $folder $codes 6e-3 3 $options 7e-3] highest untrimmed lowest
     puts stderr [format "peak 1111 %.2f mV, 1000 %.2f mV, 0000 %.2f mV" $highest $untrimmed $lowest]
+    set margin [trim::margin_pct $lowest $highest]
+    set error [tester::error_pct $untrimmed]
+
+    # The end codes feed trim_range and code 1000 the stretch row, which gates nothing: past its
+    # bound, that capture is held to trim_range's margin instead.
+    set range_tolerance [expr {[trim::tenth_margin $margin $range_bound min]*$tester::target_mv/100.0}]
+    set untrimmed_tolerance [expr {[trim::tenth_margin $error $untrimmed_bound max]*$tester::target_mv/100.0}]
+    set reason "a tenth of untrimmed's margin"
+    if {$untrimmed_tolerance <= 0} {
+        set untrimmed_tolerance $range_tolerance
+        set reason "a tenth of trim_range's margin, the stretch row untrimmed being missed"
+    }
+    lassign $trim::captures first middle last
+    trim::settle_check [list $first $last] $range_tolerance "a tenth of trim_range's margin"
+    trim::settle_check [list $middle] $untrimmed_tolerance $reason
 } message]} {
     puts stderr $message
     exit 1
 }
 
-puts [format "margin_pct = %.4f" [trim::margin_pct $lowest $highest]]
-puts [format "untrimmed_err_pct = %.4f" [tester::error_pct $untrimmed]]
+puts [format "margin_pct = %.4f" $margin]
+puts [format "untrimmed_err_pct = %.4f" $error]
