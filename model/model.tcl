@@ -16,17 +16,20 @@ namespace eval model {
     variable hold_step 0.002
     variable fit_window 0.02
     variable fit_controls {0.3 1.5}
+    variable rest {0.9 0 1.086}
 
     # string node of code 0000, and how far the tree may move the selected tap
     variable first_tap 173
     variable tap_tolerance 2e-4
 
-    # detector with h held: crest above h per segment, then one saturating segment
+    # detector with h held: crest above h per segment, then one saturating segment. One cycle
+    # a segment read the balance within 0.01 mV of two, and 10 us steps within 0.01 mV of 2 us.
     variable hold_level 1.1
     variable output_centre 0.6
-    variable crest_offsets {0.006 0.012 0.020 0.035 0.070}
+    variable crest_offsets {0.006 0.012 0.020 0.035}
     variable saturating_peak 1.45
-    variable segment_cycles 2
+    variable segment_cycles 1
+    variable detector_step 10e-6
 
     # model transients
     variable settle_stop 40e-3
@@ -61,10 +64,107 @@ proc model::condition_lines {condition} {
     return [list "option temp=$temp" "alter vvdd dc=$vdd"]
 }
 
-# divider, vcm buffer, signal path and difference amplifier: the circuit of the dc decks
-proc model::dc_circuit {} {
-    return {
-vvdd vdd 0 {vdd}
+# values from one end to the other in equal steps, either way
+proc model::grid {from to step} {
+    set count [expr {int(round(abs($to - $from)/$step))}]
+    set sign [expr {$to < $from ? -1.0 : 1.0}]
+    set values {}
+    for {set index 0} {$index <= $count} {incr index} {
+        lappend values [format %.4f [expr {$from + $sign*$index*$step}]]
+    }
+    return $values
+}
+
+# points {vc vin hold} of one supply's dc chain. Each point starts from the one before: the
+# control and input move in small steps, the output is walked onto each rail and back, and the
+# hold level of the difference amplifier runs through its sweep alongside. The chain starts and
+# ends at rest (vc 0.9 V, no input, hold on the code 1000 tap).
+proc model::dc_chain {} {
+    variable control_points
+    variable gain_input
+    variable swing_input
+    variable hold_low
+    variable hold_high
+    variable hold_step
+    variable rest
+
+    lassign $rest rest_control rest_input rest_hold
+    set top [lindex $control_points end]
+    set bottom [lindex $control_points 0]
+    set pairs {}
+    foreach control [grid $rest_control $top 0.1] {
+        lappend pairs [list $control 0]
+    }
+    foreach input [concat [grid $gain_input $swing_input $gain_input] [grid [expr {$swing_input - $gain_input}] -$swing_input $gain_input] \
+            [grid [expr {$gain_input - $swing_input}] $gain_input $gain_input]] {
+        lappend pairs [list $top $input]
+    }
+    foreach control [grid [expr {$top - 0.1}] $bottom 0.1] {
+        lappend pairs [list $control $gain_input]
+    }
+    foreach control [grid $bottom [expr {$rest_control - 0.1}] 0.1] {
+        lappend pairs [list $control 0]
+    }
+    lappend pairs [list $rest_control 0]
+
+    set holds [concat [grid $rest_hold $hold_high $hold_step] [lrange [grid $hold_high $hold_low $hold_step] 1 end] \
+        [lrange [grid $hold_low $rest_hold $hold_step] 1 end]]
+    set points {}
+    for {set index 0} {$index < max([llength $pairs], [llength $holds])} {incr index} {
+        set pair [expr {$index < [llength $pairs] ? [lindex $pairs $index] : [list $rest_control 0]}]
+        set hold [expr {$index < [llength $holds] ? [lindex $holds $index] : $rest_hold}]
+        lappend points [lmap value [list {*}$pair $hold] {format %.4f $value}]
+    }
+    return $points
+}
+
+# the chains of every condition, grouped by temperature so that each temperature is one sweep:
+# points {vdd vc vin hold}, sweeps {temp first last}, and the first point and length of each
+# condition's chain. The coldest sweep comes first and gives the operating point for the
+# nodeset: from a nodeset at 27 C, the first points at 0 C fell back to gmin stepping.
+proc model::dc_plan {conditions} {
+    set chain [dc_chain]
+    set temperatures [lsort -real -unique [lmap condition $conditions {lindex $condition 1}]]
+    set points {}
+    set sweeps {}
+    set blocks [lrepeat [llength $conditions] {}]
+    foreach temp $temperatures {
+        set first [llength $points]
+        set index 0
+        foreach condition $conditions {
+            lassign $condition vdd condition_temp
+            if {$condition_temp == $temp} {
+                lset blocks $index [list [llength $points] [llength $chain]]
+                foreach point $chain {
+                    lappend points [list $vdd {*}$point]
+                }
+            }
+            incr index
+        }
+        lappend sweeps [list $temp $first [expr {[llength $points] - 1}]]
+    }
+    return [dict create points $points sweeps $sweeps blocks $blocks]
+}
+
+# divider, vcm buffer, signal path and difference amplifier: the circuit of the dc decks. The
+# supply, control, input and hold level follow the plan's points as the step source is swept.
+proc model::dc_circuit {plan} {
+    set tables {}
+    foreach column {0 1 2 3} {
+        set pairs {}
+        set index 0
+        foreach point [dict get $plan points] {
+            lappend pairs $index [lindex $point $column]
+            incr index
+        }
+        lappend tables [join $pairs ", "]
+    }
+    lassign $tables supply control input hold
+    return [string map [list @SUPPLY@ $supply @CONTROL@ $control @INPUT@ $input @HOLD@ $hold] {
+* the chain of points, one step of vstep each
+vstep step 0 dc 0
+rstep step 0 1meg
+bvdd vdd 0 v = pwl(v(step), @SUPPLY@)
 ibias 0 ibias 1u
 ribias ibias 0 100meg
 xbias ibias isnk_s2d1 isnk_s2d2 isnk_d2s isnk_vcm isrc_det isrc_hold isrc_inv isrc_vga isrc_rel isrc_wake pwrdn vdd 0 nosval_bias
@@ -85,9 +185,9 @@ xvcm vcmtap vcm vcm vdd 0 isnk_vcm nosval_opamp_p
 cvcm vcm 0 20p
 
 * signal path, input and control through real source impedances
-vsig vin_s vcm dc 0
+bsig vin_s vcm v = pwl(v(step), @INPUT@)
 rsig vin_s vin 10k
-vvc vc_s 0 dc 0.9
+bvc vc_s 0 v = pwl(v(step), @CONTROL@)
 rvc vc_s vc 1k
 xs2d vin vcm s2dp s2dn vdd 0 isnk_s2d1 isnk_s2d2 nosval_s2d
 xvga s2dp s2dn vc vgap vgan vcm vdd 0 isrc_vga nosval_vga
@@ -95,66 +195,119 @@ xd2s vgap vgan vcm vout vdd 0 isnk_d2s nosval_d2s
 cvout vout 0 5p
 
 * difference amplifier, h from a source
-vhold hold_s 0 1.1
+bhold hold_s 0 v = pwl(v(step), @HOLD@)
 rhold hold_s hold 1k
 xdiff hold vtgt vcd hbuf pwrdn vdd 0 isrc_hold isrc_inv nosval_diff
 cvcd vcd 0 40p
-}
+}]
 }
 
-# the operating point of the dc circuit at one condition, every node's voltage printed to op.txt
-proc model::op_deck {condition mode corner seed} {
+# the operating point at the plan's first point, every node's voltage printed to op.txt
+proc model::op_deck {plan mode corner seed} {
+    set temp [lindex [dict get $plan sweeps] 0 0]
     set lines [deck_head "nosval model: operating point of the dc circuit" $mode $corner $seed]
-    lappend lines [dc_circuit] ".control" "set num_threads=1" {*}[condition_lines $condition] \
+    lappend lines [dc_circuit $plan] ".option klu" ".control" "set num_threads=1" "option temp=$temp" \
         "op" "print all > op.txt" ".endc" ".end" ""
     return [join $lines \n]
 }
 
-# the dc sweeps at each condition. Without a nodeset the first points of each sweep fell back to
-# dynamic gmin stepping; with the first condition's operating point as a nodeset a typical deck of
-# five conditions took 74 s in place of 135 s, its outputs within 2 uV (75 uV on one railed swing point).
-proc model::dc_deck {conditions mode corner seed {nodeset ""}} {
+# vectors that the dc deck writes at every point, after the scale
+proc model::dc_vectors {} {
     variable first_tap
-    variable control_points
-    variable gain_input
-    variable swing_input
-    variable hold_low
-    variable hold_high
-    variable hold_step
+    set vectors {out v(vcd) v(vtgt) v(vcm)}
+    for {set code 0} {$code < 16} {incr code} {
+        lappend vectors "v(xdivider.s[expr {$first_tap + $code}])"
+    }
+    return $vectors
+}
 
+# the plan as one dc sweep a temperature, each starting from the nodeset. With a sweep for every
+# supply, temperature and curve, the first point of each fell back to gmin stepping, and the deck
+# of five conditions took 37 s at tt.
+proc model::dc_deck {plan mode corner seed {nodeset ""}} {
     set lines [deck_head "nosval model: dc of the divider, signal path and difference amplifier" $mode $corner $seed]
-    lappend lines [dc_circuit]
+    lappend lines [dc_circuit $plan]
     if {$nodeset ne ""} {
         lappend lines $nodeset
     }
-    lappend lines "" ".control" "set num_threads=1"
-
-    set index 0
-    foreach condition $conditions {
-        lassign $condition vdd temp
-        lappend lines "" "* condition $index" {*}[condition_lines $condition]
-        lappend lines [format "dc vvc %g %g %g vsig 0 %g %g" \
-            [lindex $control_points 0] [lindex $control_points end] \
-            [expr {[lindex $control_points 1] - [lindex $control_points 0]}] $gain_input $gain_input]
-        lappend lines "let out = v(vout) - v(vcm)" "wrdata path_c$index.txt out"
-        lappend lines "let value = v(vtgt)\[0\]" "echo \"c${index}_vtgt = \$&value\"" \
-            "let value = v(vcm)\[0\]" "echo \"c${index}_vcm = \$&value\""
-
-        # taps read on the string itself, since a code change costs the tree many newton steps
-        for {set code 0} {$code < 16} {incr code} {
-            lappend lines "let value = v(xdivider.s[expr {$first_tap + $code}])\[0\]" \
-                "echo \"c${index}_tap$code = \$&value\""
-        }
-        lappend lines "alter vvc dc=[lindex $control_points end]" \
-            [format "dc vsig %g %g %g" -$swing_input $swing_input [expr {2*$swing_input}]] \
-            "let out = v(vout) - v(vcm)" "wrdata swing_c$index.txt out" "alter vvc dc=0.9"
-        lappend lines [format "dc vhold %g %g %g" $hold_low $hold_high $hold_step]
-        lappend lines "let control = v(vcd)" "wrdata diff_c$index.txt control"
-
-        incr index
+    lappend lines "" ".option klu" ".control" "set num_threads=1"
+    foreach sweep [dict get $plan sweeps] {
+        lassign $sweep temp first last
+        lappend lines "" "option temp=$temp" "dc vstep $first $last 1" "let out = v(vout) - v(vcm)" \
+            "wrdata dc_t$temp.txt [join [dc_vectors]]"
     }
     lappend lines ".endc" ".end" ""
     return [join $lines \n]
+}
+
+# one sweep's wrdata: a row of the dc vectors for each point from first to last, in order
+proc model::read_sweep {path first last} {
+    set count [llength [dc_vectors]]
+    set columns [measure::read_wrdata $path $count]
+    set steps [lindex $columns 0]
+    if {[llength $steps] != $last - $first + 1} {
+        return -code error "model: $path holds [llength $steps] points, expected [expr {$last - $first + 1}]"
+    }
+    set rows {}
+    set index $first
+    foreach step $steps {
+        if {abs($step - $index) > 1e-6} {
+            return -code error "model: $path has point $step where $index belongs"
+        }
+        lappend rows [lmap column [lrange $columns 1 end] {lindex $column [expr {$index - $first}]}]
+        incr index
+    }
+    foreach row $rows {
+        foreach value $row {
+            if {![tester::finite $value]} {
+                return -code error "model: $path holds '$value'"
+            }
+        }
+    }
+    return $rows
+}
+
+# the rows of every point of the plan, from the deck's files in folder
+proc model::read_plan {folder plan} {
+    set rows {}
+    foreach sweep [dict get $plan sweeps] {
+        lassign $sweep temp first last
+        lappend rows {*}[read_sweep [file join $folder dc_t$temp.txt] $first $last]
+    }
+    if {[llength $rows] != [llength [dict get $plan points]]} {
+        return -code error "model: the sweeps hold [llength $rows] points, the plan [llength [dict get $plan points]]"
+    }
+    return $rows
+}
+
+# one condition's curves from its chain: {vc vin out} of the path, {hold vcd} of the difference
+# amplifier, and the divider and vcm at rest
+proc model::chain_values {plan rows index} {
+    lassign [lindex [dict get $plan blocks] $index] first count
+    if {$first eq ""} {
+        return -code error "model: condition $index has no chain"
+    }
+    set path {}
+    set diff {}
+    for {set point $first} {$point < $first + $count} {incr point} {
+        lassign [lindex [dict get $plan points] $point] vdd control input hold
+        set row [lindex $rows $point]
+        lappend path [list $control $input [lindex $row 0]]
+        lappend diff [list $hold [lindex $row 1]]
+    }
+    set rest [lindex $rows $first]
+    return [dict create path $path diff $diff vtgt [lindex $rest 2] vcm [lindex $rest 3] taps [lrange $rest 4 end]]
+}
+
+# output at the first point of a chain with this control and input
+proc model::path_output {path control input} {
+    foreach point $path {
+        lassign $point point_control point_input output
+        if {abs($point_control - $control) < 1e-6 && abs($point_input - $input) < 1e-6} {
+            return $output
+        }
+    }
+    return -code error "model: the chain has no point at vc $control and vin $input"
 }
 
 # piecewise-linear amplitude for the detector: each segment starts at a trough
@@ -186,6 +339,7 @@ proc model::detector_deck {conditions mode corner seed} {
     variable hold_level
     variable output_centre
     variable frequency
+    variable detector_step
 
     set lines [deck_head "nosval model: detector with its hold node held" $mode $corner $seed]
     set segments [detector_segments]
@@ -244,7 +398,7 @@ set num_threads=1}]
             "let value = v(xdet.d) - v(h)" "echo \"c${index}_att_v = \$&value\"" \
             "let value = -i(vh)" "echo \"c${index}_att_i = \$&value\"" \
             "alter vh dc=$hold_level" "alter vshift dc=0"
-        lappend lines [format "tran 5u %.9g 0 2u" $stop]
+        lappend lines [format "tran 5u %.9g 0 %g" $stop $detector_step]
         set segment_index 0
         foreach segment $segments {
             lassign $segment start stop
@@ -292,39 +446,6 @@ proc model::value {values name} {
         return -code error "model: no value for $name"
     }
     return [dict get $values $name]
-}
-
-# wrdata of one vector: scale and value on every line
-proc model::read_column {path expected} {
-    if {![file isfile $path]} {
-        return -code error "model: $path is missing"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set scale {}
-    set column {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {[string trim $line] eq ""} continue
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] != 2} {
-            return -code error "model: $path line $number has [llength $fields] fields, expected 2"
-        }
-        foreach field $fields {
-            if {![string is double -strict $field] || [string match -nocase *nan* $field]
-                    || [string match -nocase *inf* $field]} {
-                return -code error "model: $path line $number has a non-numeric field '$field'"
-            }
-        }
-        lappend scale [lindex $fields 0]
-        lappend column [lindex $fields 1]
-    }
-    if {[llength $column] != $expected} {
-        return -code error "model: $path holds [llength $column] points, expected $expected"
-    }
-    return [list $scale $column]
 }
 
 # least-squares polynomial, coefficients from the constant term up
@@ -411,50 +532,58 @@ proc model::crossing {xs ys level} {
     return ""
 }
 
-# gain over the first 100 mV of input and offset at each control voltage, from the path's dc sweep
+# gain over the first 100 mV of input and offset at each control voltage, from a chain's
+# {vc vin out} points
 proc model::path_curves {path} {
     variable control_points
     variable gain_input
-    set controls [llength $control_points]
-    lassign [read_column $path [expr {2*$controls}]] scale outputs
-
-    # control is the inner sweep, the input 0 then gain_input
     set gains {}
     set offsets {}
-    set index 0
     foreach control $control_points {
-        foreach point [list $index [expr {$index + $controls}]] {
-            if {abs([lindex $scale $point] - $control) > 1e-6} {
-                return -code error "model: $path point $point is at vc [lindex $scale $point], expected $control"
-            }
-        }
-        set offset [lindex $outputs $index]
-        lappend gains [expr {([lindex $outputs [expr {$index + $controls}]] - $offset)/$gain_input}]
+        set offset [path_output $path $control 0]
+        lappend gains [expr {([path_output $path $control $gain_input] - $offset)/$gain_input}]
         lappend offsets $offset
-        incr index
     }
     return [dict create gains $gains offsets $offsets]
 }
 
-# output swing from the path driven hard both ways
+# output swing from the path driven hard both ways at the top control voltage
 proc model::swing {path} {
-    lassign [read_column $path 2] inputs outputs
-    set sorted [lsort -real $outputs]
-    if {[lindex $sorted 0] >= 0 || [lindex $sorted end] <= 0} {
-        return -code error "model: $path does not swing both ways about vcm"
+    variable control_points
+    variable swing_input
+    set top [lindex $control_points end]
+    set lowest [path_output $path $top -$swing_input]
+    set highest [path_output $path $top $swing_input]
+    if {$lowest >= 0 || $highest <= 0} {
+        return -code error "model: the path does not swing both ways about vcm ($lowest, $highest V)"
     }
-    return [list [lindex $sorted 0] [lindex $sorted end]]
+    return [list $lowest $highest]
 }
 
-# slope and offset of the difference amplifier around a target
-proc model::diff_line {path target} {
+# slope and offset of the difference amplifier around a target, from a chain's {hold vcd} points:
+# the first visit of each hold level of the sweep
+proc model::diff_line {diff target} {
     variable fit_controls
     variable hold_low
     variable hold_high
     variable hold_step
     variable fit_window
-    set count [expr {int(round(($hold_high - $hold_low)/$hold_step)) + 1}]
-    lassign [read_column $path $count] holds controls
+    set holds {}
+    set controls {}
+    foreach level [grid $hold_low $hold_high $hold_step] {
+        set found ""
+        foreach point $diff {
+            if {abs([lindex $point 0] - $level) < 1e-6} {
+                set found [lindex $point 1]
+                break
+            }
+        }
+        if {$found eq ""} {
+            return -code error "model: the chain has no point at hold $level"
+        }
+        lappend holds $level
+        lappend controls $found
+    }
     set xs {}
     set ys {}
     foreach hold $holds control $controls {
@@ -505,8 +634,8 @@ proc model::ideal_crest {sink resistance amplitude frequency} {
     return [expr {pow(3.0*$sink*$resistance*$omega*sqrt($amplitude)/(4.0*$frequency*sqrt(2.0)), 2.0/3.0)}]
 }
 
-# model parameters of one condition
-proc model::parameters {folder index} {
+# model parameters of one condition, from its dc chain and the detector deck's log
+proc model::parameters {folder plan rows index} {
     variable tap_tolerance
     variable control_points
     variable fit_tolerance
@@ -516,21 +645,21 @@ proc model::parameters {folder index} {
     variable hold_level
     variable output_centre
 
-    set values [dict merge [read_values [file_text [file join $folder dc ngspice.log]]] \
-        [read_values [file_text [file join $folder detector ngspice.log]]]]
+    set chain [chain_values $plan $rows $index]
+    set values [read_values [file_text [file join $folder detector ngspice.log]]]
     set parameters [dict create]
 
     for {set code 0} {$code < 16} {incr code} {
-        dict set parameters tap$code [value $values c${index}_tap$code]
+        dict set parameters tap$code [lindex [dict get $chain taps] $code]
     }
-    set selected [value $values c${index}_vtgt]
+    set selected [dict get $chain vtgt]
     if {abs($selected - [dict get $parameters tap8]) > $tap_tolerance} {
         return -code error [format "model: code 1000 selects %.5f V, its tap is at %.5f V" \
             $selected [dict get $parameters tap8]]
     }
-    dict set parameters vcm_dc [value $values c${index}_vcm]
+    dict set parameters vcm_dc [dict get $chain vcm]
 
-    set curves [path_curves [file join $folder dc path_c$index.txt]]
+    set curves [path_curves [dict get $chain path]]
     set middle [expr {([lindex $control_points 0] + [lindex $control_points end])/2.0}]
     set half [expr {([lindex $control_points end] - [lindex $control_points 0])/2.0}]
     set xs {}
@@ -553,7 +682,7 @@ proc model::parameters {folder index} {
     foreach coefficient [polyfit $xs [dict get $curves offsets] $offset_degree] k [lrange {0 1 2 3} 0 $offset_degree] {
         dict set parameters os$k $coefficient
     }
-    lassign [swing [file join $folder dc swing_c$index.txt]] lowest highest
+    lassign [swing [dict get $chain path]] lowest highest
     dict set parameters vout_lo [expr {[dict get $parameters vcm_dc] + $lowest}]
     dict set parameters vout_hi [expr {[dict get $parameters vcm_dc] + $highest}]
 
@@ -575,7 +704,7 @@ proc model::parameters {folder index} {
     dict set parameters e_det [expr {$crest - [ideal_crest $sink $resistance $amplitude $frequency]}]
 
     set target [dict get $parameters tap8]
-    set line [diff_line [file join $folder dc diff_c$index.txt] $target]
+    set line [diff_line [dict get $chain diff] $target]
     dict set parameters a_diff [dict get $line a]
     dict set parameters vc_os [expr {[dict get $line vc_at_target] - $target}]
     dict set parameters vc_lo [dict get $line low]
@@ -594,15 +723,18 @@ proc model::file_text {path} {
     return $text
 }
 
-# both transistor decks for a list of conditions
+# the transistor decks for a list of conditions: the operating point at the first, the dc
+# chains from it, and the detector
 proc model::characterise {folder conditions mode corner seed} {
-    ngspice [file join $folder op] [op_deck [lindex $conditions 0] $mode $corner $seed]
+    set plan [dc_plan $conditions]
+    ngspice [file join $folder op] [op_deck $plan $mode $corner $seed]
     set start [measure::nodeset [file join $folder op op.txt]]
-    ngspice [file join $folder dc] [dc_deck $conditions $mode $corner $seed $start]
+    ngspice [file join $folder dc] [dc_deck $plan $mode $corner $seed $start]
+    set rows [read_plan [file join $folder dc] $plan]
     ngspice [file join $folder detector] [detector_deck $conditions $mode $corner $seed]
     set result {}
     for {set index 0} {$index < [llength $conditions]} {incr index} {
-        lappend result [parameters $folder $index]
+        lappend result [parameters $folder $plan $rows $index]
     }
     return $result
 }

@@ -21,16 +21,16 @@ proc write_file {name text} {
     return $path
 }
 
-# dc sweep of the path as ngspice writes it: vc inner, input 0 then 100 mV outer
-proc path_file {name gain_of offset_of {limit 10.0}} {
-    set lines {}
+# a chain's path points {vc vin out}: every control point at no input and at 100 mV, in either order
+proc path_points {gain_of offset_of {limit 10.0} {reverse 0}} {
+    set points {}
     foreach vin [list 0 $model::gain_input] {
         foreach control $model::control_points {
             set out [expr {[$offset_of $control] + min([$gain_of $control]*$vin, $limit)}]
-            lappend lines [format " %.8e  %.8e " $control $out]
+            lappend points [list $control $vin $out]
         }
     }
-    return [write_file $name "[join $lines \n]\n"]
+    return [expr {$reverse ? [lreverse $points] : $points}]
 }
 
 proc linear_gain {control} {
@@ -41,17 +41,37 @@ proc offset_slope {control} {
     return [expr {0.002*($control - 1.0)}]
 }
 
-# difference amplifier: vc = target + a (target - h), held between the rails
-proc diff_file {name a target {sign -1}} {
-    set lines {}
-    set count [expr {int(round(($model::hold_high - $model::hold_low)/$model::hold_step)) + 1}]
-    for {set index 0} {$index < $count} {incr index} {
-        set hold [expr {$model::hold_low + $index*$model::hold_step}]
+# difference amplifier: vc = target + a (target - h), held between the rails, at every hold level
+proc diff_points {a target {sign -1}} {
+    set points {}
+    foreach hold [model::grid $model::hold_low $model::hold_high $model::hold_step] {
         set control [expr {$target - $sign*$a*($target - $hold)}]
-        set control [expr {min(max($control, 0.02), 1.78)}]
-        lappend lines [format " %.8e  %.8e " $hold $control]
+        lappend points [list $hold [expr {min(max($control, 0.02), 1.78)}]]
+    }
+    return $points
+}
+
+# a dc deck's wrdata: the scale before each of the 20 vectors, one row a point
+proc sweep_file {name first rows} {
+    set lines {}
+    set step $first
+    foreach row $rows {
+        set fields {}
+        foreach value $row {
+            lappend fields [format %.8e $step] [format %.8e $value]
+        }
+        lappend lines " [join $fields "  "] "
+        incr step
     }
     return [write_file $name "[join $lines \n]\n"]
+}
+
+proc sweep_row {out vcd} {
+    set row [list $out $vcd 1.0857 0.6]
+    for {set code 0} {$code < 16} {incr code} {
+        lappend row [expr {1.038 + 0.006*$code}]
+    }
+    return $row
 }
 
 # parameter extraction
@@ -85,61 +105,153 @@ test crossing-none {a level never reached gives nothing} -body {
     model::crossing {0 1 2} {0 1 2} 5
 } -result {}
 
-test path-gain {gain over 100 mV and offset at each vc of a synthetic path} -body {
-    set curves [model::path_curves [path_file path_linear.txt linear_gain offset_slope]]
-    set gains [dict get $curves gains]
-    set offsets [dict get $curves offsets]
-    list [format %.4f [lindex $gains 0]] [format %.4f [lindex $gains end]] \
-        [format %.4f [lindex $offsets 0]] [format %.4f [lindex $offsets end]]
-} -result {1.0000 8.0000 -0.0014 0.0014}
+test path-gain {gain over 100 mV and offset at each vc of a synthetic path, in either order} -body {
+    lmap reverse {0 1} {
+        set curves [model::path_curves [path_points linear_gain offset_slope 10.0 $reverse]]
+        set gains [dict get $curves gains]
+        set offsets [dict get $curves offsets]
+        list [format %.4f [lindex $gains 0]] [format %.4f [lindex $gains end]] \
+            [format %.4f [lindex $offsets 0]] [format %.4f [lindex $offsets end]]
+    }
+} -result {{1.0000 8.0000 -0.0014 0.0014} {1.0000 8.0000 -0.0014 0.0014}}
 
 test path-gain-limited {a path that clips below 100 mV times its gain gives the secant} -body {
-    set curves [model::path_curves [path_file path_limited.txt linear_gain offset_slope 0.45]]
+    set curves [model::path_curves [path_points linear_gain offset_slope 0.45]]
     format %.4f [lindex [dict get $curves gains] end]
 } -result 4.5000
 
-test swing-orders {lowest and highest output whatever their order} -body {
-    list [model::swing [write_file swing_up.txt " -4.0e-01 -5.5e-01\n 4.0e-01 8.5e-01\n"]] \
-        [model::swing [write_file swing_down.txt " 4.0e-01 8.5e-01\n -4.0e-01 -5.5e-01\n"]]
-} -result {{-5.5e-01 8.5e-01} {-5.5e-01 8.5e-01}}
+test path-missing-point {a chain without one of the control points fails} -body {
+    model::path_curves [lrange [path_points linear_gain offset_slope] 1 end]
+} -returnCodes error -match glob -result {*no point at vc 0.3 and vin 0*}
+
+test swing-orders {lowest and highest output whatever their order in the chain} -body {
+    set up {{1.7 -0.4 -0.55} {1.7 0.4 0.85}}
+    list [model::swing $up] [model::swing [lreverse $up]]
+} -result {{-0.55 0.85} {-0.55 0.85}}
 
 test swing-one-sided {an output that never crosses vcm fails} -body {
-    model::swing [write_file swing_stuck.txt " -4.0e-01 1.0e-01\n 4.0e-01 8.5e-01\n"]
+    model::swing {{1.7 -0.4 0.1} {1.7 0.4 0.85}}
 } -returnCodes error -match glob -result {*both ways*}
 
-test path-short {a sweep with a point missing fails} -body {
-    set path [path_file path_short.txt linear_gain offset_slope]
-    set channel [open $path r]
-    set lines [lrange [split [string trim [read $channel]] \n] 0 end-1]
-    close $channel
-    model::path_curves [write_file path_cut.txt "[join $lines \n]\n"]
-} -returnCodes error -match glob -result {*points, expected*}
+test diff-line {gain and offset of an inverting stage of 60, clipped at the rails, in either order} -body {
+    lmap points [list [diff_points 60.0 1.085] [lreverse [diff_points 60.0 1.085]]] {
+        set line [model::diff_line $points 1.085]
+        list [format %.2f [dict get $line a]] [format %.4f [dict get $line vc_at_target]] \
+            [format %.2f [dict get $line low]] [format %.2f [dict get $line high]]
+    }
+} -result {{60.00 1.0850 0.02 1.78} {60.00 1.0850 0.02 1.78}}
 
-test path-garbled {a non-numeric point fails} -body {
-    set path [path_file path_good.txt linear_gain offset_slope]
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    model::path_curves [write_file path_garbled.txt [string map {"e-01" "e-0x"} $text]]
-} -returnCodes error -match glob -result {*non-numeric*}
-
-test path-missing {a missing sweep fails} -body {
-    model::path_curves [file join [temporaryDirectory] no_such_path.txt]
-} -returnCodes error -match glob -result {*missing*}
-
-test diff-line {gain and offset of an inverting stage of 60, clipped at the rails} -body {
-    set line [model::diff_line [diff_file diff_60.txt 60.0 1.085] 1.085]
-    list [format %.2f [dict get $line a]] [format %.4f [dict get $line vc_at_target]] \
-        [format %.2f [dict get $line low]] [format %.2f [dict get $line high]]
-} -result {60.00 1.0850 0.02 1.78}
+test diff-first-visit {a hold level visited twice counts at its first visit} -body {
+    set points [concat [diff_points 60.0 1.085] {{1.084 1.5}}]
+    format %.2f [dict get [model::diff_line $points 1.085] a]
+} -result 60.00
 
 test diff-not-inverting {a stage that does not invert fails} -body {
-    model::diff_line [diff_file diff_wrong.txt 60.0 1.085 1] 1.085
+    model::diff_line [diff_points 60.0 1.085 1] 1.085
 } -returnCodes error -match glob -result {*does not invert*}
 
 test diff-target-outside {a target outside the sweep fails} -body {
-    model::diff_line [diff_file diff_far.txt 60.0 1.085] 1.5
+    model::diff_line [diff_points 60.0 1.085] 1.5
 } -returnCodes error -match glob -result {*outside*}
+
+test diff-missing-level {a sweep without one of its hold levels fails} -body {
+    model::diff_line [lrange [diff_points 60.0 1.085] 1 end] 1.085
+} -returnCodes error -match glob -result {*no point at hold 1.0600*}
+
+# the dc chain and its plan
+test grid-both-ways {a grid up and down} -body {
+    list [model::grid 0.9 1.2 0.1] [model::grid 0.4 -0.4 0.2]
+} -result {{0.9000 1.0000 1.1000 1.2000} {0.4000 0.2000 0.0000 -0.2000 -0.4000}}
+
+test chain-covers {the chain starts and ends at rest and visits every point that the fits read} -body {
+    set chain [model::dc_chain]
+    set path [lmap point $chain {lrange $point 0 1}]
+    set missing 0
+    foreach vin [list 0 $model::gain_input] {
+        foreach control $model::control_points {
+            if {[lsearch -exact -real -index 0 [lsearch -all -inline -exact -real -index 1 $path $vin] $control] < 0} {
+                incr missing
+            }
+        }
+    }
+    foreach vin [list $model::swing_input -$model::swing_input] {
+        if {[lsearch -exact [lmap point $path {expr {[lindex $point 0] == 1.7 && [lindex $point 1] == $vin}}] 1] < 0} {
+            incr missing
+        }
+    }
+    foreach hold [model::grid $model::hold_low $model::hold_high $model::hold_step] {
+        if {[lsearch -exact -real -index 2 $chain $hold] < 0} {
+            incr missing
+        }
+    }
+    list [lindex $chain 0] [lindex $chain end] $missing
+} -result {{0.9000 0.0000 1.0860} {0.9000 0.0000 1.0860} 0}
+
+test chain-steps {no point moves the control or input by more than 0.1 V or the hold by more than 2 mV} -body {
+    set largest {0.0 0.0 0.0}
+    set chain [model::dc_chain]
+    foreach previous [lrange $chain 0 end-1] next [lrange $chain 1 end] {
+        foreach column {0 1 2} {
+            lset largest $column [expr {max([lindex $largest $column], abs([lindex $next $column] - [lindex $previous $column]))}]
+        }
+    }
+    lmap value $largest {format %.3f $value}
+} -result {0.100 0.100 0.002}
+
+test plan-groups {one sweep a temperature, the coldest first, with each condition's chain} -body {
+    set plan [model::dc_plan {{1.8 27} {1.71 0} {1.71 70} {1.89 0} {1.89 70}}]
+    set length [llength [model::dc_chain]]
+    set sweeps [lmap sweep [dict get $plan sweeps] {
+        lassign $sweep temp first last
+        list $temp [expr {$first/$length}] [expr {($last + 1)/$length}]
+    }]
+    set blocks [lmap block [dict get $plan blocks] {expr {[lindex $block 0]/$length}}]
+    set supplies [lmap block [dict get $plan blocks] {lindex [dict get $plan points] [lindex $block 0] 0}]
+    list $sweeps $blocks $supplies
+} -result {{{0 0 2} {27 2 3} {70 3 5}} {2 0 3 1 4} {1.8 1.71 1.71 1.89 1.89}}
+
+proc three_rows {} {
+    return [list [sweep_row 0.5 1.2] [sweep_row 0.6 1.1] [sweep_row 0.7 1.0]]
+}
+
+test sweep-read {rows of a sweep, in order, from the scale-before-each-vector wrdata} -body {
+    set rows [model::read_sweep [sweep_file sweep_good.txt 4 [three_rows]] 4 6]
+    list [llength $rows] [format %.2f [lindex $rows 1 0]] [format %.2f [lindex $rows 0 1]] \
+        [format %.3f [lindex $rows 0 12]]
+} -result {3 0.60 1.20 1.086}
+
+test sweep-out-of-order {a sweep whose points are not the plan's fails} -body {
+    model::read_sweep [sweep_file sweep_order.txt 5 [three_rows]] 4 6
+} -returnCodes error -match glob -result {*point 5.0* where 4 belongs*}
+
+test sweep-short {a sweep with a point missing fails} -body {
+    model::read_sweep [sweep_file sweep_short.txt 4 [three_rows]] 4 7
+} -returnCodes error -match glob -result {*holds 3 points, expected 4*}
+
+test sweep-garbled {a non-numeric field fails} -body {
+    set path [sweep_file sweep_garbled_source.txt 4 [three_rows]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    model::read_sweep [write_file sweep_garbled.txt [string map {"e-01" "e-0x"} $text]] 4 6
+} -returnCodes error -match glob -result {*not a number*}
+
+test sweep-missing {a missing sweep fails} -body {
+    model::read_sweep [file join [temporaryDirectory] no_such_sweep.txt] 0 1
+} -returnCodes error -match glob -result {*no capture file*}
+
+test chain-values {a condition's path, difference amplifier and divider from its rows} -body {
+    set plan [model::dc_plan {{1.8 27} {1.71 0}}]
+    set rows {}
+    foreach point [dict get $plan points] {
+        lassign $point vdd control input hold
+        lappend rows [sweep_row [expr {$vdd + $control + $input}] [expr {$hold*10.0}]]
+    }
+    set values [model::chain_values $plan $rows 1]
+    set first [lindex [dict get $values path] 0]
+    list [format %.2f [lindex $first 2]] [format %.3f [lindex [dict get $values diff] 0 1]] \
+        [dict get $values vtgt] [format %.3f [lindex [dict get $values taps] 15]]
+} -result {2.61 10.860 1.0857 1.128}
 
 test ideal-crest {crest error of an ideal rectifier, 200 pA through 3 Mohm at 1 kHz} -body {
     format %.2f [expr {1000.0*[model::ideal_crest 200e-12 3e6 0.5 1000.0]}]
