@@ -6,6 +6,9 @@ namespace eval bench {
     variable input 0.25
     variable untrimmed 8
     variable sweep {{1.71 0} {1.71 70} {1.89 0} {1.89 70}}
+
+    # model_agreement's bound, % of the transistors' peak
+    variable agreement_bound 2.0
 }
 
 proc bench::environment {name} {
@@ -37,16 +40,21 @@ proc bench::model {folder} {
     model::print crest_error_mv [dict get $parameters crest_error]
 }
 
-# settled peak at 250 mV and code 1000, model against transistors
+# settled peak at 250 mV and code 1000, model against transistors; the transistors' capture
+# must agree within a tenth of the row's margin
 proc bench::agree {folder} {
     variable input
     variable untrimmed
+    variable agreement_bound
     lassign [corner_model $folder] parameters osdi
     set modelled [model::peak [file join $folder settle] $osdi $parameters $untrimmed $input]
     set simulated [trim::measure_code [file join $folder transistors] {-signoff 1} $untrimmed]
+    set difference [expr {100.0*abs($modelled - $simulated)/$simulated}]
+    set tolerance [expr {[trim::tenth_margin $difference $agreement_bound max]*$simulated/100.0}]
+    trim::settle_check $trim::captures $tolerance "a tenth of model_agreement's margin"
     model::print model_peak_mv $modelled
     model::print transistor_peak_mv $simulated
-    model::print amp_diff_pct [expr {100.0*abs($modelled - $simulated)/$simulated}]
+    model::print amp_diff_pct $difference
 }
 
 proc bench::trim_peak {folder osdi parameters code} {
