@@ -13,7 +13,8 @@ namespace eval model {
     variable offset_degree 3
     variable hold_low 1.06
     variable hold_high 1.11
-    variable hold_step 0.002
+    # 1 mV a point: at 2 mV the chain's points took about 30 Newton iterations each, at 1 mV 11
+    variable hold_step 0.001
     variable fit_window 0.02
     variable fit_controls {0.3 1.5}
     variable rest {0.9 0 1.086}

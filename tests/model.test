@@ -187,7 +187,7 @@ test chain-covers {the chain starts and ends at rest and visits every point that
     list [lindex $chain 0] [lindex $chain end] $missing
 } -result {{0.9000 0.0000 1.0860} {0.9000 0.0000 1.0860} 0}
 
-test chain-steps {no point moves the control or input by more than 0.1 V or the hold by more than 2 mV} -body {
+test chain-steps {no point moves the control or input by more than 0.1 V or the hold by more than 1 mV} -body {
     set largest {0.0 0.0 0.0}
     set chain [model::dc_chain]
     foreach previous [lrange $chain 0 end-1] next [lrange $chain 1 end] {
@@ -196,7 +196,7 @@ test chain-steps {no point moves the control or input by more than 0.1 V or the 
         }
     }
     lmap value $largest {format %.3f $value}
-} -result {0.100 0.100 0.002}
+} -result {0.100 0.100 0.001}
 
 test plan-groups {one sweep a temperature, the coldest first, with each condition's chain} -body {
     set plan [model::dc_plan {{1.8 27} {1.71 0} {1.71 70} {1.89 0} {1.89 70}}]
