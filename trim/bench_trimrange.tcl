@@ -7,9 +7,14 @@ set untrimmed_bound 5.0
 
 if {[catch {
     set folder [trim::signoff_folder trimrange]
+
+    # holds of each code: the last capture feeds trim_range alone, whose margin allows a shorter one
     set codes {15 8 0}
-    set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]]]
-    lassign [trim::measure_sequence $folder $codes 6e-3 3 $options 7e-3] highest untrimmed lowest
+    set holds {7e-3 6e-3 4e-3}
+    set stop [expr {$trim::first_edge + [tcl::mathop::+ {*}$holds]}]
+    set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]] -stop $stop]
+    lassign [trim::measure_sequence $folder $codes [lindex $holds 1] 3 $options [lindex $holds 0]] \
+        highest untrimmed lowest
     puts stderr [format "peak 1111 %.2f mV, 1000 %.2f mV, 0000 %.2f mV" $highest $untrimmed $lowest]
     set margin [trim::margin_pct $lowest $highest]
     set error [tester::error_pct $untrimmed]
