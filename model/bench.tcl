@@ -51,7 +51,8 @@ proc bench::agree {folder} {
     set simulated [trim::measure_code [file join $folder transistors] {-signoff 1} $untrimmed]
     set difference [expr {100.0*abs($modelled - $simulated)/$simulated}]
     set tolerance [expr {[trim::tenth_margin $difference $agreement_bound max]*$simulated/100.0}]
-    trim::settle_check $trim::captures $tolerance "a tenth of model_agreement's margin"
+    set widest [trim::settle_check $trim::captures $tolerance "a tenth of model_agreement's margin"]
+    puts stderr [format "transistor capture agrees within %.3f mV (%.3f mV allowed)" $widest $tolerance]
     model::print model_peak_mv $modelled
     model::print transistor_peak_mv $simulated
     model::print amp_diff_pct $difference

@@ -19,7 +19,7 @@ if {[catch {
     set margin [trim::margin_pct $lowest $highest]
     set error [tester::error_pct $untrimmed]
 
-    # The end codes feed trim_range and code 1000 the stretch row, which gates nothing: past its
+    # the end codes feed trim_range and code 1000 the stretch row, which gates nothing: past its
     # bound, that capture is held to trim_range's margin instead.
     set range_tolerance [expr {[trim::tenth_margin $margin $range_bound min]*$tester::target_mv/100.0}]
     set untrimmed_tolerance [expr {[trim::tenth_margin $error $untrimmed_bound max]*$tester::target_mv/100.0}]

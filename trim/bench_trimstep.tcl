@@ -11,7 +11,7 @@ if {[catch {
         lappend codes $code
     }
 
-    # A code step leaves up to 0.9 mV to settle (at slow), which halves each cycle, and the
+    # a code step leaves up to 0.9 mV to settle (at slow), which halves each cycle, and the
     # captures must agree within a tenth of a margin near 0.15 % (0.07 mV): 7 cycles a code.
     set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]]]
     set peaks [trim::measure_sequence $folder $codes 7e-3 3 $options 12e-3]

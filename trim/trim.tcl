@@ -33,7 +33,7 @@ namespace eval trim {
     # (code 0101 turned to 1010 two cycles after its load at 5 us)
     variable max_step 2e-6
 
-    # Decks that load a code run at this relative tolerance, under the sign-off's 1e-3. At 1e-3
+    # decks that load a code run at this relative tolerance, under the sign-off's 1e-3. At 1e-3
     # the register's outputs turned to another code with no clock edge, in quiet time steps and
     # at the data edges before a load (design notes).
     variable register_reltol 1e-4
