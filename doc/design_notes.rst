@@ -555,3 +555,63 @@ and took true gmin stepping; the run took 562 s alone on the machine. The bench 
 nominal operating point of each code first and gives the runs its cell nets as a nodeset. On c66a649
 the decks then took true gmin stepping in 15 of 39 and 12 of 21 operating points, and at tt every
 margin read as without the nodeset within 0.01 deg.
+
+Trim register flipping at the sign-off's tolerance
+--------------------------------------------------
+
+With every deck at reltol=1e-3 (8d695a4) and the trim register's outputs saved in the trim decks
+(397e0ed, signoff sim, drawn core extracted), a trimstep staircase at slow read code 0010 as 1010
+from 60.319 ms, 2.26 ms after its load and about 70 us after a crest, with no edge on any input:
+trim3 rose to VDD within one 2 us step. The trimstep bench then read 4.82 % at slow, because the
+capture of code 0010 held a crest of 1010. A trimrange deck at tt (mismatch sample 2) lost trim2
+within a nanosecond of the data edge 20 us before its next load, with the clock low, under either
+start-up file. The register also missed bits of a load edge: in the
+trimrange bench of 397e0ed at fast (samples 1 and 2) code 1111 was held as 1100 and 1110, and at
+slow (sample 1) code 1000 as 1100, so trim_range read 6.71 % in place of 7.80 % and untrimmed
+6.77 % in place of 1.83 % with no error, and trimcheck at fast held 0111 as 0000 at 1.71 V and
+70 C and read 8.07 %. The same decks held every code at reltol=1e-4, and at the data edge the
+outputs did not move by 1 mV. Three other settings were tried on the same decks: a
+charge tolerance of 1e-16 at 1e-3 flipped twice in the staircase; a start-up file without
+ngbehavior=hsa held the staircase but flipped at the data edge; and 1e-4 with the truncation error
+kept at that of 1e-3 (trtol=70, chgtol=1e-15) flipped a single-code deck at 1.89 V and 0 C twice.
+The decks that load a code (trimstep, trimrange, trimcheck, the transistor run of agree, make trim
+and make trim-check) now run at reltol=1e-4 on their own, and each run fails unless the register
+holds its code over its captures. The trimrange deck of 19 ms took 62.7 s at 1e-4 against 45.5 s
+at 1e-3, side by side.
+
+Trim captures against a tenth of the margin
+-------------------------------------------
+
+Each trim bench now fails unless the 3 crests of every capture agree within a tenth of the distance
+of its figure from the row's bound. The trimstep bench of 397e0ed (first code 10 ms, then 4 ms a
+code) read 1.2559 % at tt, which allows 0.072 mV, and its first capture spread over 0.136 mV
+(551.49, 551.40 and 551.36 mV). A code step moves H and VC together through the hold capacitor, so
+the crest lands off its new level by (g VIN - 1) times the tap step: up to 0.37 mV at tt and
+0.93 mV at slow, falling by about half a cycle. Holds of 7 cycles meet the guard at slow (0.041 mV
+against 0.083 mV allowed); 6 would leave 0.089 mV. Trimstep now holds its first code 12 ms and
+each next one 7 ms.
+
+The search's runs of 7 ms from the preset passed trimcheck's guard at tt with 1.600 mV of 1.672 mV
+allowed, and 8 ms runs now leave at most 1.075 mV of 1.723 mV (slow). At tt codes 0110 and 0111 lie
+3.50 and 2.59 mV from 500 mV when settled (12 ms), and 3.02 and 3.06 mV in the 8 ms captures, which
+still read about 0.47 mV high, so the search now keeps 0110 where it kept 0111. The worst trimmed
+error moved from 0.6725 % to 0.7460 %, within a tenth of the row's margin.
+
+Model dc deck as one chain
+--------------------------
+
+A trimmodel run took 63 s at tt on 397e0ed, 37 s of it in the dc deck, whose 15 sweeps (path, swing
+and difference amplifier at five supplies and temperatures) each started cold and fell back to gmin
+stepping at their first point. At 0 C and 1.71 V even a point repeated with the same inputs fell
+back. The deck now sweeps one chain of points per temperature: from rest the control, the input
+and the hold level move in steps of at most 0.1 V, 0.1 V and 1 mV, the output is walked onto each
+rail and back, and every supply at that temperature follows in turn. The coldest temperature goes
+first and the operating point that gives the nodeset is taken there, since from a nodeset at 27 C
+the first points at 0 C still fell back. In 2 mV steps of the hold level the points took about 30
+Newton iterations each, in 1 mV steps 11. The deck of five conditions then took 9.5 s with one
+fallback, and the model's parameters moved by at most 0.05 % in gain, 0.1 mV in offset and 0.3 mV
+in vc_os (tt, mismatch sample 1). The detector deck now runs its segments (6, 12, 20 and 35 mV
+above H, then the saturating one) for one cycle each at 10 us steps in place of two cycles at 2 us,
+which moved the balance by at most 0.03 mV. Side by side at every corner with 2 samples (signoff
+sim), a trimmodel run took 22 s against 72 s for the bench of 397e0ed, and amplitude_trimmed_mismatch
+moved by at most 0.002 %.
