@@ -340,23 +340,32 @@ test deck-first-hold {the first code held 10 ms, the others 6 ms} -body {
     list [lmap edge [dict get $run edges] {format %.5f $edge}] [format %.5f [dict get $run stop]]
 } -result {{0.00006 0.01006 0.01606} 0.02206}
 
-test deck-reltol {a deck's own tolerance follows the models; none by default} -setup {
+test deck-reltol {a deck's own tolerances follow the models; none by default} -setup {
     set header [makeFile "* header" trim_header.spice]
     set netlist [makeFile "* netlist" trim_netlist.spice]
     set saved [array get ::env SIGNOFF_*]
     set ::env(SIGNOFF_HEADER) $header
     set ::env(SIGNOFF_NETLIST) $netlist
 } -body {
-    set lines [split [dict get [trim::deck -codes {5} -signoff 1 -reltol 1e-4] text] \n]
+    set lines [split [dict get [trim::deck -codes {5} -signoff 1 -reltol 1e-3 -trtol 2] text] \n]
     set plain [split [dict get [trim::deck -codes {5} -signoff 1] text] \n]
-    list [expr {[lsearch -exact $lines ".option reltol=1e-4"] > [lsearch -exact $lines ".include $netlist"]}] \
-        [lsearch -glob $plain "*reltol*"] [catch {trim::deck -codes {5} -signoff 1 -reltol tight}]
+    set netlist_line [lsearch -exact $lines ".include $netlist"]
+    list [expr {[lsearch -exact $lines ".option reltol=1e-3"] > $netlist_line}] \
+        [expr {[lsearch -exact $lines ".option trtol=2"] > $netlist_line}] \
+        [lsearch -glob $plain "*reltol*"] [lsearch -glob $plain "*trtol*"] \
+        [catch {trim::deck -codes {5} -signoff 1 -reltol tight}] [catch {trim::deck -codes {5} -signoff 1 -trtol 0}] \
+        [catch {trim::deck -codes {5} -signoff 1 -trtol loose}]
 } -cleanup {
     unset ::env(SIGNOFF_HEADER) ::env(SIGNOFF_NETLIST)
     array set ::env $saved
     removeFile trim_header.spice
     removeFile trim_netlist.spice
-} -result {1 -1 1}
+} -result {1 1 -1 -1 1 1 1}
+
+# the register's decks tighten the truncation tolerance below ngspice's 7 at the sign-off's reltol
+test register-tolerances {decks that load a code run at reltol 1e-3 and trtol 2} -body {
+    list $trim::register_reltol $trim::register_trtol
+} -result {1e-3 2}
 
 test deck-bad-code {a code outside 0 to 15 is an error} -body {
     trim::deck -codes {16}

@@ -33,10 +33,11 @@ namespace eval trim {
     # (code 0101 turned to 1010 two cycles after its load at 5 us)
     variable max_step 2e-6
 
-    # decks that load a code run at this relative tolerance, under the sign-off's 1e-3. At 1e-3
-    # the register's outputs turned to another code with no clock edge, in quiet time steps and
-    # at the data edges before a load (design notes).
-    variable register_reltol 1e-4
+    # decks that load a code keep the sign-off's reltol but a truncation tolerance of 2 in place
+    # of 7. At trtol=7 a step longer than a flop's regeneration time was accepted with its slave
+    # latch on the other root, at a data edge and in quiet stretches (design notes).
+    variable register_reltol 1e-3
+    variable register_trtol 2
 
     # single-code runs of the search and the check, and their captures
     variable code_stop 8e-3
@@ -272,7 +273,7 @@ proc trim::edges {codes hold first_hold} {
 #   -measures: control lines run after the transient
 #   -input_steps: {time change} pairs, each a sine of that peak added from a zero crossing
 #   -reset_end: time at which RST_N rises
-#   -reltol: the deck's own relative tolerance, after the models, none when empty
+#   -reltol, -trtol: the deck's own relative and truncation tolerances, after the models, none when empty
 proc trim::deck {args} {
     variable hold_start
     variable control_start
@@ -290,7 +291,7 @@ proc trim::deck {args} {
     set options [dict create -codes [list $untrimmed] -hold "" -first_hold "" -stop "" -capture_start 0 \
         -corner tt -seed "" -signoff 0 -vdd "" -temp "" -input_peak $input_peak \
         -modes {} -preset [list $hold_start $control_start] -max_step $max_step -measures {} -input_steps {} -reset_end $reset_end \
-        -reltol ""]
+        -reltol "" -trtol ""]
     foreach {name value} $args {
         if {![dict exists $options $name]} {
             return -code error "trim: unknown deck option $name"
@@ -339,11 +340,12 @@ proc trim::deck {args} {
     if {${-vdd} ne ""} {
         lappend lines ".param vdd=${-vdd}"
     }
-    if {${-reltol} ne ""} {
-        if {![string is double -strict ${-reltol}] || ${-reltol} <= 0} {
-            return -code error "trim: reltol '${-reltol}' is not a positive number"
+    foreach {name value} [list reltol ${-reltol} trtol ${-trtol}] {
+        if {$value eq ""} continue
+        if {![string is double -strict $value] || $value <= 0} {
+            return -code error "trim: $name '$value' is not a positive number"
         }
-        lappend lines ".option reltol=${-reltol}"
+        lappend lines ".option $name=$value"
     }
 
     lappend lines "" "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc" ""
@@ -542,10 +544,11 @@ proc trim::measure_code {folder deck_options code} {
     variable code_stop
     variable capture_cycles
     variable register_reltol
+    variable register_trtol
     set period [expr {1.0/$frequency}]
     set capture_start [expr {$code_stop - ($capture_cycles + 1)*$period}]
     set run [deck -codes [list $code] -stop $code_stop -capture_start $capture_start -preset [preset $code] \
-        -reltol $register_reltol {*}$deck_options]
+        -reltol $register_reltol -trtol $register_trtol {*}$deck_options]
     set run_folder [file join $folder code_[bits $code]]
     set samples [simulate $run_folder [dict get $run text]]
     set stop [dict get $run stop]
@@ -573,7 +576,9 @@ proc trim::hold_windows {codes edges ends} {
 # each code from its load pulse to the next load edge
 proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold ""}} {
     variable register_reltol
-    set run [deck -codes $codes -hold $hold -first_hold $first_hold -reltol $register_reltol {*}$deck_options]
+    variable register_trtol
+    set run [deck -codes $codes -hold $hold -first_hold $first_hold -reltol $register_reltol \
+        -trtol $register_trtol {*}$deck_options]
     set samples [simulate $folder [dict get $run text]]
     set edges [dict get $run edges]
     set ends [lrange $edges 1 end]
