@@ -686,3 +686,124 @@ above H, then the saturating one) for one cycle each at 10 us steps in place of 
 which moved the balance by at most 0.03 mV. Side by side at every corner with 2 samples (signoff
 sim), a trimmodel run took 22 s against 72 s for the bench of 397e0ed, and amplitude_trimmed_mismatch
 moved by at most 0.002 %.
+
+Trim register held by the truncation tolerance
+----------------------------------------------
+
+Two decks that flip at reltol=1e-3 were kept to find the cause. They were written by trim::deck with
+the sign-off's header and cells (drawn core extracted) and run by hand with `ngspice -b`. The first
+is the trimrange schedule of 397e0ed (codes 1111, 1000 and 0000 held 9, 6 and 6 ms from the default
+preset) at tt with mismatch sample 2 on 0b8285b, stopped at 9.05 ms. It loses trim0 at the data
+edge 20 us before the second load, with the clock low. The second is the trimstep staircase of
+397e0ed (10 ms, then 4 ms a code) at slow with that commit's detector, stopped at 60.5 ms, and it
+reads 0010 as 1010 from 60.3189 ms, as before. With the detector of 0b8285b the same staircase held
+every code, and so did the trimstep bench itself at slow, so a flip depends on the exact sequence
+of time steps.
+
+In the first deck the slave storage node of trim0's flop (a_1108_47# in sky130_fd_sc_hd__dfrtp_1)
+fell from 1.80 to 0.18 V in a single time point 0.86 ns into the 2 ns data edge, while the master
+node a_543_47# had not yet moved, and trim1 dipped by 47 mV in the same point. Run one time point at
+a time (stop and step, with rusage after each), ngspice rejected two tries at that point on their
+truncation error and accepted the third at a step of 0.26 ns, after 31 Newton iterations in all. In the second
+deck the slave node a_1032_413# of trim3's dfstp_1 rose from 0 to 1.70 V within one step of 18 ns,
+following steps of 2 us, while the master and clock nodes stayed put. Over a step that is long
+against the latch's own time constants its capacitors barely tie the new point to the last one, so
+the implicit integration formula has a solution with the latch on either side. Newton settled on
+the flipped one, and the truncation error test, at ngspice's default trtol=7, accepted it. At
+reltol=1e-4 the same test rejected one try at every point across the data edge, the steps fell to
+between 0.03 and 0.22 ns, and the slave held. More Newton iterations a point (itl4=50) left the
+flip of the first deck as it was. The charge tolerance tried before only enters through a term that
+stays far below abstol at these steps, which explains why chgtol=1e-16 did not help.
+
+The truncation error tolerance scales with reltol times trtol, so trtol=0.7 at 1e-3 gives the step
+control of 1e-4 with the looser Newton test. The decks that load a code now run at the sign-off's
+reltol=1e-3 with trtol=2, and both kept decks then held their codes. A stress deck at tt with
+sample 2 repeats 50 cycles of 100 to 149 us, in which the data rise to 1111, the load edge follows
+20 us later and the data fall 60 to 89 us into the cycle with the clock low. At trtol=7 trim0 was
+lost 1.1 ns into the falling data edge in all 50 cycles (32369 Newton iterations), and at trtol=6
+and 2 in none (28487 and 38063). The same deck with equal cycles of 100 us lost trim0 in all 50 at
+trtol=7 and in none at trtol 2, 3, 4 and 6 or at reltol=1e-4 (35368 iterations at trtol=2 against
+51220). The flip at a data edge therefore needs the default tolerance or close to it, and trtol=2
+leaves a factor of three. The quiet flip of the second deck was tried at trtol=2 only. A trtol
+between 2 and 6 would save more CPU time but was not run on the benches.
+
+The table compares the benches of a6b27ab (reltol 1e-3, trtol 2) with those of 0b8285b (reltol
+1e-4), both by `signoff sim signoff/nosval.toml BENCH` with the drawn core extracted. Every run held
+its register over its captures, and every figure moved by less than a tenth of its row's margin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - Corner
+     - reltol 1e-4, %
+     - trtol 2, %
+     - Tenth of margin, %
+   * - trimstep, step_max_pct
+     - slow
+     - 1.2338
+     - 1.2351
+     - 0.017
+   * - trimstep, step_max_pct
+     - tt
+     - 1.2248
+     - 1.2245
+     - 0.018
+   * - trimstep, step_max_pct
+     - fast
+     - 1.2194
+     - 1.2193
+     - 0.018
+   * - trimrange, margin_pct
+     - tt, sample 2
+     - 8.8671
+     - 8.8712
+     - 0.887
+   * - trimrange, margin_pct
+     - slow, sample 1
+     - 8.2390
+     - 8.2375
+     - 0.824
+   * - trimrange, margin_pct
+     - fast, sample 1
+     - 8.1396
+     - 8.1361
+     - 0.814
+   * - trimrange, margin_pct
+     - fast, sample 2
+     - 8.7062
+     - 8.7101
+     - 0.871
+   * - trimrange, untrimmed_err_pct
+     - tt, sample 2
+     - 0.1552
+     - 0.1596
+     - 0.484
+   * - trimrange, untrimmed_err_pct
+     - slow, sample 1
+     - 1.5233
+     - 1.5257
+     - 0.348
+   * - trimrange, untrimmed_err_pct
+     - fast, sample 1
+     - 1.4734
+     - 1.4773
+     - 0.353
+   * - trimrange, untrimmed_err_pct
+     - fast, sample 2
+     - 0.1032
+     - 0.1069
+     - 0.490
+   * - trimcheck, amp_err_pct (code 0111 in both)
+     - fast
+     - 0.5076
+     - 0.5119
+     - 0.349
+
+Trimrange's other two runs (tt sample 1 and slow sample 2) held their codes as well. The saving is
+small, because near the crests and edges trtol=2 keeps most of the step control of 1e-4. In user
+CPU seconds of `time signoff sim` on a machine shared with other runs, trimstep at slow took 506 s
+against 530 s and trimcheck at fast 281 s against 323 s, each pair side by side. Trimstep at tt and
+fast (-j 2) took 796 s against 884 s, and the six trimrange runs (-j 1) 435 s against 492 s, each
+pair one after the other. That is 5 to 13 % less than at 1e-4, where plain 1e-3 saved 27 % on the
+trimrange deck.
