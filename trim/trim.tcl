@@ -201,7 +201,8 @@ proc trim::model_header {corner {seed ""} {kit_name ""}} {
         lappend lines ".option seed=$seed"
     }
 
-    # the sign-off benches' tolerance: at the default the register's flops can miss a load edge
+    # tight by default: at ngspice's own tolerances the register's flops can miss a load edge.
+    # The trim runs set the register's tolerances after this line, so theirs take effect.
     lappend lines ".option reltol=1e-4"
     lappend lines ".temp $temp" ".param vdd=$vdd vref=1.2"
     return [join $lines \n]
