@@ -106,19 +106,51 @@ proc measure::register_check {path windows} {
                 continue
             }
             incr count
-            foreach value [list $v3 $v2 $v1 $v0] bit {3 2 1 0} {
-                set expected [expr {($code >> $bit) & 1}]
-                if {$expected ? $value < 0.9 * $vdd : $value > 0.1 * $vdd} {
-                    error [format "register check: trim%d reads %.3f V of %.3f V at %.6g s, where code %s needs %d" \
-                        $bit $value $vdd $time [format %04b $code] $expected]
-                }
-            }
+            register_levels $vdd [list $v3 $v2 $v1 $v0] $code [format "at %.6g s" $time]
         }
         if {$count == 0} {
             error "register check: no sample from $start to $stop s in $path"
         }
     }
     return [llength $windows]
+}
+
+# trim3 to trim0 against a code at one point, for example an operating point
+proc measure::register_levels {vdd levels code where} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 15} {
+        error "register check: code '$code' is not 0 to 15"
+    }
+    if {[llength $levels] != 4} {
+        error "register check: [llength $levels] trim outputs $where, not 4"
+    }
+    foreach value [concat [list $vdd] $levels] {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "register check: '$value' $where is not a number"
+        }
+    }
+    if {$vdd <= 0} {
+        error "register check: supply $vdd V $where"
+    }
+    foreach value $levels bit {3 2 1 0} {
+        set expected [expr {($code >> $bit) & 1}]
+        if {$expected ? $value < 0.9 * $vdd : $value > 0.1 * $vdd} {
+            error [format "register check: trim%d reads %.3f V of %.3f V %s, where code %s needs %d" \
+                $bit $value $vdd $where [format %04b $code] $expected]
+        }
+    }
+}
+
+# largest less smallest of the crests of one capture
+proc measure::spread {crests} {
+    if {[llength $crests] < 2} {
+        error "spread: [llength $crests] crest, at least two needed"
+    }
+    foreach crest $crests {
+        if {![string is double -strict $crest] || [string match -nocase *nan* $crest] || [string match -nocase *inf* $crest]} {
+            error "spread: crest '$crest' is not a number"
+        }
+    }
+    return [expr {[tcl::mathfunc::max {*}$crests] - [tcl::mathfunc::min {*}$crests]}]
 }
 
 # value at time by linear interpolation
