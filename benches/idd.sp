@@ -20,5 +20,7 @@ tran 10u 10m 0 2u
 meas tran idd_mean avg i(vvdd) from=5m to=10m
 let idd_ua = -1e6 * idd_mean
 echo "idd_ua = $&idd_ua"
+wrdata idd.txt i(vvdd)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc
 .end

@@ -22,5 +22,6 @@ rsource s3 vin 10k
 set num_threads=1
 tran 10u 180m 0 5u uic
 wrdata main.txt v(vout) v(vcm)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc
 .end

@@ -6,6 +6,11 @@ nosval noise: output noise from .noise while regulating a DC input, at an operat
 .include benches/fixture.spice
 .include benches/modes_off.spice
 
+* The hold capacitor starts charged a little above the gain of the DC state (VC 0.88 to 0.92 V at
+* tt, slow and fast), so the transient that gives each analysis its operating point settles by attack.
+.param h0=1.09 vc0=0.96
+.ic v(xagc.h)={h0} v(xagc.vc)={vc0}
+
 vvdd vdd 0 {vdd}
 * a DC input regulates like a peak and gives the loop its operating point
 vsig s1 vcm dc 0.2 ac 1
@@ -15,24 +20,20 @@ rsource s1 vin 10k
 set num_threads=1
 * KLU breaks .noise
 option sparse
-* under the sparse solver the operating point of .noise failed gmin and source stepping at fast,
-* and the default 10 us transient fallback left VOUT near the rail. Every analysis therefore
-* takes its operating point from 5 ms of transient, by which the loop has settled at every corner,
-* and op below reads the same state as each noise run.
-optran 0 0 0 10u 5m 0
 
-* operating point
-op
-let vout_dc = v(vout)
-let vcm_dc = v(vcm)
-let vtgt_dc = v(xagc.vtgt)
-let vc_dc = v(xagc.vc)
-let h_dc = v(xagc.h)
-echo "op_vout_v = $&vout_dc"
-echo "op_vcm_v = $&vcm_dc"
-echo "op_vtgt_v = $&vtgt_dc"
-echo "op_vc_v = $&vc_dc"
-echo "op_h_v = $&h_dc"
+* Under the sparse solver the operating point of .noise failed gmin and source stepping at fast,
+* and the default 10 us transient fallback left VOUT near the rail. Each noise run therefore takes
+* its operating point from 2 ms of transient from the preset, and the same transient, run here
+* and saved, gives the state that the post script checks.
+tran 10u 2m 0 10u uic
+wrdata settle.txt v(vout) v(vcm)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
+meas tran op_vout_v find v(vout) at=2m
+meas tran op_vcm_v find v(vcm) at=2m
+meas tran op_vtgt_v find v(xagc.vtgt) at=2m
+meas tran op_vc_v find v(xagc.vc) at=2m
+meas tran op_h_v find v(xagc.h) at=2m
+optran 0 0 0 10u 2m 0
 
 * 1 Hz to 10 kHz with each device's share; onoise_total is already the rms voltage
 noise v(vout) vsig dec 10 1 10k 1

@@ -18,5 +18,6 @@ rsource s1 vin 10k
 set num_threads=1
 tran 10u 12m 0 5u
 wrdata regulate.txt v(vout) v(vcm)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc
 .end

@@ -12,9 +12,12 @@ rsource s1 vin 10k
 * gear up to 5 us, as in the main bench, and the KLU solver, which is faster here than sparse
 .option method=gear klu
 
+* 22 ms runs past the startup row's 20 ms bound, so a settling that ends late is still seen
+
 .control
 set num_threads=1
-tran 10u 15m 0 5u uic
+tran 10u 22m 0 5u uic
 wrdata startup.txt v(vout) v(vcm)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc
 .end

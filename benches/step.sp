@@ -17,5 +17,6 @@ rsource s2 vin 10k
 set num_threads=1
 tran 10u 32m 0 5u uic
 wrdata step.txt v(vout) v(vcm)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc
 .end

@@ -7,6 +7,9 @@ nosval thd: regulated output at 250 mV peak, 1 kHz
 .include benches/modes_off.spice
 .include benches/preset.spice
 
+* 12 ms, as regulate: the crests agree within 0.01 % at every corner. A loop at the loop-gain limit
+* would need about 22 ms to agree within a tenth of the THD margin, and would fail the bench.
+
 vvdd vdd 0 {vdd}
 vsig vcm s1 sin(0 0.25 1k 0)
 rsource s1 vin 10k
@@ -16,7 +19,8 @@ rsource s1 vin 10k
 
 .control
 set num_threads=1
-tran 2u 16m 0 2u
+tran 2u 12m 0 2u
 wrdata thd.txt v(vout) v(vcm)
+wrdata register.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc
 .end

@@ -7,6 +7,15 @@ source [file join [file dirname [info script]] .. trim tester.tcl]
 namespace eval post {
     variable period 1e-3
 
+    # every settled peak is the mean of the crests of the 3 cycles that end at a stop
+    variable capture 3
+
+    # a settling figure stands only if the last crests of its run agree within 1 %
+    variable settled_fraction 0.01
+
+    # the reset code, held by every deck that loads none
+    variable reset_code 8
+
     # VC at path gains 1.25 and 5, the vga bench's vc_at_g1p25 and vc_at_g5 at each corner
     variable vc_window {tt {0.511 1.334} slow {0.571 1.304} fast {0.498 1.405}}
 
@@ -36,87 +45,195 @@ proc post::run {bench folder} {
     return [join $lines \n]
 }
 
-# settled peak over the three cycles before stop
-proc post::settled {times values stop} {
+# crests of the 3 cycles that end at stop
+proc post::crests {times values stop} {
     variable period
-    return [tester::settled_peak $times $values $period $stop 3]
+    variable capture
+    set start [expr {$stop - $capture * $period}]
+    return [lmap peak [tester::cycle_peaks $times $values $period $start $stop] {lindex $peak 1}]
 }
 
+proc post::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+proc post::settled {times values stop} {
+    return [mean [crests $times $values $stop]]
+}
+
+# the last crests of a settling run must agree within 1 % of their mean, else the output still moves
+proc post::settled_end {label crests} {
+    variable settled_fraction
+    set mean [mean $crests]
+    if {$mean <= 0} {
+        error "$label: the last crests average $mean, not a positive peak"
+    }
+    set spread [expr {[measure::spread $crests] / $mean}]
+    if {$spread > $settled_fraction} {
+        error [format "%s: the last %d crests spread over %.2f %% of their mean, more than %g %%: not settled" \
+            $label [llength $crests] [expr {100.0 * $spread}] [expr {100.0 * $settled_fraction}]]
+    }
+    return $spread
+}
+
+# time from start until every later crest stays within 10 % of the 500 mV target, in ms
 proc post::settling {times values start stop} {
     variable period
+    variable capture
     set peaks [tester::cycle_peaks $times $values $period $start $stop]
-    set final [settled $times $values $stop]
-    return [expr {1e3 * [measure::settle_time $peaks $start $final 0.1]}]
+    settled_end "crests before [format %g [expr {1e3 * $stop}]] ms" [lmap peak [lrange $peaks end-[expr {$capture - 1}] end] {lindex $peak 1}]
+    return [expr {1e3 * [measure::settle_time $peaks $start [expr {$tester::target_mv / 1e3}] 0.1]}]
 }
 
+# time from start until every later crest stays within 10 % of the settled peak at stop, in ms
+proc post::release {times values start stop} {
+    variable period
+    set peaks [tester::cycle_peaks $times $values $period $start $stop]
+    return [expr {1e3 * [measure::settle_time $peaks $start [settled $times $values $stop] 0.1]}]
+}
+
+# A bench that starts from a preset hold state reads settled figures only if the crests of each
+# capture agree within a tenth of the figure's margin, its distance from the limit of the tightest
+# row that it feeds. spreads holds {label spread} pairs in the figure's unit.
+proc post::margin_check {figure margin spreads} {
+    if {![tester::finite $margin]} {
+        error "$figure: margin '$margin' is not a number"
+    }
+    if {$margin <= 0} {
+        error [format "%s: no margin left (%.4g) to judge the settling against" $figure $margin]
+    }
+    foreach {label spread} $spreads {
+        if {![tester::finite $spread] || $spread < 0} {
+            error "$figure: spread '$spread' of $label is not a distance"
+        }
+        if {$spread > $margin / 10.0} {
+            error [format "%s: the crests of %s spread over %.4g, more than a tenth of the margin %.4g: not settled" \
+                $figure $label $spread $margin]
+        }
+    }
+}
+
+proc post::largest {spreads} {
+    return [tcl::mathfunc::max {*}[dict values $spreads]]
+}
+
+# the trim register must hold the reset code from start to stop
+proc post::register {folder start stop} {
+    variable reset_code
+    measure::register_check [file join $folder register.txt] [list [list $start $stop $reset_code]]
+}
+
+# power-up at 180 mV, 300 mV from 40 ms, back to 180 mV at 70 ms. Each plateau ends well after the
+# bound of the row that it shows (startup 20 ms, attack 10 ms, release 100 ms).
 proc post::main {folder} {
     lassign [capture $folder main] times values
-    set low [settled $times $values 40e-3]
-    set high [settled $times $values 70e-3]
-    set back [settled $times $values 180e-3]
-    print peak_180_mv [expr {1e3 * $low}]
-    print peak_300_mv [expr {1e3 * $high}]
-    print peak_180_after_mv [expr {1e3 * $back}]
+    set peaks {}
+    foreach name {180 300 180_after} stop {40e-3 70e-3 180e-3} {
+        set crests [crests $times $values $stop]
+        settled_end "the $name mV plateau" $crests
+        set peak [mean $crests]
+        print peak_${name}_mv [expr {1e3 * $peak}]
+        lappend peaks $peak
+    }
     set worst 0.0
-    foreach peak [list $low $high $back] {
+    foreach peak $peaks {
         set worst [expr {max($worst, [error_pct $peak])}]
     }
     print amp_err_pct $worst
     print attack_ms [settling $times $values 40e-3 70e-3]
-    print release_ms [settling $times $values 70e-3 180e-3]
+    print release_ms [release $times $values 70e-3 180e-3]
+    register $folder 0.2e-3 180e-3
 }
 
+# 250 mV from the preset of benches/preset.spice; see the deck for the lead
 proc post::regulate {folder} {
     lassign [capture $folder regulate] times values
-    set peak [settled $times $values [lindex $times end]]
+    set stop [lindex $times end]
+    set crests [crests $times $values $stop]
+    set peak [mean $crests]
+    set error [error_pct $peak]
     print peak_mv [expr {1e3 * $peak}]
-    print amp_err_pct [error_pct $peak]
+    print amp_err_pct $error
+    set spread [expr {100.0 * [measure::spread $crests] / ($tester::target_mv / 1e3)}]
+    print crest_spread_pct $spread
+    register $folder 0 $stop
+    # regulation, at most 10 %
+    margin_check amp_err_pct [expr {10.0 - $error}] [list "the capture" $spread]
 }
 
+# 100, 250 and 400 mV, each a step up from the last, so every plateau settles by attack
 proc post::comp {folder} {
     lassign [capture $folder comp] times values
     set peaks {}
-    foreach {input stop} {100 14e-3 250 24e-3 400 37e-3} {
-        set peak [settled $times $values $stop]
+    set spreads {}
+    foreach input {100 250 400} stop {10e-3 19e-3 27e-3} {
+        set crests [crests $times $values $stop]
+        set peak [mean $crests]
         print peak_${input}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
+        set sorted [lsort -real $crests]
+        dict set spreads "$input mV" [expr {20.0 * log10([lindex $sorted end] / [lindex $sorted 0])}]
     }
     set sorted [lsort -real $peaks]
-    print spread_db [expr {20.0 * log10([lindex $sorted end] / [lindex $sorted 0])}]
+    set figure [expr {20.0 * log10([lindex $sorted end] / [lindex $sorted 0])}]
+    print spread_db $figure
+    print crest_spread_db [largest $spreads]
+    register $folder 0 27e-3
+    # compression and compression_mismatch, both at most 1 dB
+    margin_check spread_db [expr {1.0 - $figure}] $spreads
 }
 
+# power-up at 180 mV, 300 mV from 20 ms: the attack row's 10 ms bound ends before the capture
 proc post::step {folder} {
     lassign [capture $folder step] times values
     print peak_300_mv [expr {1e3 * [settled $times $values 32e-3]}]
     print attack_ms [settling $times $values 20e-3 32e-3]
+    register $folder 0.2e-3 32e-3
 }
 
+# the run goes on past the startup row's 20 ms bound, so that a late settling still counts
 proc post::startup {folder} {
     lassign [capture $folder startup] times values
-    print peak_mv [expr {1e3 * [settled $times $values 15e-3]}]
-    print settle_ms [settling $times $values 0 15e-3]
+    print peak_mv [expr {1e3 * [settled $times $values 22e-3]}]
+    print settle_ms [settling $times $values 0 22e-3]
+    register $folder 0.2e-3 22e-3
 }
 
+# distortion over the last 4 cycles, after the preset state has settled
 proc post::thd {folder} {
     variable period
     lassign [capture $folder thd] times values
-    print thd_pct [measure::thd $times $values [expr {1.0 / $period}] [lindex $times end] 4 9]
+    set stop [lindex $times end]
+    set figure [measure::thd $times $values [expr {1.0 / $period}] $stop 4 9]
+    print thd_pct $figure
+    set crests [crests $times $values $stop]
+    set spread [expr {100.0 * [measure::spread $crests] / [mean $crests]}]
+    print crest_spread_pct $spread
+    register $folder 0 $stop
+    # thd, at most 1 %
+    margin_check thd_pct [expr {1.0 - $figure}] [list "the capture" $spread]
 }
 
 # settled peak and trough at each input and front-end offset, in plateau order; the
-# amplitude is half the peak-to-peak and its change is taken from the zero offset, in % of 500 mV
+# amplitude is half the peak-to-peak and its change is taken from the zero offset, in % of 500 mV.
+# Its row has no bound, so the largest spread of any capture is a figure of its own.
 proc post::offset {folder} {
     lassign [capture $folder offset] times values
     set inverted [lmap value $values {expr {-$value}}]
     set stop 0.0
     set worst 0.0
+    set spreads {}
     foreach input {100 250} plateau {12e-3 8e-3} {
         set amplitudes {}
         foreach offset {-20 0 20} {
             set stop [expr {$stop + $plateau}]
-            set peak [settled $times $values $stop]
-            set trough [settled $times $inverted $stop]
             set name ${input}_[offset_name $offset]
+            set peaks [crests $times $values $stop]
+            set troughs [crests $times $inverted $stop]
+            set peak [mean $peaks]
+            set trough [mean $troughs]
+            dict set spreads "$name peak" [measure::spread $peaks]
+            dict set spreads "$name trough" [measure::spread $troughs]
             print peak_${name}_mv [expr {1e3 * $peak}]
             print trough_${name}_mv [expr {1e3 * $trough}]
             set amplitude [expr {500.0 * ($peak + $trough)}]
@@ -133,6 +250,8 @@ proc post::offset {folder} {
         }
     }
     print amp_change_worst_pct $worst
+    print crest_spread_pct [expr {100.0 * [largest $spreads] / ($tester::target_mv / 1e3)}]
+    register $folder 0 $stop
 }
 
 proc post::offset_name {offset} {
@@ -177,7 +296,30 @@ proc post::noise {folder} {
     set figures [measure::read_figures [file join $folder run.log]]
     lassign [noise_state $figures $env(SIGNOFF_CORNER)] distance vc
     print op_vout_from_vtgt_mv $distance
+    set settle [file join $folder settle.txt]
+    print op_settle_mv [noise_settling $settle]
+    lassign [measure::read_wrdata $settle 2] times
+    register $folder [expr {[lindex $times end] / 2.0}] [lindex $times end]
     noise_contributions [file join $folder noise_devices.txt]
+}
+
+# The transient that gives .noise its operating point starts from a preset, and the same transient
+# is saved once. Its output must have stopped moving; the row has no bound, so the output's spread
+# over the last half millisecond is printed as a figure of its own.
+proc post::noise_settling {path} {
+    lassign [measure::read_wrdata $path 2] times vout vcm
+    set values [measure::difference $vout $vcm]
+    set start [expr {[lindex $times end] - 0.5e-3}]
+    if {[lindex $times 0] > $start} {
+        error "$path holds less than 0.5 ms"
+    }
+    set window {}
+    foreach time $times value $values {
+        if {$time >= $start} {
+            lappend window $value
+        }
+    }
+    return [expr {1e3 * [measure::spread $window]}]
 }
 
 proc post::noise_contributions {path} {
@@ -226,14 +368,83 @@ proc post::device_label {device} {
 # loop gain from the amplitude's response to a 2 % input step
 proc post::loop {folder} {
     lassign [capture $folder loop] times values
-    set before [settled $times $values 20e-3]
-    set after [settled $times $values 40e-3]
+    set first [crests $times $values 24e-3]
+    set second [crests $times $values 44e-3]
+    set before [mean $first]
+    set after [mean $second]
+    print peak_100_mv [expr {1e3 * $before}]
+    set gain [loop_gain $before $after]
+    print gain_100mv $gain
+
+    # each crest of a capture read against the other capture's mean, in loop gain
+    set spreads {}
+    dict set spreads "the 100 mV capture" [measure::spread [lmap crest $first {crest_gain $crest $after}]]
+    dict set spreads "the 102 mV capture" [measure::spread [lmap crest $second {crest_gain $before $crest}]]
+    print crest_spread [largest $spreads]
+    register $folder 0 44e-3
+    # loop_gain, at least 6
+    margin_check gain_100mv [expr {$gain - 6.0}] $spreads
+}
+
+proc post::loop_gain {before after} {
     set ratio [expr {$after / $before}]
     if {$ratio <= 1.0} {
         error "output fell after the input rose: $before to $after"
     }
-    print peak_100_mv [expr {1e3 * $before}]
-    print gain_100mv [expr {log(1.02) / log($ratio) - 1.0}]
+    return [expr {log(1.02) / log($ratio) - 1.0}]
+}
+
+# one crest against the other capture's mean; crests that overlap the other capture are unsettled
+proc post::crest_gain {before after} {
+    if {$after <= $before} {
+        error [format "a crest of one capture reaches the other (%.6g against %.6g V): not settled" $before $after]
+    }
+    return [loop_gain $before $after]
+}
+
+# the supply current's mean over each cycle of the averaging window must agree, as the crests of a
+# capture do; the current is averaged over 5 to 10 ms by the deck's own measure
+proc post::idd {folder} {
+    variable period
+    set figures [measure::read_figures [file join $folder run.log]]
+    set current [measure::figure $figures idd_ua]
+    lassign [measure::read_wrdata [file join $folder idd.txt] 1] times supply
+    set means [cycle_means $times [lmap value $supply {expr {-1e6 * $value}}] 5e-3 10e-3]
+    set spread [measure::spread $means]
+    print cycle_spread_ua $spread
+    register $folder 0 10e-3
+    # supply_current, at most 150 uA
+    margin_check idd_ua [expr {150.0 - $current}] [list "the averaging window" $spread]
+}
+
+# mean of the values over each whole period from start to stop, by the trapezoidal rule
+proc post::cycle_means {times values start stop} {
+    variable period
+    if {[lindex $times 0] > $start + 1e-9 || [lindex $times end] < $stop - 1e-9} {
+        error "the capture does not span $start to $stop s"
+    }
+    set count [expr {int(floor(($stop - $start) / $period + 1e-9))}]
+    set means {}
+    for {set cycle 0} {$cycle < $count} {incr cycle} {
+        set from [expr {$start + $cycle * $period}]
+        set to [expr {$from + $period}]
+        set area 0.0
+        set previous_time ""
+        foreach time $times value $values {
+            if {$time > $from && $previous_time ne "" && $previous_time < $to} {
+                set left [expr {max($previous_time, $from)}]
+                set right [expr {min($time, $to)}]
+                set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
+                set left_value [expr {$previous_value + $slope * ($left - $previous_time)}]
+                set right_value [expr {$previous_value + $slope * ($right - $previous_time)}]
+                set area [expr {$area + 0.5 * ($left_value + $right_value) * ($right - $left)}]
+            }
+            set previous_time $time
+            set previous_value $value
+        }
+        lappend means [expr {$area / $period}]
+    }
+    return $means
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
@@ -251,6 +462,8 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         exit 2
     }
     if {[catch {post::run post::$bench $folder} message]} {
+        # the figures read before the failure, for the log
+        puts [join $post::lines \n]
         puts stderr "$bench: $message"
         exit 1
     }

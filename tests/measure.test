@@ -37,6 +37,36 @@ proc capture_file {path segments} {
     close $channel
 }
 
+# register capture of code 1000 at 1.8 V, as the decks write it, every 0.1 ms to length
+proc reset_register {folder length} {
+    set channel [open [file join $folder register.txt] w]
+    for {set index 0} {$index * 0.1e-3 <= $length + 1e-12} {incr index} {
+        set t [format %.6g [expr {$index * 0.1e-3}]]
+        puts $channel "$t 1.8 $t 1.8 $t 0 $t 0 $t 0"
+    }
+    close $channel
+}
+
+proc figure_of {text name} {
+    if {![regexp "(?n)^$name = (\\S+)$" $text -> value]} {
+        error "no $name in: $text"
+    }
+    return $value
+}
+
+# a run folder holding a capture case under the bench's name and a register case
+proc case_run {name capture {register ""}} {
+    global cases
+    set folder [makeDirectory $name]
+    file copy -force [file join $cases $capture] [file join $folder [lindex [split $name _] 0].txt]
+    if {$register eq ""} {
+        reset_register $folder 0.2
+    } else {
+        file copy -force [file join $cases $register] [file join $folder register.txt]
+    }
+    return $folder
+}
+
 test peak-known-sine {a 0.5 V sine is found within 0.5 %} -body {
     lassign [sine 0.5 0.0 1 1e3 13e-6 10e-3] times values
     set peak [tester::settled_peak $times $values 1e-3 10e-3 3]
@@ -180,7 +210,8 @@ test noise-total-unit {onoise_total is the rms voltage, as the noise bench reads
 
 test post-loop-gain {a 2 % input step read as 0.2 % output gives a loop gain near 9} -setup {
     set folder [makeDirectory loop_run]
-    capture_file [file join $folder loop.txt] {{0 20e-3 0.5} {20e-3 40e-3 0.501}}
+    capture_file [file join $folder loop.txt] {{0 24e-3 0.5} {24e-3 44e-3 0.501}}
+    reset_register $folder 44e-3
 } -body {
     set text [post::run post::loop $folder]
     regexp {gain_100mv = (\S+)} $text - gain
@@ -192,7 +223,8 @@ test post-loop-gain {a 2 % input step read as 0.2 % output gives a loop gain nea
 
 test post-loop-falls {an output that falls on a rising input fails} -setup {
     set folder [makeDirectory loop_fall]
-    capture_file [file join $folder loop.txt] {{0 20e-3 0.5} {20e-3 40e-3 0.49}}
+    capture_file [file join $folder loop.txt] {{0 24e-3 0.5} {24e-3 44e-3 0.49}}
+    reset_register $folder 44e-3
 } -body {
     post::run post::loop $folder
 } -cleanup {
@@ -202,8 +234,10 @@ test post-loop-falls {an output that falls on a rising input fails} -setup {
 test post-comp-order {the spread takes the largest over the smallest in either order} -setup {
     set up [makeDirectory comp_up]
     set down [makeDirectory comp_down]
-    capture_file [file join $up comp.txt] {{0 14e-3 0.45} {14e-3 24e-3 0.5} {24e-3 37e-3 0.55}}
-    capture_file [file join $down comp.txt] {{0 14e-3 0.55} {14e-3 24e-3 0.5} {24e-3 37e-3 0.45}}
+    capture_file [file join $up comp.txt] {{0 10e-3 0.48} {10e-3 19e-3 0.5} {19e-3 27e-3 0.52}}
+    capture_file [file join $down comp.txt] {{0 10e-3 0.52} {10e-3 19e-3 0.5} {19e-3 27e-3 0.48}}
+    reset_register $up 27e-3
+    reset_register $down 27e-3
 } -body {
     set first [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $up]] 1]
     set second [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $down]] 1]
@@ -211,7 +245,35 @@ test post-comp-order {the spread takes the largest over the smallest in either o
 } -cleanup {
     removeDirectory comp_up
     removeDirectory comp_down
-} -result {1.743 1.743}
+} -result {0.695242 0.695242}
+
+test post-comp-beyond {a spread beyond the 1 dB limit leaves no margin to settle against} -setup {
+    set folder [makeDirectory comp_wide]
+    capture_file [file join $folder comp.txt] {{0 10e-3 0.45} {10e-3 19e-3 0.5} {19e-3 27e-3 0.55}}
+    reset_register $folder 27e-3
+} -body {
+    post::run post::comp $folder
+} -cleanup {
+    removeDirectory comp_wide
+} -returnCodes error -match glob -result {spread_db: no margin left*}
+
+test post-comp-unsettled {a 100 mV plateau still settling at the loop-gain limit reads 0.79 dB, and is refused} -setup {
+    set folder [case_run comp_unsettled settling_comp_unsettled.txt]
+} -body {
+    list [catch {post::run post::comp $folder} message] $message [format %.2f [figure_of [join $post::lines \n] spread_db]]
+} -cleanup {
+    removeDirectory comp_unsettled
+} -match glob -result {1 {spread_db: the crests of 100 mV spread over * more than a tenth of the margin*} 0.79}
+
+test post-comp-register {comp with a register that flips to 0000 is refused} -setup {
+    set folder [makeDirectory comp_flip]
+    capture_file [file join $folder comp.txt] {{0 10e-3 0.49} {10e-3 19e-3 0.5} {19e-3 27e-3 0.51}}
+    file copy [file join $cases register_reset_flip.txt] [file join $folder register.txt]
+} -body {
+    post::run post::comp $folder
+} -cleanup {
+    removeDirectory comp_flip
+} -returnCodes error -match glob -result {register check: trim3 reads 0.000 V*}
 
 # capture of plateaus shifted off VCM: start, stop, amplitude, shift
 proc shifted_capture {path segments} {
@@ -224,13 +286,6 @@ proc shifted_capture {path segments} {
         }
     }
     close $channel
-}
-
-proc figure_of {text name} {
-    if {![regexp "(?n)^$name = (\\S+)$" $text -> value]} {
-        error "no $name in: $text"
-    }
-    return $value
 }
 
 set offset_plateaus {0 12e-3 24e-3 36e-3 44e-3 52e-3 60e-3}
@@ -247,6 +302,7 @@ proc offset_case {path amplitudes shifts} {
 test post-offset-known {peak, trough and amplitude change of each plateau, worst by magnitude} -setup {
     set folder [makeDirectory offset_run]
     offset_case [file join $folder offset.txt] {0.55 0.5 0.42 0.54 0.5 0.47} {-0.05 0 0.08 -0.04 0 0.03}
+    reset_register $folder 60e-3
 } -body {
     set text [post::run post::offset $folder]
     list [format %.1f [figure_of $text peak_100_m20_mv]] [format %.1f [figure_of $text trough_100_m20_mv]] \
@@ -260,6 +316,7 @@ test post-offset-known {peak, trough and amplitude change of each plateau, worst
 test post-offset-order {the worst change is found whichever offset gives it} -setup {
     set folder [makeDirectory offset_order]
     offset_case [file join $folder offset.txt] {0.42 0.5 0.55 0.5 0.5 0.53} {0 0 0 0 0 0}
+    reset_register $folder 60e-3
 } -body {
     set text [post::run post::offset $folder]
     list [format %.2f [figure_of $text amp_change_100_m20_pct]] [format %.2f [figure_of $text amp_change_worst_pct]]
@@ -452,6 +509,256 @@ test register-bad-code {a code outside 0 to 15 fails} -body {
     register_file $path {{0 1.8 1.8 0 0 0}} 2e-3
     catch {measure::register_check $path {{0 2e-3 16}}}
 } -result 1
+
+# capture whose peak follows a lambda of time, every step to length, as wrdata writes it
+proc shaped_capture {path length peak {step 25e-6}} {
+    global pi
+    set channel [open $path w]
+    for {set index 0} {$index * $step <= $length + 1e-12} {incr index} {
+        set t [expr {$index * $step}]
+        puts $channel [format " %.9e %.9e %.9e %.9e" $t [expr {0.6 + [apply $peak $t] * sin(2 * $pi * 1e3 * $t)}] $t 0.6]
+    }
+    close $channel
+}
+
+test spread-known {largest less smallest in any order} -body {
+    list [measure::spread {0.5 0.502 0.499}] [measure::spread {0.499 0.502 0.5}] [measure::spread {-1 2}]
+} -result {0.0030000000000000027 0.0030000000000000027 3}
+
+test spread-bad {one crest, a garbled or a nan crest fail} -body {
+    list [catch {measure::spread {0.5}}] [catch {measure::spread {0.5 abc}}] [catch {measure::spread {0.5 nan}}]
+} -result {1 1 1}
+
+test register-levels {one point: code 1000 passes, 0000 and a garbled level fail} -body {
+    list [catch {measure::register_levels 1.8 {1.79 0 0 0.01} 8 "at the operating point"}] \
+        [catch {measure::register_levels 1.8 {0.02 0 0 0.01} 8 "at the operating point"} message] $message \
+        [catch {measure::register_levels 1.8 {1.8 0 nan 0} 8 "at the operating point"}] \
+        [catch {measure::register_levels 1.8 {1.8 0 0} 8 "at the operating point"}]
+} -result {0 1 {register check: trim3 reads 0.020 V of 1.800 V at the operating point, where code 1000 needs 1} 1 1}
+
+test settled-end-known {crests within 1 % pass with their spread, 2 % fail, rising or falling} -body {
+    list [format %.4f [post::settled_end rising {0.500 0.502 0.5025}]] \
+        [format %.4f [post::settled_end falling {0.5025 0.502 0.500}]] \
+        [catch {post::settled_end rising {0.49 0.495 0.50}} message] $message \
+        [catch {post::settled_end falling {0.50 0.495 0.49}}]
+} -result {0.0050 0.0050 1 {rising: the last 3 crests spread over 2.02 % of their mean, more than 1 %: not settled} 1}
+
+test settled-end-bad {crests that average below zero or are garbled fail} -body {
+    list [catch {post::settled_end low {-0.1 -0.1 -0.1}}] [catch {post::settled_end garbled {0.5 x 0.5}}]
+} -result {1 1}
+
+test settling-target {crests settling from 600 mV are judged against 500 mV, not against their own end} -setup {
+    set path [file join [makeDirectory settling_target] step.txt]
+    # 100 mV above 500 mV, falling by half each millisecond after the step at 20 ms
+    shaped_capture $path 32e-3 {t {expr {$t < 20e-3 ? 0.5 : 0.5 + 0.1 * pow(0.5, ($t - 20e-3) / 1e-3)}}}
+} -body {
+    lassign [measure::read_wrdata $path 2] times vout vcm
+    format %.2f [post::settling $times [measure::difference $vout $vcm] 20e-3 32e-3]
+} -cleanup {
+    removeDirectory settling_target
+} -result 1.25
+
+test settling-high-level {an output that settles flat 12 % above the target never settles} -setup {
+    set path [file join [makeDirectory settling_high] step.txt]
+    shaped_capture $path 32e-3 {t {expr {$t < 20e-3 ? 0.5 : 0.56 + 0.1 * exp(-($t - 20e-3) / 1e-3)}}}
+} -body {
+    lassign [measure::read_wrdata $path 2] times vout vcm
+    post::settling $times [measure::difference $vout $vcm] 20e-3 32e-3
+} -cleanup {
+    removeDirectory settling_high
+} -returnCodes error -match glob -result {*never settle within 10.0 % of 0.5}
+
+test post-startup-rising {a startup still rising at the release rate, 25 % low at 15 ms, is refused} -setup {
+    set folder [case_run startup_rising settling_startup_rising.txt]
+} -body {
+    post::run post::startup $folder
+} -cleanup {
+    removeDirectory startup_rising
+} -returnCodes error -match glob -result {crests before 22 ms: the last 3 crests spread over * more than 1 %: not settled}
+
+test post-step-slow-attack {an attack that decays with a 7.9 ms time constant is refused} -setup {
+    set folder [case_run step_slow settling_attack_slow.txt]
+} -body {
+    post::run post::step $folder
+} -cleanup {
+    removeDirectory step_slow
+} -returnCodes error -match glob -result {crests before 32 ms: the last 3 crests spread over 2.* %*not settled}
+
+test post-step-known {an attack settling from 600 mV reads from the step, with the settled peak} -setup {
+    set folder [makeDirectory step_known]
+    shaped_capture [file join $folder step.txt] 32e-3 {t {expr {$t < 20e-3 ? 0.5 : 0.5 + 0.1 * pow(0.5, ($t - 20e-3) / 1e-3)}}}
+    reset_register $folder 32e-3
+} -body {
+    set text [post::run post::step $folder]
+    list [format %.2f [figure_of $text attack_ms]] [format %.1f [figure_of $text peak_300_mv]]
+} -cleanup {
+    removeDirectory step_known
+} -result {1.25 500.1}
+
+test post-step-register {a step run whose register falls from 1000 to 0000 at 25 ms is refused} -setup {
+    set folder [makeDirectory step_flip]
+    shaped_capture [file join $folder step.txt] 32e-3 {t {expr {0.5}}}
+    file copy [file join $cases register_reset_flip.txt] [file join $folder register.txt]
+} -body {
+    post::run post::step $folder
+} -cleanup {
+    removeDirectory step_flip
+} -returnCodes error -result {register check: trim3 reads 0.000 V of 1.710 V at 0.025 s, where code 1000 needs 1}
+
+test post-main-known {plateaus, attack against 500 mV and release against the settled peak} -setup {
+    set folder [makeDirectory main_known]
+    # 505, then 560 falling to 510 mV with a 1 ms time constant, then 400 mV rising by 2 mV per ms to 505 mV
+    shaped_capture [file join $folder main.txt] 180e-3 {t {
+        expr {$t < 40e-3 ? 0.505 : $t < 70e-3 ? 0.51 + 0.05 * exp(-($t - 40e-3) / 1e-3) : min(0.505, 0.4 + 2.0 * ($t - 70e-3))}
+    }} 50e-6
+    reset_register $folder 180e-3
+} -body {
+    set text [post::run post::main $folder]
+    list [figure_of $text peak_180_mv] [figure_of $text peak_300_mv] [figure_of $text amp_err_pct] \
+        [format %.2f [figure_of $text attack_ms]] [format %.2f [figure_of $text release_ms]]
+} -cleanup {
+    removeDirectory main_known
+} -result {505 510 2 0.25 27.25}
+
+test margin-check-known {spreads within a tenth of the margin pass, a larger one fails in either place} -body {
+    list [catch {post::margin_check figure 0.5 {first 0.04 second 0.05}}] \
+        [catch {post::margin_check figure 0.5 {first 0.051 second 0.01}} first] $first \
+        [catch {post::margin_check figure 0.5 {first 0.01 second 0.051}} second] $second
+} -result {0 1 {figure: the crests of first spread over 0.051, more than a tenth of the margin 0.5: not settled} 1 {figure: the crests of second spread over 0.051, more than a tenth of the margin 0.5: not settled}}
+
+test margin-check-bad {no margin, a garbled margin or a garbled spread fail} -body {
+    list [catch {post::margin_check figure 0 {first 0}}] [catch {post::margin_check figure -0.2 {first 0}}] \
+        [catch {post::margin_check figure abc {first 0}}] [catch {post::margin_check figure 0.5 {first nan}}] \
+        [catch {post::margin_check figure 0.5 {first -0.01}}]
+} -result {1 1 1 1 1}
+
+test post-regulate-known {peak, error and crest spread of a settled capture} -setup {
+    set folder [makeDirectory regulate_known]
+    shaped_capture [file join $folder regulate.txt] 12e-3 {t {expr {0.51}}}
+    reset_register $folder 12e-3
+} -body {
+    set text [post::run post::regulate $folder]
+    list [figure_of $text peak_mv] [figure_of $text amp_err_pct] [expr {[figure_of $text crest_spread_pct] < 1e-3}]
+} -cleanup {
+    removeDirectory regulate_known
+} -result {510 2 1}
+
+test post-regulate-unsettled {crests still falling by 3 mV a cycle at the capture are refused} -setup {
+    set folder [makeDirectory regulate_unsettled]
+    shaped_capture [file join $folder regulate.txt] 12e-3 {t {expr {0.55 - 3.0 * $t}}}
+    reset_register $folder 12e-3
+} -body {
+    post::run post::regulate $folder
+} -cleanup {
+    removeDirectory regulate_unsettled
+} -returnCodes error -match glob -result {amp_err_pct: the crests of the capture spread over 1.2*}
+
+test post-loop-unsettled {a 100 mV capture still falling by 20 uV a cycle is refused} -setup {
+    set folder [makeDirectory loop_unsettled]
+    shaped_capture [file join $folder loop.txt] 44e-3 {t {expr {$t < 24e-3 ? 0.5 - 20e-3 * ($t - 24e-3) : 0.5003}}} 10e-6
+    reset_register $folder 44e-3
+} -body {
+    list [catch {post::run post::loop $folder} message] $message [format %.1f [figure_of [join $post::lines \n] gain_100mv]]
+} -cleanup {
+    removeDirectory loop_unsettled
+} -match glob -result {1 {gain_100mv: the crests of the 100 mV capture spread over 5.6*} 36.4}
+
+test post-loop-crossing {a capture whose crests reach the other capture's mean is refused} -body {
+    list [catch {post::crest_gain 0.5003 0.5003} message] $message [format %.3f [post::crest_gain 0.5 0.501]]
+} -result {1 {a crest of one capture reaches the other (0.5003 against 0.5003 V): not settled} 8.911}
+
+test post-thd-known {distortion and the guard on a settled pure sine} -setup {
+    set folder [makeDirectory thd_known]
+    shaped_capture [file join $folder thd.txt] 12e-3 {t {expr {0.5}}} 2e-6
+    reset_register $folder 12e-3
+} -body {
+    set text [post::run post::thd $folder]
+    list [expr {[figure_of $text thd_pct] < 0.01}] [expr {[figure_of $text crest_spread_pct] < 1e-3}]
+} -cleanup {
+    removeDirectory thd_known
+} -result {1 1}
+
+test cycle-means-known {means of a constant and of a ramp over each millisecond} -body {
+    set times {}
+    set flat {}
+    set ramp {}
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 10e-6}]
+        lappend times $t
+        lappend flat 70.0
+        lappend ramp [expr {1e3 * $t}]
+    }
+    list [lmap mean [post::cycle_means $times $flat 5e-3 10e-3] {format %.3f $mean}] \
+        [lmap mean [post::cycle_means $times $ramp 5e-3 10e-3] {format %.3f $mean}]
+} -result {{70.000 70.000 70.000 70.000 70.000} {5.500 6.500 7.500 8.500 9.500}}
+
+test cycle-means-short {a capture that ends before the window fails} -body {
+    post::cycle_means {0 1e-3 2e-3} {1 1 1} 0 5e-3
+} -returnCodes error -match glob -result {*does not span*}
+
+test post-idd-known {a supply current that differs by 1 uA between cycles stays within a tenth of the margin} -setup {
+    set folder [makeDirectory idd_known]
+    set channel [open [file join $folder idd.txt] w]
+    for {set index 0} {$index <= 1000} {incr index} {
+        set t [expr {$index * 10e-6}]
+        puts $channel [format " %.9e %.9e" $t [expr {-70e-6 - 1e-6 * floor($t / 1e-3) / 9.0}]]
+    }
+    close $channel
+    set channel [open [file join $folder run.log] w]
+    puts $channel "idd_ua = 70.5"
+    close $channel
+    reset_register $folder 10e-3
+} -body {
+    format %.3f [figure_of [post::run post::idd $folder] cycle_spread_ua]
+} -cleanup {
+    removeDirectory idd_known
+} -result 0.444
+
+test post-idd-missing {no supply current capture, or no idd_ua in the log, fails} -setup {
+    set folder [makeDirectory idd_missing]
+    reset_register $folder 10e-3
+    set channel [open [file join $folder run.log] w]
+    puts $channel "idd_ua = 70.5"
+    close $channel
+} -body {
+    set first [catch {post::run post::idd $folder}]
+    file copy -force [file join $cases capture_garbled.txt] [file join $folder idd.txt]
+    set second [catch {post::run post::idd $folder}]
+    set channel [open [file join $folder run.log] w]
+    close $channel
+    list $first $second [catch {post::run post::idd $folder}]
+} -cleanup {
+    removeDirectory idd_missing
+} -result {1 1 1}
+
+test noise-settling-known {the output's spread over the last half millisecond of the saved transient} -setup {
+    set path [file join [makeDirectory noise_settling] settle.txt]
+    set channel [open $path w]
+    for {set index 0} {$index <= 200} {incr index} {
+        set t [expr {$index * 10e-6}]
+        puts $channel [format " %.9e %.9e %.9e %.9e" $t [expr {1.09 + 0.05 * exp(-$t / 0.2e-3)}] $t 0.6]
+    }
+    close $channel
+} -body {
+    set spread [post::noise_settling $path]
+    # 50 mV times (exp(-7.5) - exp(-10))
+    expr {abs($spread - 50.0 * (exp(-7.5) - exp(-10.0))) < 1e-4}
+} -cleanup {
+    removeDirectory noise_settling
+} -result 1
+
+test noise-settling-short {a saved transient shorter than half a millisecond, or none, fails} -setup {
+    set path [file join [makeDirectory noise_short] settle.txt]
+    set channel [open $path w]
+    for {set index 0} {$index <= 20} {incr index} {
+        puts $channel [format " %.9e %.9e %.9e %.9e" [expr {$index * 10e-6}] 1.09 [expr {$index * 10e-6}] 0.6]
+    }
+    close $channel
+} -body {
+    list [catch {post::noise_settling $path}] [catch {post::noise_settling [file join [file dirname $path] none.txt]}]
+} -cleanup {
+    removeDirectory noise_short
+} -result {1 1}
 
 cleanupTests
 file delete -force $scratch
