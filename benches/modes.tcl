@@ -16,12 +16,24 @@ namespace eval modes {
 
     # Gear steps of 5 us, with RST_N held low so that the register keeps 1000: at 5 us its flops
     # flipped without a load edge, to 1111 as the mode block's timer switched and to 0000 in a hold
-    # run at fast. The retention run loads 0011 and takes 2 us.
+    # run at fast. The retention run loads 0011 and takes 2 us. The hold runs take 10 us: with the
+    # detector held they spend most of their steps on the step limit, and every run checks the code.
     variable long_step 5e-6
+    variable hold_step 10e-6
     variable load_step 2e-6
 
     # RST_N low for the whole of a run that keeps the reset code
     variable held_reset 1.0
+    variable reset_code 8
+    variable loaded_code 3
+
+    # 250 mV regulates with CH (VC less H) at -0.26 V at slow to -0.31 V at fast; the preset sits
+    # above that, so the lead settles by attack
+    variable regulating {1.09 0.86}
+
+    # a reference or capture is 3 cycles; a settling figure needs its last 3 crests within 1 %
+    variable capture 3
+    variable settled_fraction 0.01
 }
 
 # troughs between the crests, at or before and at or after a time
@@ -39,10 +51,54 @@ proc modes::trough_after {time} {
     return [expr {$offset + ceil(($time - $offset)/$period - 1e-6)*$period}]
 }
 
-# settled peak over the two whole cycles before time
-proc modes::peak_before {times values time} {
+# crests of the 3 whole cycles before time, and their mean
+proc modes::reference_crests {times values time} {
     variable period
-    return [tester::settled_peak $times $values $period [trough_before $time] 2]
+    variable capture
+    set stop [trough_before $time]
+    return [lmap peak [tester::cycle_peaks $times $values $period [expr {$stop - $capture*$period}] $stop] {lindex $peak 1}]
+}
+
+proc modes::peak_before {times values time} {
+    set crests [reference_crests $times $values $time]
+    return [expr {[tcl::mathop::+ {*}$crests]/double([llength $crests])}]
+}
+
+# spread of a reference's crests in % of their mean
+proc modes::spread_pct {crests} {
+    set mean [expr {[tcl::mathop::+ {*}$crests]/double([llength $crests])}]
+    if {$mean <= 0} {
+        error "crests average $mean mV, not a positive peak"
+    }
+    return [expr {100.0*[measure::spread $crests]/$mean}]
+}
+
+# A run from a preset reads a settled reference only if the crests of each reference agree within a
+# tenth of the margin, the distance of the figure from the limit of the tightest row that it feeds.
+# references holds {label crests} pairs; the margin is in % of the peak, as the spreads are.
+proc modes::margin_check {figure margin references} {
+    if {![tester::finite $margin]} {
+        error "$figure: margin '$margin' is not a number"
+    }
+    if {$margin <= 0} {
+        error [format "%s: no margin left (%.4g %%) to judge the settling against" $figure $margin]
+    }
+    set largest 0.0
+    foreach {label crests} $references {
+        set spread [spread_pct $crests]
+        if {$spread > $margin/10.0} {
+            error [format "%s: the crests of %s spread over %.4g %%, more than a tenth of the margin %.4g %%: not settled" \
+                $figure $label $spread $margin]
+        }
+        set largest [expr {max($largest, $spread)}]
+    }
+    return $largest
+}
+
+# the trim register's outputs must hold the code over the whole capture
+proc modes::register {folder code} {
+    lassign [measure::read_wrdata [file join $folder register.txt] 5] times
+    measure::register_check [file join $folder register.txt] [list [list [lindex $times 0] [lindex $times end] $code]]
 }
 
 # crests of the whole cycles between the troughs around start and stop
@@ -120,10 +176,22 @@ proc modes::time_above {times values start stop level} {
     return $total
 }
 
-# time from start until every later crest stays within 10 % of the 500 mV target, in ms
+# time from start until every later crest stays within 10 % of the 500 mV target, in ms; the run
+# must end with its last 3 crests within 1 % of each other
 proc modes::wake_ms {times values start} {
     variable period
+    variable capture
+    variable settled_fraction
     set peaks [tester::cycle_peaks $times $values $period [trough_after $start] [trough_before [lindex $times end]]]
+    set last [lmap peak [lrange $peaks end-[expr {$capture - 1}] end] {lindex $peak 1}]
+    if {[llength $last] < $capture} {
+        error "fewer than $capture crests after the wake"
+    }
+    set spread [spread_pct $last]
+    if {$spread > 100.0*$settled_fraction} {
+        error [format "the last %d crests spread over %.2f %%, more than %g %%: not settled" \
+            $capture $spread [expr {100.0*$settled_fraction}]]
+    }
     return [expr {1e3*[measure::settle_time $peaks $start $tester::target_mv 0.1]}]
 }
 
@@ -133,6 +201,15 @@ proc modes::figures {lines} {
 
 proc modes::output {samples} {
     return [trim::output_mv $samples]
+}
+
+# the figures, then the checks that they stand on; a failed check leaves the figures in the log
+proc modes::report {lines checks} {
+    if {[catch {uplevel 1 $checks} message]} {
+        puts [figures $lines]
+        error $message
+    }
+    return [figures $lines]
 }
 
 proc modes::pdcurrent {folder} {
@@ -148,8 +225,10 @@ proc modes::pdcurrent {folder} {
     }
     variable long_step
     variable held_reset
+    variable reset_code
     set run [trim::deck -signoff 1 -stop 7e-3 -capture_start 6e-3 -max_step $long_step -reset_end $held_reset \
         -modes {pwrdn {{0 0} {1e-3 {vdd}}}} -measures $measures]
+    file delete -force [file join $folder register.txt]
     set log [trim::run_ngspice $folder [dict get $run text]]
     set lines {}
     foreach name {pd_idd_na pd_iref_na pd_current_na} {
@@ -168,30 +247,46 @@ proc modes::pdcurrent {folder} {
         }
         lappend lines $name [expr {1e3*$total/[llength $samples]}]
     }
-    return [figures $lines]
+    return [report $lines {register $folder $reset_code}]
 }
 
-# code 0011 at 250 mV; edges of the first cycle at crests, of the second between them
+# Code 0011 at 250 mV; edges of the first cycle at crests, of the second between them. A loop at the
+# loop-gain limit would pass the reference guard (a tenth of the 2.4 % margin at fast) 2 ms after
+# the preset; the first edge at 8.25 ms is what today's loop needs. After the first cycle the output
+# comes back 2.6 % high as the detector restarts and needs about 6 ms, so the second cycle's
+# reference, the 3 cycles before it, starts 4 ms after the first cycle ends.
 proc modes::pdretention {folder} {
     variable load_step
-    set cycles {{8.25e-3 28.25e-3} {33e-3 53e-3}}
+    variable loaded_code
+    variable regulating
+    set cycles {{8.25e-3 28.25e-3} {36e-3 56e-3}}
     set levels {{0 0}}
     foreach cycle $cycles {
         lassign $cycle rise fall
         lappend levels [list $rise {{vdd}}] [list $fall 0]
     }
-    set run [trim::deck -signoff 1 -codes {3} -stop 57e-3 -capture_start 5e-3 -max_step $load_step \
-        -modes [list pwrdn $levels]]
+    set run [trim::deck -signoff 1 -codes [list $loaded_code] -stop 60e-3 -capture_start 4e-3 -max_step $load_step \
+        -preset $regulating -modes [list pwrdn $levels]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
     lassign [retention $times $values $cycles] error excess restart
-    return [figures [list pd_peak_before_mv [peak_before $times $values 8.25e-3] \
-        retention_pct $error crest_excess_pct $excess restart_us [expr {1e6*$restart}]]]
+    set references {}
+    foreach cycle $cycles label {"the first cycle" "the second cycle"} {
+        lappend references "the reference of $label" [reference_crests $times $values [lindex $cycle 0]]
+    }
+    set lines [list pd_peak_before_mv [peak_before $times $values [lindex $cycles 0 0]] \
+        retention_pct $error crest_excess_pct $excess restart_us [expr {1e6*$restart}]]
+    # pd_retention (at most 4 %) and pd_retention_crest (at most 10 %)
+    return [report $lines {
+        margin_check retention_pct [expr {min(4.0 - $error, 10.0 - $excess)}] $references
+        register $folder $loaded_code
+    }]
 }
 
 # power-down from the start with the gain held at either end of its range, then wake at 1 ms
 proc modes::wake {folder} {
     variable long_step
     variable held_reset
+    variable reset_code
     variable low_gain
     variable high_gain
     set lines {}
@@ -200,6 +295,7 @@ proc modes::wake {folder} {
         set run [trim::deck -signoff 1 -stop $stop -max_step $long_step -preset $preset -reset_end $held_reset \
             -modes {pwrdn {{0 {vdd}} {1e-3 0}}}]
         lassign [output [trim::simulate [file join $folder $name] [dict get $run text]]] times values
+        register [file join $folder $name] $reset_code
         set time [wake_ms $times $values 1e-3]
         lappend lines wake_${name}_gain_ms $time
         set worst [expr {max($worst, $time)}]
@@ -208,25 +304,41 @@ proc modes::wake {folder} {
     return [figures $lines]
 }
 
-# hold for 100 ms at 250 mV
+# Hold for 100 ms at 250 mV. hold_drift has the smallest margin of the mode rows (0.84 % at fast).
+# A loop at the loop-gain limit starts 2.5 % high from the preset and settles with a 10 ms time
+# constant at 250 mV, so HOLD rises at 16 ms, when such a loop is within 0.85 of that margin.
 proc modes::holddrift {folder} {
-    variable long_step
+    variable hold_step
     variable held_reset
-    set rise 8e-3
-    set fall 108e-3
-    set run [trim::deck -signoff 1 -stop $fall -capture_start 5e-3 -max_step $long_step -reset_end $held_reset \
-        -modes [list gain_hold [list {0 0} [list $rise {{vdd}}]]]]
+    variable reset_code
+    variable regulating
+    set rise 16e-3
+    set fall [expr {$rise + 100e-3}]
+    set run [trim::deck -signoff 1 -stop $fall -capture_start 4e-3 -max_step $hold_step -reset_end $held_reset \
+        -preset $regulating -modes [list gain_hold [list {0 0} [list $rise {{vdd}}]]]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
+    set reference [reference_crests $times $values $rise]
     set before [peak_before $times $values $rise]
     set held [crests $times $values [expr {$rise + 0.5e-3}] $fall]
-    return [figures [list hold_peak_before_mv $before drift_pct [deviation_pct $held $before]]]
+    set drift [deviation_pct $held $before]
+    set lines [list hold_peak_before_mv $before drift_pct $drift]
+    # hold_drift, at most 2 %
+    return [report $lines {
+        margin_check drift_pct [expr {2.0 - $drift}] [list "the reference" $reference]
+        register $folder $reset_code
+    }]
 }
 
-# a 400 mV artefact for 100 ms with hold raised 20 us after vout first passes its regulated crest;
-# the output 1 ms after hold falls against the peak before the artefact
+# A 400 mV artefact for 100 ms with hold raised 20 us after vout first passes its regulated crest;
+# the output 1 ms after hold falls against the peak before the artefact. hold_return's margin (3.6 %)
+# covers a loop at the loop-gain limit from the preset on, and today's loop needs the 8 ms lead for
+# its reference to agree within a tenth of it. The artefact's own peak has no row, so the spread of
+# its capture is printed beside it.
 proc modes::holdreturn {folder} {
-    variable long_step
+    variable hold_step
     variable held_reset
+    variable reset_code
+    variable regulating
     variable period
     set start 8e-3
     set end 108e-3
@@ -235,20 +347,28 @@ proc modes::holdreturn {folder} {
     # vout lags the input by about 2 us at tt; the lag actually seen is checked below
     set crossing [expr {$start + asin(0.25/0.4)/(2*$pi)*$period + 2e-6}]
     set rise [expr {$crossing + $delay}]
-    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 5e-3 -max_step $long_step -reset_end $held_reset \
-        -input_steps [list [list $start 0.15] [list $end -0.15]] \
+    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 4e-3 -max_step $hold_step -reset_end $held_reset \
+        -preset $regulating -input_steps [list [list $start 0.15] [list $end -0.15]] \
         -modes [list gain_hold [list {0 0} [list $rise {{vdd}}] [list $end 0]]]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
+    set reference [reference_crests $times $values $start]
     set before [peak_before $times $values $start]
     set passed [first_crossing $times $values $start $before]
     set lag [expr {$rise - $passed}]
     if {abs($lag - $delay) > 3e-6} {
         error [format "hold rose %.1f us after vout passed its crest, not %.0f us" [expr {1e6*$lag}] [expr {1e6*$delay}]]
     }
-    set artefact [tester::settled_peak $times $values $period [trough_before $end] 3]
+    set artefact [reference_crests $times $values $end]
     set after [crests $times $values [expr {$end + 0.75e-3}] [expr {$end + 1.75e-3}]]
-    return [figures [list hold_peak_before_mv $before hold_delay_us [expr {1e6*$lag}] \
-        artefact_peak_mv $artefact return_pct [deviation_pct $after $before]]]
+    set return [deviation_pct $after $before]
+    set lines [list hold_peak_before_mv $before hold_delay_us [expr {1e6*$lag}] \
+        artefact_peak_mv [expr {[tcl::mathop::+ {*}$artefact]/double([llength $artefact])}] \
+        artefact_spread_pct [spread_pct $artefact] return_pct $return]
+    # hold_return, at most 4 %
+    return [report $lines {
+        margin_check return_pct [expr {4.0 - $return}] [list "the reference" $reference]
+        register $folder $reset_code
+    }]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {

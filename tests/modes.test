@@ -55,12 +55,12 @@ test retention-low {crests below the peak before count as an error and no excess
 } -result {1 1}
 
 test retention-worst-cycle {the worse of two cycles, in either order} -body {
-    set first {{0 500} {8.25e-3 0} {28.25e-3 520} {30.75e-3 500} {33e-3 0} {53e-3 510}}
-    set second {{0 500} {8.25e-3 0} {28.25e-3 510} {30.75e-3 500} {33e-3 0} {53e-3 520}}
+    set first {{0 500} {8.25e-3 0} {28.25e-3 520} {30.75e-3 500} {36e-3 0} {56e-3 510}}
+    set second {{0 500} {8.25e-3 0} {28.25e-3 510} {30.75e-3 500} {36e-3 0} {56e-3 520}}
     set results {}
     foreach amplitudes [list $first $second] {
-        lassign [wave $amplitudes 5e-6 57e-3] times values
-        lassign [modes::retention $times $values {{8.25e-3 28.25e-3} {33e-3 53e-3}}] error excess
+        lassign [wave $amplitudes 5e-6 60e-3] times values
+        lassign [modes::retention $times $values {{8.25e-3 28.25e-3} {36e-3 56e-3}}] error excess
         lappend results [format %.2f $error] [format %.2f $excess]
     }
     set results
@@ -107,5 +107,46 @@ test crossing-never {a level above the wave fails} -body {
 test garbled-capture {a garbled capture fails before any figure} -body {
     trim::read_capture [file join $here cases trim_garbled.txt]
 } -returnCodes error -match glob -result {*non-numeric*}
+
+test reference-known {the 3 crests before a time, and their mean} -body {
+    lassign [wave {{0 490} {6e-3 500} {7e-3 510}} 5e-6 10e-3] times values
+    list [lmap crest [modes::reference_crests $times $values 8.25e-3] {format %.1f $crest}] \
+        [format %.2f [modes::peak_before $times $values 8.25e-3]]
+} -result {{490.0 500.0 510.0} 500.00}
+
+test spread-pct-order {spread in % of the mean, in either order; no crest or a negative mean fails} -body {
+    list [format %.3f [modes::spread_pct {495 500 505}]] [format %.3f [modes::spread_pct {505 500 495}]] \
+        [catch {modes::spread_pct {}}] [catch {modes::spread_pct {-5 -6}}]
+} -result {2.000 2.000 1 1}
+
+test margin-check-references {every reference within a tenth of the margin passes; either one beyond fails} -body {
+    list [format %.3f [modes::margin_check drift_pct 1.5 {first {509.0 509.2 509.3} second {478.6 478.7 478.8}}]] \
+        [catch {modes::margin_check drift_pct 1.5 {first {509.0 509.5 510.0} second {478.6 478.7 478.8}}} first] $first \
+        [catch {modes::margin_check drift_pct 1.5 {first {478.6 478.7 478.8} second {509.0 509.5 510.0}}} second] \
+        [catch {modes::margin_check drift_pct 0 {first {509 509 509}}}] [catch {modes::margin_check drift_pct nan {first {509 509 509}}}]
+} -result {0.059 1 {drift_pct: the crests of first spread over 0.1963 %, more than a tenth of the margin 1.5 %: not settled} 1 1 1}
+
+test hold-reference-unsettled {a reference 6 mV high and still falling after a short lead, hiding a 2 % drift, is refused} -body {
+    lassign [modes::output [trim::read_capture [file join $here cases settling_hold_reference.txt]]] times values
+    set reference [modes::reference_crests $times $values 9e-3]
+    set before [modes::peak_before $times $values 9e-3]
+    set drift [modes::deviation_pct [modes::crests $times $values 9.5e-3 12e-3] $before]
+    list [format %.2f $drift] [catch {modes::margin_check drift_pct [expr {2.0 - $drift}] [list "the reference" $reference]} message] $message
+} -result {0.88 1 {drift_pct: the crests of the reference spread over 0.1532 %, more than a tenth of the margin 1.118 %: not settled}}
+
+test wake-unsettled {a wake whose last crests still rise by 2 % a cycle fails} -body {
+    lassign [wave {{0 300} {5e-3 480} {17e-3 490} {18e-3 500} {19e-3 510}} 5e-6 20e-3] times values
+    modes::wake_ms $times $values 1e-3
+} -returnCodes error -result {the last 3 crests spread over 4.00 %, more than 1 %: not settled}
+
+test register-loaded {the loaded 0011 holds until the mode timer flips it to 1011, which fails} -setup {
+    set folder [file join [temporaryDirectory] register_loaded]
+    file mkdir $folder
+    file copy -force [file join $here cases register_loaded_flip.txt] [file join $folder register.txt]
+} -body {
+    list [catch {modes::register $folder 3} message] $message
+} -cleanup {
+    file delete -force $folder
+} -result {1 {register check: trim3 reads 1.800 V of 1.800 V at 0.0565 s, where code 0011 needs 0}}
 
 cleanupTests
