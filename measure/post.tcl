@@ -118,9 +118,9 @@ proc post::largest {spreads} {
 }
 
 # the trim register must hold the reset code from start to stop
-proc post::register {folder start stop} {
+proc post::register {folder start stop {name register.txt}} {
     variable reset_code
-    measure::register_check [file join $folder register.txt] [list [list $start $stop $reset_code]]
+    measure::register_check [file join $folder $name] [list [list $start $stop $reset_code]]
 }
 
 # power-up at 180 mV, 300 mV from 40 ms, back to 180 mV at 70 ms. Each plateau ends well after the
@@ -161,13 +161,14 @@ proc post::regulate {folder} {
     margin_check amp_err_pct [expr {10.0 - $error}] [list "the capture" $spread]
 }
 
-# 100, 250 and 400 mV, each a step up from the last, so every plateau settles by attack
+# 100 mV in one run, 250 and then 400 mV in a second, each run from a preset of its own
 proc post::comp {folder} {
-    lassign [capture $folder comp] times values
+    lassign [capture $folder comp_100] first_times first_values
+    lassign [capture $folder comp_250] second_times second_values
     set peaks {}
     set spreads {}
-    foreach input {100 250 400} stop {10e-3 19e-3 27e-3} {
-        set crests [crests $times $values $stop]
+    foreach input {100 250 400} run {first second second} stop {10e-3 7e-3 15e-3} {
+        set crests [crests [set ${run}_times] [set ${run}_values] $stop]
         set peak [mean $crests]
         print peak_${input}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
@@ -178,7 +179,8 @@ proc post::comp {folder} {
     set figure [expr {20.0 * log10([lindex $sorted end] / [lindex $sorted 0])}]
     print spread_db $figure
     print crest_spread_db [largest $spreads]
-    register $folder 0 27e-3
+    register $folder 0 10e-3 register_100.txt
+    register $folder 0 15e-3 register_250.txt
     # compression and compression_mismatch, both at most 1 dB
     margin_check spread_db [expr {1.0 - $figure}] $spreads
 }

@@ -231,13 +231,21 @@ test post-loop-falls {an output that falls on a rising input fails} -setup {
     removeDirectory loop_fall
 } -returnCodes error -match glob -result *fell*
 
+# the two comp runs: 100 mV for 10 ms, then 250 mV for 7 ms and 400 mV to 15 ms
+proc comp_case {folder first second third} {
+    capture_file [file join $folder comp_100.txt] [list [list 0 10e-3 $first]]
+    capture_file [file join $folder comp_250.txt] [list [list 0 7e-3 $second] [list 7e-3 15e-3 $third]]
+    foreach name {register_100.txt register_250.txt} {
+        reset_register $folder 15e-3
+        file rename -force [file join $folder register.txt] [file join $folder $name]
+    }
+}
+
 test post-comp-order {the spread takes the largest over the smallest in either order} -setup {
     set up [makeDirectory comp_up]
     set down [makeDirectory comp_down]
-    capture_file [file join $up comp.txt] {{0 10e-3 0.48} {10e-3 19e-3 0.5} {19e-3 27e-3 0.52}}
-    capture_file [file join $down comp.txt] {{0 10e-3 0.52} {10e-3 19e-3 0.5} {19e-3 27e-3 0.48}}
-    reset_register $up 27e-3
-    reset_register $down 27e-3
+    comp_case $up 0.48 0.5 0.52
+    comp_case $down 0.52 0.5 0.48
 } -body {
     set first [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $up]] 1]
     set second [lindex [regexp -inline {spread_db = (\S+)} [post::run post::comp $down]] 1]
@@ -249,26 +257,32 @@ test post-comp-order {the spread takes the largest over the smallest in either o
 
 test post-comp-beyond {a spread beyond the 1 dB limit leaves no margin to settle against} -setup {
     set folder [makeDirectory comp_wide]
-    capture_file [file join $folder comp.txt] {{0 10e-3 0.45} {10e-3 19e-3 0.5} {19e-3 27e-3 0.55}}
-    reset_register $folder 27e-3
+    comp_case $folder 0.45 0.5 0.55
 } -body {
     post::run post::comp $folder
 } -cleanup {
     removeDirectory comp_wide
 } -returnCodes error -match glob -result {spread_db: no margin left*}
 
-test post-comp-unsettled {a 100 mV plateau still settling at the loop-gain limit reads 0.79 dB, and is refused} -setup {
-    set folder [case_run comp_unsettled settling_comp_unsettled.txt]
+test post-comp-unsettled {a 100 mV run still settling at the loop-gain limit reads 0.79 dB, and is refused} -setup {
+    set folder [makeDirectory comp_unsettled]
+    comp_case $folder 0.44 0.5 0.51
+    file copy -force [file join $cases settling_comp_100_unsettled.txt] [file join $folder comp_100.txt]
 } -body {
     list [catch {post::run post::comp $folder} message] $message [format %.2f [figure_of [join $post::lines \n] spread_db]]
 } -cleanup {
     removeDirectory comp_unsettled
 } -match glob -result {1 {spread_db: the crests of 100 mV spread over * more than a tenth of the margin*} 0.79}
 
-test post-comp-register {comp with a register that flips to 0000 is refused} -setup {
+test post-comp-register {comp whose second run's register falls to 0000 at 12 ms is refused} -setup {
     set folder [makeDirectory comp_flip]
-    capture_file [file join $folder comp.txt] {{0 10e-3 0.49} {10e-3 19e-3 0.5} {19e-3 27e-3 0.51}}
-    file copy [file join $cases register_reset_flip.txt] [file join $folder register.txt]
+    comp_case $folder 0.49 0.5 0.51
+    set channel [open [file join $folder register_250.txt] w]
+    for {set index 0} {$index <= 150} {incr index} {
+        set t [format %.6g [expr {$index * 0.1e-3}]]
+        puts $channel "$t 1.8 $t [expr {$index < 120 ? 1.8 : 0}] $t 0 $t 0 $t 0"
+    }
+    close $channel
 } -body {
     post::run post::comp $folder
 } -cleanup {
@@ -323,6 +337,34 @@ test post-offset-order {the worst change is found whichever offset gives it} -se
 } -cleanup {
     removeDirectory offset_order
 } -result {-16.00 -16.00}
+
+test post-offset-spread {the largest crest spread of any capture, peak or trough, is printed in % of 500 mV} -setup {
+    set flat [makeDirectory offset_flat]
+    set drifting [makeDirectory offset_drifting]
+    offset_case [file join $flat offset.txt] {0.5 0.5 0.5 0.5 0.5 0.5} {0 0 0 0 0 0}
+    # the 100 mV, +20 mV plateau falls by 1 mV a cycle, so its last 3 crests and troughs spread by 2 mV
+    shifted_capture [file join $drifting offset.txt] {{0 24e-3 0.5 0} {24e-3 36e-3 0.5 0} {36e-3 60e-3 0.5 0}}
+    set channel [open [file join $drifting offset.txt] r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set channel [open [file join $drifting offset.txt] w]
+    foreach line $lines {
+        lassign $line t vout t2 vcm
+        if {$t >= 24e-3 && $t < 36e-3} {
+            set vout [expr {0.6 + (0.5 - ($t - 24e-3)) * sin(2 * $pi * 1e3 * $t)}]
+        }
+        puts $channel [format " %.9e %.9e %.9e %.9e" $t $vout $t $vcm]
+    }
+    close $channel
+    reset_register $flat 60e-3
+    reset_register $drifting 60e-3
+} -body {
+    list [expr {[figure_of [post::run post::offset $flat] crest_spread_pct] < 1e-3}] \
+        [format %.3f [figure_of [post::run post::offset $drifting] crest_spread_pct]]
+} -cleanup {
+    removeDirectory offset_flat
+    removeDirectory offset_drifting
+} -result {1 0.400}
 
 test post-offset-short {a capture that ends before the last plateau fails} -setup {
     set folder [makeDirectory offset_short]

@@ -58,19 +58,13 @@ proc attack_slow {time} {
 }
 capture_case settling_attack_slow.txt 32e-3 attack_slow 1
 
-# comp at the loop-gain limit: the 100 mV plateau settles towards 440 mV with a 16 ms time
+# the 100 mV run of comp at the loop-gain limit: it settles towards 440 mV with a 16 ms time
 # constant from 10 % above it and reads 6 % high at its capture, so a 1.28 dB compression (440,
 # 500 and 510 mV) reads 0.79 dB
 proc comp_unsettled {time} {
-    if {$time < 10e-3} {
-        return [expr {0.44*(1.0 + 0.1*exp(-$time/16e-3))}]
-    }
-    if {$time < 19e-3} {
-        return 0.5
-    }
-    return 0.51
+    return [expr {0.44*(1.0 + 0.1*exp(-$time/16e-3))}]
 }
-capture_case settling_comp_unsettled.txt 27e-3 comp_unsettled 1
+capture_case settling_comp_100_unsettled.txt 10e-3 comp_unsettled 1
 
 # register flips without an edge: 1000 to 0000 at 25 ms (a step run at slow), and the loaded
 # 0011 to 1011 as the mode timer switches 0.26 ms after power-down ends
