@@ -16,8 +16,9 @@ namespace eval modes {
 
     # Gear steps of 5 us, with RST_N held low so that the register keeps 1000: at 5 us its flops
     # flipped without a load edge, to 1111 as the mode block's timer switched and to 0000 in a hold
-    # run at fast. The retention run loads 0011 and takes 2 us. The hold runs take 10 us: with the
-    # detector held they spend most of their steps on the step limit, and every run checks the code.
+    # run at fast. The retention run loads 0011 and takes 2 us. The drift run takes 10 us: with the
+    # detector held and 250 mV in, most of its steps sit on the step limit, and every run checks the
+    # code. The artefact of the return run needs shorter steps than that, and took longer at 10 us.
     variable long_step 5e-6
     variable hold_step 10e-6
     variable load_step 2e-6
@@ -51,7 +52,7 @@ proc modes::trough_after {time} {
     return [expr {$offset + ceil(($time - $offset)/$period - 1e-6)*$period}]
 }
 
-# crests of the 3 whole cycles before time, and their mean
+# crests of the 3 whole cycles before time
 proc modes::reference_crests {times values time} {
     variable period
     variable capture
@@ -335,7 +336,7 @@ proc modes::holddrift {folder} {
 # its reference to agree within a tenth of it. The artefact's own peak has no row, so the spread of
 # its capture is printed beside it.
 proc modes::holdreturn {folder} {
-    variable hold_step
+    variable long_step
     variable held_reset
     variable reset_code
     variable regulating
@@ -347,7 +348,7 @@ proc modes::holdreturn {folder} {
     # vout lags the input by about 2 us at tt; the lag actually seen is checked below
     set crossing [expr {$start + asin(0.25/0.4)/(2*$pi)*$period + 2e-6}]
     set rise [expr {$crossing + $delay}]
-    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 4e-3 -max_step $hold_step -reset_end $held_reset \
+    set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 4e-3 -max_step $long_step -reset_end $held_reset \
         -preset $regulating -input_steps [list [list $start 0.15] [list $end -0.15]] \
         -modes [list gain_hold [list {0 0} [list $rise {{vdd}}] [list $end 0]]]]
     lassign [output [trim::simulate $folder [dict get $run text]]] times values
