@@ -372,6 +372,12 @@ slow, 0.498 to 1.405 V at fast). Put back on the 10 us fallback, the run at fast
 674 mV from VTGT. On commit 41651b0 (signoff sim, drawn core extracted) every corner regulates, with
 VOUT 3.0 to 3.7 mV above VTGT and VC at 0.887 V (tt), 0.914 V (slow) and 0.881 V (fast).
 
+Each of the three noise runs and the op took that transient again, four in all, and most of their
+time went into its first half millisecond from an empty circuit. The transient now starts from a
+preset hold state and lasts 2 ms. It is run and saved once, and the post script reads the operating
+point from its end (the noise runs repeat the same transient) and prints the output's spread over
+its last half millisecond. The output noise moved by at most 0.24 uV (slow, commit 1741634).
+
 Output noise at typical and slow
 --------------------------------
 
@@ -555,3 +561,101 @@ and took true gmin stepping; the run took 562 s alone on the machine. The bench 
 nominal operating point of each code first and gives the runs its cell nets as a nodeset. On c66a649
 the decks then took true gmin stepping in 15 of 39 and 12 of 21 operating points, and at tt every
 margin read as without the nodeset within 0.01 deg.
+
+Trim register flipping at the looser tolerance
+----------------------------------------------
+
+With the sign-off at reltol=1e-3, the pdretention bench at tt read a retention error of 10.15 % and
+a crest excess of 10.67 % (``signoff sim signoff/nosval.toml pdretention --corner tt``, commit
+397e0ed, schematic with the drawn core extracted). The register outputs that its deck saves showed
+code 0011 turning into 1011 at 53.26 ms, 0.26 ms after PD fell for the second time, as the mode
+block's timer switched, with no edge on any input and steps of at most 2 us. At slow and fast the
+code held, and the same deck at reltol=1e-4 held 0011 and read 1.19 %. Every whole-circuit bench
+now saves the register's four outputs and fails unless they hold the intended code over the whole
+run, so a flip fails the run instead of reading as a figure. With the second cycle moved to 36 ms
+(next note) the bench kept 0011 at every corner, which only shows that the flip depends on the edge
+times. A loaded code is not yet safe at reltol=1e-3.
+
+Unsettled captures in the preset benches
+----------------------------------------
+
+Every bench that starts from a preset hold state now fails unless the crests of each 3-cycle
+capture, and of each reference before HOLD or PD, agree within a tenth of the figure's margin (its
+distance from the limit of the tightest row that the figure feeds), converted into the figure's
+unit. A figure without a bound prints the spread as a figure of its own (crest_spread_pct of the
+offset bench, op_settle_mv of the noise bench, artefact_spread_pct of holdreturn). On commit 397e0ed
+at reltol=1e-3 three benches failed that check:
+
+- loop: at the end of the 20 ms plateau the 100 mV crests still fell by 14 to 28 uV a cycle. The
+  2 % step moves the output by only about 0.3 mV, so a loop gain near 40 moves by 4 for 20 uV, and
+  the bench read 46.4 at slow. At 5 us steps the crests also scattered by about 30 uV from cycle to
+  cycle. The first plateau is now 24 ms and the steps at most 2 us, and the bench reads 37.8 at slow,
+  32.6 at tt and 26.8 at fast (commit 1741634).
+- pdretention: the second cycle's reference was taken 4.75 ms after the first cycle ended, while the
+  output still fell from 2.6 % above its level as the detector restarted. Its crests spread over 1 %,
+  and the high reference hid part of the error: slow read 1.23 % against 1.56 % once settled. The
+  second cycle now starts 7.75 ms after the first ends.
+- holddrift: at fast the reference 8 ms after the preset spread over 0.09 %, against a tenth of the
+  0.84 % margin.
+
+Near its settled state the loop approaches with a time constant CH/(g_d·g·Vin), where g_d is the
+detector's incremental conductance at its crest current. At the loop_gain limit (6) that is about
+16 ms at 100 mV and slow, and it falls as 1/T, to about 10 ms at 250 mV. Over the 2 ms of a capture
+the crests of such a loop move by 12 % of its remaining error, so a capture that passes the check
+lies within 0.85 of the margin of its settled value, and an unsettled capture cannot make a failing
+figure pass while the time constant stays under about 19 ms. Each plateau and lead was sized so that
+a loop at the limit, started the same way, would pass the check with today's margin. Where that did
+not fit the simulation budget, the length is the one that today's slowest corner needs, and a slower
+loop fails the bench instead of reading an unsettled figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Plateau or lead
+     - A loop at the limit
+     - Sized from
+   * - comp
+     - 10 ms at 100 mV, then 7 and 8 ms at 250 and 400 mV from a second preset
+     - starts at most 8 % high on either run, inside 0.85 of the 0.8 dB margin
+     - the slowest seeds (slow, seeds 4, 8 and 1)
+   * - loop
+     - 24 ms, then 20 ms after the step
+     - would need over 40 ms
+     - slow
+   * - regulate
+     - 12 ms
+     - starts 3.5 % high, inside the 8.3 % margin
+     - unchanged
+   * - thd
+     - 12 ms
+     - would need about 22 ms
+     - regulate's lead
+   * - holddrift
+     - 16 ms
+     - starts 2.5 % high and needs 16 ms for the 0.84 % margin at fast
+     - the limit
+   * - holdreturn
+     - 8 ms
+     - inside the 3.6 % margin from the start
+     - slow
+   * - pdretention
+     - 8.25 ms, then 7.75 ms after the first cycle
+     - needs 2 ms
+     - slow and fast
+   * - noise
+     - 2 ms
+     - a DC input, settled to 5 uV at every corner
+     - every corner
+
+The settling benches (step, startup, the attack of main, wake) judge their crests against 500 mV
+and fail unless their last 3 crests agree within 1 %, and startup runs to 22 ms, past its 20 ms
+bound. With every bench as last changed (commits 1741634 to c1777f8, ``signoff sim`` at tt, slow
+and fast, comp with its 8 seeds) they read the same figures as on 397e0ed, and every other figure
+moved by less than a tenth of its margin, except the two unsettled readings above (loop at tt and
+slow, pdretention at slow).
+
+The drift run of the hold benches takes steps of up to 10 us. With the detector held most of its
+steps sit on the step limit, and at fast with the old lead it read 1.1641 % against 1.1639 % at
+5 us, with the code held. The return run, whose 400 mV artefact needs shorter steps, took 13 %
+longer at 10 us and stays at 5 us.
