@@ -737,52 +737,6 @@ The table compares the benches of a6b27ab (reltol 1e-3, trtol 2) with those of 0
 1e-4), both by `signoff sim signoff/nosval.toml BENCH` with the drawn core extracted. Every run held
 its register over its captures, and every figure moved by less than a tenth of its row's margin.
 
-Trim register flipping at the looser tolerance
-----------------------------------------------
-
-With the sign-off at reltol=1e-3, the pdretention bench at tt read a retention error of 10.15 % and
-a crest excess of 10.67 % (``signoff sim signoff/nosval.toml pdretention --corner tt``, commit
-397e0ed, schematic with the drawn core extracted). The register outputs that its deck saves showed
-code 0011 turning into 1011 at 53.26 ms, 0.26 ms after PD fell for the second time, as the mode
-block's timer switched, with no edge on any input and steps of at most 2 us. At slow and fast the
-code held, and the same deck at reltol=1e-4 held 0011 and read 1.19 %. Every whole-circuit bench
-now saves the register's four outputs and fails unless they hold the intended code over the whole
-run, so a flip fails the run instead of reading as a figure. With the second cycle moved to 36 ms
-(next note) the bench kept 0011 at every corner, which only shows that the flip depends on the edge
-times. A loaded code is not yet safe at reltol=1e-3.
-
-Unsettled captures in the preset benches
-----------------------------------------
-
-Every bench that starts from a preset hold state now fails unless the crests of each 3-cycle
-capture, and of each reference before HOLD or PD, agree within a tenth of the figure's margin (its
-distance from the limit of the tightest row that the figure feeds), converted into the figure's
-unit. A figure without a bound prints the spread as a figure of its own (crest_spread_pct of the
-offset bench, op_settle_mv of the noise bench, artefact_spread_pct of holdreturn). On commit 397e0ed
-at reltol=1e-3 three benches failed that check:
-
-- loop: at the end of the 20 ms plateau the 100 mV crests still fell by 14 to 28 uV a cycle. The
-  2 % step moves the output by only about 0.3 mV, so a loop gain near 40 moves by 4 for 20 uV, and
-  the bench read 46.4 at slow. At 5 us steps the crests also scattered by about 30 uV from cycle to
-  cycle. The first plateau is now 24 ms and the steps at most 2 us, and the bench reads 37.8 at slow,
-  32.6 at tt and 26.8 at fast (commit 1741634).
-- pdretention: the second cycle's reference was taken 4.75 ms after the first cycle ended, while the
-  output still fell from 2.6 % above its level as the detector restarted. Its crests spread over 1 %,
-  and the high reference hid part of the error: slow read 1.23 % against 1.56 % once settled. The
-  second cycle now starts 7.75 ms after the first ends.
-- holddrift: at fast the reference 8 ms after the preset spread over 0.09 %, against a tenth of the
-  0.84 % margin.
-
-Near its settled state the loop approaches with a time constant CH/(g_d·g·Vin), where g_d is the
-detector's incremental conductance at its crest current. At the loop_gain limit (6) that is about
-16 ms at 100 mV and slow, and it falls as 1/T, to about 10 ms at 250 mV. Over the 2 ms of a capture
-the crests of such a loop move by 12 % of its remaining error, so a capture that passes the check
-lies within 0.85 of the margin of its settled value, and an unsettled capture cannot make a failing
-figure pass while the time constant stays under about 19 ms. Each plateau and lead was sized so that
-a loop at the limit, started the same way, would pass the check with today's margin. Where that did
-not fit the simulation budget, the length is the one that today's slowest corner needs, and a slower
-loop fails the bench instead of reading an unsettled figure.
-
 .. list-table::
    :header-rows: 1
 
@@ -860,6 +814,55 @@ fast (-j 2) took 796 s against 884 s, and the six trimrange runs (-j 1) 435 s ag
 pair one after the other. That is 5 to 13 % less than at 1e-4, where plain 1e-3 saved 27 % on the
 trimrange deck.
 
+Trim register flipping at the looser tolerance
+----------------------------------------------
+
+With the sign-off at reltol=1e-3, the pdretention bench at tt read a retention error of 10.15 % and
+a crest excess of 10.67 % (``signoff sim signoff/nosval.toml pdretention --corner tt``, commit
+397e0ed, schematic with the drawn core extracted). The register outputs that its deck saves showed
+code 0011 turning into 1011 at 53.26 ms, 0.26 ms after PD fell for the second time, as the mode
+block's timer switched, with no edge on any input and steps of at most 2 us. At slow and fast the
+code held, and the same deck at reltol=1e-4 held 0011 and read 1.19 %. Every whole-circuit bench
+now saves the register's four outputs and fails unless they hold the intended code over the whole
+run, so a flip fails the run instead of reading as a figure. With the second cycle moved to 36 ms
+(next note) the bench kept 0011 at every corner, which only shows that the flip depends on the edge
+times. A loaded code is not yet safe at reltol=1e-3.
+
+Unsettled captures in the preset benches
+----------------------------------------
+
+Every bench that starts from a preset hold state now fails unless the crests of each 3-cycle
+capture, and of each reference before HOLD or PD, agree within a tenth of the figure's margin (its
+distance from the limit of the tightest row that the figure feeds), converted into the figure's
+unit. A figure without a bound prints the spread as a figure of its own (crest_spread_pct of the
+offset bench, op_settle_mv of the noise bench, artefact_spread_pct of holdreturn). On commit 397e0ed
+at reltol=1e-3 three benches failed that check:
+
+- loop: at the end of the 20 ms plateau the 100 mV crests still fell by 14 to 28 uV a cycle. The
+  2 % step moves the output by only about 0.3 mV, so a loop gain near 40 moves by 4 for 20 uV, and
+  the bench read 46.4 at slow. At 5 us steps the crests also scattered by about 30 uV from cycle to
+  cycle. The first plateau is now 24 ms and the steps at most 2 us, and the bench reads 37.8 at slow,
+  32.6 at tt and 26.8 at fast (commit 1741634).
+- pdretention: the second cycle's reference was taken 4.75 ms after the first cycle ended, while the
+  output still fell from 2.6 % above its level as the detector restarted. Its crests spread over 1 %,
+  and the high reference hid part of the error: slow read 1.23 % against 1.56 % once settled. The
+  second cycle now starts 7.75 ms after the first ends.
+- holddrift: at fast the reference 8 ms after the preset spread over 0.09 %, against a tenth of the
+  0.84 % margin.
+
+Near its settled state the loop approaches with a time constant CH/(g_d·g·Vin), where g_d is the
+detector's incremental conductance at its crest current. At the loop_gain limit (6) that is about
+16 ms at 100 mV and slow, and it falls as 1/T, to about 10 ms at 250 mV. Over the 2 ms of a capture
+the crests of such a loop move by 12 % of its remaining error, so a capture that passes the check
+lies within 0.85 of the margin of its settled value, and an unsettled capture cannot make a failing
+figure pass while the time constant stays under about 19 ms. Each plateau and lead was sized so that
+a loop at the limit, started the same way, would pass the check with today's margin. Where that did
+not fit the simulation budget, the length is the one that today's slowest corner needs, and a slower
+loop fails the bench instead of reading an unsettled figure.
+
+.. list-table::
+   :header-rows: 1
+
    * - Bench
      - Plateau or lead
      - A loop at the limit
@@ -908,3 +911,17 @@ The drift run of the hold benches takes steps of up to 10 us. With the detector 
 steps sit on the step limit, and at fast with the old lead it read 1.1641 % against 1.1639 % at
 5 us, with the code held. The return run, whose 400 mV artefact needs shorter steps, took 13 %
 longer at 10 us and stays at 5 us.
+
+Trim register flipping at 4 and 8 us steps
+------------------------------------------
+
+The decks that load a code were tried with longer largest steps at reltol=1e-3 and trtol=2
+(``signoff sim signoff/nosval.toml trimstep``, commit dd5642a with the step changed in
+trim/trim.tcl, drawn core extracted, three runs side by side). At 8 us the register check stopped
+the run at tt: trim3 read 0.006 V at 41.31 ms, where code 1010 needs a one. At 4 us tt held every
+code and read 1.2238 % against 1.2245 % at 2 us, in 312 s of user CPU time against 376 s, and
+slow held and read 1.2335 %, but at fast the check stopped the run again: trim2 read 0.006 V at
+15.31 ms, where code 1110 needs a one. The pdretention deck at 4 us held 0011 at tt and read
+1.1658 % against 1.1621 %, in 132 s against 193 s. A step limit that holds at two corners and
+flips at the third leaves no factor of safety, so the decks that load a code keep steps of at most
+2 us, and the trim and retention benches stay above their simulation budgets (README, Sign-off).
