@@ -925,3 +925,16 @@ slow held and read 1.2335 %, but at fast the check stopped the run again: trim2 
 1.1658 % against 1.1621 %, in 132 s against 193 s. A step limit that holds at two corners and
 flips at the third leaves no factor of safety, so the decks that load a code keep steps of at most
 2 us, and the trim and retention benches stay above their simulation budgets (README, Sign-off).
+
+Release fault without a value
+-----------------------------
+
+In the CI run of d54c3fc the faults check failed on tests/faults/release_sink_one_unit.patch: every
+model run of the faulted copy stopped with "the detector's charge never balances the sink between
+0.006 and 0.035 V above h", so the release row had no value instead of a failing one. The sink of
+the fault is 1.64 nA at tt and 0 C against 187 pA, and the detector deck, shortened to one cycle a
+segment, had also lost its segment at 70 mV above H; at 35 mV the detector still gave only half of
+that sink. The deck has its 70 mV segment back (one more cycle of 1 ms in each detector run), and
+a test of the fit feeds it a sink of 1.64 nA. ``signoff sim signoff/nosval.toml model --corner tt``
+on the faulted copy then read a release of 5.74 and 5.75 ms at 0 and 70 C, with the crest 56.4 mV
+above H, and the row failed as the fault intends.

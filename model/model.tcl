@@ -25,9 +25,12 @@ namespace eval model {
 
     # detector with h held: crest above h per segment, then one saturating segment. One cycle
     # a segment read the balance within 0.01 mV of two, and 10 us steps within 0.01 mV of 2 us.
+    # The design balances near 15 mV; the 70 mV segment keeps a sink eight times too strong (the
+    # release fault's 1.64 nA at tt and 0 C, balancing near 50 mV) inside the fit, so that such a
+    # sink reads as a release out of its window and not as a bench without a value.
     variable hold_level 1.1
     variable output_centre 0.6
-    variable crest_offsets {0.006 0.012 0.020 0.035}
+    variable crest_offsets {0.006 0.012 0.020 0.035 0.070}
     variable saturating_peak 1.45
     variable segment_cycles 1
     variable detector_step 10e-6

@@ -272,6 +272,20 @@ test detector-crest {the balance point of synthetic segment currents, 2 mV of la
     format %.2f [expr {1000.0*([model::detector_crest $values 0] - $ideal)}]
 } -result 2.00
 
+test detector-crest-strong-sink {a sink of 1.64 nA, the release fault's, balances inside the segments} -body {
+    set sink 1.64e-9
+    set values [dict create c0_i_rel $sink]
+    set ideal [model::ideal_crest $sink 3e6 0.5 1000.0]
+    set index 0
+    foreach offset $model::crest_offsets {
+        set above [expr {max($offset - 0.002, 0.0)}]
+        set current [expr {$sink*pow($above/$ideal, 1.5)}]
+        dict set values c0_segment${index}_i [expr {$current - $sink}]
+        incr index
+    }
+    list [format %.0f [expr {1000.0*$ideal}]] [format %.2f [expr {1000.0*([model::detector_crest $values 0] - $ideal)}]]
+} -result {51 2.00}
+
 test detector-never-balances {a detector that always gives less than the sink fails} -body {
     set values [dict create c0_i_rel 200e-12]
     set index 0
