@@ -69,21 +69,37 @@ proc tolerance::number {value} {
     return [format %.${digits}f $value]
 }
 
+# an RST simple table, one line a figure, then the count of figures outside their tenth
 proc tolerance::rst {table} {
-    set lines {".. list-table::" "   :header-rows: 1" ""}
-    foreach cell {Row Place "Reference" "Candidate" Move "Tenth of margin" Within} {
-        lappend lines [expr {$cell eq "Row" ? "   * - $cell" : "     - $cell"}]
-    }
+    set header {Row Place Reference Candidate Move "Tenth of margin" Within}
+    set cells [list $header]
     set over 0
     foreach item $table {
         lassign $item name where value other move allowed within
         if {!$within} {
             incr over
         }
-        lappend lines "   * - $name" "     - $where" "     - [number $value]" "     - [number $other]" \
-            "     - [number $move]" "     - [number $allowed]" "     - [expr {$within ? {yes} : {no}}]"
+        lappend cells [list $name $where [number $value] [number $other] [number $move] [number $allowed] \
+            [expr {$within ? {yes} : {no}}]]
     }
-    lappend lines "" "[llength $table] figures, $over moved by more than a tenth of their margin"
+    set widths [lrepeat [llength $header] 0]
+    foreach line $cells {
+        set index 0
+        foreach cell $line {
+            lset widths $index [expr {max([lindex $widths $index], [string length $cell])}]
+            incr index
+        }
+    }
+    set rule [join [lmap width $widths {string repeat = $width}] "  "]
+    set lines [list $rule]
+    foreach line $cells {
+        set text [join [lmap cell $line width $widths {format %-*s $width $cell}] "  "]
+        lappend lines [string trimright $text]
+        if {[llength $lines] == 2} {
+            lappend lines $rule
+        }
+    }
+    lappend lines $rule "" "[llength $table] figures, $over moved by more than a tenth of their margin"
     return [join $lines \n]
 }
 

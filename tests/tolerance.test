@@ -38,6 +38,11 @@ test tolerance-count {the printed table counts the figures outside their tenth} 
     lindex [split [tolerance::rst [table tolerance_reference.csv tolerance_candidate.csv]] \n] end
 } -result {5 figures, 2 moved by more than a tenth of their margin}
 
+test tolerance-rows {the printed table has one line a figure between its rules, the move of the slow spread judged no} -body {
+    set lines [split [tolerance::rst [table tolerance_reference.csv tolerance_candidate.csv]] \n]
+    list [llength $lines] [regexp -inline {\S+$} [lindex $lines 4]] [lindex $lines 1 0]
+} -result {11 no Row}
+
 test tolerance-missing-place {a reference figure that the candidate lacks fails} -body {
     table tolerance_reference.csv tolerance_candidate_short.csv
 } -returnCodes error -result {tolerance: the candidate has no figure for window at tt temp=0}
