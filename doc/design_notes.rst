@@ -938,3 +938,154 @@ that sink. The deck has its 70 mV segment back (one more cycle of 1 ms in each d
 a test of the fit feeds it a sink of 1.64 nA. ``signoff sim signoff/nosval.toml model --corner tt``
 on the faulted copy then read a release of 5.74 and 5.75 ms at 0 and 70 C, with the crest 56.4 mV
 above H, and the row failed as the fault intends.
+
+Solver tolerance
+----------------
+
+Every bench of signoff/nosval.toml runs at reltol=1e-3 (its [spice] options), and the decks that load
+a trim code (trimstep, trimrange, trimcheck, the transistor side of agree, and pdretention) at trtol=2
+besides ("Trim register held by the truncation tolerance"). The drawn core's configuration keeps
+reltol=1e-4. The decks with RST_N released are those of main, startup and step (from 200 us) and the
+trim decks above (from 20 us, then a load edge); comp, loop, regulate, thd, idd, noise, offset and the
+mode benches other than pdretention hold RST_N low for the whole run.
+
+The table below sets every figure of the reference beside the same figure at the same place in the
+CI run of 083b88d. The reference is `signoff sim` on 1970f9f in a scratch clone with reltol=1e-4 in
+signoff/nosval.toml and, in trim/trim.tcl, register_reltol 1e-4 and no register_trtol (ngspice's
+default of 7), drawn core extracted, in four runs: every bench without mismatch rows at tt, slow and
+fast with ``--samples 0``; comp, trimrange and trimmodel at the three corners with ``--samples 2``
+(seeds 1 and 2, so the CI run's seeds 3 to 8 and 3 to 20 have no reference); irel with ``--samples 8``,
+since its row is the spread of the 8 seeds; and main, idd and offset at tt. `signoff sim --samples N`
+also runs each listed bench that has no mismatch row with N samples, which CI does not, so those
+benches ran with ``--samples 0``. The spread row of the irel run with 2 samples was left out, and the
+four values files were joined into one. The logic and flow rows do not use ngspice and have no
+reference. scripts/tolerance.tcl printed the table, taking the margin from the reference figure (or,
+for a row with no limit, a tenth of the figure itself).
+
+==========================  =============================  =========  =========  ==========  ===============  ======
+Row                         Place                          Reference  Candidate  Move        Tenth of margin  Within
+==========================  =============================  =========  =========  ==========  ===============  ======
+regulation                  tt                             1.747      1.731      0.01565     0.8253           yes
+regulation                  slow                           1.801      1.783      0.01764     0.8199           yes
+regulation                  fast                           1.678      1.663      0.01467     0.8322           yes
+amplitude_trimmed           tt                             0.7462     0.7429     0.003300    0.3254           yes
+amplitude_trimmed           slow                           0.5534     0.5516     0.001800    0.3447           yes
+amplitude_trimmed           fast                           0.5076     0.5119     0.004300    0.3492           yes
+trim_step                   tt                             1.225      1.224      0.0003000   0.07752          yes
+trim_step                   slow                           1.234      1.235      0.001300    0.07662          yes
+trim_step                   fast                           1.219      1.219      0.00010000  0.07806          yes
+attack                      tt                             1.730      1.730      0.00001000  0.8270           yes
+attack                      slow                           2.737      2.737      0.00001000  0.7263           yes
+attack                      fast                           1.730      1.730      0.00004000  0.8270           yes
+release                     tt temp=0                      41.75      41.75      0           2.175            yes
+release                     tt temp=70                     43.75      43.75      0           2.375            yes
+release                     slow temp=0                    45.75      45.75      0           2.575            yes
+release                     slow temp=70                   48.75      48.75      0           2.875            yes
+release                     fast temp=0                    38.75      38.75      0           1.875            yes
+release                     fast temp=70                   38.75      38.75      0           1.875            yes
+stability                   tt                             65.22      65.22      0           1.022            yes
+stability                   slow                           66.69      66.69      0           1.169            yes
+stability                   fast                           62.41      62.41      0           0.7410           yes
+startup                     tt                             1.728      1.728      0.00003000  1.827            yes
+startup                     slow                           2.734      2.734      0.00001000  1.727            yes
+startup                     fast                           1.728      1.728      0.00004000  1.827            yes
+gain_low                    tt                             1.098      1.098      0           0.01516          yes
+gain_low                    slow                           1.077      1.077      0           0.01734          yes
+gain_low                    fast                           1.004      1.004      0           0.02459          yes
+gain_high                   tt                             5.950      5.950      0           0.09499          yes
+gain_high                   slow                           6.268      6.268      0           0.1268           yes
+gain_high                   fast                           5.459      5.459      0           0.04589          yes
+loop_gain                   tt                             32.46      32.41      0.04590     2.646            yes
+loop_gain                   slow                           37.75      37.62      0.1248      3.175            yes
+loop_gain                   fast                           26.77      26.79      0.01550     2.077            yes
+model_agreement             tt                             0.2121     0.2227     0.01060     0.1788           yes
+model_agreement             slow                           0.2225     0.2329     0.01040     0.1778           yes
+model_agreement             fast                           0.1559     0.1715     0.01558     0.1844           yes
+thd                         tt                             0.3497     0.3500     0.0002580   0.06503          yes
+thd                         slow                           0.2910     0.2913     0.0002760   0.07090          yes
+thd                         fast                           0.5393     0.5397     0.0003780   0.04607          yes
+output_noise                tt                             378.2      378.3      0.04600     37.82            yes
+output_noise                slow                           378.1      378.9      0.7990      37.81            yes
+output_noise                fast                           387.9      387.8      0.09700     38.79            yes
+trim_step_fine              tt                             1.225      1.224      0.0003000   0.01752          yes
+trim_step_fine              slow                           1.234      1.235      0.001300    0.01662          yes
+trim_step_fine              fast                           1.219      1.219      0.00010000  0.01806          yes
+gain_rail                   tt                             1.095      1.095      0           0.05953          yes
+gain_rail                   slow                           1.076      1.076      0           0.05760          yes
+gain_rail                   fast                           0.9848     0.9848     0           0.04848          yes
+detector_closed_na          tt                             60.00      60.00      0           5.000            yes
+detector_closed_na          slow                           10.00      10.00      0           0                yes
+detector_closed_na          fast                           110.0      110.0      0           10.00            yes
+pd_current                  tt                             1.495      1.496      0.001320    99.85            yes
+pd_current                  slow                           0.8974     0.9029     0.005497    99.91            yes
+pd_current                  fast                           38.32      38.33      0.005000    96.17            yes
+pd_retention                tt                             1.164      1.162      0.001470    0.2836           yes
+pd_retention                slow                           1.557      1.557      0.00008000  0.2443           yes
+pd_retention                fast                           1.563      1.561      0.002270    0.2437           yes
+pd_retention_crest          tt                             2.702      2.700      0.001790    0.7298           yes
+pd_retention_crest          slow                           3.429      3.428      0.0004800   0.6571           yes
+pd_retention_crest          fast                           4.294      4.292      0.002530    0.5706           yes
+wake                        tt                             7.253      7.253      0           1.275            yes
+wake                        slow                           10.25      10.25      0           0.9747           yes
+wake                        fast                           5.254      5.254      0           1.475            yes
+hold_leak                   tt                             0.06701    0.06701    0           0.2433           yes
+hold_leak                   slow                           0.006697   0.006697   0           0.2493           yes
+hold_leak                   fast                           1.350      1.350      0           0.1150           yes
+hold_drift                  tt                             0.5304     0.5341     0.003714    0.1470           yes
+hold_drift                  slow                           0.5251     0.5265     0.001374    0.1475           yes
+hold_drift                  fast                           1.180      1.180      0.0002600   0.08203          yes
+hold_return                 tt                             0.1916     0.1930     0.001353    0.3808           yes
+hold_return                 slow                           0.2842     0.2759     0.008279    0.3716           yes
+hold_return                 fast                           0.3369     0.3448     0.007845    0.3663           yes
+sense_edges                 tt                             0          0          0           0                yes
+sense_edges                 slow                           0          0          0           0                yes
+sense_edges                 fast                           0          0          0           0                yes
+amplitude_trimmed_mismatch  tt sample 1                    0.2539     0.2410     0.01297     0.3746           yes
+amplitude_trimmed_mismatch  tt sample 2                    0.5391     0.5309     0.008240    0.3461           yes
+amplitude_trimmed_mismatch  slow sample 1                  0.4671     0.4587     0.008373    0.3533           yes
+amplitude_trimmed_mismatch  slow sample 2                  0.7518     0.7454     0.006334    0.3248           yes
+amplitude_trimmed_mismatch  fast sample 1                  0.3437     0.3574     0.01373     0.3656           yes
+amplitude_trimmed_mismatch  fast sample 2                  0.3080     0.2984     0.009656    0.3692           yes
+trim_range                  tt sample 1                    8.082      8.078      0.004100    0.8082           yes
+trim_range                  tt sample 2                    8.867      8.871      0.004100    0.8867           yes
+trim_range                  slow sample 1                  8.239      8.238      0.001500    0.8239           yes
+trim_range                  slow sample 2                  8.943      8.946      0.002900    0.8943           yes
+trim_range                  fast sample 1                  8.140      8.136      0.003500    0.8140           yes
+trim_range                  fast sample 2                  8.706      8.710      0.003900    0.8706           yes
+compression                 tt                             0.2129     0.2131     0.0002130   0.07871          yes
+compression                 slow                           0.1965     0.1967     0.0002100   0.08035          yes
+compression                 fast                           0.1851     0.1848     0.0003040   0.08149          yes
+untrimmed                   tt sample 1                    1.540      1.545      0.004500    0.3460           yes
+untrimmed                   tt sample 2                    0.1552     0.1596     0.004400    0.4845           yes
+untrimmed                   slow sample 1                  1.523      1.526      0.002400    0.3477           yes
+untrimmed                   slow sample 2                  0.1076     0.1093     0.001700    0.4892           yes
+untrimmed                   fast sample 1                  1.473      1.477      0.003900    0.3527           yes
+untrimmed                   fast sample 2                  0.1032     0.1069     0.003700    0.4897           yes
+compression_mismatch        tt sample 1                    0.2150     0.2153     0.0002930   0.07850          yes
+compression_mismatch        tt sample 2                    0.2018     0.2021     0.0003260   0.07982          yes
+compression_mismatch        slow sample 1                  0.2175     0.2181     0.0006010   0.07825          yes
+compression_mismatch        slow sample 2                  0.1925     0.1929     0.0004690   0.08075          yes
+compression_mismatch        fast sample 1                  0.1686     0.1682     0.0003900   0.08314          yes
+compression_mismatch        fast sample 2                  0.1648     0.1643     0.0005100   0.08352          yes
+regulation_typical          tt                             2.028      2.012      0.01650     0.1972           yes
+supply_current              tt                             70.12      70.12      0.0002000   7.988            yes
+offset_amplitude            tt                             -16.39     -16.39     0.0006000   1.639            yes
+release_sink_spread         tt, sigma/mean of 8 samples    0.009213   0.009213   0           0.002079         yes
+release_sink_spread         slow, sigma/mean of 8 samples  0.009934   0.009934   0           0.002007         yes
+release_sink_spread         fast, sigma/mean of 8 samples  0.007545   0.007545   0           0.002246         yes
+==========================  =============================  =========  =========  ==========  ===============  ======
+
+The table was printed by scripts/tolerance.tcl: 108 figures, 0 moved by more than a tenth of their margin.
+
+The largest move is 8.4 % of its tenth of the margin (model_agreement at fast, 0.1559 against
+0.1715 %), followed by regulation_typical at tt (2.028 against 2.012 %) and trim_step_fine at slow
+(1.2338 against 1.2351 %, 7.8 % of a tenth of its 0.166 % margin). Every register held its code
+in both runs. reltol=1e-3 therefore stands for every row at every corner, on decks with RST_N released
+and held.
+
+In a check of the model benches (`signoff sim` of model, trimmodel and agree with ``--samples 2`` on
+d54c3fc with the detector deck of 1970f9f), signoff sim also ran agree with mismatch samples, which the
+sign-off does not, and its transistor capture at 250 mV then failed the tenth-of-margin check at
+tt and slow in both seeds and at fast in one (at tt sample 1 the crests read 508.75, 508.24 and
+508.00 mV against 0.62 mV allowed, still falling). The agree row has no seeds, so no sign-off figure
+comes from such a capture; a longer lead for a mismatch agreement run was not tried.

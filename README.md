@@ -43,7 +43,7 @@ extraction.
 | spice/nosval_s2d.spice | single-to-differential converter, gain 0.25 per side |
 | spice/nosval_vga.spice | Gilbert multiplier (PMOS quad) with its bias mirror |
 | spice/nosval_d2s.spice | differential-to-single converter, gain 4 |
-| spice/nosval_det.spice | super-diode peak detector, R_att, release sink, hold capacitor, hold-state switches and the seek sink |
+| spice/nosval_det.spice | super-diode peak detector, R_att, release sink, hold capacitor, hold-state switches, the seek sink with its timer, and the drive sense with the replica timer that gates it |
 | spice/nosval_diff.spice | hold buffer and inverting difference amplifier (A = 60), output stages held off in power-down |
 | spice/nosval_divider.spice | res_high_po string of 200 units, VCM tap, 16 target taps, transmission-gate tree, power-down switch at the string's foot |
 | spice/nosval_opamp_p.spice, spice/nosval_opamp_n.spice | two-stage Miller op-amps with indirect compensation, PMOS and NMOS input; the PMOS one as a core (drawn inside the converters) and a wrapper with wire estimates (VCM buffer) |
@@ -54,163 +54,150 @@ extraction.
 
 ## Results
 
-The figures below come from the CI run of `signoff run signoff/nosval.toml` on commit f66280c
-(2026-12-24), which ended SIGNOFF PASS, and are read from its build/signoff/nosval/spec/values.csv and
-bench logs. doc/datasheet.md carries the table of the CI run of 90732c5 with every plot. The level column says what was
-simulated: "extracted core" means that the VGA, the converters and the divider ran from their extracted
-layouts (capacitance only) and the other blocks from the schematic, with junction areas and estimated
-wire loads; "extracted" that every cell of the bench is drawn; "schematic" a bench without the drawn
-blocks; "model" the Verilog-A model, with its parameters from block benches on the extracted core.
-Rows with mismatch give the worst seed at each corner. The CI run of 610d743 read the same figure on
-every row, ended SIGNOFF PASS for both configurations as well, and wrote doc/datasheet.md.
+Every figure in this section comes from one run unless it names another: the CI run of 083b88d, which is
+`.ci/run` on a fresh clone with an empty HOME on 2026-12-25, on a machine of 8 cores. In that run
+signoff/nosval.toml and signoff/nosval_core.toml both ended SIGNOFF PASS. The figures are read from
+its build/signoff/nosval/spec/values.csv, build/signoff/nosval_core/spec/values.csv and bench logs,
+and doc/datasheet.md and its plots are the ones that `make datasheet` wrote at the end of that run.
+The level column says what was simulated: "extracted core" means that the VGA, the converters and the
+divider ran from their extracted layouts (capacitance only) and the other blocks from the schematic,
+with junction areas and estimated wire loads; "extracted" that every cell of the bench is drawn;
+"schematic" a bench without the drawn blocks; "model" the Verilog-A model, with its parameters from
+block benches on the extracted core. Rows with mismatch give the worst seed at each corner, and a row
+marked "own row" is the project's own, beyond the specification's. Every bench of signoff/nosval.toml
+runs at reltol=1e-3, and the decks that load a trim code at trtol=2 as well; the core's configuration
+keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 1.89 % | | | extracted core | met |
-| regulation | regulate | ≤ 10 % | 1.60 % | 1.64 % | 1.53 % | extracted core | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.31 % | 0.19 % | 0.51 % | extracted core | met |
-| amplitude_trimmed_mismatch | trimmodel, 20 seeds | ≤ 4 % | 1.07 % | 0.99 % | 0.93 % | model | met |
-| trim_range | trimrange, 8 seeds | ≥ 0 % | 11.0 % | 11.0 % | 11.1 % | extracted core | met |
-| trim_step | trimstep | ≤ 2 % | 1.85 % | 1.94 % | 1.80 % | extracted core | met |
-| compression | comp | ≤ 1 dB | 0.23 dB | 0.20 dB | 0.20 dB | extracted core | met |
-| compression_mismatch (own row) | comp, 8 seeds | ≤ 1 dB | 0.45 dB | 0.74 dB | 0.28 dB | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 2.01 % |  |  | extracted core | met |
+| regulation | regulate | ≤ 10 % | 1.73 % | 1.78 % | 1.66 % | extracted core | met |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.743 % | 0.552 % | 0.512 % | extracted core | met |
+| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 0.782 % | 0.766 % | 0.782 % | model | met |
+| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 7.00 % | 7.22 % | 6.98 % | extracted core | met |
+| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.24 % | 1.22 % | extracted core | met |
+| compression | comp | ≤ 1 dB | 0.213 dB | 0.197 dB | 0.185 dB | extracted core | met |
 | attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
-| release | model, 0 and 70 C | 20 to 100 ms | 41.8 / 43.8 ms | 45.8 / 48.8 ms | 38.8 / 38.8 ms | model | met |
+| release | model | 20 to 100 ms | 41.8 ms (0 C) | 45.8 ms (0 C) | 38.8 ms (70 C) | model | met |
+| stability | stab | ≥ 55 deg | 65.2 deg | 66.7 deg | 62.4 deg | extracted core | met |
 | startup | startup | ≤ 20 ms | 1.73 ms | 2.73 ms | 1.73 ms | extracted core | met |
-| stability | stab | ≥ 55 deg | 65.2 deg | 66.8 deg | 62.4 deg | extracted core | met |
-| detector_closed_na (own row) | stab | ≥ 10 nA | 60 nA | 10 nA | 110 nA | extracted core | met |
-| release_sink_spread (own row) | irel, 8 seeds | σ/mean ≤ 0.03 | 0.018 | 0.020 | 0.017 | schematic | met |
-| supply_current | idd | ≤ 150 µA | 70.1 µA | | | extracted core | met |
+| supply_current | idd | ≤ 150 µA | 70.1 µA |  |  | extracted core | met |
 | gain_low | vga | ≤ 1.25 | 1.10 | 1.08 | 1.00 | extracted | met |
 | gain_high | vga | ≥ 5 | 5.95 | 6.27 | 5.46 | extracted | met |
-| gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.98 | extracted | met |
-| loop_gain | loop | ≥ 6 | 35.7 | 45.4 | 28.1 | extracted core | met |
-| model_agreement | agree | ≤ 2 % | 0.13 % | 0.13 % | 0.11 % | model against the extracted core | met |
-| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 3.23 % | 3.17 % | 3.20 % | extracted core | met |
-| thd (stretch) | thd | ≤ 1 % | 0.35 % | 0.29 % | 0.54 % | extracted core | met |
-| output_noise (stretch, no bound) | noise | none | 378 µV rms | 378 µV rms | 32.5 mV rms | extracted core | reported; the fast figure came from a failed operating point, which the bench now rejects (see below) |
-| logic_bench, logic_reset | rtl | 0 | 0, 0 | | | logic | met |
-| flow_violations | flow | 0 | 0 | | | logic | met |
-| flow_setup_slow, flow_hold_slow | flow | ≥ 0 ns | 14.1, 3.29 ns | | | logic | met |
-| flow_setup_fast, flow_hold_fast | flow | ≥ 0 ns | 15.4, 3.79 ns | | | logic | met |
+| loop_gain | loop | ≥ 6 | 32.4 | 37.6 | 26.8 | extracted core | met |
+| model_agreement | agree | ≤ 2 % | 0.223 % | 0.233 % | 0.171 % | model against the extracted core | met |
+| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 2.66 % | 2.62 % | 2.65 % | extracted core | stretch, met |
+| thd | thd | ≤ 1 % | 0.350 % | 0.291 % | 0.540 % | extracted core | stretch, met |
+| logic_bench | rtl | ≤ 0 | 0 |  |  | logic | met |
+| logic_reset | rtl | ≤ 0 | 0 |  |  | logic | met |
+| flow_violations | flow | ≤ 0 | 0 |  |  | logic | met |
+| flow_setup_slow | flow | ≥ 0 ns | 14.1 ns |  |  | logic | met |
+| flow_hold_slow | flow | ≥ 0 ns | 3.29 ns |  |  | logic | met |
+| flow_setup_fast | flow | ≥ 0 ns | 15.4 ns |  |  | logic | met |
+| flow_hold_fast | flow | ≥ 0 ns | 3.79 ns |  |  | logic | met |
+| output_noise | noise | none | 378 µV | 379 µV | 388 µV | extracted core | stretch, reported |
+| offset_amplitude (own row) | offset | none | -16.4 % |  |  | extracted core | stretch, reported |
+| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.24 % | 1.22 % | extracted core | met |
+| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 0.222 dB | 0.218 dB | 0.221 dB | extracted core | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.985 | extracted | met |
+| release_sink_spread (own row) | irel, σ/mean of 8 samples | σ/mean ≤ 0.03 | 0.00921 | 0.00993 | 0.00754 | schematic | met |
+| detector_closed_na (own row) | stab | ≥ 10 nA | 60.0 nA | 10.0 nA | 110 nA | extracted core | met |
+| pd_current (own row) | pdcurrent | ≤ 1000 nA | 1.50 nA | 0.903 nA | 38.3 nA | extracted core | met |
+| pd_retention (own row) | pdretention | ≤ 4 % | 1.16 % | 1.56 % | 1.56 % | extracted core | met |
+| pd_retention_crest (own row) | pdretention | ≤ 10 % | 2.70 % | 3.43 % | 4.29 % | extracted core | met |
+| wake (own row) | wake | ≤ 20 ms | 7.25 ms | 10.3 ms | 5.25 ms | extracted core | met |
+| hold_leak (own row) | holdleak | ≤ 2.5 pA | 0.0670 pA | 0.00670 pA | 1.35 pA | schematic | met |
+| hold_drift (own row) | holddrift | ≤ 2 % | 0.534 % | 0.526 % | 1.18 % | extracted core | met |
+| hold_return (own row) | holdreturn | ≤ 4 % | 0.193 % | 0.276 % | 0.345 % | extracted core | met |
+| sense_edges (own row) | regulate | ≤ 0 | 0 | 0 | 0 | extracted core | met |
 
 The logic and flow rows run once, with no corner, and time slow and fast themselves. The drawn core has
-its own configuration, and `signoff run signoff/nosval_core.toml` ended SIGNOFF PASS in the same CI
-run: DRC clean in the KLayout deck and Magic's rules and LVS matched for the four blocks, and every row
-met on the extraction.
+its own configuration, which checks DRC (the KLayout deck and Magic's rules) and LVS of the four drawn
+blocks and judges one row on each block alone, on its extraction:
 
-| Row | Block | Bench | Limit | tt | slow | fast |
-|---|---|---|---|---|---|---|
-| vga_span | nosval_vga | vgaspan | ≥ 4 | 5.93 | 5.84 | 6.59 |
-| divider_step | nosval_divider | dividerstep | ≤ 2 % | 1.764 % | 1.764 % | 1.764 % |
-| s2d_stability | nosval_s2d | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg |
-| d2s_stability | nosval_d2s | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg |
+| Row | Bench | Limit | tt | slow | fast | Level | Status |
+|---|---|---|---|---|---|---|---|
+| vga_span | vgaspan | ≥ 4 | 5.93 | 5.84 | 6.59 | extracted | met |
+| divider_step | dividerstep | ≤ 2 % | 1.20 % | 1.20 % | 1.20 % | extracted | met |
+| s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
+| d2s_stability | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg | extracted | met |
 
-The divider was redrawn after that run, with 200 units, 6 mV taps and a power-down switch, so the
-divider_step row above and the trim rows of the first table describe the old 9 mV string. The rows
-that the new string bears on read as follows in `signoff sim` on the extracted core, on commit 938710d
-for divider_step and on e8f40c4 (which adds only the own row) for the others:
-
-| Row | Bench | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| divider_step | dividerstep | ≤ 2 % | 1.200 % | 1.200 % | 1.200 % |
-| trim_step | trimstep | ≤ 2 % | 1.26 % | 1.32 % | 1.22 % |
-| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.26 % | 1.32 % | 1.22 % |
-| trim_range | trimrange, 8 seeds | ≥ 0 % | 7.26 % | 7.29 % | 7.33 % |
-| untrimmed (stretch) | trimrange, 8 seeds | ≤ 5 % | 2.46 % | 2.44 % | 2.39 % |
-| model_agreement | agree | ≤ 2 % | 0.13 % | | |
-
-The CI run of 90732c5 on a fresh clone ran every row with the 6 mV string and the modes, with a
-detector whose drive sense was gated by the seek window (since reverted, design notes). It met every
-row except amplitude_trimmed_mismatch and release, whose model runs stopped on that detector (README,
-Sign-off). Among its figures at tt, slow and fast: regulation 1.75, 1.80 and 1.68 %; amplitude_trimmed
-0.67, 0.66 and 0.46 %; trim_step and trim_step_fine 1.26, 1.30 and 1.22 %; trim_range at least 7.44,
-7.47 and 7.51 % over 8 seeds; compression_mismatch at most 0.24, 0.21 and 0.23 dB; model_agreement
-0.13, 0.13 and 0.12 %; output_noise 378.2, 378.0 and 387.9 µV from checked operating points; and
-regulation_typical 2.03 % at tt. The model runs of c66a649 (`signoff sim` of the model bench at every
-corner) read a release of 41.75 and 43.75 ms at tt (0 and 70 C), 45.75 and 48.75 ms at slow and 38.75
-ms at fast, and `signoff sim` of trimmodel and agree with 4 seeds at every corner read
-amplitude_trimmed_mismatch at most 0.63, 0.74 and 0.65 % and model_agreement 0.13, 0.13 and 0.11 %;
-the row's 20 seeds were not run on that commit. `signoff sim` of trimstep and noise at every corner on c66a649 read
-trim_step_fine 1.26, 1.30 and 1.22 % and output_noise 378.2, 378.0 and 387.9 µV, each noise run from a
-checked operating point.
-
-The schematic's own bench (benches/divider.sp, not part of sign-off) read every step within 6.00 ±
-0.01 mV, 2.32 µA from VREF at tt, the switch at 0.018 to 0.020 % of the string at tt, ss and ff, and
-at most 0.3 nA through VREF in power-down, with VTGT at VREF.
-
-The main bench (make sim) read 505.1 mV on the first 180 mV plateau, 509.4 mV at 300 mV and 505.1 mV
-after the return to 180 mV, with an attack of 1.73 ms and a release of 42.8 ms. The release row is
-judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
-comparison (doc/release_transistors.csv, commit 61dc9a0, drawn core extracted). The two agree within
-2 ms at every point:
+The main bench (the regulation_typical row, which `make sim` also runs) read 505.7 mV on the first
+180 mV plateau, 510.1 mV at 300 mV and 505.7 mV after the return to 180 mV, with an attack of 1.73 ms
+and a release of 42.8 ms. The release row is judged on the model, and `make release-check` runs the
+main bench at every corner at 0 and 70 C for comparison (doc/release_transistors.csv, written by that
+target on commit 5cb4866, whose detector and benches are those of this run, drawn core extracted). The
+two agree within 2 ms at every point:
 
 | Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
 |---|---|---|---|---|
-| tt | 41.8 ms | 41.8 ms | 43.8 ms | 42.8 ms |
-| slow | 45.8 ms | 45.8 ms | 48.8 ms | 48.8 ms |
+| tt | 41.8 ms | 40.8 ms | 43.8 ms | 42.8 ms |
+| slow | 45.8 ms | 44.8 ms | 48.8 ms | 48.8 ms |
 | fast | 38.8 ms | 37.8 ms | 38.8 ms | 36.8 ms |
 
-Outside CI, in a fresh clone of c66a649 with an empty HOME, each on the schematic of every block
-except make sim, which runs the drawn core extracted:
+The trimcheck bench found code 0110 at tt and slow and 0111 at fast (the search at 1.8 V and 27 C), and
+read at most 0.74, 0.55 and 0.51 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code.
 
-- `make trim CORNER=ss SEED=3` found code 0111 (0.76 % at code 1000, 0.46 % after trim), and
-  `make trim-check CORNER=ss SEED=3` read at most 0.46 % over supply and temperature with that code.
-- `make sim` read 505.78, 510.14 and 505.78 mV on the plateaus, an attack of 1.73 ms and a release of
-  42.75 ms.
-- `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled peak of
-  508.28 and 509.66 mV at 250 mV.
+The wake bench powers down with the gain held at either end of its range and wakes at 1 ms. From the
+low end, the seek ended 9.21, 11.25 and 7.21 ms after PD fell at tt, slow and fast, each within a
+cycle of the first crest at which the detector's op-amp drove (9.23, 11.27 and 7.24 ms), and the
+output was within 10 % of 500 mV from 7.25, 10.25 and 5.25 ms on. From the high end every seek ended
+within 0.3 ms. The regulate bench counted no edge of the drive sense in 12 ms at any corner
+(sense_edges).
 
-`make datasheet` ran at the end of the CI run of 90732c5 in its clone, and doc/datasheet.md and its plots
-are the ones it generated. They give amplitude_trimmed_mismatch and release as not run, since that run
-had no value for them, and the figures of that run's detector, whose drive sense has been reverted since.
-
-The stab bench sweeps the detector's conduction from 200 pA to 110 nA at codes 1000 and 1111 and
-prints every margin. A case without a crossover passes only with the op-amp output shown at its rail.
-At slow the detector closes up to 10 nA at code 1111 and saturates from 30 nA at 1.708 V, and at tt it
-saturates at 110 nA. The smallest margins are those of the hold buffer (65.2 deg at tt, 62.4 deg at
-fast) and of the detector at 10 nA at slow (66.8 deg). The converters' op-amps are judged on their own
-extraction in the core's configuration, so stab covers the VCM buffer, the detector, the hold buffer
-and the inverting stage, and fails on any other set.
+The stab bench sweeps the detector's conduction from 200 pA to 110 nA at codes 1000 and 1111 and prints
+every margin. A case without a crossover passes only with the op-amp output shown at its rail. At slow
+the detector closes up to 10 nA at code 1111 and saturates from 30 nA at 1.708 V, and at tt it saturates
+at 110 nA (1.798 V). The smallest margins are those of the hold buffer (65.2 deg at tt, 62.4 deg at
+fast) and of the detector at 10 nA at slow (66.7 deg at code 1000, 66.9 deg at 1111). The converters'
+op-amps are judged on their own extraction in the core's configuration, so stab covers the VCM buffer,
+the detector, the hold buffer and the inverting stage, and fails on any other set.
 
 The noise bench regulates a DC input 0.2 V above VCM and takes the operating point of its .noise runs
-from 5 ms of transient (design notes), since under the sparse solver that .noise needs the stepping
-methods failed at fast and the default transient fallback left VOUT near the rail. Its post script
-voids the run unless VOUT lies within 20 mV of VTGT and VC inside the corner's span for gains 1.25
-to 5 (vga bench). `signoff sim signoff/nosval.toml noise` on commit 41651b0 (drawn core extracted)
-read these rms output noise figures from checked operating points, in 33, 30 and 26 s of CPU time:
-
-| Corner | 1 Hz to 10 kHz | ECG band, 0.5 to 150 Hz | EMG band, 20 to 500 Hz | Flicker share | VOUT − VTGT | VC |
-|---|---|---|---|---|---|---|
-| tt | 378.1 µV | 41.5 µV | 48.3 µV | 53 % | 3.6 mV | 0.887 V |
-| slow | 377.9 µV | 40.8 µV | 50.0 µV | 56 % | 3.0 mV | 0.914 V |
-| fast | 387.6 µV | 43.3 µV | 47.8 µV | 49 % | 3.7 mV | 0.881 V |
-
-The post script also prints each block's share of the noise from ngspice's device contributions, and
-the five largest devices. At every corner the S2D gives 74 to 81 % of the power, and the load bottoms
-(XM3A, XM4A) of its two op-amps give 53 to 56 %, followed by the VGA and the D2S. The design notes
-explain why tt and slow read nearly the same figure.
+from 2 ms of transient from a preset hold state (design notes), since under the sparse solver that
+.noise needs the stepping methods failed at fast and the default transient fallback left VOUT near
+the rail. Its post script voids the run unless VOUT lies within 20 mV of VTGT and VC inside the
+corner's span for gains 1.25 to 5 (vga bench), and unless the operating point has settled (it moved by
+at most 3 µV). It read 378, 379 and 388 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
+doc/datasheet.md gives the ECG and EMG bands and each block's share. The S2D gives 335, 326 and
+349 µV of that (74 to 81 % of the power), followed by the VGA (120, 140 and 107 µV) and the D2S (103,
+101 and 108 µV). The design notes explain why tt and slow read nearly the same figure.
 
 The offset bench (tt only, row offset_amplitude, which binds nothing) holds VIN 20 mV below, at and
-20 mV above VCM at 100 and 250 mV peak input, from a preset hold state, and took 169 s of CPU time
-(`signoff sim signoff/nosval.toml offset --corner tt`, commit 01368e0, drawn core extracted). The loop
-regulates the positive peak, which moves by at most 2.1 mV, so the offset moves the amplitude (half
-the peak-to-peak) by about the path gain times the offset:
+20 mV above VCM at 100 and 250 mV peak input, from a preset hold state. The loop regulates the positive
+peak, which moves by at most 2.1 mV, so the offset moves the amplitude (half the peak-to-peak) by about
+the path gain times the offset:
 
 | Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change, % of 500 mV |
 |---|---|---|---|---|---|
-| 100 mV | −20 mV | 497.7 mV | 598.3 mV | 548.0 mV | +10.0 % |
-| 100 mV | 0 | 498.9 mV | 497.1 mV | 498.0 mV | |
-| 100 mV | +20 mV | 499.8 mV | 332.6 mV | 416.2 mV | −16.4 % |
-| 250 mV | −20 mV | 508.9 mV | 593.7 mV | 551.3 mV | +8.6 % |
-| 250 mV | 0 | 508.3 mV | 508.5 mV | 508.4 mV | |
-| 250 mV | +20 mV | 508.4 mV | 435.2 mV | 471.8 mV | −7.3 % |
+| 100 mV | −20 mV | 498.4 mV | 598.4 mV | 548.4 mV | +9.9 % |
+| 100 mV | 0 | 499.6 mV | 497.8 mV | 498.7 mV | |
+| 100 mV | +20 mV | 500.5 mV | 333.1 mV | 416.8 mV | −16.4 % |
+| 250 mV | −20 mV | 509.6 mV | 594.4 mV | 552.0 mV | +8.6 % |
+| 250 mV | 0 | 509.0 mV | 509.2 mV | 509.1 mV | |
+| 250 mV | +20 mV | 509.1 mV | 435.8 mV | 472.4 mV | −7.3 % |
 
 At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 548 mV where the path
-gain would give about 625 mV. The 100 mV peaks still fell by up to 0.6 mV per millisecond at the end
-of their 12 ms plateaus. The rows that judge the amplitude read the positive peak, which the offset
-does not move. The negative half of the output takes the whole change instead, so a 20 mV difference
-between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV.
+gain would give about 625 mV. The rows that judge the amplitude read the positive peak, which the
+offset does not move. The negative half of the output takes the whole change instead, so a 20 mV
+difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV.
+
+The make targets below ran outside CI, each with an empty HOME and every block from its schematic,
+except make sim, which runs the drawn core extracted. make trim, make trim-check and make sim ran in
+fresh clones of d54c3fc, whose circuits and benches are those of 083b88d (the commits between change the
+model's detector deck, the tolerance script, tests and documents only), and make model in a clone of
+1970f9f:
+
+- `make trim CORNER=ss SEED=3` found code 1000 (0.32 % at code 1000, so the trim kept it), and
+  `make trim-check CORNER=ss SEED=3` read at most 0.52 % over supply and temperature with that code.
+- `make sim` read 505.70, 510.06 and 505.72 mV on the plateaus, an attack of 1.73 ms and a release of
+  42.75 ms.
+- `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled peak of
+  508.32 and 509.71 mV at 250 mV.
+
+The divider's own bench (benches/divider.sp, not part of sign-off, run with `ngspice -b` at tt in a
+clone of d54c3fc) read every step within 5.992 to 6.004 mV, 2.32 µA from VREF, the power-down switch at
+0.018 % of the string, and 0.24 nA from VREF in power-down, with VTGT at VREF.
 
 ## Ports
 
@@ -242,46 +229,42 @@ pins, and each block buffers the pins it uses with its own inverters.
 
 While HOLD is high the macro is in the hold state, and the hold buffer, the inverting stage and the
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
-arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with
-HOLD raised 20 µs after VOUT first passed its regulated crest, the held gain was 2.5 % below the
-regulated one (holdreturn bench at tt, 793.9 mV against 1.6 times 509.1 mV, commit 556e8b4 with the
-hold benches' reset held low). HOLD must therefore rise before the artefact reaches VIN, or within
-20 µs of VOUT first passing its regulated crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own
-logic. Lead-off and motion detectors take milliseconds and are too slow.
+arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with HOLD
+raised 20 µs after VOUT first passed its regulated crest, the held gain was 2.5 % below the regulated
+one (holdreturn bench at tt in the CI run of 083b88d, 793.7 mV against 1.6 times 509.0 mV). HOLD must
+therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its regulated
+crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own logic. Lead-off
+and motion detectors take milliseconds and are too slow.
 
 While PD is high every bias current is zero: IBIAS is shunted to VSS (the chip's bias source may stay
 on, and its current is then the source's, not the macro's), the PMOS reference lines are tied to VDD,
 the output stages of the difference amplifier's op-amps are held off, and the divider's bottom switch
 opens, so the string floats up to VREF. VOUT and VCM are not driven while PD is high and must not be
-relied on. In the pdcurrent bench they settled within 3 mV of VSS at every corner. For about 9 µs
-after PD falls, while the converters' op-amps restart, VOUT swings towards VDD (restart_us in the
-pdretention bench), and the ADC must ignore it until the hold state ends. The trim register keeps its code (only RST_N resets it), and the charge on CH, which is the
-held gain, is kept except for leakage. PD forces the hold state directly from the pin, ahead of the
-bias and divider switches, and the hold state stays for about 0.3 ms after PD falls (16.7 nA into
-6.4 pF) while the bias lines, VCM, VTGT and the hold loop settle. PD overrides HOLD. RST_N is
+relied on. In the pdcurrent bench of the same run they settled within 0.14 mV (VOUT) and 2.7 mV (VCM) of
+VSS at every corner. For 8.0 to 9.3 µs after PD falls, while the converters' op-amps restart, VOUT
+swings towards VDD (restart_us in the pdretention bench of that run), and the ADC must ignore it until
+the hold state ends. The trim register keeps its code (only RST_N resets it), and the charge on CH,
+which is the held gain, is kept except for leakage. PD forces the hold state directly from the pin,
+ahead of the bias and divider switches, and the hold state stays for about 0.3 ms after PD falls (16.7
+nA into 6.4 pF) while the bias lines, VCM, VTGT and the hold loop settle. PD overrides HOLD. RST_N is
 independent of both.
 
 A held gain that leaked to its low end during a long power-down would come back at the release rate
-(37 ms at tt in the first wake run). After every hold state the detector therefore seeks: a second
-sink of five times the release current runs until the detector op-amp first drives its output stage,
-sensed on a fifth-size copy of that stage, or for at most about 15 ms. A held gain that was right
-ends the seek at the first crest.
+(tens of milliseconds). After every hold state the detector therefore seeks: a second sink of five times
+the release current runs until the detector op-amp first drives its output stage, sensed on a fifth-size
+copy of that stage, or until the seek timer (6.4 pF) has run down. A held gain that was right ends the
+seek at the first crest. The sense itself only works while a replica of the seek timer (7.2 pF, charged
+in the same hold state and run down by a copy of the same sink) holds its window open; afterwards the
+sense load is off and a pull-up holds the sense high, so the sense does not switch in regulation (row
+sense_edges) and nothing that the sense does acts back on the replica. In a low-gain wake deck on the
+schematic the window closed 21.6, 23.5 and 19.4 ms after the hold state at tt, slow and fast, an eighth
+longer than the seek timer by the ratio of the capacitors (design notes, "Drive sense gated by a replica
+of the seek timer"). The wake bench fails unless the seek ends within a cycle of the first crest at
+which the detector's op-amp drives.
 
-The mode rows are the project's own, in signoff/nosval.toml, at every corner. pd_retention,
-pd_retention_crest, wake, hold_drift and hold_return below are from `signoff sim signoff/nosval.toml
-pdretention wake holddrift holdreturn --corner tt,slow,fast` on commit c66a649, and pd_current and
-hold_leak from `signoff sim` of pdcurrent and holdleak at the same corners on the same commit. Every block
-ran from its schematic.
-
-| Row | Bench | Limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| pd_current | pdcurrent | ≤ 1000 nA | 1.49 nA | 0.89 nA | 38.3 nA |
-| pd_retention | pdretention | ≤ 4 % | 1.19 % | 1.23 % | 1.58 % |
-| pd_retention_crest | pdretention | ≤ 10 % | 2.73 % | 3.15 % | 4.31 % |
-| wake | wake | ≤ 20 ms | 7.25 ms | 10.25 ms | 5.25 ms |
-| hold_leak | holdleak | ≤ 2.5 pA | 0.067 pA | 0.0067 pA | 1.35 pA |
-| hold_drift | holddrift | ≤ 2 % | 0.49 % | 0.48 % | 1.16 % |
-| hold_return | holdreturn | ≤ 4 % | 0.21 % | 0.27 % | 0.35 % |
+The mode rows (pd_current, pd_retention, pd_retention_crest, wake, hold_leak, hold_drift and
+hold_return) are the project's own, in signoff/nosval.toml, judged at every corner; their figures are
+in the results table above.
 
 A HOLD raised during start-up freezes the uncharged high-gain state, and the output clips until HOLD
 falls. Power-up with PD or HOLD high is an ordinary attack once they fall.
@@ -316,8 +299,11 @@ SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
 
 The trim search sets the bits from the MSB down at 250 mV peak and 1 kHz, keeps a bit while the settled
 peak stays below 500 mV, and returns the nearer of the last two codes. A settled peak is the mean
-positive peak over the last 3 cycles of a 12 ms run. The search and the settled peak are in
-trim/tester.tcl, which the trim testbenches, the model's trim and the transient post-processing share.
+positive peak over the last 3 whole cycles of an 8 ms run of that code alone, which starts from a preset
+hold state (H and VC moved 6 mV a code, with VC less H above its settled level so that the loop settles
+by attack), with the register checked to hold the code over the capture. The search and the settled peak
+are in trim/tester.tcl, which the trim testbenches, the model's trim and the transient post-processing
+share.
 
 ## Model
 
@@ -336,7 +322,10 @@ model/model.tcl writes two transistor decks (the divider, path and difference am
 detector alone), reads their figures, fits the parameters and runs the model. The transistor decks
 include the sign-off's header and netlist, so the drawn blocks run from their extraction and a
 mismatch sample carries its draws into the model. They run with a start-up file of their own
-(design notes). Three command benches use it:
+(design notes). The dc deck walks one chain of points a temperature, coldest first, through every
+supply, and the detector deck runs one cycle at each of five crests above H (6, 12, 20, 35 and 70 mV,
+the last for a sink far stronger than the design's) and one saturating cycle (design notes, "Model dc
+deck as one chain" and "Release fault without a value"). Three command benches use it:
 
 | Testbench | Row | What it runs |
 |---|---|---|
@@ -353,17 +342,17 @@ release and the settled peak at 250 mV.
 rtl/nosval_trim_reg.sv holds TRIM_D on the rising edge of TRIM_LD and resets asynchronously to 1000
 while RST_N is low. Yosys maps it to sky130_fd_sc_hd cells for the analog testbenches (make netlist).
 `make rtl` runs its self-checking Icarus testbench and its reset test and prints failures and
-unknown_after_reset. `make flow` places and routes it with the stock OpenROAD flow on sky130hd at a
-20 ns TRIM_LD period into build/flow, and prints the routing violations and the setup and hold slack
-at the slow and fast corners with a 5 % derate. The kit has no Liberty at 1.71 V and 0 C or at 1.89 V
-and 70 C, so slow is timed with ss_100C_1v60 and fast with ff_n40C_1v95, which are slower and faster than those corners.
+unknown_after_reset. `make flow` places and routes it with the stock OpenROAD flow on sky130hd at a 20
+ns TRIM_LD period into build/flow, and prints the routing violations and the setup and hold slack at the
+slow and fast corners with a 5 % derate. The kit has no Liberty at 1.71 V and 0 C or at 1.89 V and 70 C,
+so slow is timed with ss_100C_1v60 and fast with ff_n40C_1v95, which are slower and faster than those
+corners.
 
 ## Layout
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
-the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run,
-except the divider's, which comes from `signoff run signoff/nosval_core.toml --only drc,lvs` (clean) on
-commit 938710d.
+the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run of
+083b88d.
 
 | Block | Area | Matching |
 |---|---|---|
@@ -374,6 +363,14 @@ commit 938710d.
 
 The four blocks take 69,203 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
 (`$PYTHON_EXE doc/core_plot.py` after `make layout`).
+
+The detector is not drawn yet. Its two timers are MIM capacitors on the schematic
+(sky130_fd_pr__cap_mim_m3_1): the seek timer 2 × 40 × 40 µm (3,200 µm², 6.4 pF) and the replica that
+gates the drive sense 2 × 40 × 40 plus 20 × 20 µm (3,600 µm², 7.2 pF), 6,800 µm² of MIM together,
+beside the hold capacitor's 22 × 30 × 30 µm (19,800 µm²). The charging PMOS of each timer (l = 4 µm)
+and the seek's discharge switch (l = 1 µm) are long so that their off leakage at fast and 70 C stays
+below the 380 pA run-down, and each timer's first inverter (l = 4 µm) so that the slow ramp draws
+little crossbar current; spice/nosval_det.spice gives the reason beside each device.
 
 ## Sign-off
 
@@ -396,72 +393,73 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs, from the CI run of 90732c5 on a fresh clone
-(`tclsh scripts/bench_times.tcl build/signoff/nosval`, which takes each run's time from the times of its
-files), beside the CI run of f66280c. Every run is one single-threaded ngspice job or Tcl command, and CI
-ran up to 8 at once on the 8 cores, so a run's time is at least its CPU time. signoff can write a run's
-command file before the run starts, so a run that waited for a core may count its wait too.
+Time of each testbench, summed over its runs, from the CI run of 083b88d (`tclsh scripts/bench_times.tcl
+build/signoff/nosval`, which takes each run's time from the times of its files), beside its budget in
+the architecture plan (Nosval architecture, Verification, Simulation budget). Every run is one
+single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
+is at least its CPU time. signoff can write a run's command file before the run starts, so a run that
+waited for a core may count its wait too. The budget holds on a machine as fast as the one that reviewed
+the plan, where the regulate bench of a0822fd at tt, run alone, took 36 s. On the machine of this run
+the same bench (`signoff sim signoff/nosval.toml regulate --corner tt` in a clone of a0822fd, nothing
+else running) took 39.7 s of wall time about 50 minutes before the CI run, 51.3 and 44.1 s just before
+it and 45.4 s just after it. The machine is shared and its speed moved by a third over the day; the
+fifth column scales each budget by the median reading, 44.7 s, or 1.24 times 36 s. At the fastest
+reading (1.10 times) trimrange and trimcheck would be over their budgets as well.
 
-| Testbench | Runs | CI of 90732c5 (s) | CI of f66280c (s) |
-|---|---|---|---|
-| trimmodel | 60 | 12234 | 3443 |
-| comp | 27 | 7978 | 3524 |
-| trimrange | 24 | 5625 | 1630 |
-| trimcheck | 3 | 3274 | 985 |
-| trimstep | 3 | 2176 | 637 |
-| stab | 3 | 1618 | 486 |
-| pdretention | 3 | 1599 | not built |
-| holdreturn | 3 | 1502 | not built |
-| main | 1 | 1140 | 310 |
-| holddrift | 3 | 1092 | not built |
-| wake | 3 | 780 | not built |
-| loop | 3 | 764 | 338 |
-| offset | 1 | 755 | not built |
-| step | 3 | 709 | 445 |
-| agree | 3 | 559 | 152 |
-| noise | 3 | 519 | 35 |
-| startup | 3 | 469 | 259 |
-| thd | 3 | 434 | 151 |
-| regulate | 3 | 357 | 160 |
-| model | 6 | 305 | 87 |
-| pdcurrent | 3 | 161 | not built |
-| flow | 1 | 142 | 57 |
-| vga | 3 | 112 | 44 |
-| idd | 1 | 108 | 28 |
-| irel | 24 | 27 | 10 |
-| holdleak | 3 | 6 | not built |
-| rtl | 1 | 0 | 0 |
+| Testbench | Runs | CI of 083b88d (s) | Budget (s) | Budget × 1.24 (s) | Within |
+|---|---|---|---|---|---|
+| trimmodel | 60 | 1650 | 1200 | 1488 | no |
+| comp | 27 | 1591 | 1600 | 1984 | yes |
+| trimrange | 24 | 1415 | 1200 | 1488 | yes |
+| trimcheck | 3 | 669 | 600 | 744 | yes |
+| trimstep | 3 | 1300 | 450 | 558 | no |
+| stab | 3 | 614 | 450 | 558 | no |
+| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 2022 (660, 720, 325, 262, 55) | 1000 | 1240 | no |
+| main | 1 | 317 | 400 | 496 | yes |
+| loop, step, startup, thd, regulate, offset | 16 | 1349 (428, 256, 195, 116, 99, 255) | 1300 | 1612 | yes |
+| agree, model, noise | 12 | 347 (147, 82, 118) | 500 | 620 | yes |
+| flow, vga, idd, irel, holdleak, rtl | 33 | 187 (73, 63, 32, 16, 3, 0) | 200 | 248 | yes |
+| all | | 11461 (191 CPU-min) | 8900 (148 CPU-min) | 11036 | no |
 
-The testbenches add up to 44445 s (741 CPU-minutes), and the sign-off's spec check took 5840 s of wall
-time, so about 7.6 cores were busy on average. The faults check then took 717 s, most of it the stab
-bench again at every corner for the hold-loop fault. `make test` took 6603 s and the whole of .ci/run
-110 minutes (45498 s of user CPU time), against the 30 minutes that CI aims at. That run ended SIGNOFF
-FAIL for signoff/nosval.toml: the detector then had a sense gated by the seek window, and the model's
-detector deck stopped on a failed gmin stepping in 23 trimmodel runs and one model run (design notes),
-so trimmodel's time above lacks the model runs of those 23;
-the detector is back to its earlier sense since. signoff/nosval_core.toml ended SIGNOFF PASS.
+The testbenches add up to 11461 s (191 CPU-minutes) against the 148 CPU-minutes of the plan. The
+sign-off's spec check took 1540 s of wall time, its faults check 384 s (four of four faults caught), and
+the checks of signoff/nosval_core.toml, which ran beside it, 33 s together. `make test` took 1952 s,
+with the 362 Tcl tests, the layout and both configurations, and the whole of .ci/run 1957 s of wall time
+(32.6 minutes) and 11987 s of user CPU time (200 CPU-minutes). The plan's 30 minutes on a machine as
+fast as the review's scales to 37 minutes at the median yardstick here and to 33 minutes at the fastest.
 
-The per-run times are about three times those of the f66280c run, on benches that changed little (main,
-180 ms of the whole AGC with the drawn core extracted: 1140 s against 310 s). Two causes were measured.
-The machine: the comp bench of 6aca4ef took 179 s at tt here, where the table of that commit gave 82 s.
-The circuit: with the modes, a Newton iteration of the comp deck cost 4.6 ms against 3.6 ms without them
-(two runs side by side), and the detector's drive sense switches at every crest in regulation, so that
-12 ms of the deck took 20004 iterations against 13518 without the modes (design notes). At 1140 s the main bench simulates 9.5 ms per CPU-minute, below the 30 of the
-plan, under a full machine.
+Four budgets are not met at the median yardstick: trimmodel, trimstep, stab and the mode benches. No
+row, corner, seed or figure's definition was cut to meet them.
+
+- trimstep, trimrange, trimcheck and pdretention load a trim code, and their decks keep steps of at
+  most 2 us with a truncation tolerance of 2. At 4 and 8 us the register check stopped trimstep runs
+  on a flipped flop (design notes, "Trim register flipping at 4 and 8 us steps"), and at the default
+  truncation tolerance the flops flip at data edges (design notes, "Trim register held by the
+  truncation tolerance"). trimstep holds each of its 16 codes for 7 cycles, which the
+  tenth-of-margin check of its captures needs at slow (0.9 mV left to settle after a code step
+  against 0.07 mV allowed), so each of its 3 runs simulates 117 ms: a 12 ms lead, then 15 codes of
+  7 ms.
+- The mode benches simulate 110 ms (holdreturn, a 100 ms artefact), 116 ms (holddrift, a 100 ms hold)
+  and 60 ms (pdretention, two 20 ms power-downs) at each corner, at steps of at most 5, 10 and 2 us.
+  The return run took 13 % longer at 10 us steps (design notes).
+- trimmodel runs 20 seeds at every corner, each with the dc chain and the detector deck at five
+  conditions; the detector deck has had its 70 mV segment back since the release fault went without
+  a value (design notes, "Release fault without a value").
+- stab runs two codes at seven detector currents at every corner, with operating points that still
+  fall back to gmin stepping in part (design notes, "Stab decks in gmin stepping").
 
 The sign-off starts its runs in the order of the rows that use them, the locked rows first, whatever
-the order of the [[bench]] entries; the mode rows, which are the project's own, start last. The model's
-dc deck and the stab decks now start from an operating point given as a nodeset (design notes), which
-took the model's dc deck from 135 to 74 s at tt (both beside other simulations), and left true gmin
-stepping in 15 of the 39 operating points of the stab bench's code 1000 deck at tt instead of all 39.
-The trimmodel runs still spend most of their time in the dc deck's gmin stepping and in the detector's
-12 ms transients at five conditions.
+the order of the [[bench]] entries; the mode rows, which are the project's own, start last.
 
 ## Documents
 
 doc/design_review.rst holds the review findings of the architecture with their failing cases and the
 runs that cover them, and doc/design_notes.rst the design failures met on the way, each with its cause
-and fix, the release at the corner ends and the table of corner crossings.
+and fix, the release at the corner ends, the table of corner crossings and the side-by-side table of
+the solver tolerance. scripts/tolerance.tcl prints that table from two runs' spec/values.csv
+(`tclsh -encoding utf-8 scripts/tolerance.tcl signoff/nosval.toml REFERENCE CANDIDATE`): every figure of
+the reference beside the candidate's at the same place, and the tenth of the row's margin that it may
+move by.
 
 doc/datasheet.md is generated by `make datasheet` from the results of the last sign-off run in
 build/signoff/ (spec/values.csv, report.json and the bench captures of both configurations). RUN must
