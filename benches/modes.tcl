@@ -61,13 +61,12 @@ proc modes::reference_crests {times values time} {
 }
 
 proc modes::peak_before {times values time} {
-    set crests [reference_crests $times $values $time]
-    return [expr {[tcl::mathop::+ {*}$crests]/double([llength $crests])}]
+    return [measure::mean [reference_crests $times $values $time]]
 }
 
 # spread of a reference's crests in % of their mean
 proc modes::spread_pct {crests} {
-    set mean [expr {[tcl::mathop::+ {*}$crests]/double([llength $crests])}]
+    set mean [measure::mean $crests]
     if {$mean <= 0} {
         error "crests average $mean mV, not a positive peak"
     }
@@ -78,22 +77,12 @@ proc modes::spread_pct {crests} {
 # tenth of the margin, the distance of the figure from the limit of the tightest row that it feeds.
 # references holds {label crests} pairs; the margin is in % of the peak, as the spreads are.
 proc modes::margin_check {figure margin references} {
-    if {![tester::finite $margin]} {
-        error "$figure: margin '$margin' is not a number"
-    }
-    if {$margin <= 0} {
-        error [format "%s: no margin left (%.4g %%) to judge the settling against" $figure $margin]
-    }
-    set largest 0.0
+    set spreads {}
     foreach {label crests} $references {
-        set spread [spread_pct $crests]
-        if {$spread > $margin/10.0} {
-            error [format "%s: the crests of %s spread over %.4g %%, more than a tenth of the margin %.4g %%: not settled" \
-                $figure $label $spread $margin]
-        }
-        set largest [expr {max($largest, $spread)}]
+        lappend spreads $label [spread_pct $crests]
     }
-    return $largest
+    measure::margin_check $figure $margin $spreads " %"
+    return [tcl::mathfunc::max 0.0 {*}[lmap {label spread} $spreads {set spread}]]
 }
 
 # the trim register's outputs must hold the code over the whole capture
@@ -452,7 +441,7 @@ proc modes::holdreturn {folder} {
     set after [crests $times $values [expr {$end + 0.75e-3}] [expr {$end + 1.75e-3}]]
     set return [deviation_pct $after $before]
     set lines [list hold_peak_before_mv $before hold_delay_us [expr {1e6*$lag}] \
-        artefact_peak_mv [expr {[tcl::mathop::+ {*}$artefact]/double([llength $artefact])}] \
+        artefact_peak_mv [measure::mean $artefact] \
         artefact_spread_pct [spread_pct $artefact] return_pct $return]
     # hold_return, at most 4 %
     return [report $lines {

@@ -182,6 +182,31 @@ proc measure::spread {crests} {
     return [expr {[tcl::mathfunc::max {*}$crests] - [tcl::mathfunc::min {*}$crests]}]
 }
 
+proc measure::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# A bench that starts from a preset reads settled figures only if the crests of each capture agree
+# within a tenth of the figure's margin, its distance from the limit of the tightest row that it
+# feeds. spreads holds {label spread} pairs in the figure's unit, which unit names in the messages.
+proc measure::margin_check {figure margin spreads {unit ""}} {
+    if {![tester::finite $margin]} {
+        error "$figure: margin '$margin' is not a number"
+    }
+    if {$margin <= 0} {
+        error [format "%s: no margin left (%.4g%s) to judge the settling against" $figure $margin $unit]
+    }
+    foreach {label spread} $spreads {
+        if {![tester::finite $spread] || $spread < 0} {
+            error "$figure: spread '$spread' of $label is not a distance"
+        }
+        if {$spread > $margin / 10.0} {
+            error [format "%s: the crests of %s spread over %.4g%s, more than a tenth of the margin %.4g%s: not settled" \
+                $figure $label $spread $unit $margin $unit]
+        }
+    }
+}
+
 # value at time by linear interpolation
 proc measure::sample {times values time} {
     set low 0

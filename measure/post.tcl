@@ -53,18 +53,14 @@ proc post::crests {times values stop} {
     return [lmap peak [tester::cycle_peaks $times $values $period $start $stop] {lindex $peak 1}]
 }
 
-proc post::mean {values} {
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
 proc post::settled {times values stop} {
-    return [mean [crests $times $values $stop]]
+    return [measure::mean [crests $times $values $stop]]
 }
 
 # the last crests of a settling run must agree within 1 % of their mean, else the output still moves
 proc post::settled_end {label crests} {
     variable settled_fraction
-    set mean [mean $crests]
+    set mean [measure::mean $crests]
     if {$mean <= 0} {
         error "$label: the last crests average $mean, not a positive peak"
     }
@@ -92,27 +88,6 @@ proc post::release {times values start stop} {
     return [expr {1e3 * [measure::settle_time $peaks $start [settled $times $values $stop] 0.1]}]
 }
 
-# A bench that starts from a preset hold state reads settled figures only if the crests of each
-# capture agree within a tenth of the figure's margin, its distance from the limit of the tightest
-# row that it feeds. spreads holds {label spread} pairs in the figure's unit.
-proc post::margin_check {figure margin spreads} {
-    if {![tester::finite $margin]} {
-        error "$figure: margin '$margin' is not a number"
-    }
-    if {$margin <= 0} {
-        error [format "%s: no margin left (%.4g) to judge the settling against" $figure $margin]
-    }
-    foreach {label spread} $spreads {
-        if {![tester::finite $spread] || $spread < 0} {
-            error "$figure: spread '$spread' of $label is not a distance"
-        }
-        if {$spread > $margin / 10.0} {
-            error [format "%s: the crests of %s spread over %.4g, more than a tenth of the margin %.4g: not settled" \
-                $figure $label $spread $margin]
-        }
-    }
-}
-
 proc post::largest {spreads} {
     return [tcl::mathfunc::max {*}[dict values $spreads]]
 }
@@ -131,7 +106,7 @@ proc post::main {folder} {
     foreach name {180 300 180_after} stop {40e-3 70e-3 180e-3} {
         set crests [crests $times $values $stop]
         settled_end "the $name mV plateau" $crests
-        set peak [mean $crests]
+        set peak [measure::mean $crests]
         print peak_${name}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
     }
@@ -150,7 +125,7 @@ proc post::regulate {folder} {
     lassign [capture $folder regulate] times values
     set stop [lindex $times end]
     set crests [crests $times $values $stop]
-    set peak [mean $crests]
+    set peak [measure::mean $crests]
     set error [error_pct $peak]
     print peak_mv [expr {1e3 * $peak}]
     print amp_err_pct $error
@@ -159,7 +134,7 @@ proc post::regulate {folder} {
     print sense_edges [sense_edges $folder]
     register $folder 0 $stop
     # regulation, at most 10 %
-    margin_check amp_err_pct [expr {10.0 - $error}] [list "the capture" $spread]
+    measure::margin_check amp_err_pct [expr {10.0 - $error}] [list "the capture" $spread]
 }
 
 # crossings of half the supply by the detector's drive sense over the whole run
@@ -177,7 +152,7 @@ proc post::comp {folder} {
     set spreads {}
     foreach input {100 250 400} run {first second second} stop {10e-3 7e-3 15e-3} {
         set crests [crests [set ${run}_times] [set ${run}_values] $stop]
-        set peak [mean $crests]
+        set peak [measure::mean $crests]
         print peak_${input}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
         set sorted [lsort -real $crests]
@@ -190,7 +165,7 @@ proc post::comp {folder} {
     register $folder 0 10e-3 register_100.txt
     register $folder 0 15e-3 register_250.txt
     # compression and compression_mismatch, both at most 1 dB
-    margin_check spread_db [expr {1.0 - $figure}] $spreads
+    measure::margin_check spread_db [expr {1.0 - $figure}] $spreads
 }
 
 # power-up at 180 mV, 300 mV from 20 ms: the attack row's 10 ms bound ends before the capture
@@ -217,11 +192,11 @@ proc post::thd {folder} {
     set figure [measure::thd $times $values [expr {1.0 / $period}] $stop 4 9]
     print thd_pct $figure
     set crests [crests $times $values $stop]
-    set spread [expr {100.0 * [measure::spread $crests] / [mean $crests]}]
+    set spread [expr {100.0 * [measure::spread $crests] / [measure::mean $crests]}]
     print crest_spread_pct $spread
     register $folder 0 $stop
     # thd, at most 1 %
-    margin_check thd_pct [expr {1.0 - $figure}] [list "the capture" $spread]
+    measure::margin_check thd_pct [expr {1.0 - $figure}] [list "the capture" $spread]
 }
 
 # settled peak and trough at each input and front-end offset, in plateau order; the
@@ -240,8 +215,8 @@ proc post::offset {folder} {
             set name ${input}_[offset_name $offset]
             set peaks [crests $times $values $stop]
             set troughs [crests $times $inverted $stop]
-            set peak [mean $peaks]
-            set trough [mean $troughs]
+            set peak [measure::mean $peaks]
+            set trough [measure::mean $troughs]
             dict set spreads "$name peak" [measure::spread $peaks]
             dict set spreads "$name trough" [measure::spread $troughs]
             print peak_${name}_mv [expr {1e3 * $peak}]
@@ -380,8 +355,8 @@ proc post::loop {folder} {
     lassign [capture $folder loop] times values
     set first [crests $times $values 24e-3]
     set second [crests $times $values 44e-3]
-    set before [mean $first]
-    set after [mean $second]
+    set before [measure::mean $first]
+    set after [measure::mean $second]
     print peak_100_mv [expr {1e3 * $before}]
     set gain [loop_gain $before $after]
     print gain_100mv $gain
@@ -393,7 +368,7 @@ proc post::loop {folder} {
     print crest_spread [largest $spreads]
     register $folder 0 44e-3
     # loop_gain, at least 6
-    margin_check gain_100mv [expr {$gain - 6.0}] $spreads
+    measure::margin_check gain_100mv [expr {$gain - 6.0}] $spreads
 }
 
 proc post::loop_gain {before after} {
@@ -424,7 +399,7 @@ proc post::idd {folder} {
     print cycle_spread_ua $spread
     register $folder 0 10e-3
     # supply_current, at most 150 uA
-    margin_check idd_ua [expr {150.0 - $current}] [list "the averaging window" $spread]
+    measure::margin_check idd_ua [expr {150.0 - $current}] [list "the averaging window" $spread]
 }
 
 # mean of the values over each whole period from start to stop, by the trapezoidal rule

@@ -776,15 +776,15 @@ test post-main-known {plateaus, attack against 500 mV and release against the se
 } -result {505 510 2 0.25 27.25}
 
 test margin-check-known {spreads within a tenth of the margin pass, a larger one fails in either place} -body {
-    list [catch {post::margin_check figure 0.5 {first 0.04 second 0.05}}] \
-        [catch {post::margin_check figure 0.5 {first 0.051 second 0.01}} first] $first \
-        [catch {post::margin_check figure 0.5 {first 0.01 second 0.051}} second] $second
+    list [catch {measure::margin_check figure 0.5 {first 0.04 second 0.05}}] \
+        [catch {measure::margin_check figure 0.5 {first 0.051 second 0.01}} first] $first \
+        [catch {measure::margin_check figure 0.5 {first 0.01 second 0.051}} second] $second
 } -result {0 1 {figure: the crests of first spread over 0.051, more than a tenth of the margin 0.5: not settled} 1 {figure: the crests of second spread over 0.051, more than a tenth of the margin 0.5: not settled}}
 
 test margin-check-bad {no margin, a garbled margin or a garbled spread fail} -body {
-    list [catch {post::margin_check figure 0 {first 0}}] [catch {post::margin_check figure -0.2 {first 0}}] \
-        [catch {post::margin_check figure abc {first 0}}] [catch {post::margin_check figure 0.5 {first nan}}] \
-        [catch {post::margin_check figure 0.5 {first -0.01}}]
+    list [catch {measure::margin_check figure 0 {first 0}}] [catch {measure::margin_check figure -0.2 {first 0}}] \
+        [catch {measure::margin_check figure abc {first 0}}] [catch {measure::margin_check figure 0.5 {first nan}}] \
+        [catch {measure::margin_check figure 0.5 {first -0.01}}]
 } -result {1 1 1 1 1}
 
 test post-regulate-known {peak, error and crest spread of a settled capture} -setup {
