@@ -61,12 +61,12 @@ proc modes::reference_crests {times values time} {
 }
 
 proc modes::peak_before {times values time} {
-    return [measure::mean [reference_crests $times $values $time]]
+    return [tester::mean [reference_crests $times $values $time]]
 }
 
 # spread of a reference's crests in % of their mean
 proc modes::spread_pct {crests} {
-    set mean [measure::mean $crests]
+    set mean [tester::mean $crests]
     if {$mean <= 0} {
         error "crests average $mean mV, not a positive peak"
     }
@@ -441,7 +441,7 @@ proc modes::holdreturn {folder} {
     set after [crests $times $values [expr {$end + 0.75e-3}] [expr {$end + 1.75e-3}]]
     set return [deviation_pct $after $before]
     set lines [list hold_peak_before_mv $before hold_delay_us [expr {1e6*$lag}] \
-        artefact_peak_mv [measure::mean $artefact] \
+        artefact_peak_mv [tester::mean $artefact] \
         artefact_spread_pct [spread_pct $artefact] return_pct $return]
     # hold_return, at most 4 %
     return [report $lines {

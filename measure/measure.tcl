@@ -182,10 +182,6 @@ proc measure::spread {crests} {
     return [expr {[tcl::mathfunc::max {*}$crests] - [tcl::mathfunc::min {*}$crests]}]
 }
 
-proc measure::mean {values} {
-    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
-}
-
 # A bench that starts from a preset reads settled figures only if the crests of each capture agree
 # within a tenth of the figure's margin, its distance from the limit of the tightest row that it
 # feeds. spreads holds {label spread} pairs in the figure's unit, which unit names in the messages.

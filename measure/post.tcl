@@ -54,13 +54,13 @@ proc post::crests {times values stop} {
 }
 
 proc post::settled {times values stop} {
-    return [measure::mean [crests $times $values $stop]]
+    return [tester::mean [crests $times $values $stop]]
 }
 
 # the last crests of a settling run must agree within 1 % of their mean, else the output still moves
 proc post::settled_end {label crests} {
     variable settled_fraction
-    set mean [measure::mean $crests]
+    set mean [tester::mean $crests]
     if {$mean <= 0} {
         error "$label: the last crests average $mean, not a positive peak"
     }
@@ -106,7 +106,7 @@ proc post::main {folder} {
     foreach name {180 300 180_after} stop {40e-3 70e-3 180e-3} {
         set crests [crests $times $values $stop]
         settled_end "the $name mV plateau" $crests
-        set peak [measure::mean $crests]
+        set peak [tester::mean $crests]
         print peak_${name}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
     }
@@ -125,7 +125,7 @@ proc post::regulate {folder} {
     lassign [capture $folder regulate] times values
     set stop [lindex $times end]
     set crests [crests $times $values $stop]
-    set peak [measure::mean $crests]
+    set peak [tester::mean $crests]
     set error [error_pct $peak]
     print peak_mv [expr {1e3 * $peak}]
     print amp_err_pct $error
@@ -152,7 +152,7 @@ proc post::comp {folder} {
     set spreads {}
     foreach input {100 250 400} run {first second second} stop {10e-3 7e-3 15e-3} {
         set crests [crests [set ${run}_times] [set ${run}_values] $stop]
-        set peak [measure::mean $crests]
+        set peak [tester::mean $crests]
         print peak_${input}_mv [expr {1e3 * $peak}]
         lappend peaks $peak
         set sorted [lsort -real $crests]
@@ -192,7 +192,7 @@ proc post::thd {folder} {
     set figure [measure::thd $times $values [expr {1.0 / $period}] $stop 4 9]
     print thd_pct $figure
     set crests [crests $times $values $stop]
-    set spread [expr {100.0 * [measure::spread $crests] / [measure::mean $crests]}]
+    set spread [expr {100.0 * [measure::spread $crests] / [tester::mean $crests]}]
     print crest_spread_pct $spread
     register $folder 0 $stop
     # thd, at most 1 %
@@ -215,8 +215,8 @@ proc post::offset {folder} {
             set name ${input}_[offset_name $offset]
             set peaks [crests $times $values $stop]
             set troughs [crests $times $inverted $stop]
-            set peak [measure::mean $peaks]
-            set trough [measure::mean $troughs]
+            set peak [tester::mean $peaks]
+            set trough [tester::mean $troughs]
             dict set spreads "$name peak" [measure::spread $peaks]
             dict set spreads "$name trough" [measure::spread $troughs]
             print peak_${name}_mv [expr {1e3 * $peak}]
@@ -355,8 +355,8 @@ proc post::loop {folder} {
     lassign [capture $folder loop] times values
     set first [crests $times $values 24e-3]
     set second [crests $times $values 44e-3]
-    set before [measure::mean $first]
-    set after [measure::mean $second]
+    set before [tester::mean $first]
+    set after [tester::mean $second]
     print peak_100_mv [expr {1e3 * $before}]
     set gain [loop_gain $before $after]
     print gain_100mv $gain

@@ -72,6 +72,40 @@ test cycle-peaks-sine {one crest a period, at a quarter period, with its height}
     }
 } -result {{250.0 0.5000} {1250.0 0.5000} {2250.0 0.5000} {3250.0 0.5000}}
 
+# settled amplitude, half the peak-to-peak
+test amplitude-offset {300 mV sine 100 mV above zero: amplitude 300 mV where the crest reads 400 mV} -body {
+    lassign [sine 300.0 300.0 1.0 100.0 37e-6 8e-3] times values
+    list [format %.1f [tester::settled_amplitude $times $values 1e-3 8e-3 3]] \
+        [format %.1f [tester::settled_peak $times $values 1e-3 8e-3 3]]
+} -result {300.0 400.0}
+
+test amplitude-sign {inverted 300 mV sine 100 mV below zero is 300 mV, not -300 mV} -body {
+    lassign [sine -300.0 -300.0 1.0 -100.0 23e-6 6e-3] times values
+    format %.1f [tester::settled_amplitude $times $values 1e-3 6e-3 3]
+} -result 300.0
+
+test amplitude-stop {300 mV then 500 mV: the cycles that end at each stop, either way} -body {
+    lassign [sine 300.0 500.0 5e-3 0.0 10e-6 10e-3] times rising
+    lassign [sine 500.0 300.0 5e-3 0.0 10e-6 10e-3] times falling
+    list [format %.1f [tester::settled_amplitude $times $rising 1e-3 5e-3 3]] \
+        [format %.1f [tester::settled_amplitude $times $rising 1e-3 7e-3 4]] \
+        [format %.1f [tester::settled_amplitude $times $falling 1e-3 7e-3 4]]
+} -result {300.0 400.0 400.0}
+
+test cycle-amplitudes {one amplitude a period, crest and trough of the same period} -body {
+    lassign [sine 0.2 0.4 2e-3 0.05 30e-6 4e-3] times values
+    lmap amplitude [tester::cycle_amplitudes $times $values 1e-3 0.0 4e-3] {format %.4f $amplitude}
+} -result {0.2000 0.2000 0.4000 0.4000}
+
+test amplitude-garbled {a value that is not a number, or a short capture, fails} -body {
+    lassign [sine 500.0 500.0 1.0 0.0 10e-6 6e-3] times values
+    list [catch {tester::settled_amplitude $times [lreplace $values 400 400 4.5e-O1] 1e-3 6e-3 3} message] \
+        [string match "*'4.5e-O1' is not a pair of numbers*" $message] \
+        [catch {tester::settled_amplitude $times $values 1e-3 7e-3 3} message] \
+        [string match "*shorter than 3 cycles*" $message] \
+        [catch {tester::settled_amplitude $times $values 1e-3 6e-3 0}]
+} -result {1 1 1 1 1}
+
 # broken captures
 test settled-short-start {a capture that starts inside the window fails} -body {
     lassign [sine 500.0 500.0 1.0 0.0 10e-6 6e-3] times values

@@ -98,6 +98,25 @@ proc tester::cycle_peaks {times values period start stop} {
 
 # mean positive peak of the whole periods that end at stop, in the unit of the values
 proc tester::settled_peak {times values period stop cycles} {
+    set start [settled_start $times $values $period $stop $cycles]
+    return [mean [lmap peak [period_peaks $times $values $period $start $cycles] {lindex $peak 1}]]
+}
+
+# half the peak-to-peak of each whole period in [start, stop)
+proc tester::cycle_amplitudes {times values period start stop} {
+    set crests [cycle_peaks $times $values $period $start $stop]
+    set troughs [cycle_peaks $times [lmap value $values {expr {-$value}}] $period $start $stop]
+    return [lmap crest $crests trough $troughs {expr {([lindex $crest 1] + [lindex $trough 1])/2.0}}]
+}
+
+# mean amplitude (half the peak-to-peak) of the whole periods that end at stop
+proc tester::settled_amplitude {times values period stop cycles} {
+    set start [settled_start $times $values $period $stop $cycles]
+    return [mean [cycle_amplitudes $times $values $period $start $stop]]
+}
+
+# start of the whole periods that end at stop, with the capture checked to span them
+proc tester::settled_start {times values period stop cycles} {
     if {![string is integer -strict $cycles] || $cycles < 1} {
         return -code error "tester: cycle count '$cycles' is not a whole number above 0"
     }
@@ -107,12 +126,11 @@ proc tester::settled_peak {times values period stop cycles} {
     }
     set start [expr {$stop - $cycles*$period}]
     check_span $times $period $start $stop $cycles
+    return $start
+}
 
-    set total 0.0
-    foreach peak [period_peaks $times $values $period $start $cycles] {
-        set total [expr {$total + [lindex $peak 1]}]
-    }
-    return [expr {$total/$cycles}]
+proc tester::mean {values} {
+    return [expr {[tcl::mathop::+ {*}$values]/double([llength $values])}]
 }
 
 # each period's largest sample, refined through its neighbours, which may lie outside the period
