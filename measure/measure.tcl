@@ -169,20 +169,20 @@ proc measure::register_levels {vdd levels code where} {
     }
 }
 
-# largest less smallest of the crests of one capture
-proc measure::spread {crests} {
-    if {[llength $crests] < 2} {
-        error "spread: [llength $crests] crest, at least two needed"
+# largest less smallest of the cycles of one capture, each its crest or its amplitude
+proc measure::spread {levels} {
+    if {[llength $levels] < 2} {
+        error "spread: [llength $levels] cycle, at least two needed"
     }
-    foreach crest $crests {
-        if {![string is double -strict $crest] || [string match -nocase *nan* $crest] || [string match -nocase *inf* $crest]} {
-            error "spread: crest '$crest' is not a number"
+    foreach level $levels {
+        if {![string is double -strict $level] || [string match -nocase *nan* $level] || [string match -nocase *inf* $level]} {
+            error "spread: cycle '$level' is not a number"
         }
     }
-    return [expr {[tcl::mathfunc::max {*}$crests] - [tcl::mathfunc::min {*}$crests]}]
+    return [expr {[tcl::mathfunc::max {*}$levels] - [tcl::mathfunc::min {*}$levels]}]
 }
 
-# A bench that starts from a preset reads settled figures only if the crests of each capture agree
+# A bench that starts from a preset reads settled figures only if the cycles of each capture agree
 # within a tenth of the figure's margin, its distance from the limit of the tightest row that it
 # feeds. spreads holds {label spread} pairs in the figure's unit, which unit names in the messages.
 proc measure::margin_check {figure margin spreads {unit ""}} {
@@ -197,7 +197,7 @@ proc measure::margin_check {figure margin spreads {unit ""}} {
             error "$figure: spread '$spread' of $label is not a distance"
         }
         if {$spread > $margin / 10.0} {
-            error [format "%s: the crests of %s spread over %.4g%s, more than a tenth of the margin %.4g%s: not settled" \
+            error [format "%s: the cycles of %s spread over %.4g%s, more than a tenth of the margin %.4g%s: not settled" \
                 $figure $label $spread $unit $margin $unit]
         }
     }

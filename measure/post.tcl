@@ -7,10 +7,10 @@ source [file join [file dirname [info script]] .. trim tester.tcl]
 namespace eval post {
     variable period 1e-3
 
-    # every settled peak is the mean of the crests of the 3 cycles that end at a stop
+    # every settled figure is the mean over the 3 cycles that end at a stop
     variable capture 3
 
-    # a settling figure stands only if the last crests of its run agree within 1 %
+    # a settling figure stands only if the last crests or amplitudes of its run agree within 1 %
     variable settled_fraction 0.01
 
     # the reset code, held by every deck that loads none
@@ -29,8 +29,8 @@ proc post::capture {folder bench} {
     return [list $times [measure::difference $vout $vcm]]
 }
 
-proc post::error_pct {peak} {
-    return [tester::error_pct [expr {1e3 * $peak}]]
+proc post::error_pct {amplitude} {
+    return [tester::error_pct [expr {1e3 * $amplitude}]]
 }
 
 # each bench returns its figures as "name = value" lines
@@ -57,17 +57,25 @@ proc post::settled {times values stop} {
     return [tester::mean [crests $times $values $stop]]
 }
 
-# the last crests of a settling run must agree within 1 % of their mean, else the output still moves
-proc post::settled_end {label crests} {
+# amplitudes (half the peak-to-peak) of the 3 cycles that end at stop
+proc post::amplitudes {times values stop} {
+    variable period
+    variable capture
+    return [tester::cycle_amplitudes $times $values $period [expr {$stop - $capture * $period}] $stop]
+}
+
+# the last crests or amplitudes of a settling run must agree within 1 % of their mean, else the
+# output still moves
+proc post::settled_end {label levels {kind crests}} {
     variable settled_fraction
-    set mean [tester::mean $crests]
+    set mean [tester::mean $levels]
     if {$mean <= 0} {
-        error "$label: the last crests average $mean, not a positive peak"
+        error "$label: the last $kind average $mean, not a positive level"
     }
-    set spread [expr {[measure::spread $crests] / $mean}]
+    set spread [expr {[measure::spread $levels] / $mean}]
     if {$spread > $settled_fraction} {
-        error [format "%s: the last %d crests spread over %.2f %% of their mean, more than %g %%: not settled" \
-            $label [llength $crests] [expr {100.0 * $spread}] [expr {100.0 * $settled_fraction}]]
+        error [format "%s: the last %d %s spread over %.2f %% of their mean, more than %g %%: not settled" \
+            $label [llength $levels] $kind [expr {100.0 * $spread}] [expr {100.0 * $settled_fraction}]]
     }
     return $spread
 }
@@ -99,20 +107,20 @@ proc post::register {folder start stop {name register.txt}} {
 }
 
 # power-up at 180 mV, 300 mV from 40 ms, back to 180 mV at 70 ms. Each plateau ends well after the
-# bound of the row that it shows (startup 20 ms, attack 10 ms, release 100 ms).
+# bound of the row that it shows (startup 20 ms, attack 10 ms, release 100 ms). Attack and release
+# follow the crests, the regulated level is the amplitude.
 proc post::main {folder} {
     lassign [capture $folder main] times values
-    set peaks {}
+    set worst 0.0
     foreach name {180 300 180_after} stop {40e-3 70e-3 180e-3} {
         set crests [crests $times $values $stop]
         settled_end "the $name mV plateau" $crests
-        set peak [tester::mean $crests]
-        print peak_${name}_mv [expr {1e3 * $peak}]
-        lappend peaks $peak
-    }
-    set worst 0.0
-    foreach peak $peaks {
-        set worst [expr {max($worst, [error_pct $peak])}]
+        print peak_${name}_mv [expr {1e3 * [tester::mean $crests]}]
+        set amplitudes [amplitudes $times $values $stop]
+        settled_end "the $name mV plateau" $amplitudes amplitudes
+        set amplitude [tester::mean $amplitudes]
+        print amp_${name}_mv [expr {1e3 * $amplitude}]
+        set worst [expr {max($worst, [error_pct $amplitude])}]
     }
     print amp_err_pct $worst
     print attack_ms [settling $times $values 40e-3 70e-3]
@@ -124,13 +132,13 @@ proc post::main {folder} {
 proc post::regulate {folder} {
     lassign [capture $folder regulate] times values
     set stop [lindex $times end]
-    set crests [crests $times $values $stop]
-    set peak [tester::mean $crests]
-    set error [error_pct $peak]
-    print peak_mv [expr {1e3 * $peak}]
+    set amplitudes [amplitudes $times $values $stop]
+    set amplitude [tester::mean $amplitudes]
+    set error [error_pct $amplitude]
+    print amp_mv [expr {1e3 * $amplitude}]
     print amp_err_pct $error
-    set spread [expr {100.0 * [measure::spread $crests] / ($tester::target_mv / 1e3)}]
-    print crest_spread_pct $spread
+    set spread [expr {100.0 * [measure::spread $amplitudes] / ($tester::target_mv / 1e3)}]
+    print cycle_spread_pct $spread
     print sense_edges [sense_edges $folder]
     register $folder 0 $stop
     # regulation, at most 10 %
@@ -148,20 +156,20 @@ proc post::sense_edges {folder} {
 proc post::comp {folder} {
     lassign [capture $folder comp_100] first_times first_values
     lassign [capture $folder comp_250] second_times second_values
-    set peaks {}
+    set levels {}
     set spreads {}
     foreach input {100 250 400} run {first second second} stop {10e-3 7e-3 15e-3} {
-        set crests [crests [set ${run}_times] [set ${run}_values] $stop]
-        set peak [tester::mean $crests]
-        print peak_${input}_mv [expr {1e3 * $peak}]
-        lappend peaks $peak
-        set sorted [lsort -real $crests]
+        set amplitudes [amplitudes [set ${run}_times] [set ${run}_values] $stop]
+        set amplitude [tester::mean $amplitudes]
+        print amp_${input}_mv [expr {1e3 * $amplitude}]
+        lappend levels $amplitude
+        set sorted [lsort -real $amplitudes]
         dict set spreads "$input mV" [expr {20.0 * log10([lindex $sorted end] / [lindex $sorted 0])}]
     }
-    set sorted [lsort -real $peaks]
+    set sorted [lsort -real $levels]
     set figure [expr {20.0 * log10([lindex $sorted end] / [lindex $sorted 0])}]
     print spread_db $figure
-    print crest_spread_db [largest $spreads]
+    print cycle_spread_db [largest $spreads]
     register $folder 0 10e-3 register_100.txt
     register $folder 0 15e-3 register_250.txt
     # compression and compression_mismatch, both at most 1 dB

@@ -796,12 +796,12 @@ proc model::run {folder osdi parameters code steps stop} {
     return [list $times [measure::difference $vout $vcm]]
 }
 
-# settled peak at one input and code, in mV
-proc model::peak {folder osdi parameters code input} {
+# settled amplitude at one input and code, in mV
+proc model::amplitude {folder osdi parameters code input} {
     variable settle_stop
     variable frequency
     lassign [run $folder $osdi $parameters $code [list 0 $input] $settle_stop] times values
-    return [expr {1000.0*[tester::settled_peak $times $values [expr {1.0/$frequency}] $settle_stop 3]}]
+    return [expr {1000.0*[tester::settled_amplitude $times $values [expr {1.0/$frequency}] $settle_stop 3]}]
 }
 
 # release after the step from 300 to 180 mV, in ms

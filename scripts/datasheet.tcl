@@ -621,17 +621,17 @@ proc datasheet::read_figures {path} {
 proc datasheet::compression_points {path} {
     set points {}
     dict for {name value} [datasheet::read_figures $path] {
-        if {[regexp {^peak_(\d+)_mv$} $name -> input]} {
+        if {[regexp {^amp_(\d+)_mv$} $name -> input]} {
             lappend points [list $input $value]
         }
     }
     if {[llength $points] < 2} {
-        return -code error "datasheet: $path holds fewer than two settled peaks"
+        return -code error "datasheet: $path holds fewer than two settled amplitudes"
     }
     return [lsort -integer -index 0 $points]
 }
 
-# settled peak of each code, "code 1010 peak 525.78 mV"
+# settled amplitude of each code, "code 1010 amplitude 525.78 mV"
 proc datasheet::trim_points {path} {
     if {![file exists $path]} {
         return -code error "datasheet: no trim log $path"
@@ -639,26 +639,26 @@ proc datasheet::trim_points {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set peaks {}
+    set amplitudes {}
     foreach line [split $text \n] {
         if {![string match "code *" $line]} {
             continue
         }
-        if {![regexp {^code ([01]{4}) peak (\S+) mV$} $line -> bits peak] || ![datasheet::is_finite $peak]} {
+        if {![regexp {^code ([01]{4}) amplitude (\S+) mV$} $line -> bits amplitude] || ![datasheet::is_finite $amplitude]} {
             return -code error "datasheet: $path: cannot read '$line'"
         }
         set code [expr "0b$bits"]
-        if {[dict exists $peaks $code]} {
+        if {[dict exists $amplitudes $code]} {
             return -code error "datasheet: $path: code $bits is given twice"
         }
-        dict set peaks $code $peak
+        dict set amplitudes $code $amplitude
     }
-    if {[dict size $peaks] != 16} {
-        return -code error "datasheet: $path holds [dict size $peaks] of the 16 codes"
+    if {[dict size $amplitudes] != 16} {
+        return -code error "datasheet: $path holds [dict size $amplitudes] of the 16 codes"
     }
     set points {}
-    foreach code [lsort -integer [dict keys $peaks]] {
-        lappend points [list $code [dict get $peaks $code]]
+    foreach code [lsort -integer [dict keys $amplitudes]] {
+        lappend points [list $code [dict get $amplitudes $code]]
     }
     return $points
 }
@@ -1125,7 +1125,7 @@ proc datasheet::main {arguments} {
     lassign [datasheet::input_steps [file join $main_run run.sp]] frequency steps
     set bins [datasheet::envelope $times [measure::difference $vout $vcm] [expr {1.0/$frequency}]]
     set main_figures [datasheet::read_figures [file join $main_run post.log]]
-    foreach figure {peak_180_mv peak_300_mv peak_180_after_mv attack_ms release_ms} {
+    foreach figure {amp_180_mv amp_300_mv amp_180_after_mv attack_ms release_ms} {
         if {![dict exists $main_figures $figure]} {
             return -code error "datasheet: $main_run/post.log has no $figure"
         }
@@ -1162,9 +1162,9 @@ proc datasheet::main {arguments} {
     file mkdir $stage
     datasheet::plot_main $stage $run $main_level $bins $steps
     datasheet::plot_series $stage datasheet_compression "compression at every corner, $run ($comp_level)" \
-        "input peak (mV)" "settled output peak (mV)" "50:450" $compression [dict keys $corners] ""
+        "input peak (mV)" "settled output amplitude (mV)" "50:450" $compression [dict keys $corners] ""
     datasheet::plot_series $stage datasheet_trim "trim steps at every corner, $run ($trim_level)" \
-        "trim code" "settled output peak (mV)" "-0.5:15.5" $trim [dict keys $corners] \
+        "trim code" "settled output amplitude (mV)" "-0.5:15.5" $trim [dict keys $corners] \
         "set xtics 0,1,15\nset key bottom right\n"
 
     set text [datasheet::document $run $corner_words $verdicts $tables $missing $pending $main_figures $steps \
@@ -1418,18 +1418,18 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
     append text "!\[make sim transient\](datasheet_main.png)\n\n"
     append text [datasheet::paragraph "The main bench (make sim) at tt in the $run, on the
         [datasheet::level_phrase [dict get $levels main]]. [datasheet::steps_text $steps] The band is the output (VOUT − VCM) drawn as its least and
-        greatest value in each cycle. The bench read a settled peak of
-        [format %.1f [dict get $main_figures peak_180_mv]] mV on the first 180 mV plateau,
-        [format %.1f [dict get $main_figures peak_300_mv]] mV at 300 mV and
-        [format %.1f [dict get $main_figures peak_180_after_mv]] mV after the return to 180 mV,
+        greatest value in each cycle. The bench read a settled amplitude (half the peak-to-peak) of
+        [format %.1f [dict get $main_figures amp_180_mv]] mV on the first 180 mV plateau,
+        [format %.1f [dict get $main_figures amp_300_mv]] mV at 300 mV and
+        [format %.1f [dict get $main_figures amp_180_after_mv]] mV after the return to 180 mV,
         an attack of [datasheet::number_text [dict get $main_figures attack_ms]] ms and a release of
         [datasheet::number_text [dict get $main_figures release_ms]] ms. The release row itself is
         judged on the model."]
     append text "!\[compression\](datasheet_compression.png)\n\n"
-    append text [datasheet::paragraph "Settled output peak of the comp bench at 100, 250 and 400 mV
+    append text [datasheet::paragraph "Settled output amplitude of the comp bench at 100, 250 and 400 mV
         input, code 1000, at each corner without mismatch, in the $run on the [datasheet::level_phrase [dict get $levels comp]]."]
     append text "!\[trim steps\](datasheet_trim.png)\n\n"
-    append text [datasheet::paragraph "Settled output peak of the trimstep bench at each code, 250 mV
+    append text [datasheet::paragraph "Settled output amplitude of the trimstep bench at each code, 250 mV
         input, at each corner, in the $run on the [datasheet::level_phrase [dict get $levels trimstep]]."]
     append text "!\[drawn core\](core.png)\n\n"
     append text [datasheet::paragraph "The four drawn blocks, plotted by doc/core_plot.py from the GDS

@@ -238,7 +238,7 @@ test figures-known {name = number lines, compression points sorted by input} -bo
 
 test figures-garbled {a figure that is not a number fails} -body {
     datasheet::read_figures [case datasheet_post_garbled.txt]
-} -returnCodes error -match glob -result {*peak_250_mv is 'lost'*}
+} -returnCodes error -match glob -result {*amp_250_mv is 'lost'*}
 
 test figures-empty {a log without figures fails} -body {
     datasheet::read_figures [case datasheet_post_empty.txt]
@@ -248,7 +248,7 @@ test figures-missing {a missing log fails} -body {
     datasheet::read_figures [case no_such_post.txt]
 } -returnCodes error -match glob -result {*no log*}
 
-test trim-known {codes in order with their peaks, written from 1111 down} -body {
+test trim-known {codes in order with their amplitudes, written from 1111 down} -body {
     set points [datasheet::trim_points [case datasheet_trimstep.txt]]
     list [llength $points] [lindex $points 0] [lindex $points 6] [lindex $points end]
 } -result {16 {0 436.50} {6 490.50} {15 571.50}}
@@ -257,9 +257,9 @@ test trim-short {a missing code fails} -body {
     datasheet::trim_points [case datasheet_trimstep_short.txt]
 } -returnCodes error -match glob -result {*holds 15 of the 16 codes*}
 
-test trim-garbled {a garbled peak fails} -body {
+test trim-garbled {a garbled amplitude fails} -body {
     datasheet::trim_points [case datasheet_trimstep_garbled.txt]
-} -returnCodes error -match glob -result {*cannot read 'code 0110 peak 490,50 mV'*}
+} -returnCodes error -match glob -result {*cannot read 'code 0110 amplitude 490,50 mV'*}
 
 test trim-twice {a code given twice fails} -body {
     datasheet::trim_points [case datasheet_trimstep_twice.txt]

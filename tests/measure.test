@@ -272,7 +272,7 @@ test post-comp-unsettled {a 100 mV run still settling at the loop-gain limit rea
     list [catch {post::run post::comp $folder} message] $message [format %.2f [figure_of [join $post::lines \n] spread_db]]
 } -cleanup {
     removeDirectory comp_unsettled
-} -match glob -result {1 {spread_db: the crests of 100 mV spread over * more than a tenth of the margin*} 0.79}
+} -match glob -result {1 {spread_db: the cycles of 100 mV spread over * more than a tenth of the margin*} 0.79}
 
 test post-comp-register {comp whose second run's register falls to 0000 at 12 ms is refused} -setup {
     set folder [makeDirectory comp_flip]
@@ -301,6 +301,18 @@ proc shifted_capture {path segments} {
     }
     close $channel
 }
+
+test post-comp-amplitude {a 100 mV plateau 50 mV above VCM with the same crest: the amplitude moves, 0.915 dB} -setup {
+    set folder [makeDirectory comp_shifted]
+    comp_case $folder 0.5 0.5 0.5
+    shifted_capture [file join $folder comp_100.txt] {{0 10e-3 0.45 0.05}}
+} -body {
+    set text [post::run post::comp $folder]
+    list [format %.1f [figure_of $text amp_100_mv]] [format %.1f [figure_of $text amp_400_mv]] \
+        [format %.3f [figure_of $text spread_db]]
+} -cleanup {
+    removeDirectory comp_shifted
+} -result {450.0 500.0 0.915}
 
 set offset_plateaus {0 12e-3 24e-3 36e-3 44e-3 52e-3 60e-3}
 
@@ -769,17 +781,17 @@ test post-main-known {plateaus, attack against 500 mV and release against the se
     reset_register $folder 180e-3
 } -body {
     set text [post::run post::main $folder]
-    list [figure_of $text peak_180_mv] [figure_of $text peak_300_mv] [figure_of $text amp_err_pct] \
-        [format %.2f [figure_of $text attack_ms]] [format %.2f [figure_of $text release_ms]]
+    list [figure_of $text peak_180_mv] [figure_of $text peak_300_mv] [figure_of $text amp_300_mv] \
+        [figure_of $text amp_err_pct] [format %.2f [figure_of $text attack_ms]] [format %.2f [figure_of $text release_ms]]
 } -cleanup {
     removeDirectory main_known
-} -result {505 510 2 0.25 27.25}
+} -result {505 510 510 2 0.25 27.25}
 
 test margin-check-known {spreads within a tenth of the margin pass, a larger one fails in either place} -body {
     list [catch {measure::margin_check figure 0.5 {first 0.04 second 0.05}}] \
         [catch {measure::margin_check figure 0.5 {first 0.051 second 0.01}} first] $first \
         [catch {measure::margin_check figure 0.5 {first 0.01 second 0.051}} second] $second
-} -result {0 1 {figure: the crests of first spread over 0.051, more than a tenth of the margin 0.5: not settled} 1 {figure: the crests of second spread over 0.051, more than a tenth of the margin 0.5: not settled}}
+} -result {0 1 {figure: the cycles of first spread over 0.051, more than a tenth of the margin 0.5: not settled} 1 {figure: the cycles of second spread over 0.051, more than a tenth of the margin 0.5: not settled}}
 
 test margin-check-bad {no margin, a garbled margin or a garbled spread fail} -body {
     list [catch {measure::margin_check figure 0 {first 0}}] [catch {measure::margin_check figure -0.2 {first 0}}] \
@@ -787,17 +799,18 @@ test margin-check-bad {no margin, a garbled margin or a garbled spread fail} -bo
         [catch {measure::margin_check figure 0.5 {first -0.01}}]
 } -result {1 1 1 1 1}
 
-test post-regulate-known {peak, error and crest spread of a settled capture} -setup {
+test post-regulate-known {amplitude, error and cycle spread of a settled capture 30 mV above VCM} -setup {
     set folder [makeDirectory regulate_known]
-    shaped_capture [file join $folder regulate.txt] 12e-3 {t {expr {0.51}}}
+    shifted_capture [file join $folder regulate.txt] {{0 12e-3 0.51 0.03}}
     reset_register $folder 12e-3
     sense_file [file join $folder sense.txt] {{0 rise}} 1.8
 } -body {
     set text [post::run post::regulate $folder]
-    list [figure_of $text peak_mv] [figure_of $text amp_err_pct] [expr {[figure_of $text crest_spread_pct] < 1e-3}]
+    list [format %.1f [figure_of $text amp_mv]] [format %.2f [figure_of $text amp_err_pct]] \
+        [expr {[figure_of $text cycle_spread_pct] < 1e-3}]
 } -cleanup {
     removeDirectory regulate_known
-} -result {510 2 1}
+} -result {510.0 2.00 1}
 
 test post-regulate-unsettled {crests still falling by 3 mV a cycle at the capture are refused} -setup {
     set folder [makeDirectory regulate_unsettled]
@@ -808,7 +821,7 @@ test post-regulate-unsettled {crests still falling by 3 mV a cycle at the captur
     post::run post::regulate $folder
 } -cleanup {
     removeDirectory regulate_unsettled
-} -returnCodes error -match glob -result {amp_err_pct: the crests of the capture spread over 1.2*}
+} -returnCodes error -match glob -result {amp_err_pct: the cycles of the capture spread over 1.2*}
 
 test post-loop-unsettled {a 100 mV capture still falling by 20 uV a cycle is refused} -setup {
     set folder [makeDirectory loop_unsettled]
@@ -818,7 +831,7 @@ test post-loop-unsettled {a 100 mV capture still falling by 20 uV a cycle is ref
     list [catch {post::run post::loop $folder} message] $message [format %.1f [figure_of [join $post::lines \n] gain_100mv]]
 } -cleanup {
     removeDirectory loop_unsettled
-} -match glob -result {1 {gain_100mv: the crests of the 100 mV capture spread over 5.6*} 36.4}
+} -match glob -result {1 {gain_100mv: the cycles of the 100 mV capture spread over 5.6*} 36.4}
 
 test post-loop-crossing {a capture whose crests reach the other capture's mean is refused} -body {
     list [catch {post::crest_gain 0.5003 0.5003} message] $message [format %.3f [post::crest_gain 0.5 0.501]]

@@ -324,23 +324,32 @@ proc linear_parameters {} {
     return $parameters
 }
 
-test model-peak {the crest sits an ideal rectifier's error above h, and h the proportional error above the target} -setup {
+test model-amplitude {with no offset the amplitude is the crest, which sits an ideal rectifier's error above h, and h the proportional error above the target} -setup {
     set folder [file join [temporaryDirectory] model_peak]
     set osdi [model::compile $folder]
 } -body {
-    set peak [model::peak [file join $folder run] $osdi [linear_parameters] 8 0.25]
+    set amplitude [model::amplitude [file join $folder run] $osdi [linear_parameters] 8 0.25]
     set control [expr {0.9 + 0.8*(0.51/0.25 - 2.5)/3.2}]
     set hold [expr {1.092 + (1.092 - $control)/60.0}]
     set expected [expr {1000.0*($hold - 0.6 + [model::ideal_crest 200e-12 3e6 0.5 1000.0])}]
-    within $peak $expected 0.5
+    within $amplitude $expected 0.5
 } -result 1
 
-test model-code {one code up raises the crest by one 9 mV tap} -setup {
+test model-offset {an output offset of +30 mV lowers the amplitude by 30 mV less the loop's 0.5 mV} -setup {
+    set folder [file join [temporaryDirectory] model_offset]
+    set osdi [model::compile $folder]
+} -body {
+    set centred [model::amplitude [file join $folder centred] $osdi [linear_parameters] 8 0.25]
+    set shifted [model::amplitude [file join $folder shifted] $osdi [dict replace [linear_parameters] os0 0.03] 8 0.25]
+    within [expr {$centred - $shifted}] 29.5 2
+} -result 1
+
+test model-code {one code up raises the amplitude by one 9 mV tap} -setup {
     set folder [file join [temporaryDirectory] model_code]
     set osdi [model::compile $folder]
 } -body {
-    set low [model::peak [file join $folder low] $osdi [linear_parameters] 8 0.25]
-    set high [model::peak [file join $folder high] $osdi [linear_parameters] 9 0.25]
+    set low [model::amplitude [file join $folder low] $osdi [linear_parameters] 8 0.25]
+    set high [model::amplitude [file join $folder high] $osdi [linear_parameters] 9 0.25]
     within [expr {$high - $low}] 9.0 0.3
 } -result 1
 
@@ -361,7 +370,7 @@ test model-unknown-parameter {a parameter the model does not know fails, not onl
 } -body {
     set parameters [linear_parameters]
     dict set parameters attack_gain 1
-    model::peak [file join $folder run] $osdi $parameters 8 0.25
+    model::amplitude [file join $folder run] $osdi $parameters 8 0.25
 } -returnCodes error -match glob -result {*unrecognized parameter*}
 
 file delete -force $scratch

@@ -250,7 +250,7 @@ test margin-check-references {every reference within a tenth of the margin passe
         [catch {modes::margin_check drift_pct 1.5 {first {509.0 509.5 510.0} second {478.6 478.7 478.8}}} first] $first \
         [catch {modes::margin_check drift_pct 1.5 {first {478.6 478.7 478.8} second {509.0 509.5 510.0}}} second] \
         [catch {modes::margin_check drift_pct 0 {first {509 509 509}}}] [catch {modes::margin_check drift_pct nan {first {509 509 509}}}]
-} -result {0.059 1 {drift_pct: the crests of first spread over 0.1963 %, more than a tenth of the margin 1.5 %: not settled} 1 1 1}
+} -result {0.059 1 {drift_pct: the cycles of first spread over 0.1963 %, more than a tenth of the margin 1.5 %: not settled} 1 1 1}
 
 test hold-reference-unsettled {a reference 6 mV high and still falling after a short lead, hiding a 2 % drift, is refused} -body {
     lassign [modes::output [trim::read_capture [file join $here cases settling_hold_reference.txt]]] times values
@@ -258,7 +258,7 @@ test hold-reference-unsettled {a reference 6 mV high and still falling after a s
     set before [modes::peak_before $times $values 9e-3]
     set drift [modes::deviation_pct [modes::crests $times $values 9.5e-3 12e-3] $before]
     list [format %.2f $drift] [catch {modes::margin_check drift_pct [expr {2.0 - $drift}] [list "the reference" $reference]} message] $message
-} -result {0.88 1 {drift_pct: the crests of the reference spread over 0.1532 %, more than a tenth of the margin 1.118 %: not settled}}
+} -result {0.88 1 {drift_pct: the cycles of the reference spread over 0.1532 %, more than a tenth of the margin 1.118 %: not settled}}
 
 test wake-unsettled {a wake whose last crests still rise by 2 % a cycle fails} -body {
     lassign [wave {{0 300} {5e-3 480} {17e-3 490} {18e-3 500} {19e-3 510}} 5e-6 20e-3] times values

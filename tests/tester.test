@@ -24,7 +24,7 @@ proc within {value expected percent} {
     return [expr {abs($value - $expected) <= abs($expected)*$percent/100.0}]
 }
 
-# fake measurer: peak from a table, every call logged
+# fake measurer: amplitude from a table, every call logged
 proc table_measure {table code} {
     lappend ::calls $code
     return [lindex $table $code]
@@ -167,14 +167,14 @@ test search-tie {equal distances keep the lower code} -setup {
     set ::calls {}
 } -body {
     set result [tester::search [list table_measure [linear_table 455.0 10.0]]]
-    list [dict get $result code] [dict get $result peak] $::calls
+    list [dict get $result code] [dict get $result amplitude] $::calls
 } -result {4 495.0 {8 4 6 5}}
 
-test search-result {every trial is measured once and kept with its peak} -setup {
+test search-result {every trial is measured once and kept with its amplitude} -setup {
     set ::calls {}
 } -body {
     set result [tester::search [list table_measure [linear_table 300.0 5.0]]]
-    list [dict get $result code] [dict get $result trials] $::calls [dict get $result peaks]
+    list [dict get $result code] [dict get $result trials] $::calls [dict get $result amplitudes]
 } -result {15 {8 12 14 15} {8 12 14 15} {8 340.0 12 360.0 14 370.0 15 375.0}}
 
 test search-nan {a measurer that gives nan is an error} -body {

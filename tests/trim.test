@@ -10,18 +10,18 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. trim trim.tcl]
 set cases [file join $here cases]
 
-# settled peak over the cycles that end with the capture
-proc case_peak {name cycles} {
+# settled amplitude over the cycles that end with the capture
+proc case_amplitude {name cycles} {
     global cases
     lassign [trim::output_mv [trim::read_capture [file join $cases $name]]] times values
-    return [tester::settled_peak $times $values 1e-3 [lindex $times end] $cycles]
+    return [tester::settled_amplitude $times $values 1e-3 [lindex $times end] $cycles]
 }
 
 proc within {value expected percent} {
     return [expr {abs($value - $expected) <= abs($expected)*$percent/100.0}]
 }
 
-# fake measurer: peak from a table, every call logged
+# fake measurer: amplitude from a table, every call logged
 proc table_measure {table code} {
     lappend ::calls $code
     return [lindex $table $code]
@@ -35,59 +35,59 @@ proc linear_table {first step} {
     return $table
 }
 
-# settled peak
-test peak-sine {500 mV sine with its peak between samples} -body {
-    set peak [case_peak trim_sine_500mv.txt 10]
-    list [within $peak 500.0 0.5] [format %.0f $peak]
+# settled amplitude, half the peak-to-peak
+test amplitude-sine {500 mV sine with its crest and trough between samples} -body {
+    set amplitude [case_amplitude trim_sine_500mv.txt 10]
+    list [within $amplitude 500.0 0.5] [format %.0f $amplitude]
 } -result {1 500}
 
-test peak-refined {the parabola is needed: the plain maximum is 1.2 % low} -body {
+test amplitude-refined {the parabola is needed: the plain maximum is 1.2 % low} -body {
     set samples [trim::read_capture [file join $cases trim_sine_500mv.txt]]
     set largest 0.0
     foreach sample [lrange $samples end-19 end] {
         lassign $sample time vout vcm
         set largest [expr {max($largest, 1000.0*($vout - $vcm))}]
     }
-    list [within $largest 500.0 0.5] [within [case_peak trim_sine_500mv.txt 10] 500.0 0.1]
+    list [within $largest 500.0 0.5] [within [case_amplitude trim_sine_500mv.txt 10] 500.0 0.1]
 } -result {0 1}
 
-test peak-inverted-offset {inverted 400 mV sine 100 mV below a moving vcm peaks at 300 mV} -body {
-    set peak [case_peak trim_sine_inverted_offset.txt 10]
-    list [within $peak 300.0 0.5] [format %.0f $peak]
-} -result {1 300}
-
-test peak-offset {300 mV sine 100 mV above vcm peaks at 400 mV} -body {
-    set peak [case_peak trim_sine_offset.txt 10]
-    list [within $peak 400.0 0.5] [format %.0f $peak]
+test amplitude-inverted-offset {inverted 400 mV sine 100 mV below a moving vcm is 400 mV, its crest 300 mV} -body {
+    set amplitude [case_amplitude trim_sine_inverted_offset.txt 10]
+    list [within $amplitude 400.0 0.5] [format %.0f $amplitude]
 } -result {1 400}
 
-test peak-uneven {uneven time steps, 450 mV} -body {
-    within [case_peak trim_sine_uneven.txt 10] 450.0 0.5
+test amplitude-offset {300 mV sine 100 mV above vcm is 300 mV, its crest 400 mV} -body {
+    set amplitude [case_amplitude trim_sine_offset.txt 10]
+    list [within $amplitude 300.0 0.5] [format %.0f $amplitude]
+} -result {1 300}
+
+test amplitude-uneven {uneven time steps, 450 mV} -body {
+    within [case_amplitude trim_sine_uneven.txt 10] 450.0 0.5
 } -result 1
 
-test peak-last-cycles {only the last cycles count: 300 mV then 500 mV} -body {
-    list [format %.0f [case_peak trim_settling.txt 10]] [format %.0f [case_peak trim_settling.txt 3]] \
-        [format %.1f [case_peak trim_settling.txt 12]]
+test amplitude-last-cycles {only the last cycles count: 300 mV then 500 mV} -body {
+    list [format %.0f [case_amplitude trim_settling.txt 10]] [format %.0f [case_amplitude trim_settling.txt 3]] \
+        [format %.1f [case_amplitude trim_settling.txt 12]]
 } -result {500 500 466.7}
 
-test peak-too-few-cycles {five cycles cannot give ten} -body {
-    case_peak trim_short.txt 10
+test amplitude-too-few-cycles {five cycles cannot give ten} -body {
+    case_amplitude trim_short.txt 10
 } -returnCodes error -match glob -result {*shorter than 10 cycles*}
 
-test peak-before-load {the cycles before each load edge, not those at the end of the capture} -body {
+test amplitude-before-load {the cycles before each load edge, not those at the end of the capture} -body {
     set samples [trim::read_capture [file join $cases trim_settling.txt]]
-    lmap peak [trim::hold_peaks $samples {5e-3 15e-3} 3] {format %.1f $peak}
+    lmap amplitude [trim::hold_amplitudes $samples {5e-3 15e-3} 3] {format %.1f $amplitude}
 } -result {300.0 500.0}
 
 # settling guard
-test crests-known {crest of each cycle: 300 mV, then 500 mV} -body {
+test cycles-known {amplitude of each cycle: 300 mV, then 500 mV} -body {
     set samples [trim::read_capture [file join $cases trim_settling.txt]]
-    lmap crest [trim::capture_crests $samples 7e-3 4] {format %.1f $crest}
+    lmap amplitude [trim::capture_amplitudes $samples 7e-3 4] {format %.1f $amplitude}
 } -result {300.0 300.0 500.0 500.0}
 
-test crests-short {cycles before the capture fail} -body {
+test cycles-short {cycles before the capture fail} -body {
     set samples [trim::read_capture [file join $cases trim_short.txt]]
-    trim::capture_crests $samples 5e-3 6
+    trim::capture_amplitudes $samples 5e-3 6
 } -returnCodes error -match glob -result {*shorter than 6 cycles*}
 
 test settle-widest {the widest spread, whichever capture holds it} -body {
@@ -122,18 +122,18 @@ test tenth-margin {a tenth of the distance inside a bound, below a max or above 
         [catch {trim::tenth_margin nan 2 max}]
 } -result {0.0140 0.730 -0.05 1 1}
 
-# a trimstep deck at tt: code 1000 loaded at 8.06 ms after code 1111. Three cycles after the load
-# its crests still move by 1.15 mV; eight cycles after, by 0.03 mV. trim_step_fine's figure there
-# was 1.256 %, so a tenth of its margin is 0.072 mV.
+# a trimstep deck at tt: code 1110 loaded at 12.06 ms after code 1111. Three cycles after the load
+# its cycle amplitudes still move by 0.22 mV; seven cycles after, by 0.007 mV. trim_step_fine's figure
+# there was 1.218 %, so a tenth of its margin is 0.091 mV.
 test settle-captured {the unsettled capture of a staircase is refused, the settled one passes} -body {
     set samples [trim::read_capture [file join $cases trim_step_capture.txt]]
-    set tolerance [expr {[trim::tenth_margin 1.256 1.4 max]*5.0}]
-    set early [list early [trim::capture_crests $samples 11.06e-3 3]]
-    set late [list late [trim::capture_crests $samples 16.06e-3 3]]
+    set tolerance [expr {[trim::tenth_margin 1.218 1.4 max]*5.0}]
+    set early [list early [trim::capture_amplitudes $samples 15.06e-3 3]]
+    set late [list late [trim::capture_amplitudes $samples 19.06e-3 3]]
     list [catch {trim::settle_check [list $late $early] $tolerance test} message] \
         [string match "*capture early not settled*" $message] \
         [format %.3f [trim::settle_check [list $late] $tolerance test]]
-} -result {1 1 0.026}
+} -result {1 1 0.007}
 
 # register windows of a staircase
 test hold-windows {each code from the end of its load pulse to just before the next edge} -body {
@@ -205,28 +205,28 @@ test search-upper-nearer {final code 0111 below, upper neighbour nearer} -setup 
     set ::calls {}
 } -body {
     set result [tester::search [list table_measure [linear_table 430.0 9.0]]]
-    list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
+    list [trim::bits [dict get $result code]] [dict get $result amplitude] [lmap code $::calls {trim::bits $code}]
 } -result {1000 502.0 {1000 0100 0110 0111}}
 
 test search-lower-nearer {final code 0111 below, kept when nearer} -setup {
     set ::calls {}
 } -body {
     set result [tester::search [list table_measure [linear_table 435.0 9.0]]]
-    list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
+    list [trim::bits [dict get $result code]] [dict get $result amplitude] [lmap code $::calls {trim::bits $code}]
 } -result {0111 498.0 {1000 0100 0110 0111}}
 
 test search-from-above-lower {last trial 0111 above, final 0110 nearer} -setup {
     set ::calls {}
 } -body {
     set result [tester::search [list table_measure [linear_table 445.0 9.0]]]
-    list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
+    list [trim::bits [dict get $result code]] [dict get $result amplitude] [lmap code $::calls {trim::bits $code}]
 } -result {0110 499.0 {1000 0100 0110 0111}}
 
 test search-from-above-upper {last trial 0111 above, upper 0111 nearer} -setup {
     set ::calls {}
 } -body {
     set result [tester::search [list table_measure [linear_table 441.0 9.0]]]
-    list [trim::bits [dict get $result code]] [dict get $result peak] [lmap code $::calls {trim::bits $code}]
+    list [trim::bits [dict get $result code]] [dict get $result amplitude] [lmap code $::calls {trim::bits $code}]
 } -result {0111 504.0 {1000 0100 0110 0111}}
 
 test search-all-below {every code below 500 mV gives 1111} -body {

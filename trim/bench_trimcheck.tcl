@@ -5,14 +5,6 @@ source [file join [file dirname [file normalize [info script]]] trim.tcl]
 # amplitude_trimmed's bound, % of 500 mV, which amplitude_trimmed_transistors shares
 set bound 4.0
 
-# settled amplitude of a code's run, in mV
-proc code_amplitude {folder code} {
-    set samples [trim::read_capture [file join $folder code_[trim::bits $code] capture.txt]]
-    lassign [trim::output_mv $samples] times values
-    return [tester::settled_amplitude $times $values [expr {1.0/$trim::frequency}] $trim::code_stop \
-        $trim::capture_cycles]
-}
-
 if {[catch {
     set mode [lindex $argv 0]
     if {$mode ni {"" sample}} {
@@ -20,17 +12,16 @@ if {[catch {
     }
     set bench [expr {$mode eq "" ? "trimcheck" : "trimsample"}]
     set folder [trim::signoff_folder $bench]
-    set search [file join $folder trim]
-    set result [tester::search [list trim::measure_code $search {-signoff 1 -vdd 1.8 -temp 27}]]
+    set result [tester::search [list trim::measure_code [file join $folder trim] {-signoff 1 -vdd 1.8 -temp 27}]]
     set code [dict get $result code]
 
     # the whole ranges without mismatch; with mismatch, the search's own condition and the corner's
     if {$mode eq ""} {
         set conditions {{1.71 0} {1.71 70} {1.89 0} {1.89 70}}
-        set levels {}
+        set amplitudes {}
     } else {
         set conditions {}
-        set levels [list [code_amplitude $search $code]]
+        set amplitudes [list [dict get $result amplitude]]
         set corner [list $::env(SIGNOFF_VDD) $::env(SIGNOFF_TEMP)]
         if {[lindex $corner 0] != 1.8 || [lindex $corner 1] != 27} {
             lappend conditions $corner
@@ -39,17 +30,11 @@ if {[catch {
     foreach condition $conditions {
         lassign $condition vdd temp
         set run [file join $folder [format %sv_%sc $vdd $temp]]
-        set peak [trim::measure_code $run [list -signoff 1 -vdd $vdd -temp $temp] $code]
-        if {$mode eq ""} {
-            puts stderr [format "vdd %.2f V temp %d C peak %.2f mV" $vdd $temp $peak]
-            lappend levels $peak
-        } else {
-            set amplitude [code_amplitude $run $code]
-            puts stderr [format "vdd %.2f V temp %d C amplitude %.2f mV" $vdd $temp $amplitude]
-            lappend levels $amplitude
-        }
+        set amplitude [trim::measure_code $run [list -signoff 1 -vdd $vdd -temp $temp] $code]
+        puts stderr [format "vdd %.2f V temp %d C amplitude %.2f mV" $vdd $temp $amplitude]
+        lappend amplitudes $amplitude
     }
-    set error [trim::worst_error_pct $levels]
+    set error [trim::worst_error_pct $amplitudes]
     puts [format "amp_err_pct = %.4f" $error]
     puts "code = $code"
 

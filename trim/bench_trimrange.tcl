@@ -15,7 +15,7 @@ if {[catch {
     set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]] -stop $stop]
     lassign [trim::measure_sequence $folder $codes [lindex $holds 1] 3 $options [lindex $holds 0]] \
         highest untrimmed lowest
-    puts stderr [format "peak 1111 %.2f mV, 1000 %.2f mV, 0000 %.2f mV" $highest $untrimmed $lowest]
+    puts stderr [format "amplitude 1111 %.2f mV, 1000 %.2f mV, 0000 %.2f mV" $highest $untrimmed $lowest]
     set margin [trim::margin_pct $lowest $highest]
     set error [tester::error_pct $untrimmed]
 

@@ -14,11 +14,11 @@ if {[catch {
     # a code step leaves up to 0.9 mV to settle (at slow), which halves each cycle, and the
     # captures must agree within a tenth of a margin near 0.15 % (0.07 mV): 7 cycles a code.
     set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]]]
-    set peaks [trim::measure_sequence $folder $codes 7e-3 3 $options 12e-3]
-    foreach code $codes peak $peaks {
-        puts stderr [format "code %s peak %.2f mV" [trim::bits $code] $peak]
+    set amplitudes [trim::measure_sequence $folder $codes 7e-3 3 $options 12e-3]
+    foreach code $codes amplitude $amplitudes {
+        puts stderr [format "code %s amplitude %.2f mV" [trim::bits $code] $amplitude]
     }
-    set step [trim::step_max_pct $peaks]
+    set step [trim::step_max_pct $amplitudes]
 
     set tolerance [expr {[trim::tenth_margin $step $bound max]*$tester::target_mv/100.0}]
     set widest [trim::settle_check $trim::captures $tolerance "a tenth of trim_step_fine's margin"]

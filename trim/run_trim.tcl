@@ -10,8 +10,8 @@ if {[catch {
     set result [tester::search [list trim::measure_code $folder $deck_options]]
 
     set code [dict get $result code]
-    set before [dict get $result peaks $trim::untrimmed]
-    set after [dict get $result peak]
+    set before [dict get $result amplitudes $trim::untrimmed]
+    set after [dict get $result amplitude]
     set path [trim::code_file $corner $seed]
     file mkdir [file dirname $path]
     set channel [open $path w]
@@ -23,7 +23,7 @@ if {[catch {
 }
 
 foreach trial [dict get $result trials] {
-    puts [format "code %s  peak %.2f mV" [trim::bits $trial] [dict get $result peaks $trial]]
+    puts [format "code %s  amplitude %.2f mV" [trim::bits $trial] [dict get $result amplitudes $trial]]
 }
 puts [format "code found: %s" [trim::bits $code]]
 puts [format "error before trim (code 1000): %.2f %%  (%.2f mV)" [tester::error_pct $before] $before]

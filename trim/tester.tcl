@@ -2,48 +2,49 @@ namespace eval tester {
     variable target_mv 500.0
 }
 
-proc tester::error_pct {peak_mv} {
+proc tester::error_pct {amplitude_mv} {
     variable target_mv
-    return [expr {abs($peak_mv - $target_mv)/$target_mv*100.0}]
+    return [expr {abs($amplitude_mv - $target_mv)/$target_mv*100.0}]
 }
 
-# successive approximation from the MSB, then the nearer of the final code and the next
+# successive approximation from the MSB on the settled amplitude, then the nearer of the final
+# code and the next
 proc tester::search {measurer} {
     variable target_mv
-    set peaks [dict create]
+    set amplitudes [dict create]
     set trials {}
     set code 0
     for {set bit 3} {$bit >= 0} {incr bit -1} {
         set trial [expr {$code | (1 << $bit)}]
-        if {[measure_once $measurer $trial peaks trials] < $target_mv} {
+        if {[measure_once $measurer $trial amplitudes trials] < $target_mv} {
             set code $trial
         }
     }
 
     set chosen $code
-    set peak [measure_once $measurer $code peaks trials]
+    set amplitude [measure_once $measurer $code amplitudes trials]
     if {$code < 15} {
         set upper [expr {$code + 1}]
-        set upper_peak [measure_once $measurer $upper peaks trials]
-        if {abs($upper_peak - $target_mv) < abs($peak - $target_mv)} {
+        set upper_amplitude [measure_once $measurer $upper amplitudes trials]
+        if {abs($upper_amplitude - $target_mv) < abs($amplitude - $target_mv)} {
             set chosen $upper
-            set peak $upper_peak
+            set amplitude $upper_amplitude
         }
     }
-    return [dict create code $chosen peak $peak peaks $peaks trials $trials]
+    return [dict create code $chosen amplitude $amplitude amplitudes $amplitudes trials $trials]
 }
 
-proc tester::measure_once {measurer code peaks_name trials_name} {
-    upvar 1 $peaks_name peaks $trials_name trials
-    if {![dict exists $peaks $code]} {
-        set peak [{*}$measurer $code]
-        if {![finite $peak]} {
-            return -code error "tester: measurer gave '$peak' for code [format %04b $code]"
+proc tester::measure_once {measurer code amplitudes_name trials_name} {
+    upvar 1 $amplitudes_name amplitudes $trials_name trials
+    if {![dict exists $amplitudes $code]} {
+        set amplitude [{*}$measurer $code]
+        if {![finite $amplitude]} {
+            return -code error "tester: measurer gave '$amplitude' for code [format %04b $code]"
         }
-        dict set peaks $code $peak
+        dict set amplitudes $code $amplitude
         lappend trials $code
     }
-    return [dict get $peaks $code]
+    return [dict get $amplitudes $code]
 }
 
 # string is double also accepts nan and inf

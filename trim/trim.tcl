@@ -64,31 +64,31 @@ proc trim::code_of {bits} {
     return $code
 }
 
-proc trim::worst_error_pct {peaks_mv} {
-    if {[llength $peaks_mv] == 0} {
-        return -code error "trim: no peaks to judge"
+proc trim::worst_error_pct {amplitudes_mv} {
+    if {[llength $amplitudes_mv] == 0} {
+        return -code error "trim: no amplitudes to judge"
     }
     set worst 0.0
-    foreach peak $peaks_mv {
-        set worst [expr {max($worst, [tester::error_pct $peak])}]
+    foreach amplitude $amplitudes_mv {
+        set worst [expr {max($worst, [tester::error_pct $amplitude])}]
     }
     return $worst
 }
 
 # positive when 500 mV lies between the two end codes
-proc trim::margin_pct {peak_lowest_mv peak_highest_mv} {
+proc trim::margin_pct {lowest_mv highest_mv} {
     set target_mv $tester::target_mv
-    set margin [expr {min($target_mv - $peak_lowest_mv, $peak_highest_mv - $target_mv)}]
+    set margin [expr {min($target_mv - $lowest_mv, $highest_mv - $target_mv)}]
     return [expr {$margin/$target_mv*100.0}]
 }
 
-proc trim::step_max_pct {peaks_mv} {
+proc trim::step_max_pct {amplitudes_mv} {
     set target_mv $tester::target_mv
-    if {[llength $peaks_mv] < 2} {
-        return -code error "trim: fewer than two peaks for a step"
+    if {[llength $amplitudes_mv] < 2} {
+        return -code error "trim: fewer than two amplitudes for a step"
     }
     set largest 0.0
-    foreach previous [lrange $peaks_mv 0 end-1] next [lrange $peaks_mv 1 end] {
+    foreach previous [lrange $amplitudes_mv 0 end-1] next [lrange $amplitudes_mv 1 end] {
         set largest [expr {max($largest, abs($next - $previous))}]
     }
     return [expr {$largest/$target_mv*100.0}]
@@ -147,15 +147,15 @@ proc trim::output_mv {samples} {
     return [list $times $values]
 }
 
-# peak over the cycles that end at each load edge or stop, in mV
-proc trim::hold_peaks {samples ends cycles} {
+# amplitude over the cycles that end at each load edge or stop, in mV
+proc trim::hold_amplitudes {samples ends cycles} {
     variable frequency
     lassign [output_mv $samples] times values
-    set peaks {}
+    set amplitudes {}
     foreach end $ends {
-        lappend peaks [tester::settled_peak $times $values [expr {1.0/$frequency}] $end $cycles]
+        lappend amplitudes [tester::settled_amplitude $times $values [expr {1.0/$frequency}] $end $cycles]
     }
-    return $peaks
+    return $amplitudes
 }
 
 # corner models assembled as in the kit library sections
@@ -474,23 +474,22 @@ proc trim::preset {code} {
     return [list [format %.4f [expr {$hold_start + $shift}]] [format %.4f [expr {$control_start + $shift}]]]
 }
 
-# crest of each cycle that ends at stop, in mV
-proc trim::capture_crests {samples stop cycles} {
+# amplitude of each cycle that ends at stop, in mV
+proc trim::capture_amplitudes {samples stop cycles} {
     variable frequency
     lassign [output_mv $samples] times values
     set period [expr {1.0/$frequency}]
-    return [lmap peak [tester::cycle_peaks $times $values $period [expr {$stop - $cycles*$period}] $stop] {
-        lindex $peak 1
-    }]
+    return [tester::cycle_amplitudes $times $values $period [expr {$stop - $cycles*$period}] $stop]
 }
 
-# captures that a bench judges once its figure is known: a label and the crests of each
-proc trim::record {label crests} {
+# captures that a bench judges once its figure is known: a label and the cycle amplitudes of each
+proc trim::record {label amplitudes} {
     variable captures
-    lappend captures [list $label $crests]
+    lappend captures [list $label $amplitudes]
 }
 
-# every capture's crests must lie within tolerance_mv of each other; returns the widest spread
+# every capture's cycle amplitudes must lie within tolerance_mv of each other; returns the widest
+# spread
 proc trim::settle_check {captures tolerance_mv reason} {
     if {![tester::finite $tolerance_mv]} {
         return -code error "trim: tolerance '$tolerance_mv' is not a number"
@@ -500,23 +499,23 @@ proc trim::settle_check {captures tolerance_mv reason} {
     }
     set widest 0.0
     foreach capture $captures {
-        lassign $capture label crests
-        if {[llength $crests] < 2} {
-            return -code error "trim: capture $label holds [llength $crests] crests"
+        lassign $capture label amplitudes
+        if {[llength $amplitudes] < 2} {
+            return -code error "trim: capture $label holds [llength $amplitudes] cycles"
         }
-        foreach crest $crests {
-            if {![tester::finite $crest]} {
-                return -code error "trim: capture $label has a crest '$crest'"
+        foreach amplitude $amplitudes {
+            if {![tester::finite $amplitude]} {
+                return -code error "trim: capture $label has an amplitude '$amplitude'"
             }
         }
-        set sorted [lsort -real $crests]
+        set sorted [lsort -real $amplitudes]
         set spread [expr {[lindex $sorted end] - [lindex $sorted 0]}]
         if {$tolerance_mv <= 0} {
             return -code error "trim: no margin left to judge capture $label against ($reason)"
         }
         if {$spread > $tolerance_mv} {
-            return -code error [format "trim: capture %s not settled: crests %s mV differ by %.3f mV,\
-                more than %.3f mV (%s)" $label [join [lmap crest $crests {format %.3f $crest}] ", "] \
+            return -code error [format "trim: capture %s not settled: cycle amplitudes %s mV differ by %.3f mV,\
+                more than %.3f mV (%s)" $label [join [lmap amplitude $amplitudes {format %.3f $amplitude}] ", "] \
                 $spread $tolerance_mv $reason]
         }
         set widest [expr {max($widest, $spread)}]
@@ -538,8 +537,8 @@ proc trim::tenth_margin {figure bound side} {
     }
 }
 
-# settled peak at one code for the search, in mV: a run of its own from the code's preset, with
-# the register held to the code over the saved span
+# settled amplitude at one code for the search, in mV: a run of its own from the code's preset,
+# with the register held to the code over the saved span
 proc trim::measure_code {folder deck_options code} {
     variable frequency
     variable code_stop
@@ -554,9 +553,8 @@ proc trim::measure_code {folder deck_options code} {
     set samples [simulate $run_folder [dict get $run text]]
     set stop [dict get $run stop]
     measure::register_check [file join $run_folder register.txt] [list [list $capture_start $stop $code]]
-    set crests [capture_crests $samples $stop $capture_cycles]
-    record "[file tail $folder]/code_[bits $code]" $crests
-    return [lindex [hold_peaks $samples [list $stop] $capture_cycles] 0]
+    record "[file tail $folder]/code_[bits $code]" [capture_amplitudes $samples $stop $capture_cycles]
+    return [lindex [hold_amplitudes $samples [list $stop] $capture_cycles] 0]
 }
 
 # register windows {start stop code} of a staircase: each code from the end of its load pulse
@@ -573,7 +571,7 @@ proc trim::hold_windows {codes edges ends} {
     return $windows
 }
 
-# several codes in one run, peak over the last cycles of each hold, in mV; the register must hold
+# several codes in one run, amplitude over the last cycles of each hold, in mV; the register must hold
 # each code from its load pulse to the next load edge
 proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold ""}} {
     variable register_reltol
@@ -589,9 +587,9 @@ proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold "
 
     foreach code $codes end $ends {
         record [format "code %s (hold ending at %.2f ms)" [bits $code] [expr {1e3*$end}]] \
-            [capture_crests $samples $end $cycles]
+            [capture_amplitudes $samples $end $cycles]
     }
-    return [hold_peaks $samples $ends $cycles]
+    return [hold_amplitudes $samples $ends $cycles]
 }
 
 # command-line options of the form -name value

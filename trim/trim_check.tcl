@@ -18,14 +18,14 @@ if {[catch {
     close $channel
 
     set label [expr {$seed eq "" ? "none" : $seed}]
-    set peaks {}
+    set amplitudes {}
     set rows {}
     foreach vdd {1.71 1.89} {
         foreach temp {0 70} {
             set folder [file join $trim::root build trim check_${corner}_$label [format %sv_%sc $vdd $temp]]
-            set peak [trim::measure_code $folder [list -corner $corner -seed $seed -vdd $vdd -temp $temp] $code]
-            lappend peaks $peak
-            lappend rows [list $vdd $temp $peak]
+            set amplitude [trim::measure_code $folder [list -corner $corner -seed $seed -vdd $vdd -temp $temp] $code]
+            lappend amplitudes $amplitude
+            lappend rows [list $vdd $temp $amplitude]
         }
     }
 } message]} {
@@ -35,7 +35,8 @@ if {[catch {
 
 puts "code [trim::bits $code] on corner $corner"
 foreach row $rows {
-    lassign $row vdd temp peak
-    puts [format "vdd %.2f V  temp %3d C  peak %.2f mV  error %.2f %%" $vdd $temp $peak [tester::error_pct $peak]]
+    lassign $row vdd temp amplitude
+    puts [format "vdd %.2f V  temp %3d C  amplitude %.2f mV  error %.2f %%" $vdd $temp $amplitude \
+        [tester::error_pct $amplitude]]
 }
-puts [format "worst error: %.2f %%" [trim::worst_error_pct $peaks]]
+puts [format "worst error: %.2f %%" [trim::worst_error_pct $amplitudes]]
