@@ -178,9 +178,10 @@ the path gain times the offset:
 | 250 mV | +20 mV | 509.1 mV | 435.8 mV | 472.4 mV | −7.3 % |
 
 At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 548 mV where the path
-gain would give about 625 mV. The rows that judge the amplitude read the positive peak, which the
-offset does not move. The negative half of the output takes the whole change instead, so a 20 mV
-difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV.
+gain would give about 625 mV. The negative half of the output takes the whole change, so a 20 mV
+difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV. The
+trim search reads the amplitude, so it takes out the macro's own output offset at 250 mV input, but
+not a difference between VIN and VCM that the front end brings after trim.
 
 The make targets below ran outside CI, each with an empty HOME and every block from its schematic,
 except make sim, which runs the drawn core extracted. make trim, make trim-check and make sim ran in
@@ -292,18 +293,20 @@ make release-check  # the main bench at every corner at 0 and 70 C into doc/rele
 make datasheet RUN="CI run of 1a471e4"  # doc/datasheet.md from build/signoff/
 ```
 
-`make sim` prints the settled peak of each plateau and the attack and release times. The tester's trim
+`make sim` prints the settled amplitude and crest of each plateau and the attack and release times. The tester's trim
 runs as `make trim CORNER=ss SEED=3` (CORNER is tt, ss or ff; SEED a mismatch seed), which prints the
 code and the error before and after trim and saves the code in build/trim/. `make trim-check CORNER=ss
 SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
 
 The trim search sets the bits from the MSB down at 250 mV peak and 1 kHz, keeps a bit while the settled
-peak stays below 500 mV, and returns the nearer of the last two codes. A settled peak is the mean
-positive peak over the last 3 whole cycles of an 8 ms run of that code alone, which starts from a preset
-hold state (H and VC moved 6 mV a code, with VC less H above its settled level so that the loop settles
-by attack), with the register checked to hold the code over the capture. The search and the settled peak
-are in trim/tester.tcl, which the trim testbenches, the model's trim and the transient post-processing
-share.
+amplitude stays below 500 mV, and returns the nearer of the last two codes. The settled amplitude is
+the mean of half the peak-to-peak of VOUT over the last 3 whole cycles of an 8 ms run of that code
+alone, which starts from a preset hold state (H and VC moved 6 mV a code, with VC less H above its
+settled level so that the loop settles by attack), with the register checked to hold the code over
+the capture. The loop regulates the positive peak against VTGT, so the output's DC offset from
+mismatch moves the amplitude one for one, and the search on the amplitude trims it out at 250 mV. The
+search and the settled amplitude are in trim/tester.tcl, which the trim testbenches, the model's trim
+and the transient post-processing share.
 
 ## Model
 
@@ -330,12 +333,12 @@ deck as one chain" and "Release fault without a value"). Three command benches u
 | Testbench | Row | What it runs |
 |---|---|---|
 | model | release | parameters at the corner's supply and the row's temperature (0 and 70 C), then the model with the input stepping 180, 300 and 180 mV peak |
-| agree | model_agreement | the model's settled peak at 250 mV and code 1000 against the same on transistors (the trim deck with the drawn core extracted) |
+| agree | model_agreement | the model's settled amplitude at 250 mV and code 1000 against the same on transistors (the trim deck with the drawn core extracted) |
 | trimmodel | amplitude_trimmed_mismatch | parameters at 1.8 V and 27 C and at VDD 1.71 and 1.89 V by 0 and 70 C for one mismatch sample, the tester's search on the model at 1.8 V and 27 C, then that code at the four other conditions |
 
 `make model CORNER=ss` runs the same outside sign-off, on the schematic of every block, at the
 corner's own temperature and at 0 and 70 C, and prints the parameters that set the release with the
-release and the settled peak at 250 mV.
+release and the settled amplitude at 250 mV.
 
 ## Trim register
 
