@@ -1089,3 +1089,49 @@ sign-off does not, and its transistor capture at 250 mV then failed the tenth-of
 tt and slow in both seeds and at fast in one (at tt sample 1 the crests read 508.75, 508.24 and
 508.00 mV against 0.62 mV allowed, still falling). The agree row has no seeds, so no sign-off figure
 comes from such a capture; a longer lead for a mismatch agreement run was not tried.
+
+Trim on the positive peak with mismatch
+---------------------------------------
+
+The loop holds the positive peak of VOUT against VTGT, and the tester's search kept a bit while the
+settled positive peak stayed below 500 mV. The signal path's output offset from mismatch moves the
+amplitude (half the peak-to-peak) one for one and the positive peak not at all, so the code found
+left the amplitude off by that offset. The rows that judged the output level read the positive peak,
+and so did the model's trim, whose offset term does not move it either. The trimsample bench (the
+tester's search on the whole circuit at 1.8 V and 27 C with 2 mismatch samples, then the amplitude of
+the code found there and at the corner's own supply and temperature, drawn core extracted) read on
+commit 9d13688 with the search still on the peak:
+
+========  ========  =====  ==========
+Corner    Sample    Code   Worst error
+========  ========  =====  ==========
+tt        1         0111   5.10 %
+tt        2         1000   5.58 %
+slow      1         0110   6.43 %
+slow      2         1000   5.73 %
+fast      1         0111   5.09 %
+fast      2         1000   5.72 %
+========  ========  =====  ==========
+
+The search, the trim benches, make trim and make trim-check, the model's trim and agree, and the
+posts of main, regulate and comp now read the amplitude. On commit 3ef4a47 the same bench found 1011
+and 1101 at every corner and read at most 0.50 % at tt, 0.68 % at slow and 0.54 % at fast. Attack,
+release, start-up and the mode rows still follow the crests.
+
+The offset itself is unchanged. The S2D attenuates the input by four, so its op-amps' offsets count
+four to five times at VIN and reach VOUT multiplied by the gain. The trim takes the offset out at
+250 mV input (a gain near 2). At 100 mV (a gain near 5) and 400 mV (near 1.25) the amplitude moves by
+3.75 times the input-referred offset, so compression_mismatch, which now reads the amplitude, misses
+1 dB: ``signoff sim signoff/nosval.toml comp --corner tt --samples 8`` on 3ef4a47 read 1.07 and 1.32 dB
+for samples 1 and 2, which read 0.22 and 0.20 dB on the positive peak in the CI run of 083b88d. The
+row is on the pending list.
+The model's trim with 20 samples on 3ef4a47 found codes 0000 and 1111 for the samples whose untrimmed
+amplitude is more than about 9 % off, and read at most 3.13, 3.52 and 2.81 % at tt, slow and fast,
+so the trim range, sized for the positive peak's spread, has little to spare on the amplitude.
+
+On the amplitude the trimrange captures come within about 2 % of trim_range's bound, and at slow two
+samples failed the tenth-of-margin check after the 6 and 4 ms holds of codes 1000 and 0000 (0.346 mV
+against 0.343 mV, and 1.113 mV against 1.082 mV). Those holds are now 8 and 6 ms.
+
+The solver tolerance table above was made on the positive peak and has not been rerun on the
+amplitude.

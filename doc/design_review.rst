@@ -230,3 +230,9 @@ of the specification was eased.
        outlasts every seek, and no loop closes at DC.
      - wake bench, which fails unless the seek ends within a cycle of the first driving crest;
        regulate bench (row sense_edges, none in regulation), every corner
+   * - 24
+     - With mismatch the output offset left the trimmed amplitude up to 6 % off, while every
+       output-level row read the positive peak.
+     - serious
+     - The trim search and those rows read the amplitude.
+     - trimsample (row amplitude_trimmed_transistors) and trimmodel, every corner

@@ -379,8 +379,8 @@ little crossbar current; spice/nosval_det.spice gives the reason beside each dev
 
 `signoff run signoff/nosval.toml` runs every testbench at the corners tt (1.8 V, 27 C), slow (ss,
 1.71 V, 0 C, high resistors and capacitors) and fast (ff, 1.89 V, 70 C, low), with 8 fixed mismatch
-seeds where matching matters (20 for the model's trimmed amplitude), and holds each figure to the
-specification. `signoff run signoff/nosval_core.toml` checks DRC and LVS of the drawn blocks and
+seeds where matching matters (20 for the model's trimmed amplitude and 2 for the trimmed amplitude on
+transistors), and holds each figure to the specification. `signoff run signoff/nosval_core.toml` checks DRC and LVS of the drawn blocks and
 judges one row on each block alone, on its extraction. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
 prints. That list holds every row not met, with its best figure and the reason, and every item not
