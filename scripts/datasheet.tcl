@@ -1217,7 +1217,9 @@ proc datasheet::offset_text {run level points} {
         regulates the positive peak, so a DC difference at the input moves the amplitude (half the
         peak-to-peak) by about the path gain times the difference. Figures from the $run on the
         [datasheet::level_phrase $level], settled over the last 3 cycles of each plateau, with the
-        change of the amplitude from the zero offset in % of 500 mV."]
+        change of the amplitude from the zero offset in % of 500 mV. The trim search reads the
+        amplitude, so the code found takes out the macro's own output offset at 250 mV input, but not
+        a DC difference that VIN brings after trim."]
     append text "| Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change |\n|---|---|---|---|---|---|\n"
     foreach point $points {
         lassign $point input offset peak trough amplitude change

@@ -54,11 +54,13 @@ extraction.
 
 ## Results
 
-Every figure in this section comes from one run unless it names another: the CI run of 083b88d, which is
-`.ci/run` on a fresh clone with an empty HOME on 2026-12-25, on a machine of 8 cores. In that run
-signoff/nosval.toml and signoff/nosval_core.toml both ended SIGNOFF PASS. The figures are read from
-its build/signoff/nosval/spec/values.csv, build/signoff/nosval_core/spec/values.csv and bench logs,
-and doc/datasheet.md and its plots are the ones that `make datasheet` wrote at the end of that run.
+Every figure in this section comes from one run unless it names another: the CI run of 67c554c, which is
+`.ci/run` on a fresh clone with an empty HOME on 2026-12-26, on a machine of 8 cores. In that run
+signoff/nosval.toml ended SIGNOFF OPEN, with compression_mismatch missed and on the pending list, and
+signoff/nosval_core.toml ended SIGNOFF PASS. The figures are read from its
+build/signoff/nosval/spec/values.csv, build/signoff/nosval_core/spec/values.csv and bench logs, and
+doc/datasheet.md and its plots were written by `make datasheet` from that run's build/signoff.
+The output level of every row is its amplitude, half the peak-to-peak of VOUT.
 The level column says what was simulated: "extracted core" means that the VGA, the converters and the
 divider ran from their extracted layouts (capacitance only) and the other blocks from the schematic,
 with junction areas and estimated wire loads; "extracted" that every cell of the bench is drawn;
@@ -70,13 +72,13 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 2.01 % |  |  | extracted core | met |
-| regulation | regulate | ≤ 10 % | 1.73 % | 1.78 % | 1.66 % | extracted core | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.743 % | 0.552 % | 0.512 % | extracted core | met |
-| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 0.782 % | 0.766 % | 0.782 % | model | met |
-| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 7.00 % | 7.22 % | 6.98 % | extracted core | met |
-| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.24 % | 1.22 % | extracted core | met |
-| compression | comp | ≤ 1 dB | 0.213 dB | 0.197 dB | 0.185 dB | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 2.11 % |  |  | extracted core | met |
+| regulation | regulate | ≤ 10 % | 1.77 % | 1.74 % | 2.10 % | extracted core | met |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.780 % | 0.613 % | 0.984 % | extracted core | met |
+| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 3.13 % | 3.52 % | 2.81 % | model | met |
+| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 2.33 % | 2.03 % | 2.51 % | extracted core | met |
+| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.23 % | 1.21 % | extracted core | met |
+| compression | comp | ≤ 1 dB | 0.254 dB | 0.218 dB | 0.414 dB | extracted core | met |
 | attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
 | release | model | 20 to 100 ms | 41.8 ms (0 C) | 45.8 ms (0 C) | 38.8 ms (70 C) | model | met |
 | stability | stab | ≥ 55 deg | 65.2 deg | 66.7 deg | 62.4 deg | extracted core | met |
@@ -85,8 +87,8 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 | gain_low | vga | ≤ 1.25 | 1.10 | 1.08 | 1.00 | extracted | met |
 | gain_high | vga | ≥ 5 | 5.95 | 6.27 | 5.46 | extracted | met |
 | loop_gain | loop | ≥ 6 | 32.4 | 37.6 | 26.8 | extracted core | met |
-| model_agreement | agree | ≤ 2 % | 0.223 % | 0.233 % | 0.171 % | model against the extracted core | met |
-| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 2.66 % | 2.62 % | 2.65 % | extracted core | stretch, met |
+| model_agreement | agree | ≤ 2 % | 0.0945 % | 0.0271 % | 0.449 % | model against the extracted core | met |
+| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 7.82 % | 8.20 % | 7.58 % | extracted core | stretch, missed with mismatch |
 | thd | thd | ≤ 1 % | 0.350 % | 0.291 % | 0.540 % | extracted core | stretch, met |
 | logic_bench | rtl | ≤ 0 | 0 |  |  | logic | met |
 | logic_reset | rtl | ≤ 0 | 0 |  |  | logic | met |
@@ -97,8 +99,9 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 | flow_hold_fast | flow | ≥ 0 ns | 3.79 ns |  |  | logic | met |
 | output_noise | noise | none | 378 µV | 379 µV | 388 µV | extracted core | stretch, reported |
 | offset_amplitude (own row) | offset | none | -16.4 % |  |  | extracted core | stretch, reported |
-| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.24 % | 1.22 % | extracted core | met |
-| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 0.222 dB | 0.218 dB | 0.221 dB | extracted core | met |
+| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.502 % | 0.681 % | 0.543 % | extracted core | met |
+| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.23 % | 1.21 % | extracted core | met |
+| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 1.32 dB | 1.31 dB | 1.54 dB | extracted core | missed, pending |
 | gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.985 | extracted | met |
 | release_sink_spread (own row) | irel, σ/mean of 8 samples | σ/mean ≤ 0.03 | 0.00921 | 0.00993 | 0.00754 | schematic | met |
 | detector_closed_na (own row) | stab | ≥ 10 nA | 60.0 nA | 10.0 nA | 110 nA | extracted core | met |
@@ -122,12 +125,21 @@ blocks and judges one row on each block alone, on its extraction:
 | s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
 | d2s_stability | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg | extracted | met |
 
-The main bench (the regulation_typical row, which `make sim` also runs) read 505.7 mV on the first
-180 mV plateau, 510.1 mV at 300 mV and 505.7 mV after the return to 180 mV, with an attack of 1.73 ms
-and a release of 42.8 ms. The release row is judged on the model, and `make release-check` runs the
-main bench at every corner at 0 and 70 C for comparison (doc/release_transistors.csv, written by that
-target on commit 5cb4866, whose detector and benches are those of this run, drawn core extracted). The
-two agree within 2 ms at every point:
+compression_mismatch reads the amplitude, and the output's DC offset from mismatch, which the S2D
+and VGA pass on multiplied by the gain, differs between 100 mV input (a gain near 5) and 400 mV (near
+1.25). Its figures are those of sample 2 at each corner, read from the comp bench's post logs, since a
+sample past 1 dB gives no value (its post has no margin left to judge the settling against). Samples 1
+and 2 miss at every corner and sample 6 at fast, and samples 6 and 7 at or below 0.93 dB were refused
+as unsettled against their small margins. On the positive peak, which the offset does not move, the
+row had read 0.22 dB at most (CI run of 083b88d). The untrimmed amplitude misses its stretch row for 3
+of the 8 samples at each corner for the same reason.
+
+The main bench (the regulation_typical row, which `make sim` also runs) read a settled amplitude of
+505.5 mV on the first 180 mV plateau, 510.6 mV at 300 mV and 505.5 mV after the return to 180 mV (crests
+505.7, 510.1 and 505.7 mV), with an attack of 1.73 ms and a release of 42.8 ms. The release row is
+judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
+comparison (doc/release_transistors.csv, written by that target on commit 5cb4866, whose circuits and
+main deck are those of this run, drawn core extracted). The two agree within 2 ms at every point:
 
 | Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
 |---|---|---|---|---|
@@ -136,7 +148,14 @@ two agree within 2 ms at every point:
 | fast | 38.8 ms | 37.8 ms | 38.8 ms | 36.8 ms |
 
 The trimcheck bench found code 0110 at tt and slow and 0111 at fast (the search at 1.8 V and 27 C), and
-read at most 0.74, 0.55 and 0.51 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code.
+read at most 0.78, 0.61 and 0.98 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
+trimsample bench runs the same search on the whole circuit with 2 mismatch samples and reads the
+amplitude of the code found at 1.8 V and 27 C and at the corner's own supply and temperature. It found
+1011 for sample 1 and 1101 for sample 2 at every corner, and read at most 0.50, 0.68 and 0.54 %. With
+the search on the positive peak the same samples had read 5.09 to 6.43 % (design notes, "Trim on the
+positive peak with mismatch"). The model's trim with 20 samples found 0000 or 1111, the ends of the
+range, for 5, 5 and 4 samples at tt, slow and fast, whose untrimmed amplitude lay 8.9 to 11.0 % off,
+and those samples set its worst figures (3.13, 3.52 and 2.81 %).
 
 The wake bench powers down with the gain held at either end of its range and wakes at 1 ms. From the
 low end, the seek ended 9.21, 11.25 and 7.21 ms after PD fell at tt, slow and fast, each within a
@@ -183,18 +202,16 @@ difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 1
 trim search reads the amplitude, so it takes out the macro's own output offset at 250 mV input, but
 not a difference between VIN and VCM that the front end brings after trim.
 
-The make targets below ran outside CI, each with an empty HOME and every block from its schematic,
-except make sim, which runs the drawn core extracted. make trim, make trim-check and make sim ran in
-fresh clones of d54c3fc, whose circuits and benches are those of 083b88d (the commits between change the
-model's detector deck, the tolerance script, tests and documents only), and make model in a clone of
-1970f9f:
+The make targets below ran outside CI in a fresh clone of 67c554c with an empty HOME, every block from
+its schematic except in make sim, which runs the drawn core extracted:
 
-- `make trim CORNER=ss SEED=3` found code 1000 (0.32 % at code 1000, so the trim kept it), and
-  `make trim-check CORNER=ss SEED=3` read at most 0.52 % over supply and temperature with that code.
-- `make sim` read 505.70, 510.06 and 505.72 mV on the plateaus, an attack of 1.73 ms and a release of
-  42.75 ms.
-- `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled peak of
-  508.32 and 509.71 mV at 250 mV.
+- `make trim CORNER=ss SEED=3` read 549.5 mV at code 1000 (9.90 %) and found code 0000, the end of the
+  range, at 509.1 mV (1.81 %), and `make trim-check CORNER=ss SEED=3` read at most 1.95 % over supply
+  and temperature with that code.
+- `make sim` read settled amplitudes of 505.53, 510.56 and 505.54 mV on the plateaus, an attack of
+  1.73 ms and a release of 42.75 ms.
+- `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled amplitude
+  of 509.04 and 510.63 mV at 250 mV.
 
 The divider's own bench (benches/divider.sp, not part of sign-off, run with `ngspice -b` at tt in a
 clone of d54c3fc) read every step within 5.992 to 6.004 mV, 2.32 µA from VREF, the power-down switch at
@@ -232,7 +249,7 @@ While HOLD is high the macro is in the hold state, and the hold buffer, the inve
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
 arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with HOLD
 raised 20 µs after VOUT first passed its regulated crest, the held gain was 2.5 % below the regulated
-one (holdreturn bench at tt in the CI run of 083b88d, 793.7 mV against 1.6 times 509.0 mV). HOLD must
+one (holdreturn bench at tt in the CI run of 67c554c, 793.7 mV against 1.6 times 509.0 mV). HOLD must
 therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its regulated
 crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own logic. Lead-off
 and motion detectors take milliseconds and are too slow.
@@ -293,10 +310,10 @@ make release-check  # the main bench at every corner at 0 and 70 C into doc/rele
 make datasheet RUN="CI run of 1a471e4"  # doc/datasheet.md from build/signoff/
 ```
 
-`make sim` prints the settled amplitude and crest of each plateau and the attack and release times. The tester's trim
-runs as `make trim CORNER=ss SEED=3` (CORNER is tt, ss or ff; SEED a mismatch seed), which prints the
-code and the error before and after trim and saves the code in build/trim/. `make trim-check CORNER=ss
-SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
+`make sim` prints the settled amplitude and crest of each plateau and the attack and release times.
+The tester's trim runs as `make trim CORNER=ss SEED=3` (CORNER is tt, ss or ff; SEED a mismatch seed),
+which prints the code and the error before and after trim and saves the code in build/trim/. `make
+trim-check CORNER=ss SEED=3` then sweeps that code over VDD 1.71 and 1.89 V and 0 and 70 C.
 
 The trim search sets the bits from the MSB down at 250 mV peak and 1 kHz, keeps a bit while the settled
 amplitude stays below 500 mV, and returns the nearer of the last two codes. The settled amplitude is
@@ -355,7 +372,7 @@ corners.
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
 the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run of
-083b88d.
+67c554c.
 
 | Block | Area | Matching |
 |---|---|---|
@@ -380,11 +397,11 @@ little crossbar current; spice/nosval_det.spice gives the reason beside each dev
 `signoff run signoff/nosval.toml` runs every testbench at the corners tt (1.8 V, 27 C), slow (ss,
 1.71 V, 0 C, high resistors and capacitors) and fast (ff, 1.89 V, 70 C, low), with 8 fixed mismatch
 seeds where matching matters (20 for the model's trimmed amplitude and 2 for the trimmed amplitude on
-transistors), and holds each figure to the specification. `signoff run signoff/nosval_core.toml` checks DRC and LVS of the drawn blocks and
-judges one row on each block alone, on its extraction. Only a run whose last line is SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which CI
-prints. That list holds every row not met, with its best figure and the reason, and every item not
-finished.
+transistors), and holds each figure to the specification. `signoff run signoff/nosval_core.toml`
+checks DRC and LVS of the drawn blocks and judges one row on each block alone, on its extraction. Only
+a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+listed in signoff/pending, which CI prints. That list holds every row not met, with its best figure and
+the reason, and every item not finished.
 
 Five planted faults are in place, each a patch that signoff applies to a copy of the project:
 
@@ -396,7 +413,7 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs, from the CI run of 083b88d (`tclsh scripts/bench_times.tcl
+Time of each testbench, summed over its runs, from the CI run of 67c554c (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from the times of its files), beside its budget in
 the architecture plan (Nosval architecture, Verification, Simulation budget). Every run is one
 single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
@@ -404,35 +421,36 @@ is at least its CPU time. signoff can write a run's command file before the run 
 waited for a core may count its wait too. The budget holds on a machine as fast as the one that reviewed
 the plan, where the regulate bench of a0822fd at tt, run alone, took 36 s. On the machine of this run
 the same bench (`signoff sim signoff/nosval.toml regulate --corner tt` in a clone of a0822fd, nothing
-else running) took 39.7 s of wall time about 50 minutes before the CI run, 51.3 and 44.1 s just before
-it and 45.4 s just after it. The machine is shared and its speed moved by a third over the day; the
-fifth column scales each budget by the median reading, 44.7 s, or 1.24 times 36 s. At the fastest
-reading (1.10 times) trimrange and trimcheck would be over their budgets as well.
+else running) took 36.4 s of wall time just before the CI run and 36.0 s just after it, so the budgets
+apply as they stand. trimsample came after the plan and has no budget in it.
 
-| Testbench | Runs | CI of 083b88d (s) | Budget (s) | Budget × 1.24 (s) | Within |
-|---|---|---|---|---|---|
-| trimmodel | 60 | 1650 | 1200 | 1488 | no |
-| comp | 27 | 1591 | 1600 | 1984 | yes |
-| trimrange | 24 | 1415 | 1200 | 1488 | yes |
-| trimcheck | 3 | 669 | 600 | 744 | yes |
-| trimstep | 3 | 1300 | 450 | 558 | no |
-| stab | 3 | 614 | 450 | 558 | no |
-| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 2022 (660, 720, 325, 262, 55) | 1000 | 1240 | no |
-| main | 1 | 317 | 400 | 496 | yes |
-| loop, step, startup, thd, regulate, offset | 16 | 1349 (428, 256, 195, 116, 99, 255) | 1300 | 1612 | yes |
-| agree, model, noise | 12 | 347 (147, 82, 118) | 500 | 620 | yes |
-| flow, vga, idd, irel, holdleak, rtl | 33 | 187 (73, 63, 32, 16, 3, 0) | 200 | 248 | yes |
-| all | | 11461 (191 CPU-min) | 8900 (148 CPU-min) | 11036 | no |
+| Testbench | Runs | CI of 67c554c (s) | Budget (s) | Within |
+|---|---|---|---|---|
+| trimmodel | 60 | 1457 | 1200 | no |
+| comp | 27 | 1139 | 1600 | yes |
+| trimrange | 24 | 1417 | 1200 | no |
+| trimcheck | 3 | 599 | 600 | yes |
+| trimsample | 6 | 741 | none | |
+| trimstep | 3 | 949 | 450 | no |
+| stab | 3 | 511 | 450 | no |
+| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 1382 (482, 443, 244, 178, 35) | 1000 | no |
+| main | 1 | 218 | 400 | yes |
+| loop, step, startup, thd, regulate, offset | 16 | 961 (314, 173, 142, 91, 68, 173) | 1300 | yes |
+| agree, model, noise | 12 | 280 (115, 66, 99) | 500 | yes |
+| flow, vga, idd, irel, holdleak, rtl | 33 | 145 (61, 47, 24, 11, 2, 0) | 200 | yes |
+| all | | 9799 (163 CPU-min) | 8900 (148 CPU-min) | no |
 
-The testbenches add up to 11461 s (191 CPU-minutes) against the 148 CPU-minutes of the plan. The
-sign-off's spec check took 1540 s of wall time, its faults check 384 s (four of four faults caught), and
-the checks of signoff/nosval_core.toml, which ran beside it, 33 s together. `make test` took 1952 s,
-with the 362 Tcl tests, the layout and both configurations, and the whole of .ci/run 1957 s of wall time
-(32.6 minutes) and 11987 s of user CPU time (200 CPU-minutes). The plan's 30 minutes on a machine as
-fast as the review's scales to 37 minutes at the median yardstick here and to 33 minutes at the fastest.
+The testbenches add up to 9799 s (163 CPU-minutes) against the 148 CPU-minutes of the plan, 741 s of
+it in trimsample. The sign-off's spec check took 1297 s of wall time, its faults check 314 s (four of
+four faults caught), and the checks of signoff/nosval_core.toml, which ran beside it, 27 s together.
+`make test` took 1636 s, with the 369 Tcl tests, the layout and both configurations, and the whole of
+.ci/run 1638 s of wall time (27.3 minutes) and 10194 s of user CPU time (170 CPU-minutes), inside the
+plan's 30 minutes.
 
-Four budgets are not met at the median yardstick: trimmodel, trimstep, stab and the mode benches. No
-row, corner, seed or figure's definition was cut to meet them.
+Five budgets are not met: trimmodel, trimrange, trimstep, stab and the mode benches. No row, corner,
+seed or figure's definition was cut to meet them. trimrange holds codes 1000 and 0000 for 8 and 6 ms,
+which its captures need on the amplitude at slow (design notes, "Trim on the positive peak with
+mismatch").
 
 - trimstep, trimrange, trimcheck and pdretention load a trim code, and their decks keep steps of at
   most 2 us with a truncation tolerance of 2. At 4 and 8 us the register check stopped trimstep runs
