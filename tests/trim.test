@@ -76,7 +76,7 @@ test amplitude-too-few-cycles {five cycles cannot give ten} -body {
 
 test amplitude-before-load {the cycles before each load edge, not those at the end of the capture} -body {
     set samples [trim::read_capture [file join $cases trim_settling.txt]]
-    lmap amplitude [trim::hold_amplitudes $samples {5e-3 15e-3} 3] {format %.1f $amplitude}
+    lmap end {5e-3 15e-3} {format %.1f [tester::mean [trim::capture_amplitudes $samples $end 3]]}
 } -result {300.0 500.0}
 
 # settling guard

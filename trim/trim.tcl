@@ -147,17 +147,6 @@ proc trim::output_mv {samples} {
     return [list $times $values]
 }
 
-# amplitude over the cycles that end at each load edge or stop, in mV
-proc trim::hold_amplitudes {samples ends cycles} {
-    variable frequency
-    lassign [output_mv $samples] times values
-    set amplitudes {}
-    foreach end $ends {
-        lappend amplitudes [tester::settled_amplitude $times $values [expr {1.0/$frequency}] $end $cycles]
-    }
-    return $amplitudes
-}
-
 # corner models assembled as in the kit library sections
 proc trim::model_header {corner {seed ""} {kit_name ""}} {
     variable corners
@@ -553,8 +542,9 @@ proc trim::measure_code {folder deck_options code} {
     set samples [simulate $run_folder [dict get $run text]]
     set stop [dict get $run stop]
     measure::register_check [file join $run_folder register.txt] [list [list $capture_start $stop $code]]
-    record "[file tail $folder]/code_[bits $code]" [capture_amplitudes $samples $stop $capture_cycles]
-    return [lindex [hold_amplitudes $samples [list $stop] $capture_cycles] 0]
+    set amplitudes [capture_amplitudes $samples $stop $capture_cycles]
+    record "[file tail $folder]/code_[bits $code]" $amplitudes
+    return [tester::mean $amplitudes]
 }
 
 # register windows {start stop code} of a staircase: each code from the end of its load pulse
@@ -585,11 +575,13 @@ proc trim::measure_sequence {folder codes hold cycles deck_options {first_hold "
 
     measure::register_check [file join $folder register.txt] [hold_windows $codes $edges $ends]
 
+    set levels {}
     foreach code $codes end $ends {
-        record [format "code %s (hold ending at %.2f ms)" [bits $code] [expr {1e3*$end}]] \
-            [capture_amplitudes $samples $end $cycles]
+        set amplitudes [capture_amplitudes $samples $end $cycles]
+        record [format "code %s (hold ending at %.2f ms)" [bits $code] [expr {1e3*$end}]] $amplitudes
+        lappend levels [tester::mean $amplitudes]
     }
-    return [hold_amplitudes $samples $ends $cycles]
+    return $levels
 }
 
 # command-line options of the form -name value
