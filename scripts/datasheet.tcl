@@ -429,11 +429,11 @@ proc datasheet::has_limit {row} {
 
 proc datasheet::status {row figures corners} {
     if {[dict size $figures] == 0} {
-        return "not run"
+        return "no value"
     }
     foreach corner [datasheet::expected_corners $row $corners] {
         if {![dict exists $figures $corner]} {
-            return "not run at $corner"
+            return "no value at $corner"
         }
     }
     if {![datasheet::has_limit $row]} {
@@ -589,8 +589,10 @@ proc datasheet::row_level {row figures spec} {
     if {[dict exists $fixed_levels $bench]} {
         return [dict get $fixed_levels $bench]
     }
-    if {[dict size $figures]} {
-        return [datasheet::bench_level [file join $spec $bench]]
+    # a row whose runs gave no value still has the level of its bench's netlists
+    set folder [file join $spec $bench]
+    if {[dict size $figures] || [llength [glob -nocomplain -directory $folder */cells.spice]]} {
+        return [datasheet::bench_level $folder]
     }
     return unknown
 }
@@ -1000,14 +1002,14 @@ proc datasheet::results_table {name config values spec pending} {
             if {[dict exists $figures $corner]} {
                 lappend cells [datasheet::figure_text $row [dict get $figures $corner]]
             } elseif {$corner in $expected} {
-                lappend cells "not run"
+                lappend cells "no value"
             } else {
                 lappend cells ""
             }
         }
         lappend cells $level $status
         lappend lines "| [join [lmap cell $cells {datasheet::table_cell $cell}] { | }] |"
-        if {[string match "not run*" $status]} {
+        if {[string match "no value*" $status]} {
             lappend missing [list [dict get $row name] [dict get $row bench] $level \
                 [datasheet::pending_reason $pending $name [dict get $row name]]]
         }
@@ -1375,9 +1377,9 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
         and LVS of the four drawn blocks and judges one row on each block alone.}]
     append text [dict get $tables nosval_core] \n\n
 
-    append text "## Rows not run\n\n"
+    append text "## Rows without a figure\n\n"
     if {[llength $missing] == 0} {
-        append text [datasheet::paragraph "Every row ran in the $run."]
+        append text [datasheet::paragraph "Every row has a figure in the $run."]
     } else {
         append text [datasheet::paragraph "These rows have no figure in the $run. The reason is the one
             given in signoff/pending when this file was generated."]

@@ -183,7 +183,7 @@ test corner-worst {worst seed and worst condition at each corner of the case} -b
 } -result {{tt 3.5 {tt sample 2} slow 3.25 {slow sample 2}} {tt 10.5 {tt sample 2} slow 10.75 {slow sample 2}} {tt 25.5 {tt temp=70} slow 95.0 {slow temp=0}}}
 
 # status and text
-test status-rows {met, missed, stretch, partly and not run} -body {
+test status-rows {met, missed, stretch, and no value at all or at one corner} -body {
     set config [datasheet::read_config [case datasheet_config.toml]]
     set values [datasheet::read_values [case datasheet_values.csv]]
     set corners [dict get $config corners]
@@ -195,7 +195,7 @@ test status-rows {met, missed, stretch, partly and not run} -body {
     set row [row_named $config spread]
     lappend result [datasheet::status $row {} $corners]
     lappend result [datasheet::status $row [dict remove [datasheet::corner_worst $row $values] slow] $corners]
-} -result {met met met {stretch, reported} missed {not run} {not run at slow}}
+} -result {met met met {stretch, reported} missed {no value} {no value at slow}}
 
 test figure-text {three significant digits, units and conditions} -body {
     set row [row_named [datasheet::read_config [case datasheet_config.toml]] window]
@@ -222,6 +222,17 @@ test level-unknown-netlist {a netlist without its cell list fails} -body {
 test level-no-runs {a bench folder without runs fails} -body {
     datasheet::bench_level [case no_such_bench]
 } -returnCodes error -match glob -result {*no run of * holds a cells.spice*}
+
+test level-no-value {a row without figures takes its bench's level where the bench ran, else unknown} -setup {
+    set spec [makeDirectory datasheet_spec]
+    file mkdir [file join $spec comp tt]
+    file copy [file join $cases datasheet_bench_core tt cells.spice] [file join $spec comp tt cells.spice]
+} -body {
+    set row [row_named [datasheet::read_config [file join $project signoff nosval.toml]] compression_mismatch]
+    list [datasheet::row_level $row {} $spec] [datasheet::row_level $row {} [case no_such_spec]]
+} -cleanup {
+    removeDirectory datasheet_spec
+} -result {{extracted core} unknown}
 
 test level-fixed {model and logic rows take their bench's level, run or not} -body {
     set config [datasheet::read_config [file join $project signoff nosval.toml]]
