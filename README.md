@@ -54,12 +54,13 @@ extraction.
 
 ## Results
 
-Every figure in this section comes from one run unless it names another: the CI run of 67c554c, which is
+Every figure in this section comes from one run unless it names another: the CI run of e6e6851, which is
 `.ci/run` on a fresh clone with an empty HOME on 2026-12-26, on a machine of 8 cores. In that run
 signoff/nosval.toml ended SIGNOFF OPEN, with compression_mismatch missed and on the pending list, and
 signoff/nosval_core.toml ended SIGNOFF PASS. The figures are read from its
 build/signoff/nosval/spec/values.csv, build/signoff/nosval_core/spec/values.csv and bench logs, and
-doc/datasheet.md and its plots were written by `make datasheet` from that run's build/signoff.
+doc/datasheet.md and its plots are the ones that `make datasheet` wrote at the end of that run. An
+earlier CI run of 67c554c, whose circuits and benches are the same, gave every figure the same.
 The output level of every row is its amplitude, half the peak-to-peak of VOUT.
 The level column says what was simulated: "extracted core" means that the VGA, the converters and the
 divider ran from their extracted layouts (capacitance only) and the other blocks from the schematic,
@@ -203,7 +204,9 @@ trim search reads the amplitude, so it takes out the macro's own output offset a
 not a difference between VIN and VCM that the front end brings after trim.
 
 The make targets below ran outside CI in a fresh clone of 67c554c with an empty HOME, every block from
-its schematic except in make sim, which runs the drawn core extracted:
+its schematic except in make sim, which runs the drawn core extracted. The commits after 67c554c change
+the documents, the datasheet's wording and how the trim code takes the mean of a capture's cycles,
+which is the same arithmetic:
 
 - `make trim CORNER=ss SEED=3` read 549.5 mV at code 1000 (9.90 %) and found code 0000, the end of the
   range, at 509.1 mV (1.81 %), and `make trim-check CORNER=ss SEED=3` read at most 1.95 % over supply
@@ -249,7 +252,7 @@ While HOLD is high the macro is in the hold state, and the hold buffer, the inve
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
 arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with HOLD
 raised 20 µs after VOUT first passed its regulated crest, the held gain was 2.5 % below the regulated
-one (holdreturn bench at tt in the CI run of 67c554c, 793.7 mV against 1.6 times 509.0 mV). HOLD must
+one (holdreturn bench at tt in the CI run of e6e6851, 793.7 mV against 1.6 times 509.0 mV). HOLD must
 therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its regulated
 crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own logic. Lead-off
 and motion detectors take milliseconds and are too slow.
@@ -372,7 +375,7 @@ corners.
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
 the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run of
-67c554c.
+e6e6851.
 
 | Block | Area | Matching |
 |---|---|---|
@@ -413,7 +416,7 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs, from the CI run of 67c554c (`tclsh scripts/bench_times.tcl
+Time of each testbench, summed over its runs, from the CI run of e6e6851 (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from the times of its files), beside its budget in
 the architecture plan (Nosval architecture, Verification, Simulation budget). Every run is one
 single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
@@ -421,30 +424,30 @@ is at least its CPU time. signoff can write a run's command file before the run 
 waited for a core may count its wait too. The budget holds on a machine as fast as the one that reviewed
 the plan, where the regulate bench of a0822fd at tt, run alone, took 36 s. On the machine of this run
 the same bench (`signoff sim signoff/nosval.toml regulate --corner tt` in a clone of a0822fd, nothing
-else running) took 36.4 s of wall time just before the CI run and 36.0 s just after it, so the budgets
+else running) took 36.4 s of wall time just before the CI run and 35.2 s just after it, so the budgets
 apply as they stand. trimsample came after the plan and has no budget in it.
 
-| Testbench | Runs | CI of 67c554c (s) | Budget (s) | Within |
+| Testbench | Runs | CI of e6e6851 (s) | Budget (s) | Within |
 |---|---|---|---|---|
-| trimmodel | 60 | 1457 | 1200 | no |
-| comp | 27 | 1139 | 1600 | yes |
-| trimrange | 24 | 1417 | 1200 | no |
-| trimcheck | 3 | 599 | 600 | yes |
-| trimsample | 6 | 741 | none | |
-| trimstep | 3 | 949 | 450 | no |
-| stab | 3 | 511 | 450 | no |
-| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 1382 (482, 443, 244, 178, 35) | 1000 | no |
-| main | 1 | 218 | 400 | yes |
-| loop, step, startup, thd, regulate, offset | 16 | 961 (314, 173, 142, 91, 68, 173) | 1300 | yes |
-| agree, model, noise | 12 | 280 (115, 66, 99) | 500 | yes |
-| flow, vga, idd, irel, holdleak, rtl | 33 | 145 (61, 47, 24, 11, 2, 0) | 200 | yes |
-| all | | 9799 (163 CPU-min) | 8900 (148 CPU-min) | no |
+| trimmodel | 60 | 1356 | 1200 | no |
+| comp | 27 | 1113 | 1600 | yes |
+| trimrange | 24 | 1303 | 1200 | no |
+| trimcheck | 3 | 560 | 600 | yes |
+| trimsample | 6 | 632 | none | |
+| trimstep | 3 | 843 | 450 | no |
+| stab | 3 | 465 | 450 | no |
+| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 1279 (439, 415, 214, 172, 39) | 1000 | no |
+| main | 1 | 199 | 400 | yes |
+| loop, step, startup, thd, regulate, offset | 16 | 916 (281, 167, 148, 82, 82, 156) | 1300 | yes |
+| agree, model, noise | 12 | 244 (96, 64, 84) | 500 | yes |
+| flow, vga, idd, irel, holdleak, rtl | 33 | 130 (53, 42, 21, 12, 2, 0) | 200 | yes |
+| all | | 9040 (151 CPU-min) | 8900 (148 CPU-min) | no |
 
-The testbenches add up to 9799 s (163 CPU-minutes) against the 148 CPU-minutes of the plan, 741 s of
-it in trimsample. The sign-off's spec check took 1297 s of wall time, its faults check 314 s (four of
-four faults caught), and the checks of signoff/nosval_core.toml, which ran beside it, 27 s together.
-`make test` took 1636 s, with the 369 Tcl tests, the layout and both configurations, and the whole of
-.ci/run 1638 s of wall time (27.3 minutes) and 10194 s of user CPU time (170 CPU-minutes), inside the
+The testbenches add up to 9040 s (151 CPU-minutes) against the 148 CPU-minutes of the plan, 632 s of
+it in trimsample. The sign-off's spec check took 1193 s of wall time, its faults check 311 s (four of
+four faults caught), and the checks of signoff/nosval_core.toml, which ran beside it, 28 s together.
+`make test` took 1529 s, with the 370 Tcl tests, the layout and both configurations, and the whole of
+.ci/run 1532 s of wall time (25.5 minutes) and 9447 s of user CPU time (157 CPU-minutes), inside the
 plan's 30 minutes.
 
 Five budgets are not met: trimmodel, trimrange, trimstep, stab and the mode benches. No row, corner,
