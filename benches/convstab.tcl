@@ -119,9 +119,9 @@ proc convstab::s2d {} {
         "ccm vcm 0 100p" \
         "rin vcmsrc vin 10k" \
         "xdut vin vcm outp outn vdd 0 ib1 ib2 nosval_s2d_probed" \
-        "* vga input pair with its degeneration and 8 ua tail" \
-        "xmvd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58" \
-        "xmvt tail pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58" \
+        "* vga input pair with its degeneration and 20 ua tail" \
+        "xmvd pd pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.2 l=8 ad=0.928 as=0.928 pd=6.98 ps=6.98" \
+        "xmvt tail pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58" \
         "xrs1 tail s1 0 sky130_fd_pr__res_high_po w=1 l=30" \
         "xrs2 tail s2 0 sky130_fd_pr__res_high_po w=1 l=30" \
         "xp1 0 outp s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29 as=29 pd=200.58 ps=200.58" \
@@ -133,13 +133,13 @@ proc convstab::s2d {} {
 proc convstab::d2s {} {
     set lines [bias {ib0 ib5 idet0 idet5}]
     lappend lines \
-        "* vga output levels through its 150k loads, vcm through 10k" \
+        "* vga output levels through its 98k loads, vcm through 10k" \
         "vlevel level 0 0.6" \
         "vcmsrc vcmsrc 0 0.6"
     foreach load {0 5} {
         lappend lines \
-            "xrp$load level inp$load 0 sky130_fd_pr__res_high_po w=1 l=456" \
-            "xrn$load level inn$load 0 sky130_fd_pr__res_high_po w=1 l=456" \
+            "xrp$load level inp$load 0 sky130_fd_pr__res_high_po w=1 l=298" \
+            "xrn$load level inn$load 0 sky130_fd_pr__res_high_po w=1 l=298" \
             "rcm$load vcmsrc vcm$load 10k" \
             "xdut$load inp$load inn$load vcm$load vout$load vdd 0 ib$load nosval_d2s_probed" \
             "* detector input gate" \

@@ -1,9 +1,10 @@
 # sizes that may change for distortion (um)
 set tail_w 8
 set tail_nf 8
-set degen_l 50
-set load_l 38.37
+set degen_l 30
+set load_l 25.2
 set load_nx 12
+set quad_nf 4
 
 # ladder units, lengths set so the extracted l matches the schematic
 set unit_l 55.5
@@ -161,7 +162,7 @@ proc instance_type {name} {
 }
 
 proc draw_nosval_vga {} {
-    global dev resbox tail_w tail_nf degen_l load_l load_nx unit_l unit_nx rq_l rq_nx
+    global dev resbox tail_w tail_nf degen_l load_l load_nx unit_l unit_nx rq_l rq_nx quad_nf
     units microns
     snap internal
 
@@ -181,6 +182,8 @@ proc draw_nosval_vga {} {
     set y3 [expr {$y0 + 26}]
     set y2 [expr {$y0 + 43}]
     set y1 [expr {$y0 + 59}]
+    set yq3 [expr {$y0 + 75}]
+    set yq4 [expr {$y0 + 91}]
 
     # ladder, heads up: nr XR_q qb XR_22 XR_21 XR_20 tap XR_15 .. XR_10 na
     res XR_q sky130_fd_pr__res_high_po_0p35 0.35 $rq_l $rq_nx $xrow [expr {$hl - $rq_l}] 1
@@ -241,8 +244,8 @@ proc draw_nosval_vga {} {
         XMB sky130_fd_pr__nfet_01v8 4 8 1
         XMFA sky130_fd_pr__nfet_01v8 4 8 1
         XMFR sky130_fd_pr__nfet_01v8 4 8 2
-        XFA sky130_fd_pr__nfet_01v8_lvt 5 4 2
-        XFR sky130_fd_pr__nfet_01v8_lvt 5 4 2
+        XFA sky130_fd_pr__nfet_01v8_lvt 5 1 4
+        XFR sky130_fd_pr__nfet_01v8_lvt 5 1 4
     } {
         set bw [width $type $l $nf]
         mos $name $type $w $l $nf [expr {$x + $bw / 2}] $y5
@@ -262,19 +265,19 @@ proc draw_nosval_vga {} {
     hwire $t3 [strip XMB 1] $xl1
     via $xl1 $t3
     tap_sd XMFA $t3 1
-    tap_sd XFA $t3 0 2
+    tap_sd XFA $t3 0 2 4
     hwire $t3 [strip XMFA 1] $v_na
     via $v_na $t3
     vwire $v_na $lv1 $t3
     via $v_na $lv1
     tap_sd XMFR $t2 1
-    tap_sd XFR $t2 0 2
+    tap_sd XFR $t2 0 2 4
     hwire $t2 [strip XMFR 1] $v_nr
     via $v_nr $t2
     vwire $v_nr $lv4 $t2
     via $v_nr $lv4
-    tap_sd XFA $t4r 1
-    tap_sd XFR $t4r 1
+    tap_sd XFA $t4r 1 3
+    tap_sd XFR $t4r 1 3
     hwire $t4r [strip XFA 1] $c_vdd
     via $c_vdd $t4r
 
@@ -300,12 +303,12 @@ proc draw_nosval_vga {} {
     set x [expr {$xrow + 0.5}]
     foreach name {XK1a XK2a XK2b XK1b} {
         set bw [width nfet 8 2]
-        mos $name sky130_fd_pr__nfet_01v8 4 8 2 [expr {$x + $bw / 2}] $yk
+        mos $name sky130_fd_pr__nfet_01v8 3 8 2 [expr {$x + $bw / 2}] $yk
         set x [expr {$x + $bw + 0.5}]
     }
-    set k1 [expr {$yk + 0.5}]
-    set k2 [expr {$yk - 0.5}]
-    set kv [expr {$yk - 1.5}]
+    set k1 [expr {$yk + 1.0}]
+    set k2 [expr {$yk}]
+    set kv [expr {$yk - 1.0}]
     foreach name {XK1a XK2a XK2b XK1b} {tap_sd $name $kv 0 2}
     tap_sd XK1a $k1 1
     tap_sd XK1b $k1 1
@@ -322,7 +325,7 @@ proc draw_nosval_vga {} {
 
     # pfet row: reference diode, level shift, tail
     set x [expr {$xrow + 1.0}]
-    foreach {name w nf} [list XMD 4 1 XMQ 4 1 XMT $tail_w $tail_nf] {
+    foreach {name w nf} [list XMD 3.2 1 XMQ 3.2 1 XMT $tail_w $tail_nf] {
         set bw [width pfet 8 $nf]
         mos $name sky130_fd_pr__pfet_01v8_lvt $w 8 $nf [expr {$x + $bw / 2}] [expr {$t4 - $w / 2.0}]
         set x [expr {$x + $bw + 1.0}]
@@ -428,53 +431,54 @@ proc draw_nosval_vga {} {
     via 112.5 $dtop
     via 114.9 $dtop
 
-    # quad: 2 x 2 wells, x1 at top left and bottom right
-    set rb [expr {$ra + 48.49}]
-    foreach {row cy order} [list 1 $y1 {D B A C D} 2 $y2 {D C A B D}] {
-        foreach {col rx} [list 0 $ra 1 $rb] {
-            set side [expr {($row == 1) == ($col == 0) ? 1 : 2}]
-            set x $rx
-            set i 0
-            foreach kind $order {
-                set nf [expr {$kind eq "D" ? 1 : 2}]
-                set w [expr {$kind eq "C" ? 12 : 10}]
-                set bw [width pfet 5 $nf]
-                set name Q$kind$side$row$col$i
-                mos $name sky130_fd_pr__pfet_01v8_lvt $w 5 $nf [expr {$x + $bw / 2}] $cy
-                lappend well($row$col) $name
-                set x [expr {$x + $bw}]
-                incr i
-            }
-            set tl [expr {$rx + 0.18 - 0.505}]
-            set tr [expr {$x - 0.18 + 0.505}]
-            rect nwell [expr {$rx - 0.71}] [expr {$cy - 7.5}] [expr {$x + 0.71}] [expr {$cy + 6.5}]
-            tapcol n $tl [expr {$cy - 5}] [expr {$cy + 5}]
-            tapcol n $tr [expr {$cy - 5}] [expr {$cy + 5}]
-            taprow n [expr {$tl - 0.205}] [expr {$tr + 0.205}] [expr {$cy - 7}]
-            vwire $tl [expr {$cy - 7}] [expr {$cy - 4}]
-            vwire $tr [expr {$cy - 7}] [expr {$cy - 4}]
-            dummy [lindex $well($row$col) 0] $tl
-            dummy [lindex $well($row$col) end] $tr
-            set yx [expr {$cy - 3}]
-            via $tl $yx
-            via $tr $yx
-            foreach name [lrange $well($row$col) 1 end-1] {
-                set kind [string index $name 1]
-                tap_sd $name $yx 0 2
-                if {($kind eq "B") == ($side == 1)} {set drain $cy} else {set drain [expr {$cy + 3}]}
-                tap_sd $name $drain 1
-                gate_up $name [expr {$cy + ($kind eq "A" ? 7.2 : 8.2)}]
-            }
-            if {$col == 0} {
-                set xl [expr {$side == 1 ? $xl0 : $xl1}]
-                hwire $yx $xl $tr
-                via $xl $yx
-            } else {
-                set xc [expr {$side == 1 ? $c_x1 : $c_x2}]
-                hwire $yx $tl $xc
-                via $xc $yx
-            }
+    # quad: four wells in a column, x1 in the outer two and x2 in the inner two, the order of
+    # B and C mirrored between the two wells of a side, so both sides share one centroid
+    set rows [list 1 $y2 {D B A C D} 2 $y1 {D B A C D} 2 $yq3 {D C A B D} 1 $yq4 {D C A B D}]
+    foreach {side cy order} $rows {
+        set well {}
+        set x $ra
+        set i 0
+        foreach kind $order {
+            set nf [expr {$kind eq "D" ? 1 : $quad_nf}]
+            set w [expr {$kind eq "C" ? 12 : 10}]
+            set bw [width pfet 5 $nf]
+            set name Q$kind$side[format %.0f $cy]$i
+            mos $name sky130_fd_pr__pfet_01v8_lvt $w 5 $nf [expr {$x + $bw / 2}] $cy
+            lappend well $name
+            set x [expr {$x + $bw}]
+            incr i
         }
+        set tl [expr {$ra + 0.18 - 0.505}]
+        set tr [expr {$x - 0.18 + 0.505}]
+        rect nwell [expr {$ra - 0.71}] [expr {$cy - 7.5}] [expr {$x + 0.71}] [expr {$cy + 6.5}]
+        tapcol n $tl [expr {$cy - 5}] [expr {$cy + 5}]
+        tapcol n $tr [expr {$cy - 5}] [expr {$cy + 5}]
+        taprow n [expr {$tl - 0.205}] [expr {$tr + 0.205}] [expr {$cy - 7}]
+        vwire $tl [expr {$cy - 7}] [expr {$cy - 4}]
+        vwire $tr [expr {$cy - 7}] [expr {$cy - 4}]
+        dummy [lindex $well 0] $tl
+        dummy [lindex $well end] $tr
+        set yx [expr {$cy - 3}]
+        via $tl $yx
+        via $tr $yx
+        set sources {}
+        set drains {}
+        for {set k 0} {$k <= $quad_nf} {incr k} {
+            if {$k % 2 == 0} {lappend sources $k} else {lappend drains $k}
+        }
+        foreach name [lrange $well 1 end-1] {
+            set kind [string index $name 1]
+            tap_sd $name $yx {*}$sources
+            if {($kind eq "B") == ($side == 1)} {set drain $cy} else {set drain [expr {$cy + 3}]}
+            tap_sd $name $drain {*}$drains
+            gate_up $name [expr {$cy + ($kind eq "A" ? 7.2 : 8.2)}]
+        }
+        # the source track, from the pair's drain on the left to the bleeder on the right
+        set xl [expr {$side == 1 ? $xl0 : $xl1}]
+        set xc [expr {$side == 1 ? $c_x1 : $c_x2}]
+        hwire $yx $xl $xc
+        via $xl $yx
+        via $xc $yx
         hwire $cy $xrow $c_outp
         via $c_outp $cy
         hwire [expr {$cy + 3}] $xrow $c_outn
@@ -484,13 +488,13 @@ proc draw_nosval_vga {} {
         hwire [expr {$cy + 8.2}] $xrow $c_tap
         via $c_tap [expr {$cy + 8.2}]
     }
-    vwire $xl0 $px1 [expr {$y1 - 3}]
-    vwire $xl1 $px2 [expr {$y2 - 3}]
-    vwire $c_x1 $k1 [expr {$y2 - 3}]
-    vwire $c_x2 $k2 [expr {$y1 - 3}]
-    vwire $c_qb $lv3 [expr {$y1 + 7.2}]
+    vwire $xl0 $px1 [expr {$yq4 - 3}]
+    vwire $xl1 $px2 [expr {$yq3 - 3}]
+    vwire $c_x1 $k1 [expr {$yq4 - 3}]
+    vwire $c_x2 $k2 [expr {$yq3 - 3}]
+    vwire $c_qb $lv3 [expr {$yq4 + 7.2}]
     via $c_qb $lv3
-    vwire $c_tap $lv2 [expr {$y1 + 8.2}]
+    vwire $c_tap $lv2 [expr {$yq4 + 8.2}]
     via $c_tap $lv2
 
     # loads, heads down: outp, vss, vss, outn
@@ -509,11 +513,11 @@ proc draw_nosval_vga {} {
     hwire $yo $c_outp [lindex $hp 0]
     via [lindex $hp 0] $yo
     via $c_outp $yo
-    vwire $c_outp $yo $y1
+    vwire $c_outp $yo $yq4
     hwire $yn $c_outn [lindex $hn 0]
     via [lindex $hn 0] $yn
     via $c_outn $yn
-    vwire $c_outn $yn [expr {$y1 + 3}]
+    vwire $c_outn $yn [expr {$yq4 + 3}]
     set xv [expr {([lindex $hv1 0] + [lindex $hv2 0]) / 2}]
     via $c_vss $yv
     vwire $c_vss $lv5 $yv

@@ -1,7 +1,7 @@
 .subckt nosval_d2s inp inn vcm out vdd vss ibias
 
 * difference amplifier, gain 4
-* The vga load resistors (150k) add to the 600k inputs, so the path gain counts them.
+* The vga load resistors (98k) add to the 600k inputs, so the path gain counts them.
 XRP0 inp rp_1 vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 600k input
 XRP1 rp_1 pos vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 600k input
 XRG0 pos rg_1 vss sky130_fd_pr__res_high_po w=0.35 l=299  $ 300k unit, 2.4m to vcm
