@@ -65,7 +65,7 @@ lvs: layout
 pex: layout netlist
 	signoff sim signoff/nosval.toml regulate --corner tt
 
-CROSSINGS := slow_cold fast_low_vdd ss_low_rc ff_high_rc
+CROSSINGS := slow_cold fast_low_vdd ss_low_rc ff_high_rc fast_cold_low_vdd fast_cold_high_vdd
 
 crossings: layout netlist
 	$(MAKE) -j4 $(CROSSINGS:%=build/crossings/%.log)

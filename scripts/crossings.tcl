@@ -1,16 +1,21 @@
 # tclsh scripts/crossings.tcl NAME
-# runs each block's shortest bench at one crossing of the ranges; results in build/crossings/NAME.log
+# runs each block's shortest bench and the compression bench at one crossing of the ranges; results in
+# build/crossings/NAME.log
 
 set crossings {
-    slow_cold    {ss 1.71 0 high}
-    fast_low_vdd {ff 1.71 70 low}
-    ss_low_rc    {ss 1.89 70 low}
-    ff_high_rc   {ff 1.71 0 high}
+    slow_cold          {ss 1.71 0 high}
+    fast_low_vdd       {ff 1.71 70 low}
+    ss_low_rc          {ss 1.89 70 low}
+    ff_high_rc         {ff 1.71 0 high}
+    fast_cold_low_vdd  {ff 1.71 0 low}
+    fast_cold_high_vdd {ff 1.89 0 low}
 }
 set benches {
-    nosval      {irel vga regulate stab}
+    nosval      {irel vga regulate stab comp}
     nosval_core {dividerstep vgaspan s2dstab d2sstab}
 }
+# comp without its mismatch seeds: compression_mismatch is judged at the three corners
+set options {comp {--samples 0}}
 
 set name [lindex $argv 0]
 if {![dict exists $crossings $name]} {
@@ -34,7 +39,8 @@ foreach {config names} $benches {
     puts $channel "res = \"$rc\"\ncap = \"$rc\"\nparams = {vref = 1.2}"
     close $channel
     foreach bench $names {
-        if {[catch {exec signoff sim $path $bench --corner $name 2>@1} output]} {
+        set extra [expr {[dict exists $options $bench] ? [dict get $options $bench] : {}}]
+        if {[catch {exec signoff sim $path $bench --corner $name {*}$extra 2>@1} output]} {
             set status 1
         }
         foreach line [split $output \n] {
