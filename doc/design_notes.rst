@@ -135,7 +135,8 @@ lost a fifth of the gain (gain_max 4.84 at tt), and more degeneration with 188 k
 because the quad then runs short of drain headroom. The pair now runs at 16 uA, and two 4 uA nfet
 bleeders take half of each side's current before the quad, so the loads still carry 4 uA. With
 16.7 kohm degeneration the signal current is 0.4 of the tail and the thd bench reads 0.35 % at tt
-(drawn core extracted). The supply current rises by about 8 uA.
+(drawn core extracted). The supply current rises by about 8 uA. The entry "VGA quad turning off at
+400 mV at ff and 0 C" below changed these sizes again.
 
 Gain span at low resistors after the VGA change
 -----------------------------------------------
@@ -192,12 +193,16 @@ and temperature dependence of the current.
 Corner crossings
 ----------------
 
-Each block's shortest bench was run once at the crossings that the supply, temperature and process
-ranges allow, with ``make crossings`` (scripts/crossings.tcl, results in build/crossings) on commit
-a63acb4. The drawn blocks are simulated from their extraction and the rest from the schematic.
-Every figure met its row, so no crossing became a row of its own. The margins of the gain span are
-the closest: gain_low 1.19 against 1.25 at ss with low resistors, and gain_high 5.34 against 5 at ff
-and 1.71 V.
+Each block's shortest bench and the compression bench were run once at the crossings that the supply,
+temperature and process ranges allow, with ``make crossings`` (scripts/crossings.tcl, results in
+build/crossings) on commit b68082d. The drawn blocks are simulated from their extraction and the rest
+from the schematic. The compression bench runs without its mismatch seeds there. The two columns at
+ff with low R and C and 0 C are the cases of the compression_cold_fast row, where the VGA pair had
+starved the quad (design notes, "VGA quad turning off at 400 mV at ff and 0 C"); before that change
+its compression read 1.06 dB at 1.71 V and 0.93 dB, unsettled, at 1.89 V (signoff sim on 92048c6).
+Every figure met its row. The closest margin is that of gain_high, 5.26 against 5 at ff, 1.71 V and
+70 C (5.34 on a63acb4, before the VGA change); gain_low, which read 1.19 against 1.25 at ss with low
+resistors on a63acb4, now reads 1.075 there.
 
 .. list-table::
    :header-rows: 1
@@ -207,65 +212,96 @@ and 1.71 V.
      - fast and hot at low supply (ff, 1.71 V, 70 C, low R and C)
      - ss with low R and C (1.89 V, 70 C)
      - ff with high R and C (1.71 V, 0 C)
+     - fast and cold at low supply (ff, 1.71 V, 0 C, low R and C)
+     - fast and cold at high supply (ff, 1.89 V, 0 C, low R and C)
    * - stability (stab), deg
-     - 66.75
-     - 62.44
-     - 63.53
-     - 65.30
+     - 66.70
+     - 62.46
+     - 63.56
+     - 65.28
+     - 61.15
+     - 61.05
    * - detector_closed_na (stab), nA
      - 10
      - 60
      - 110
      - 30
+     - 60
+     - 110
    * - s2d_stability (s2dstab), deg
      - 86.72
      - 84.69
-     - 85.94
+     - 85.93
      - 86.00
+     - 84.40
+     - 84.80
    * - d2s_stability (d2sstab), deg
-     - 64.99
-     - 66.56
-     - 67.85
-     - 63.95
+     - 67.01
+     - 68.45
+     - 69.74
+     - 65.93
+     - 67.66
+     - 67.95
    * - divider_step (dividerstep), %
-     - 1.764
-     - 1.764
-     - 1.764
-     - 1.764
+     - 1.200
+     - 1.200
+     - 1.200
+     - 1.200
+     - 1.200
+     - 1.200
    * - gain_low (vga)
-     - 1.077
+     - 1.034
+     - 0.782
+     - 1.075
+     - 0.775
      - 1.014
-     - 1.192
-     - 0.986
+     - 1.023
    * - gain_high (vga)
-     - 6.27
-     - 5.34
-     - 5.75
-     - 5.72
+     - 6.55
+     - 5.26
+     - 5.95
+     - 5.63
+     - 6.36
+     - 6.51
    * - gain_rail (vga)
-     - 1.076
-     - 0.996
-     - 1.185
-     - 0.984
+     - 1.032
+     - 0.722
+     - 1.055
+     - 0.766
+     - 1.007
+     - 1.016
    * - vga_span (vgaspan)
-     - 5.84
-     - 5.67
-     - 5.44
-     - 5.84
+     - 6.34
+     - 7.50
+     - 6.26
+     - 7.04
+     - 6.36
+     - 7.13
    * - release_sink_spread (irel, 8 seeds)
-     - 0.020
-     - 0.019
-     - 0.016
-     - 0.020
+     - 0.010
+     - 0.008
+     - 0.008
+     - 0.010
+     - 0.010
+     - 0.010
    * - regulation (regulate), %
-     - 1.64
-     - 1.54
-     - 1.62
-     - 1.57
+     - 1.86
+     - 2.06
+     - 1.80
+     - 2.04
+     - 1.42
+     - 1.48
+   * - compression (comp), dB
+     - 0.212
+     - 0.371
+     - 0.269
+     - 0.218
+     - 0.230
+     - 0.232
 
 At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
-at the row's limit. The stab log of that run shows the op-amp output at 1.554 V for 1 nA, 1.596 V for
-3 nA and 1.657 V for 10 nA, and at 1.708 V (2 mV from VDD) from 30 nA up.
+at the row's limit, with the op-amp output at 1.708 V (2 mV from VDD) from 30 nA up in the stab log
+of that run.
 
 Trim register missing its load edge in make trim
 ------------------------------------------------
@@ -1135,3 +1171,84 @@ against 0.343 mV, and 1.113 mV against 1.082 mV). Those holds are now 8 and 6 ms
 
 The solver tolerance table above was made on the positive peak and has not been rerun on the
 amplitude.
+
+VGA quad turning off at 400 mV at ff and 0 C
+--------------------------------------------
+
+The comp bench at ff with low R and C and 0 C (row compression_cold_fast, ``signoff sim`` on
+92048c6, drawn blocks extracted) read 1.06 dB at 1.71 V, with 562.1 mV at 400 mV input against
+497.5 mV at 100 mV. At 1.89 V it read 0.93 dB with the 100 mV cycles not settled to a tenth of the
+margin, so it gave no value. The comp bench ran only at tt, slow and fast, and fast is at 70 C, where
+the same input read 0.41 dB.
+
+At 400 mV the S2D puts 200 mV peak differential on the VGA pair. A block run of the S2D, VGA and D2S
+on the schematic with VC held (ff, low R and C, 0 C, 1.71 V) showed each side of the pair swinging
+between 3.72 and 11.2 uA against its bleeder's 4.24 uA, so at each crest the bleeder took all of that
+side's current and x1 or x2 fell to 0.11 V, and half of the quad turned off. The quad was at the edge
+at every corner: at tt the side's lowest current was 4.28 uA against 4.37 uA. With the loads setting
+the output level, the ratio of the pair's signal current to the quad's standing current is the
+full-scale gain times the input over twice the load voltage, times (1 + R_load / 600 kohm) for the
+D2S inputs. Fewer bleeders with lower loads gain only through that last term, so the mend needs a
+higher output level, a quad that reaches more of its full scale at the high end of VC, or both.
+
+Figures below are from the same block run at 400 mV and ff, 0 C, 1.71 V (the side's lowest current
+less the bleeder's, VC set for about 500 mV out), the vga bench on the schematic at ff, 1.71 V, 70 C
+(gain_high) and at ss with low R and C, 1.89 V, 70 C (gain_low), and the same block run at 250 mV at
+ff, 1.89 V, 70 C for the distortion. Before the change they read -0.52 uA, 5.43, 1.189 and 0.51 %.
+
+1. A 20 uA tail, 3 uA bleeders, 98 kohm loads (0.6 V at 6 uA) and 11.2 kohm degeneration, quad
+   unchanged: +0.99 uA, but 4.40 and 1.251. At twice the current the quad is further into moderate
+   inversion and steers less of its current at both ends of VC.
+2. The quad twice as wide (w/l 16) and 10 kohm degeneration: +0.65 uA, 5.61 and 1.154, but 1.47 %
+   (the thd bench on the schematic read 1.28 % at fast, against 0.54 % before). The outputs now sit
+   at 0.55 V at ff and 70 C, 0.21 V below x1 (0.31 V before), and near weak inversion the split
+   between A and B, C follows the drain voltages once they come within a few thermal voltages.
+   Loads of 85 kohm read 0.69 % but +0.27 uA.
+3. The VC and VCM followers at w/l 20 (20 by 1 um) in place of 2.5 (10 by 4 um). Both lift by the
+   same amount, so the quad gates qb and tap and with them x1 rise, by 37 to 52 mV at the
+   operating points of ss and 0 C and of ff and 70 C, while tap − qb against VC stays. With 10 kohm degeneration: +0.48 uA, 5.42, 1.087 and 0.66 %. The pair keeps
+   0.17 V from source to drain at ss, 0 C, 1.71 V and VC 1.5 V (0.20 V before).
+
+The tail keeps its 8 by 8 um fingers; the reference diode and the level shift are 3.2 um wide, so the
+tail is twenty times the diode. The quad is drawn as four wells in a column, x1 in the outer two and
+x2 in the inner two, with each side's order of B and C mirrored between its wells.
+
+``signoff sim signoff/nosval.toml comp --corner tt,slow,fast --samples 8`` on c356a05 (drawn blocks
+extracted) read compression 0.251, 0.212 and 0.381 dB (0.254, 0.218 and 0.414 dB before) and
+compression_cold_fast 0.230 dB at 1.71 V and 0.232 dB at 1.89 V. compression_mismatch read at most
+1.08, 1.05 and 1.23 dB (sample 6 at each corner), still a miss, against 1.32, 1.31 and 1.54 dB before.
+The vga bench read gain_low at most 1.034, gain_high at least 5.51 and gain_rail 0.696, and the thd
+bench 0.448, 0.354 and 0.683 %.
+
+The CI run of f8f39b6 (this VGA) gave the same figures, and amplitude_trimmed_mismatch, met before
+at 3.13, 3.52 and 2.81 %, missed at every corner on sample 9: 4.90, 5.33 and 4.54 %, with the
+untrimmed amplitude 11.8 to 12.5 % low and the search at 1111. The extracted VGA now has 127 devices
+against 99, and ngspice draws mismatch in netlist order, so the draws of the D2S and the difference
+amplifier, which follow the VGA, moved to other seeds; the detector's and the divider's parameters
+are the same seed by seed. Three runs separate the VGA's share from the draws:
+
+- The VGA alone on the schematic with its inputs at VCM and the D2S's 600 kohm inputs as loads, 40
+  seeds at tt: the differential output offset times the D2S gain had a sigma of 13.0, 14.0 and
+  15.1 mV at VC 0.5, 0.9 and 1.3 V, against 12.8, 13.5 and 14.7 mV before.
+- ``signoff sim signoff/nosval.toml trimmodel --corner tt --samples 60`` on this VGA and on 71df82d:
+  the untrimmed amplitude's RMS error over the 60 seeds was 5.54 % against 5.56 %, and 3 seeds
+  against 1 missed 4 % after trim (seed 58 in both, and seeds 9 and 23 now). The first 20 seeds had
+  all passed before, at 3.13 % at most.
+- The same bench at slow on 71df82d reproduced the CI figure of e6e6851 (3.52 %, sample 8).
+
+The spread is therefore the same, and the row held before by its draws: the trim span reaches about
+9 % each way, and a seed whose untrimmed amplitude is more than about 10 % off can end outside 4 %.
+The row is on the pending list with compression_mismatch, which has the same cause.
+
+Trim register flipping in a quiet stretch at trtol=2
+----------------------------------------------------
+
+In the CI run of f8f39b6, with the VGA above, trimrange at tt and at slow failed sample 7 on its
+register check: trim2 and trim1 fell from 1.80 V to 8 mV within one time step at 340.59 us, 270 us
+after code 1111 was loaded and with no edge on any input. The same deck, run by hand with the
+sign-off's start-up file, flipped at the same point at trtol=2 and held its three codes over the
+whole run at trtol=1.5, at trtol=1 and at reltol=1e-4. A deck stopped at 0.6 ms held at trtol=2 as
+well, so the flip follows the exact sequence of steps, which the VGA change had moved. The decks that
+load a code now run at trtol=1. ``signoff sim signoff/nosval.toml trimrange --corner tt`` (8 samples)
+took 521 s of user time at trtol=1 against 489 s at trtol=2, the two side by side from clones of the
+same commit; at trtol=1 every sample held its codes, and at trtol=2 sample 7 flipped as in CI.

@@ -236,3 +236,9 @@ of the specification was eased.
      - serious
      - The trim search and those rows read the amplitude.
      - trimsample (row amplitude_trimmed_transistors) and trimmodel, every corner
+   * - 25
+     - At 400 mV, ff, 0 C, low R and C, the VGA pair's signal current outgrew the quad's standing
+       current: 1.06 dB compression.
+     - serious
+     - Quad at 7 uA a side, twice as wide; followers lift its gates.
+     - comp, row compression_cold_fast

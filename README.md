@@ -68,7 +68,7 @@ with junction areas and estimated wire loads; "extracted" that every cell of the
 "schematic" a bench without the drawn blocks; "model" the Verilog-A model, with its parameters from
 block benches on the extracted core. Rows with mismatch give the worst seed at each corner, and a row
 marked "own row" is the project's own, beyond the specification's. Every bench of signoff/nosval.toml
-runs at reltol=1e-3, and the decks that load a trim code at trtol=2 as well; the core's configuration
+runs at reltol=1e-3, and the decks that load a trim code at trtol=1 as well; the core's configuration
 keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
@@ -379,12 +379,12 @@ e6e6851.
 
 | Block | Area | Matching |
 |---|---|---|
-| nosval_vga | 22,167 µm² | quad common-centroid in a 2 by 2 well cross with dummies at the row ends, pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
+| nosval_vga | 25,796 µm² | quad common-centroid in four wells in a column, x1 in the outer two and x2 in the inner two, each side's B and C order mirrored between its wells, dummies at the row ends; pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
 | nosval_divider | 22,962 µm² | one row of 200 units plus an end dummy each side, mirrored about the centre so that the VCM tap and the odd codes' taps are common-centroid (the even codes' taps, 1000 among them, one unit off); switch and inverter left of the tree |
 | nosval_s2d | 9,127 µm² | each op-amp pair interdigitated ABBA with dummies, resistor units interleaved common-centroid with end dummies |
 | nosval_d2s | 14,947 µm² | as the S2D |
 
-The four blocks take 69,203 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
+The four blocks take 72,832 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
 (`$PYTHON_EXE doc/core_plot.py` after `make layout`).
 
 The detector is not drawn yet. Its two timers are MIM capacitors on the schematic
