@@ -1252,3 +1252,12 @@ well, so the flip follows the exact sequence of steps, which the VGA change had 
 load a code now run at trtol=1. ``signoff sim signoff/nosval.toml trimrange --corner tt`` (8 samples)
 took 521 s of user time at trtol=1 against 489 s at trtol=2, the two side by side from clones of the
 same commit; at trtol=1 every sample held its codes, and at trtol=2 sample 7 flipped as in CI.
+
+Held, sample 7 then failed the tenth-of-margin check in the CI run of cd404da at slow: code 1111
+read 520.48, 519.09 and 518.43 mV over its last three cycles, 2.05 mV apart against 1.93 mV
+allowed, after its 7 ms hold from the preset. With an 8 ms hold the same sample's code 1000 failed
+next: it reads 4.92 % off, just inside the stretch row untrimmed's 5 %, so its capture must agree
+within 0.043 mV, and its cycles read 475.379, 475.436 and 475.464 mV, rising by half as much each
+cycle. Trimrange now holds 1111, 1000 and 0000 for 8, 10 and 6 ms, and
+``signoff sim signoff/nosval.toml trimrange --corner tt,slow,fast`` on that change read every one of
+the 24 samples settled, trim_range at least 2.96 % (fast, sample 4).

@@ -10,9 +10,10 @@ if {[catch {
 
     # holds of each code. At slow a step of seven or eight codes leaves about 1 mV to settle after
     # 4 ms, halving each cycle, and with mismatch the amplitude's margins come down to about 2 % of
-    # trim_range and a few tenths of a percent of untrimmed.
+    # trim_range and a few hundredths of a percent of untrimmed (a seed at 4.92 %, whose code 1000
+    # capture must agree within 0.043 mV).
     set codes {15 8 0}
-    set holds {7e-3 8e-3 6e-3}
+    set holds {8e-3 10e-3 6e-3}
     set stop [expr {$trim::first_edge + [tcl::mathop::+ {*}$holds]}]
     set options [list -signoff 1 -preset [trim::preset [lindex $codes 0]] -stop $stop]
     lassign [trim::measure_sequence $folder $codes [lindex $holds 1] 3 $options [lindex $holds 0]] \
