@@ -54,13 +54,15 @@ extraction.
 
 ## Results
 
-Every figure in this section comes from one run unless it names another: the CI run of e6e6851, which is
+Every figure in this section comes from one run unless it names another: the CI run of 9c56a47, which is
 `.ci/run` on a fresh clone with an empty HOME on 2026-12-26, on a machine of 8 cores. In that run
-signoff/nosval.toml ended SIGNOFF OPEN, with compression_mismatch missed and on the pending list, and
-signoff/nosval_core.toml ended SIGNOFF PASS. The figures are read from its
+signoff/nosval.toml ended SIGNOFF OPEN, with compression_mismatch and amplitude_trimmed_mismatch missed
+and on the pending list, and signoff/nosval_core.toml ended SIGNOFF PASS. The figures are read from its
 build/signoff/nosval/spec/values.csv, build/signoff/nosval_core/spec/values.csv and bench logs, and
 doc/datasheet.md and its plots are the ones that `make datasheet` wrote at the end of that run. An
-earlier CI run of 67c554c, whose circuits and benches are the same, gave every figure the same.
+earlier CI run of cd404da, whose circuits are the same and whose trimrange held code 1111 for 7 and
+code 1000 for 8 ms, gave every other figure the same and lost trimrange's sample 7 at slow to its
+settling check (design notes, "Trim register flipping in a quiet stretch at trtol=2").
 The output level of every row is its amplitude, half the peak-to-peak of VOUT.
 The level column says what was simulated: "extracted core" means that the VGA, the converters and the
 divider ran from their extracted layouts (capacitance only) and the other blocks from the schematic,
@@ -73,24 +75,24 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 2.11 % |  |  | extracted core | met |
-| regulation | regulate | ≤ 10 % | 1.77 % | 1.74 % | 2.10 % | extracted core | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.780 % | 0.613 % | 0.984 % | extracted core | met |
-| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 3.13 % | 3.52 % | 2.81 % | model | met |
-| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 2.33 % | 2.03 % | 2.51 % | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 2.24 % |  |  | extracted core | met |
+| regulation | regulate | ≤ 10 % | 1.87 % | 1.86 % | 2.11 % | extracted core | met |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.704 % | 0.513 % | 0.992 % | extracted core | met |
+| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 4.90 % | 5.33 % | 4.54 % | model | missed, pending |
+| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 3.22 % | 3.25 % | 2.96 % | extracted core | met |
 | trim_step | trimstep | ≤ 2 % | 1.22 % | 1.23 % | 1.21 % | extracted core | met |
-| compression | comp | ≤ 1 dB | 0.254 dB | 0.218 dB | 0.414 dB | extracted core | met |
+| compression | comp | ≤ 1 dB | 0.251 dB | 0.212 dB | 0.381 dB | extracted core | met |
 | attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
-| release | model | 20 to 100 ms | 41.8 ms (0 C) | 45.8 ms (0 C) | 38.8 ms (70 C) | model | met |
+| release | model | 20 to 100 ms | 40.8 ms (0 and 70 C) | 44.8 ms (0 C) | 36.8 ms (0 and 70 C) | model | met |
 | stability | stab | ≥ 55 deg | 65.2 deg | 66.7 deg | 62.4 deg | extracted core | met |
 | startup | startup | ≤ 20 ms | 1.73 ms | 2.73 ms | 1.73 ms | extracted core | met |
-| supply_current | idd | ≤ 150 µA | 70.1 µA |  |  | extracted core | met |
-| gain_low | vga | ≤ 1.25 | 1.10 | 1.08 | 1.00 | extracted | met |
-| gain_high | vga | ≥ 5 | 5.95 | 6.27 | 5.46 | extracted | met |
-| loop_gain | loop | ≥ 6 | 32.4 | 37.6 | 26.8 | extracted core | met |
-| model_agreement | agree | ≤ 2 % | 0.0945 % | 0.0271 % | 0.449 % | model against the extracted core | met |
-| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 7.82 % | 8.20 % | 7.58 % | extracted core | stretch, missed with mismatch |
-| thd | thd | ≤ 1 % | 0.350 % | 0.291 % | 0.540 % | extracted core | stretch, met |
+| supply_current | idd | ≤ 150 µA | 73.7 µA |  |  | extracted core | met |
+| gain_low | vga | ≤ 1.25 | 0.977 | 1.03 | 0.759 | extracted | met |
+| gain_high | vga | ≥ 5 | 6.14 | 6.55 | 5.51 | extracted | met |
+| loop_gain | loop | ≥ 6 | 33.2 | 38.7 | 25.9 | extracted core | met |
+| model_agreement | agree | ≤ 2 % | 0.147 % | 0.0627 % | 0.456 % | model against the extracted core | met |
+| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 6.91 % | 6.94 % | 7.12 % | extracted core | stretch, missed with mismatch |
+| thd | thd | ≤ 1 % | 0.448 % | 0.354 % | 0.683 % | extracted core | stretch, met |
 | logic_bench | rtl | ≤ 0 | 0 |  |  | logic | met |
 | logic_reset | rtl | ≤ 0 | 0 |  |  | logic | met |
 | flow_violations | flow | ≤ 0 | 0 |  |  | logic | met |
@@ -98,21 +100,22 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 | flow_hold_slow | flow | ≥ 0 ns | 3.29 ns |  |  | logic | met |
 | flow_setup_fast | flow | ≥ 0 ns | 15.4 ns |  |  | logic | met |
 | flow_hold_fast | flow | ≥ 0 ns | 3.79 ns |  |  | logic | met |
-| output_noise | noise | none | 378 µV | 379 µV | 388 µV | extracted core | stretch, reported |
+| output_noise | noise | none | 378 µV | 376 µV | 388 µV | extracted core | stretch, reported |
 | offset_amplitude (own row) | offset | none | -16.4 % |  |  | extracted core | stretch, reported |
-| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.502 % | 0.681 % | 0.543 % | extracted core | met |
+| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.455 % | 0.531 % | 0.677 % | extracted core | met |
 | trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.23 % | 1.21 % | extracted core | met |
-| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 1.32 dB | 1.31 dB | 1.54 dB | extracted core | missed, pending |
-| gain_rail (own row) | vga | ≥ 0.5 | 1.10 | 1.08 | 0.985 | extracted | met |
+| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 1.08 dB | 1.05 dB | 1.23 dB | extracted core | missed, pending |
+| compression_cold_fast (own row) | comp at ff with low R and C and 0 C | ≤ 1 dB |  |  | 0.230 dB (1.71 V), 0.232 dB (1.89 V) | extracted core | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 0.967 | 1.03 | 0.696 | extracted | met |
 | release_sink_spread (own row) | irel, σ/mean of 8 samples | σ/mean ≤ 0.03 | 0.00921 | 0.00993 | 0.00754 | schematic | met |
 | detector_closed_na (own row) | stab | ≥ 10 nA | 60.0 nA | 10.0 nA | 110 nA | extracted core | met |
-| pd_current (own row) | pdcurrent | ≤ 1000 nA | 1.50 nA | 0.903 nA | 38.3 nA | extracted core | met |
-| pd_retention (own row) | pdretention | ≤ 4 % | 1.16 % | 1.56 % | 1.56 % | extracted core | met |
-| pd_retention_crest (own row) | pdretention | ≤ 10 % | 2.70 % | 3.43 % | 4.29 % | extracted core | met |
-| wake (own row) | wake | ≤ 20 ms | 7.25 ms | 10.3 ms | 5.25 ms | extracted core | met |
+| pd_current (own row) | pdcurrent | ≤ 1000 nA | 1.54 nA | 0.948 nA | 38.4 nA | extracted core | met |
+| pd_retention (own row) | pdretention | ≤ 4 % | 1.18 % | 1.57 % | 1.52 % | extracted core | met |
+| pd_retention_crest (own row) | pdretention | ≤ 10 % | 2.84 % | 3.52 % | 4.49 % | extracted core | met |
+| wake (own row) | wake | ≤ 20 ms | 7.25 ms | 9.25 ms | 6.25 ms | extracted core | met |
 | hold_leak (own row) | holdleak | ≤ 2.5 pA | 0.0670 pA | 0.00670 pA | 1.35 pA | schematic | met |
-| hold_drift (own row) | holddrift | ≤ 2 % | 0.534 % | 0.526 % | 1.18 % | extracted core | met |
-| hold_return (own row) | holdreturn | ≤ 4 % | 0.193 % | 0.276 % | 0.345 % | extracted core | met |
+| hold_drift (own row) | holddrift | ≤ 2 % | 0.551 % | 0.534 % | 1.24 % | extracted core | met |
+| hold_return (own row) | holdreturn | ≤ 4 % | 0.223 % | 0.259 % | 0.363 % | extracted core | met |
 | sense_edges (own row) | regulate | ≤ 0 | 0 | 0 | 0 | extracted core | met |
 
 The logic and flow rows run once, with no corner, and time slow and fast themselves. The drawn core has
@@ -121,47 +124,59 @@ blocks and judges one row on each block alone, on its extraction:
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| vga_span | vgaspan | ≥ 4 | 5.93 | 5.84 | 6.59 | extracted | met |
+| vga_span | vgaspan | ≥ 4 | 6.81 | 6.34 | 8.95 | extracted | met |
 | divider_step | dividerstep | ≤ 2 % | 1.20 % | 1.20 % | 1.20 % | extracted | met |
 | s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
-| d2s_stability | d2sstab | ≥ 55 deg | 65.9 deg | 65.0 deg | 66.9 deg | extracted | met |
+| d2s_stability | d2sstab | ≥ 55 deg | 67.8 deg | 67.0 deg | 68.8 deg | extracted | met |
 
 compression_mismatch reads the amplitude, and the output's DC offset from mismatch, which the S2D
 and VGA pass on multiplied by the gain, differs between 100 mV input (a gain near 5) and 400 mV (near
-1.25). Its figures are those of sample 2 at each corner, read from the comp bench's post logs, since a
-sample past 1 dB gives no value (its post has no margin left to judge the settling against). Samples 1
-and 2 miss at every corner and sample 6 at fast, and samples 6 and 7 at or below 0.93 dB were refused
-as unsettled against their small margins. On the positive peak, which the offset does not move, the
-row had read 0.22 dB at most (CI run of 083b88d). The untrimmed amplitude misses its stretch row for 3
-of the 8 samples at each corner for the same reason.
+1.25). Its figures are those of sample 6 at each corner, read from the comp bench's post logs, since a
+sample past 1 dB gives no value (its post has no margin left to judge the settling against). Sample 6
+misses at every corner, and 8 more runs at or below 0.96 dB were refused as unsettled against their
+small margins. On the positive peak, which the offset does not move, the row had read 0.22 dB at most
+(CI run of 083b88d), and before the VGA change of c356a05 it read 1.32, 1.31 and 1.54 dB (CI run of
+e6e6851). The untrimmed amplitude misses its stretch row for 2 of the 8 samples at each corner
+for the same reason.
+
+amplitude_trimmed_mismatch misses on sample 9 at every corner, whose untrimmed amplitude is 11.8 to
+12.5 % low, so the search ends at 1111. It was met before the VGA change of c356a05 (3.13, 3.52 and
+2.81 %, CI run of e6e6851). That change gave the extracted VGA more devices, and the mismatch draws of
+the blocks after it in the netlist moved to other seeds; the spread over 60 seeds at tt is the same
+before and after (design notes, "VGA quad turning off at 400 mV at ff and 0 C"), and the row is on the
+pending list.
+
+compression_cold_fast, the project's own row, is the compression row at ff with low R and C and 0 C
+at both ends of the supply, where the VGA's pair once turned half of its quad off at 400 mV (1.06 dB at
+1.71 V on 92048c6; design notes, "VGA quad turning off at 400 mV at ff and 0 C").
 
 The main bench (the regulation_typical row, which `make sim` also runs) read a settled amplitude of
-505.5 mV on the first 180 mV plateau, 510.6 mV at 300 mV and 505.5 mV after the return to 180 mV (crests
-505.7, 510.1 and 505.7 mV), with an attack of 1.73 ms and a release of 42.8 ms. The release row is
+506.0 mV on the first 180 mV plateau, 511.2 mV at 300 mV and 506.0 mV after the return to 180 mV (crests
+506.0, 510.1 and 506.0 mV), with an attack of 1.73 ms and a release of 40.8 ms. The release row is
 judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
-comparison (doc/release_transistors.csv, written by that target on commit 5cb4866, whose circuits and
-main deck are those of this run, drawn core extracted). The two agree within 2 ms at every point:
+comparison (doc/release_transistors.csv, written by that target in a fresh clone of 9c56a47, drawn
+core extracted). The two agree within 2 ms at every point:
 
 | Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
 |---|---|---|---|---|
-| tt | 41.8 ms | 40.8 ms | 43.8 ms | 42.8 ms |
-| slow | 45.8 ms | 44.8 ms | 48.8 ms | 48.8 ms |
-| fast | 38.8 ms | 37.8 ms | 38.8 ms | 36.8 ms |
+| tt | 40.8 ms | 39.8 ms | 40.8 ms | 38.8 ms |
+| slow | 44.8 ms | 43.8 ms | 45.8 ms | 43.8 ms |
+| fast | 36.8 ms | 35.8 ms | 36.8 ms | 34.8 ms |
 
 The trimcheck bench found code 0110 at tt and slow and 0111 at fast (the search at 1.8 V and 27 C), and
-read at most 0.78, 0.61 and 0.98 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
+read at most 0.70, 0.51 and 0.99 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
 trimsample bench runs the same search on the whole circuit with 2 mismatch samples and reads the
 amplitude of the code found at 1.8 V and 27 C and at the corner's own supply and temperature. It found
-1011 for sample 1 and 1101 for sample 2 at every corner, and read at most 0.50, 0.68 and 0.54 %. With
-the search on the positive peak the same samples had read 5.09 to 6.43 % (design notes, "Trim on the
-positive peak with mismatch"). The model's trim with 20 samples found 0000 or 1111, the ends of the
-range, for 5, 5 and 4 samples at tt, slow and fast, whose untrimmed amplitude lay 8.9 to 11.0 % off,
-and those samples set its worst figures (3.13, 3.52 and 2.81 %).
+1010 for both samples at tt and fast, and 1010 and 1001 at slow, and read at most 0.45, 0.53 and
+0.68 %. With the search on the positive peak the same samples had read 5.09 to 6.43 % (design notes,
+"Trim on the positive peak with mismatch"). The model's trim with 20 samples found 0000 or 1111, the
+ends of the range, for 3, 5 and 3 samples at tt, slow and fast, whose untrimmed amplitude lay 9.7 to
+12.5 % off, and sample 9 among them sets its worst figures (4.90, 5.33 and 4.54 %).
 
 The wake bench powers down with the gain held at either end of its range and wakes at 1 ms. From the
-low end, the seek ended 9.21, 11.25 and 7.21 ms after PD fell at tt, slow and fast, each within a
-cycle of the first crest at which the detector's op-amp drove (9.23, 11.27 and 7.24 ms), and the
-output was within 10 % of 500 mV from 7.25, 10.25 and 5.25 ms on. From the high end every seek ended
+low end, the seek ended 8.23, 11.21 and 7.22 ms after PD fell at tt, slow and fast, each within a
+cycle of the first crest at which the detector's op-amp drove (8.27, 10.26 and 7.25 ms), and the
+output was within 10 % of 500 mV from 7.25, 9.25 and 6.25 ms on. From the high end every seek ended
 within 0.3 ms. The regulate bench counted no edge of the drive sense in 12 ms at any corner
 (sense_edges).
 
@@ -178,43 +193,42 @@ from 2 ms of transient from a preset hold state (design notes), since under the 
 .noise needs the stepping methods failed at fast and the default transient fallback left VOUT near
 the rail. Its post script voids the run unless VOUT lies within 20 mV of VTGT and VC inside the
 corner's span for gains 1.25 to 5 (vga bench), and unless the operating point has settled (it moved by
-at most 3 µV). It read 378, 379 and 388 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
-doc/datasheet.md gives the ECG and EMG bands and each block's share. The S2D gives 335, 326 and
-349 µV of that (74 to 81 % of the power), followed by the VGA (120, 140 and 107 µV) and the D2S (103,
-101 and 108 µV). The design notes explain why tt and slow read nearly the same figure.
+at most 3 µV). It read 378, 376 and 388 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
+doc/datasheet.md gives the ECG and EMG bands and each block's share. The S2D gives 335, 325 and
+349 µV of that (75 to 81 % of the power), followed by the VGA (112, 129 and 100 µV) and the D2S (110,
+107 and 115 µV). The design notes explain why tt and slow read nearly the same figure.
 
 The offset bench (tt only, row offset_amplitude, which binds nothing) holds VIN 20 mV below, at and
 20 mV above VCM at 100 and 250 mV peak input, from a preset hold state. The loop regulates the positive
-peak, which moves by at most 2.1 mV, so the offset moves the amplitude (half the peak-to-peak) by about
+peak, which moves by at most 1.2 mV, so the offset moves the amplitude (half the peak-to-peak) by about
 the path gain times the offset:
 
 | Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change, % of 500 mV |
 |---|---|---|---|---|---|
-| 100 mV | −20 mV | 498.4 mV | 598.4 mV | 548.4 mV | +9.9 % |
-| 100 mV | 0 | 499.6 mV | 497.8 mV | 498.7 mV | |
-| 100 mV | +20 mV | 500.5 mV | 333.1 mV | 416.8 mV | −16.4 % |
-| 250 mV | −20 mV | 509.6 mV | 594.4 mV | 552.0 mV | +8.6 % |
-| 250 mV | 0 | 509.0 mV | 509.2 mV | 509.1 mV | |
-| 250 mV | +20 mV | 509.1 mV | 435.8 mV | 472.4 mV | −7.3 % |
+| 100 mV | −20 mV | 499.7 mV | 598.4 mV | 549.0 mV | +10.0 % |
+| 100 mV | 0 | 500.0 mV | 498.4 mV | 499.2 mV | |
+| 100 mV | +20 mV | 500.9 mV | 333.9 mV | 417.4 mV | −16.4 % |
+| 250 mV | −20 mV | 509.5 mV | 594.3 mV | 551.9 mV | +8.5 % |
+| 250 mV | 0 | 509.1 mV | 510.1 mV | 509.6 mV | |
+| 250 mV | +20 mV | 509.2 mV | 437.2 mV | 473.2 mV | −7.3 % |
 
-At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 548 mV where the path
+At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 549 mV where the path
 gain would give about 625 mV. The negative half of the output takes the whole change, so a 20 mV
 difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV. The
 trim search reads the amplitude, so it takes out the macro's own output offset at 250 mV input, but
 not a difference between VIN and VCM that the front end brings after trim.
 
-The make targets below ran outside CI in a fresh clone of 67c554c with an empty HOME, every block from
-its schematic except in make sim, which runs the drawn core extracted. The commits after 67c554c change
-the documents, the datasheet's wording and how the trim code takes the mean of a capture's cycles,
-which is the same arithmetic:
+The make targets below ran outside CI in a fresh clone of 9c56a47 with an empty HOME, every block from
+its schematic except in make sim and make release-check, which run the drawn core extracted:
 
-- `make trim CORNER=ss SEED=3` read 549.5 mV at code 1000 (9.90 %) and found code 0000, the end of the
-  range, at 509.1 mV (1.81 %), and `make trim-check CORNER=ss SEED=3` read at most 1.95 % over supply
+- `make trim CORNER=ss SEED=3` read 549.8 mV at code 1000 (9.97 %) and found code 0000, the end of the
+  range, at 508.8 mV (1.77 %), and `make trim-check CORNER=ss SEED=3` read at most 1.85 % over supply
   and temperature with that code.
-- `make sim` read settled amplitudes of 505.53, 510.56 and 505.54 mV on the plateaus, an attack of
-  1.73 ms and a release of 42.75 ms.
-- `make model CORNER=ss` read a release of 44.75 ms at 0 C and 48.75 ms at 70 C and a settled amplitude
-  of 509.04 and 510.63 mV at 250 mV.
+- `make sim` read settled amplitudes of 505.99, 511.22 and 505.99 mV on the plateaus, an attack of
+  1.73 ms and a release of 40.75 ms.
+- `make model CORNER=ss` read a release of 43.75 ms at 0 C and 45.75 ms at 70 C and a settled amplitude
+  of 509.57 and 510.97 mV at 250 mV.
+- `make release-check` wrote the table above.
 
 The divider's own bench (benches/divider.sp, not part of sign-off, run with `ngspice -b` at tt in a
 clone of d54c3fc) read every step within 5.992 to 6.004 mV, 2.32 µA from VREF, the power-down switch at
@@ -251,8 +265,9 @@ pins, and each block buffers the pins it uses with its own inverters.
 While HOLD is high the macro is in the hold state, and the hold buffer, the inverting stage and the
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
 arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with HOLD
-raised 20 µs after VOUT first passed its regulated crest, the held gain was 2.5 % below the regulated
-one (holdreturn bench at tt in the CI run of e6e6851, 793.7 mV against 1.6 times 509.0 mV). HOLD must
+raised 20 µs after VOUT first passed its regulated crest, the artefact's crest was 3.4 % below 1.6
+times the regulated one (holdreturn bench at tt in the CI run of 9c56a47, 786.8 mV against 1.6 times
+509.1 mV). HOLD must
 therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its regulated
 crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own logic. Lead-off
 and motion detectors take milliseconds and are too slow.
@@ -375,7 +390,7 @@ corners.
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
 the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run of
-e6e6851.
+9c56a47.
 
 | Block | Area | Matching |
 |---|---|---|
@@ -416,7 +431,7 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs, from the CI run of e6e6851 (`tclsh scripts/bench_times.tcl
+Time of each testbench, summed over its runs, from the CI run of 9c56a47 (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from the times of its files), beside its budget in
 the architecture plan (Nosval architecture, Verification, Simulation budget). Every run is one
 single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
@@ -424,42 +439,44 @@ is at least its CPU time. signoff can write a run's command file before the run 
 waited for a core may count its wait too. The budget holds on a machine as fast as the one that reviewed
 the plan, where the regulate bench of a0822fd at tt, run alone, took 36 s. On the machine of this run
 the same bench (`signoff sim signoff/nosval.toml regulate --corner tt` in a clone of a0822fd, nothing
-else running) took 36.4 s of wall time just before the CI run and 35.2 s just after it, so the budgets
-apply as they stand. trimsample came after the plan and has no budget in it.
+else running) took 40.1 and 41.3 s of wall time between the CI runs of this day and 41.8 s just after
+the CI run of 9c56a47, so this machine ran about 13 % slower than the plan's, and the times below are
+that much longer than the budgets assume. trimsample came after the plan and has no budget in it.
 
-| Testbench | Runs | CI of e6e6851 (s) | Budget (s) | Within |
+| Testbench | Runs | CI of 9c56a47 (s) | Budget (s) | Within |
 |---|---|---|---|---|
-| trimmodel | 60 | 1356 | 1200 | no |
-| comp | 27 | 1113 | 1600 | yes |
-| trimrange | 24 | 1303 | 1200 | no |
-| trimcheck | 3 | 560 | 600 | yes |
-| trimsample | 6 | 632 | none | |
-| trimstep | 3 | 843 | 450 | no |
-| stab | 3 | 465 | 450 | no |
-| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 1279 (439, 415, 214, 172, 39) | 1000 | no |
-| main | 1 | 199 | 400 | yes |
-| loop, step, startup, thd, regulate, offset | 16 | 916 (281, 167, 148, 82, 82, 156) | 1300 | yes |
-| agree, model, noise | 12 | 244 (96, 64, 84) | 500 | yes |
-| flow, vga, idd, irel, holdleak, rtl | 33 | 130 (53, 42, 21, 12, 2, 0) | 200 | yes |
-| all | | 9040 (151 CPU-min) | 8900 (148 CPU-min) | no |
+| trimmodel | 60 | 1472 | 1200 | no |
+| comp | 29 | 1439 | 1600 | yes |
+| trimrange | 24 | 1823 | 1200 | no |
+| trimcheck | 3 | 691 | 600 | no |
+| trimsample | 6 | 807 | none | |
+| trimstep | 3 | 1021 | 450 | no |
+| stab | 3 | 454 | 450 | no |
+| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 1337 (454, 430, 228, 183, 42) | 1000 | no |
+| main | 1 | 253 | 400 | yes |
+| loop, step, startup, thd, regulate, offset | 16 | 948 (295, 182, 127, 82, 81, 181) | 1300 | yes |
+| agree, model, noise | 12 | 256 (106, 64, 86) | 500 | yes |
+| flow, vga, idd, irel, holdleak, rtl | 33 | 142 (55, 50, 21, 15, 1, 0) | 200 | yes |
+| all | | 10643 (177 CPU-min) | 8900 (148 CPU-min) | no |
 
-The testbenches add up to 9040 s (151 CPU-minutes) against the 148 CPU-minutes of the plan, 632 s of
-it in trimsample. The sign-off's spec check took 1193 s of wall time, its faults check 311 s (four of
-four faults caught), and the checks of signoff/nosval_core.toml, which ran beside it, 28 s together.
-`make test` took 1529 s, with the 370 Tcl tests, the layout and both configurations, and the whole of
-.ci/run 1532 s of wall time (25.5 minutes) and 9447 s of user CPU time (157 CPU-minutes), inside the
-plan's 30 minutes.
+The testbenches add up to 10643 s (177 CPU-minutes) against the 148 CPU-minutes of the plan, 807 s of
+it in trimsample. The sign-off's spec check took 1390 s of wall time, its faults check 297 s (four of
+four faults caught), and the checks of signoff/nosval_core.toml, which ran beside it, 33 s together.
+`make test` took 1715 s, with the 370 Tcl tests, the layout and both configurations, and the whole of
+.ci/run 1718 s of wall time (28.6 minutes) and 11019 s of user CPU time (184 CPU-minutes), inside the
+plan's 30 minutes on this machine, which ran the yardstick about 13 % slower than the plan's.
 
-Five budgets are not met: trimmodel, trimrange, trimstep, stab and the mode benches. No row, corner,
-seed or figure's definition was cut to meet them. trimrange holds codes 1000 and 0000 for 8 and 6 ms,
-which its captures need on the amplitude at slow (design notes, "Trim on the positive peak with
-mismatch").
+Six budgets are not met: trimmodel, trimrange, trimcheck, trimstep, stab and the mode benches. No row, corner,
+seed or figure's definition was cut to meet them. trimrange holds codes 1111, 1000 and 0000 for 8, 10
+and 6 ms, which its captures need on the amplitude at slow (design notes, "Trim on the positive peak
+with mismatch" and "Trim register flipping in a quiet stretch at trtol=2").
 
-- trimstep, trimrange, trimcheck and pdretention load a trim code, and their decks keep steps of at
-  most 2 us with a truncation tolerance of 2. At 4 and 8 us the register check stopped trimstep runs
-  on a flipped flop (design notes, "Trim register flipping at 4 and 8 us steps"), and at the default
-  truncation tolerance the flops flip at data edges (design notes, "Trim register held by the
-  truncation tolerance"). trimstep holds each of its 16 codes for 7 cycles, which the
+- trimstep, trimrange, trimcheck, trimsample and pdretention load a trim code, and their decks keep
+  steps of at most 2 us with a truncation tolerance of 1. At 4 and 8 us the register check stopped
+  trimstep runs on a flipped flop (design notes, "Trim register flipping at 4 and 8 us steps"), at
+  the default truncation tolerance the flops flip at data edges (design notes, "Trim register held
+  by the truncation tolerance"), and at 2 one trimrange run lost a code in a quiet stretch (design
+  notes, "Trim register flipping in a quiet stretch at trtol=2"). trimstep holds each of its 16 codes for 7 cycles, which the
   tenth-of-margin check of its captures needs at slow (0.9 mV left to settle after a code step
   against 0.07 mV allowed), so each of its 3 runs simulates 117 ms: a 12 ms lead, then 15 codes of
   7 ms.
