@@ -62,6 +62,13 @@ proc width {type l nf} {
     return $body
 }
 
+# strips 0 to nf of a device: the even ones (sources) when parity is 0, the odd ones (drains) when 1
+proc strips {nf parity} {
+    set result {}
+    for {set k $parity} {$k <= $nf} {incr k 2} {lappend result $k}
+    return $result
+}
+
 # vias from strips onto a track
 proc tap_sd {name y args} {
     foreach k $args {via [strip $name $k] $y}
@@ -336,13 +343,8 @@ proc draw_nosval_vga {} {
     set tl4 [expr {$t4 - 5}]
     tap_sd XMD $s4 0
     tap_sd XMQ $s4 0
-    set tail_src {}
-    set tail_drn {}
-    for {set k 0} {$k <= $tail_nf} {incr k} {
-        if {$k % 2 == 0} {lappend tail_src $k} else {lappend tail_drn $k}
-    }
-    tap_sd XMT $s4 {*}$tail_src
-    tap_sd XMT $tl4 {*}$tail_drn
+    tap_sd XMT $s4 {*}[strips $tail_nf 0]
+    tap_sd XMT $tl4 {*}[strips $tail_nf 1]
     hwire $s4 [strip XMD 0] $c_vdd
     via $c_vdd $s4
     tap_sd XMD $d4 1
@@ -461,16 +463,11 @@ proc draw_nosval_vga {} {
         set yx [expr {$cy - 3}]
         via $tl $yx
         via $tr $yx
-        set sources {}
-        set drains {}
-        for {set k 0} {$k <= $quad_nf} {incr k} {
-            if {$k % 2 == 0} {lappend sources $k} else {lappend drains $k}
-        }
         foreach name [lrange $well 1 end-1] {
             set kind [string index $name 1]
-            tap_sd $name $yx {*}$sources
+            tap_sd $name $yx {*}[strips $quad_nf 0]
             if {($kind eq "B") == ($side == 1)} {set drain $cy} else {set drain [expr {$cy + 3}]}
-            tap_sd $name $drain {*}$drains
+            tap_sd $name $drain {*}[strips $quad_nf 1]
             gate_up $name [expr {$cy + ($kind eq "A" ? 7.2 : 8.2)}]
         }
         # the source track, from the pair's drain on the left to the bleeder on the right
