@@ -1,6 +1,7 @@
 CORNER ?= tt
 SEED ?=
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# every configuration in signoff/; the limits and the shared parts are included, not run
+CONFIGS := $(filter-out %.limits.toml %.parts.toml,$(wildcard signoff/*.toml))
 BLOCKS := nosval_vga nosval_divider nosval_s2d nosval_d2s
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -65,7 +66,8 @@ lvs: layout
 pex: layout netlist
 	signoff sim signoff/nosval.toml regulate --corner tt
 
-CROSSINGS := slow_cold fast_low_vdd ss_low_rc ff_high_rc fast_cold_low_vdd fast_cold_high_vdd
+CROSSINGS := slow_cold fast_low_vdd ss_low_rc ss_low_rc_cold ff_high_rc ff_high_rc_hot ff_high_rc_hot_high_vdd \
+	fast_cold_low_vdd fast_cold_high_vdd
 
 crossings: layout netlist
 	$(MAKE) -j4 $(CROSSINGS:%=build/crossings/%.log)

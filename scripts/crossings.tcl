@@ -1,17 +1,20 @@
 # tclsh scripts/crossings.tcl NAME
-# runs each block's shortest bench and the compression bench at one crossing of the ranges; results in
-# build/crossings/NAME.log
+# runs each block's shortest bench and the compression and loop-gain benches at one crossing of the
+# ranges; results in build/crossings/NAME.log
 
 set crossings {
     slow_cold          {ss 1.71 0 high}
     fast_low_vdd       {ff 1.71 70 low}
     ss_low_rc          {ss 1.89 70 low}
+    ss_low_rc_cold     {ss 1.89 0 low}
     ff_high_rc         {ff 1.71 0 high}
+    ff_high_rc_hot     {ff 1.71 70 high}
+    ff_high_rc_hot_high_vdd {ff 1.89 70 high}
     fast_cold_low_vdd  {ff 1.71 0 low}
     fast_cold_high_vdd {ff 1.89 0 low}
 }
 set benches {
-    nosval      {irel vga regulate stab comp}
+    nosval      {irel vga regulate stab comp loop}
     nosval_core {dividerstep vgaspan s2dstab d2sstab}
 }
 # comp without its mismatch seeds: compression_mismatch is judged at the three corners
