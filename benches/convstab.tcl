@@ -133,13 +133,13 @@ proc convstab::s2d {} {
 proc convstab::d2s {} {
     set lines [bias {ib0 ib5 idet0 idet5}]
     lappend lines \
-        "* vga output levels through its 98k loads, vcm through 10k" \
-        "vlevel level 0 0.6" \
+        "* vga output levels through its 78k loads, vcm through 10k" \
+        "vlevel level 0 0.47" \
         "vcmsrc vcmsrc 0 0.6"
     foreach load {0 5} {
         lappend lines \
-            "xrp$load level inp$load 0 sky130_fd_pr__res_high_po w=1 l=298" \
-            "xrn$load level inn$load 0 sky130_fd_pr__res_high_po w=1 l=298" \
+            "xrp$load level inp$load 0 sky130_fd_pr__res_high_po w=1 l=238" \
+            "xrn$load level inn$load 0 sky130_fd_pr__res_high_po w=1 l=238" \
             "rcm$load vcmsrc vcm$load 10k" \
             "xdut$load inp$load inn$load vcm$load vout$load vdd 0 ib$load nosval_d2s_probed" \
             "* detector input gate" \

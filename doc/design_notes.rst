@@ -1261,3 +1261,77 @@ within 0.043 mV, and its cycles read 475.379, 475.436 and 475.464 mV, rising by 
 cycle. Trimrange now holds 1111, 1000 and 0000 for 8, 10 and 6 ms, and
 ``signoff sim signoff/nosval.toml trimrange --corner tt,slow,fast`` on that change read every one of
 the 24 samples settled, trim_range at least 2.96 % (fast, sample 4).
+
+VGA pair out of saturation at ff with high R and C, hot
+-------------------------------------------------------
+
+At ff transistors with high resistors and capacitors and 70 C, a crossing that the three corners do
+not hold, the rows of signoff/nosval_crossing.toml failed (``signoff sim`` on 8f5af94, drawn blocks
+extracted): gain_high 3.62 at 1.71 V and 4.23 at 1.89 V, the loop gain at 100 mV 0.06 and -0.09 and
+the compression 3.39 and 1.84 dB, the last two refused by their posts with no margin left. With VC at
+the rail, 100 mV gave 362 mV at 1.71 V and 434 mV at 1.89 V. The earlier crossing runs took ff with
+high R and C at 0 C only, where the gain was 6.09.
+
+A block sweep of the S2D, VGA and D2S on the schematic with VC driven (ff, high R and C, 70 C,
+1.71 V) showed the cause. At VC 1.5 V the pair kept 102 mV from source to drain (s1 1.128 V, x1
+1.025 V) and the gain flattened at 3.96 from there to the rail. x1 sits one quad vsg above the
+A gates at qb, which is VCM less the follower's vgs plus 1 uA through the 320 kohm R_q: it is
+highest where the vgs is small (ff, hot) and the resistor high, while the pair's source, VCM plus its
+own vsg, is lowest at ff and hot. The room between s1 and the outputs, which the pair and the quad
+share, was 0.44 V there at VC 1.5 V against 0.61 to 0.72 V at the other corners, since the outputs
+(7 uA into 98 kohm) rise with the resistors too. Lowering qb alone gives the pair its headroom but
+takes it from the quad at low gain, where the 400 mV input sits, so the fix must also lower the
+outputs.
+
+1. qb lower with the map kept: 80 kohm of R_q moved into the VC follower's source (R_q 240 kohm,
+   80 kohm from XFA's source to na). The block sweep read 5.35 at VC 1.5 V at the crossing, but the
+   quad's drain headroom at the gain of 1.25 fell from 0.209 to 0.165 V at fast, and
+   ``signoff sim signoff/nosval.toml thd --corner fast --schematic`` gave no value (about 1.25 %,
+   refused with no margin left) against 0.61 %. At the crossing the comp bench read 339 mV at 250 mV:
+   with the quad starved at mid VC, its 250 mV preset sat below the settled gain.
+2. A 3 uA sink (12 by 8 um) on each output under its load, which lowers the outputs by 0.25 to
+   0.3 V. Block sweeps only: 5.53 at VC 1.5 V at the crossing, with 0.35 V of quad headroom. But a
+   sink's mismatch reaches VOUT times the D2S gain at every gain, about 10 mV sigma for that size
+   (from the kit's matching, not simulated), beside 13 to 15 mV for the whole VGA, so it was not
+   drawn.
+3. Kept: the D2S at a gain of 5 (3 Mohm arms) and 78 kohm loads, which keep the path gain and lower
+   the outputs by 0.12 to 0.14 V; the VC and VCM followers at w/l 2 (8 by 4 um, from 20 by 1 um),
+   which lower both quad gates by 43 to 64 mV while tap - qb against VC stays; and six 1 Mohm units
+   above the tap and four below (three before), a map slope of 0.4 in place of 1/3, which keeps the
+   gain with the follower off at VC 0.3 V (gain_low) where it was: the lower qb alone raised it from
+   1.09 to 1.24 at ss with low R and C, 1.89 V, 70 C (block sweep, with output sinks). The block sweep
+   read 0.152 V of pair headroom and a gain of 5.76 at VC 1.5 V at the crossing, and 0.24 V of quad
+   headroom at the gain of 1.25 at fast (0.209 V before).
+
+The loop bench then read a loop gain of 34.2 at the crossing at 1.71 V, refused as unsettled: its
+100 mV capture spread over 6.0 against the 2.8 allowed. There the loop settles with a time constant
+near 3.1 ms, against 1.7 ms at tt (the crest's excess over its settled value falling by a factor of
+1.38 a millisecond), and 24 ms from the preset left a creep of 0.05 mV a millisecond against the
+0.29 mV that the 2 % step moves. The 100 mV plateau is now 30 ms, the run 50 ms; the 100 mV capture
+there spreads over 1.56.
+
+``signoff sim`` of the changed circuits (drawn blocks extracted) read at the crossing gain_high 5.64
+and 5.97 at 1.71 and 1.89 V, gain_low 0.41 and 0.37, loop_gain 27.5 and 34.1 and compression 0.251
+and 0.283 dB. ``signoff run signoff/nosval.toml`` on the same circuits read gain_low at most 1.031
+(slow), gain_high at least 6.42 (fast; 5.51 before), gain_rail 0.874, thd 0.430, 0.362 and 0.541 %
+(0.683 % at fast before), compression 0.255 dB at most, compression_cold_fast 0.192 dB (0.232 dB
+before), loop_gain at least 35.6 and stability unchanged at 62.4 deg at fast; the core's rows read
+vga_span 7.27 to 8.58 and d2s_stability at least 68.2 deg. The control map is steeper (VC for a gain
+of 5 at 1.21 to 1.28 V at the three corners, against 1.39 V at fast before). The VGA takes 28,388 um²
+in its layout (25,796 before), for the fourth unit of the string's lower arm, and the D2S 15,008 um²
+(14,894), for its two more units in each arm.
+
+Trim register flipping where the wake timer ends a power-down
+-------------------------------------------------------------
+
+In the ``signoff run signoff/nosval.toml`` of the VGA and D2S above, pdretention at tt gave no value:
+its crests after the first power-down read 533 mV against 478 mV before it (13.1 %, refused with no
+margin left), because the register had turned code 0011 into 1100 in one time step at 28.512 ms,
+262 us after PD fell, with no edge on any of its pins and VDD moving by 0.35 mV. A copy of the deck
+that saved the hold-state line showed the wake timer ending the hold state at that point. The deck
+run by hand with the sign-off's start-up file flipped at the same point at trtol=1 and held its code
+at trtol=0.7, in 5 min 5 s and 5 min 6 s of wall time side by side; without the start-up file, or
+stopped at 28.56 ms, it held at trtol=1 as well, so the flip again follows the exact sequence of
+steps. The decks that load a code now run at trtol=0.7. ``signoff sim signoff/nosval.toml trimcheck
+--corner tt`` took 505 s of user time at trtol=0.7 against 490 s at trtol=1, side by side from clones
+of the same tree, and read 0.850 against 0.8497 %.

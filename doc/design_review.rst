@@ -242,3 +242,9 @@ of the specification was eased.
      - serious
      - Quad at 7 uA a side, twice as wide; followers lift its gates.
      - comp, row compression_cold_fast
+   * - 26
+     - At ff, high R and C, 70 C, the VGA pair kept 0.1 V from source to drain at full control: gain
+       3.62, no regulation at 100 mV.
+     - serious
+     - D2S gain 5 on 78 kohm loads; followers lower the quad gates.
+     - signoff/nosval_crossing.toml (gain, loop gain, compression)

@@ -16,20 +16,20 @@ proc draw_nosval_d2s {} {
 
     # 300k units: both sides mirrored about the middle, ratios common-centroid
     set strings [dict create \
-        G [string_units {pos rg_1 rg_2 rg_3 rg_4 rg_5 rg_6 rg_7 vcm}] \
-        F [string_units {neg rf_1 rf_2 rf_3 rf_4 rf_5 rf_6 rf_7 out}] \
+        G [string_units {pos rg_1 rg_2 rg_3 rg_4 rg_5 rg_6 rg_7 rg_8 rg_9 vcm}] \
+        F [string_units {neg rf_1 rf_2 rf_3 rf_4 rf_5 rf_6 rf_7 rf_8 rf_9 out}] \
         P [string_units {inp rp_1 pos}] \
         N [string_units {inn rn_1 neg}]]
     set units [list dummy]
-    foreach group {G F G F G F G F P N N P F G F G F G F G} {
+    foreach group {G F G F G F G F G F P N N P F G F G F G F G F G} {
         set list [dict get $strings $group]
         lappend units [lindex $list 0]
         dict set strings $group [lrange $list 1 end]
     }
     lappend units dummy
-    set lines [draw::array r 108 1.0 299 $units \
-        {vss inp pos inn neg vcm out rg_2 rg_4 rg_6 rf_2 rf_4 rf_6} \
-        {rp_1 rn_1 rg_1 rg_3 rg_5 rg_7 rf_1 rf_3 rf_5 rf_7}]
+    set lines [draw::array r 109.6 1.0 299 $units \
+        {vss inp pos inn neg vcm out rg_2 rg_4 rg_6 rg_8 rf_2 rf_4 rf_6 rf_8} \
+        {rp_1 rn_1 rg_1 rg_3 rg_5 rg_7 rg_9 rf_1 rf_3 rf_5 rf_7 rf_9}]
     dict for {side nets} $lines {
         dict for {net line} $nets {
             lassign $line x low high

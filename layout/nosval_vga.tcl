@@ -2,7 +2,7 @@
 set tail_w 8
 set tail_nf 8
 set degen_l 30
-set load_l 25.2
+set load_l 20.2
 set load_nx 12
 set quad_nf 4
 
@@ -192,9 +192,9 @@ proc draw_nosval_vga {} {
     set yq3 [expr {$y0 + 75}]
     set yq4 [expr {$y0 + 91}]
 
-    # ladder, heads up: nr XR_q qb XR_22 XR_21 XR_20 tap XR_15 .. XR_10 na
+    # ladder, heads up: nr XR_q qb XR_23 .. XR_20 tap XR_15 .. XR_10 na
     res XR_q sky130_fd_pr__res_high_po_0p35 0.35 $rq_l $rq_nx $xrow [expr {$hl - $rq_l}] 1
-    set units {XR_22 XR_21 XR_20 XR_15 XR_14 XR_13 XR_12 XR_11 XR_10}
+    set units {XR_23 XR_22 XR_21 XR_20 XR_15 XR_14 XR_13 XR_12 XR_11 XR_10}
     set pitch [expr {($unit_nx - 1) * 0.83 + 0.35 + 2.0}]
     set x [expr {$xrow + ($rq_nx - 1) * 0.83 + 0.35 + 2.0}]
     foreach name $units {
@@ -215,7 +215,7 @@ proc draw_nosval_vga {} {
         set prev $hr_pos
     }
     set x_nr [lindex $mid(XR_q) 0]
-    set x_qb [expr {([lindex $mid(XR_q) 1] + [lindex $mid(XR_22) 0]) / 2}]
+    set x_qb [expr {([lindex $mid(XR_q) 1] + [lindex $mid(XR_23) 0]) / 2}]
     set x_tap [expr {([lindex $mid(XR_20) 1] + [lindex $mid(XR_15) 0]) / 2}]
     set x_na [lindex $mid(XR_10) 1]
     set lv1 [expr {$hl + 1}]
@@ -251,8 +251,8 @@ proc draw_nosval_vga {} {
         XMB sky130_fd_pr__nfet_01v8 4 8 1
         XMFA sky130_fd_pr__nfet_01v8 4 8 1
         XMFR sky130_fd_pr__nfet_01v8 4 8 2
-        XFA sky130_fd_pr__nfet_01v8_lvt 5 1 4
-        XFR sky130_fd_pr__nfet_01v8_lvt 5 1 4
+        XFA sky130_fd_pr__nfet_01v8_lvt 4 4 2
+        XFR sky130_fd_pr__nfet_01v8_lvt 4 4 2
     } {
         set bw [width $type $l $nf]
         mos $name $type $w $l $nf [expr {$x + $bw / 2}] $y5
@@ -272,19 +272,19 @@ proc draw_nosval_vga {} {
     hwire $t3 [strip XMB 1] $xl1
     via $xl1 $t3
     tap_sd XMFA $t3 1
-    tap_sd XFA $t3 0 2 4
+    tap_sd XFA $t3 0 2
     hwire $t3 [strip XMFA 1] $v_na
     via $v_na $t3
     vwire $v_na $lv1 $t3
     via $v_na $lv1
     tap_sd XMFR $t2 1
-    tap_sd XFR $t2 0 2 4
+    tap_sd XFR $t2 0 2
     hwire $t2 [strip XMFR 1] $v_nr
     via $v_nr $t2
     vwire $v_nr $lv4 $t2
     via $v_nr $lv4
-    tap_sd XFA $t4r 1 3
-    tap_sd XFR $t4r 1 3
+    tap_sd XFA $t4r 1
+    tap_sd XFR $t4r 1
     hwire $t4r [strip XFA 1] $c_vdd
     via $c_vdd $t4r
 

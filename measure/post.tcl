@@ -361,8 +361,8 @@ proc post::device_label {device} {
 # loop gain from the amplitude's response to a 2 % input step
 proc post::loop {folder} {
     lassign [capture $folder loop] times values
-    set first [crests $times $values 24e-3]
-    set second [crests $times $values 44e-3]
+    set first [crests $times $values 30e-3]
+    set second [crests $times $values 50e-3]
     set before [tester::mean $first]
     set after [tester::mean $second]
     print peak_100_mv [expr {1e3 * $before}]
@@ -374,7 +374,7 @@ proc post::loop {folder} {
     dict set spreads "the 100 mV capture" [measure::spread [lmap crest $first {crest_gain $crest $after}]]
     dict set spreads "the 102 mV capture" [measure::spread [lmap crest $second {crest_gain $before $crest}]]
     print crest_spread [largest $spreads]
-    register $folder 0 44e-3
+    register $folder 0 50e-3
     # loop_gain, at least 6
     measure::margin_check gain_100mv [expr {$gain - 6.0}] $spreads
 }

@@ -10,10 +10,12 @@ XMFA na ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 XMFR nr ibias vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 ua follower plus 1 ua from r_q
 
 * control map
-* vc only sees a gate. The quad gates get qb and qb + (vc - vcm - 0.32 v)/3. below about
-* 0.3 v the vc follower turns off, which clamps the low end of the gain.
-XFA vdd vc na vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ vc follower: w/l 20 lifts the quad gates, so the quad keeps its drain headroom at ff and 70 c
-XFR vdd vcm nr vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ replica follower on vcm, matches xfa
+* vc only sees a gate. The quad gates get qb and qb + 0.4 (vc - vcm - 0.32 v). below about
+* 0.4 v the vc follower turns off, which clamps the low end of the gain. The x1 and x2 nodes
+* sit one quad vsg above the lower of the two gates, so qb sets the pair's drain headroom at full
+* control and the string's low end the quad's own at 400 mv input.
+XFA vdd vc na vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ vc follower: w/l 2 sets both quad gates low enough for the pair's drain headroom at ff, high r and 70 c
+XFR vdd vcm nr vss sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica follower on vcm, matches xfa
 XR_q qb nr vss sky130_fd_pr__res_high_po w=0.35 l=319  $ 320k, sets vc of unity steering
 XR_10 na r1_1 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, upper arm
 XR_11 r1_1 r1_2 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, upper arm
@@ -21,9 +23,12 @@ XR_12 r1_2 r1_3 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, upper arm
 XR_13 r1_3 r1_4 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, upper arm
 XR_14 r1_4 r1_5 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, upper arm
 XR_15 r1_5 tap vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, upper arm
+* six units above the tap and four below: with qb this low, the steeper map keeps the clamped gain
+* below gain_low's limit
 XR_20 tap r2_1 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
 XR_21 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
-XR_22 r2_2 qb vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
+XR_22 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
+XR_23 r2_3 qb vss sky130_fd_pr__res_high_po w=0.35 l=997  $ 1m unit, lower arm
 
 * signal pair
 XR_s1 tail s1 vss sky130_fd_pr__res_high_po w=1 l=30  $ 10k degeneration: gain_high at ff and 70 c against gain_low at ss with low r
@@ -50,7 +55,7 @@ XB2 outn tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.5
 XC2 outp tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=96 l=5 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ floor, positive: 1.2x b
 
 * loads
-XR_lp outp vss vss sky130_fd_pr__res_high_po w=1 l=298  $ 98k, 0.6 v at 6 ua; lower loses the quad's drain headroom at ff and 70 c
-XR_ln outn vss vss sky130_fd_pr__res_high_po w=1 l=298  $ 98k, 0.6 v at 6 ua; lower loses the quad's drain headroom at ff and 70 c
+XR_lp outp vss vss sky130_fd_pr__res_high_po w=1 l=238  $ 78k, 0.47 v at 6 ua: the d2s gains 5 on it, and the low level leaves the pair and quad their headroom at ff, high r and 70 c
+XR_ln outn vss vss sky130_fd_pr__res_high_po w=1 l=238  $ 78k, 0.47 v at 6 ua: the d2s gains 5 on it, and the low level leaves the pair and quad their headroom at ff, high r and 70 c
 
 .ends nosval_vga

@@ -210,8 +210,8 @@ test noise-total-unit {onoise_total is the rms voltage, as the noise bench reads
 
 test post-loop-gain {a 2 % input step read as 0.2 % output gives a loop gain near 9} -setup {
     set folder [makeDirectory loop_run]
-    capture_file [file join $folder loop.txt] {{0 24e-3 0.5} {24e-3 44e-3 0.501}}
-    reset_register $folder 44e-3
+    capture_file [file join $folder loop.txt] {{0 30e-3 0.5} {30e-3 50e-3 0.501}}
+    reset_register $folder 50e-3
 } -body {
     set text [post::run post::loop $folder]
     regexp {gain_100mv = (\S+)} $text - gain
@@ -223,8 +223,8 @@ test post-loop-gain {a 2 % input step read as 0.2 % output gives a loop gain nea
 
 test post-loop-falls {an output that falls on a rising input fails} -setup {
     set folder [makeDirectory loop_fall]
-    capture_file [file join $folder loop.txt] {{0 24e-3 0.5} {24e-3 44e-3 0.49}}
-    reset_register $folder 44e-3
+    capture_file [file join $folder loop.txt] {{0 30e-3 0.5} {30e-3 50e-3 0.49}}
+    reset_register $folder 50e-3
 } -body {
     post::run post::loop $folder
 } -cleanup {
@@ -825,8 +825,8 @@ test post-regulate-unsettled {crests still falling by 3 mV a cycle at the captur
 
 test post-loop-unsettled {a 100 mV capture still falling by 20 uV a cycle is refused} -setup {
     set folder [makeDirectory loop_unsettled]
-    shaped_capture [file join $folder loop.txt] 44e-3 {t {expr {$t < 24e-3 ? 0.5 - 20e-3 * ($t - 24e-3) : 0.5003}}} 10e-6
-    reset_register $folder 44e-3
+    shaped_capture [file join $folder loop.txt] 50e-3 {t {expr {$t < 30e-3 ? 0.5 - 20e-3 * ($t - 30e-3) : 0.5003}}} 10e-6
+    reset_register $folder 50e-3
 } -body {
     list [catch {post::run post::loop $folder} message] $message [format %.1f [figure_of [join $post::lines \n] gain_100mv]]
 } -cleanup {

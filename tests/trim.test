@@ -363,9 +363,9 @@ test deck-reltol {a deck's own tolerances follow the models; none by default} -s
 } -result {1 1 -1 -1 1 1 1}
 
 # the register's decks tighten the truncation tolerance below ngspice's 7 at the sign-off's reltol
-test register-tolerances {decks that load a code run at reltol 1e-3 and trtol 1} -body {
+test register-tolerances {decks that load a code run at reltol 1e-3 and trtol 0.7} -body {
     list $trim::register_reltol $trim::register_trtol
-} -result {1e-3 1}
+} -result {1e-3 0.7}
 
 test deck-bad-code {a code outside 0 to 15 is an error} -body {
     trim::deck -codes {16}

@@ -33,12 +33,13 @@ namespace eval trim {
     # (code 0101 turned to 1010 two cycles after its load at 5 us)
     variable max_step 2e-6
 
-    # decks that load a code keep the sign-off's reltol but a truncation tolerance of 1 in place
+    # decks that load a code keep the sign-off's reltol but a truncation tolerance of 0.7 in place
     # of 7. At trtol=7 a step longer than a flop's regeneration time was accepted with its slave
-    # latch on the other root, at a data edge and in quiet stretches, and at trtol=2 in a quiet
-    # stretch of one trimrange run (design notes).
+    # latch on the other root, at a data edge and in quiet stretches, at trtol=2 in a quiet
+    # stretch of one trimrange run, and at trtol=1 where the wake timer ended a power-down in one
+    # pdretention run (design notes).
     variable register_reltol 1e-3
-    variable register_trtol 1
+    variable register_trtol 0.7
 
     # single-code runs of the search and the check, and their captures
     variable code_stop 8e-3

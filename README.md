@@ -42,7 +42,7 @@ extraction.
 | spice/nosval_agc.spice | macro top level |
 | spice/nosval_s2d.spice | single-to-differential converter, gain 0.25 per side |
 | spice/nosval_vga.spice | Gilbert multiplier (PMOS quad) with its bias mirror |
-| spice/nosval_d2s.spice | differential-to-single converter, gain 4 |
+| spice/nosval_d2s.spice | differential-to-single converter, gain 5 |
 | spice/nosval_det.spice | super-diode peak detector, R_att, release sink, hold capacitor, hold-state switches, the seek sink with its timer, and the drive sense with the replica timer that gates it |
 | spice/nosval_diff.spice | hold buffer and inverting difference amplifier (A = 60), output stages held off in power-down |
 | spice/nosval_divider.spice | res_high_po string of 200 units, VCM tap, 16 target taps, transmission-gate tree, power-down switch at the string's foot |
@@ -70,7 +70,7 @@ with junction areas and estimated wire loads; "extracted" that every cell of the
 "schematic" a bench without the drawn blocks; "model" the Verilog-A model, with its parameters from
 block benches on the extracted core. Rows with mismatch give the worst seed at each corner, and a row
 marked "own row" is the project's own, beyond the specification's. Every bench of signoff/nosval.toml
-runs at reltol=1e-3, and the decks that load a trim code at trtol=1 as well; the core's configuration
+runs at reltol=1e-3, and the decks that load a trim code at trtol=0.7 as well; the core's configuration
 keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
@@ -319,11 +319,11 @@ make trim-check CORNER=ss SEED=3   # that code over supply and temperature
 make model CORNER=ss         # the Verilog-A model from block benches at that corner
 make rtl            # the trim register's Icarus testbench and reset test
 make flow           # the trim register through the stock OpenROAD flow
-make test           # layout, Tcl tests, then signoff run on both configurations in signoff/ at once
+make test           # layout, Tcl tests, then signoff run on every configuration in signoff/ at once
 make layout         # the four drawn blocks into build/layout/
 make lvs            # DRC and LVS of the drawn blocks
 make pex            # the regulate bench at tt on the extracted core
-make crossings      # each block's shortest bench at the crossings of the ranges
+make crossings      # each block's shortest bench, the compression and the loop gain at nine crossings of the ranges
 make release-check  # the main bench at every corner at 0 and 70 C into doc/release_transistors.csv
 make datasheet RUN="CI run of 1a471e4"  # doc/datasheet.md from build/signoff/
 ```
@@ -416,7 +416,12 @@ little crossbar current; spice/nosval_det.spice gives the reason beside each dev
 1.71 V, 0 C, high resistors and capacitors) and fast (ff, 1.89 V, 70 C, low), with 8 fixed mismatch
 seeds where matching matters (20 for the model's trimmed amplitude and 2 for the trimmed amplitude on
 transistors), and holds each figure to the specification. `signoff run signoff/nosval_core.toml`
-checks DRC and LVS of the drawn blocks and judges one row on each block alone, on its extraction. Only
+checks DRC and LVS of the drawn blocks and judges one row on each block alone, on its extraction.
+`signoff run signoff/nosval_crossing.toml` judges gain_low, gain_high, loop_gain and compression at ff
+transistors with high resistors and capacitors, 70 C, 1.71 and 1.89 V, a crossing of the
+specification's ranges that the three corners do not hold; it has its own configuration because a
+corner in signoff/nosval.toml would run every row there. Both transistor configurations take their
+cells and benches from signoff/nosval.parts.toml. Only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 listed in signoff/pending, which CI prints. That list holds every row not met, with its best figure and
 the reason, and every item not finished.
