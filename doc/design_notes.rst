@@ -193,16 +193,22 @@ and temperature dependence of the current.
 Corner crossings
 ----------------
 
-Each block's shortest bench and the compression bench were run once at the crossings that the supply,
-temperature and process ranges allow, with ``make crossings`` (scripts/crossings.tcl, results in
-build/crossings) on commit b68082d. The drawn blocks are simulated from their extraction and the rest
-from the schematic. The compression bench runs without its mismatch seeds there. The two columns at
-ff with low R and C and 0 C are the cases of the compression_cold_fast row, where the VGA pair had
-starved the quad (design notes, "VGA quad turning off at 400 mV at ff and 0 C"); before that change
-its compression read 1.06 dB at 1.71 V and 0.93 dB, unsettled, at 1.89 V (signoff sim on 92048c6).
-Every figure met its row. The closest margin is that of gain_high, 5.26 against 5 at ff, 1.71 V and
-70 C (5.34 on a63acb4, before the VGA change); gain_low, which read 1.19 against 1.25 at ss with low
-resistors on a63acb4, now reads 1.075 there.
+Each block's shortest bench, the compression bench and the loop bench were run once at the crossings
+that the supply, temperature and process ranges allow, with ``make crossings`` (scripts/crossings.tcl,
+results in build/crossings) on commit 34e1ba7; make stopped on the miss below before the last column,
+which ``tclsh scripts/crossings.tcl fast_cold_high_vdd`` ran on the same commit. The figures are read
+from build/crossings/*.log. The drawn blocks are simulated from their extraction and the rest from the
+schematic. The compression bench runs without its mismatch seeds there. The columns at ff with low R
+and C and 0 C are the cases of the compression_cold_fast row (design notes, "VGA quad turning off at
+400 mV at ff and 0 C"), and those at ff with high R and C and 70 C the cases of
+signoff/nosval_crossing.toml (design notes, "VGA pair out of saturation at ff with high R and C,
+hot"), where gain_high read 3.62 and 4.23 before and the loop did not regulate 100 mV. Every figure
+met its row except gain_rail, the project's own bound of 0.5 on the lowest gain over VC, at ff with
+high R and C and 70 C: 0.397 and 0.361 (0.156 and 0.142 before the VGA change), which is on the
+pending list and now a row of signoff/nosval_crossing.toml. The closest specified margins are those
+of gain_high, 5.64 against 5 at ff with high R and C, 1.71 V and 70 C, and gain_low, 1.122 against
+1.25 at ss with low R and C, 1.89 V and 0 C. vga_span reads 14.4 and 18.6 at ff with high R and C
+and 70 C, where the gain at the low end of VC is lowest.
 
 .. list-table::
    :header-rows: 1
@@ -211,37 +217,52 @@ resistors on a63acb4, now reads 1.075 there.
      - slow and cold (ss, 1.71 V, 0 C, high R and C)
      - fast and hot at low supply (ff, 1.71 V, 70 C, low R and C)
      - ss with low R and C (1.89 V, 70 C)
+     - ss with low R and C (1.89 V, 0 C)
      - ff with high R and C (1.71 V, 0 C)
+     - ff with high R and C (1.71 V, 70 C)
+     - ff with high R and C (1.89 V, 70 C)
      - fast and cold at low supply (ff, 1.71 V, 0 C, low R and C)
      - fast and cold at high supply (ff, 1.89 V, 0 C, low R and C)
    * - stability (stab), deg
      - 66.70
-     - 62.46
+     - 62.47
      - 63.56
+     - 63.68
      - 65.28
+     - 68.29
+     - 68.29
      - 61.15
      - 61.05
    * - detector_closed_na (stab), nA
      - 10
      - 60
      - 110
+     - 60
      - 30
+     - 60
+     - 110
      - 60
      - 110
    * - s2d_stability (s2dstab), deg
      - 86.72
      - 84.69
      - 85.93
+     - 85.68
      - 86.00
+     - 86.54
+     - 86.84
      - 84.40
      - 84.80
    * - d2s_stability (d2sstab), deg
-     - 67.01
-     - 68.45
-     - 69.74
-     - 65.93
-     - 67.66
-     - 67.95
+     - 68.15
+     - 70.04
+     - 71.20
+     - 70.46
+     - 67.12
+     - 68.13
+     - 68.34
+     - 69.20
+     - 69.42
    * - divider_step (dividerstep), %
      - 1.200
      - 1.200
@@ -249,55 +270,89 @@ resistors on a63acb4, now reads 1.075 there.
      - 1.200
      - 1.200
      - 1.200
+     - 1.200
+     - 1.200
+     - 1.200
    * - gain_low (vga)
-     - 1.034
-     - 0.782
-     - 1.075
-     - 0.775
+     - 1.031
+     - 0.892
+     - 1.086
+     - 1.122
+     - 0.926
+     - 0.411
+     - 0.375
      - 1.014
-     - 1.023
+     - 1.025
    * - gain_high (vga)
-     - 6.55
-     - 5.26
-     - 5.95
-     - 5.63
-     - 6.36
-     - 6.51
+     - 7.48
+     - 6.29
+     - 6.72
+     - 7.54
+     - 6.98
+     - 5.64
+     - 5.97
+     - 7.17
+     - 7.30
    * - gain_rail (vga)
-     - 1.032
-     - 0.722
-     - 1.055
-     - 0.766
-     - 1.007
-     - 1.016
+     - 1.031
+     - 0.878
+     - 1.081
+     - 1.122
+     - 0.924
+     - 0.397 (missed)
+     - 0.361 (missed)
+     - 1.012
+     - 1.024
    * - vga_span (vgaspan)
-     - 6.34
-     - 7.50
-     - 6.26
-     - 7.04
-     - 6.36
+     - 7.27
+     - 7.52
+     - 6.87
+     - 7.21
+     - 7.60
+     - 14.44
+     - 18.56
      - 7.13
+     - 7.79
    * - release_sink_spread (irel, 8 seeds)
      - 0.010
      - 0.008
      - 0.008
      - 0.010
      - 0.010
+     - 0.008
+     - 0.008
+     - 0.010
      - 0.010
    * - regulation (regulate), %
-     - 1.86
-     - 2.06
-     - 1.80
-     - 2.04
+     - 1.75
+     - 1.82
+     - 1.73
+     - 1.44
+     - 1.76
+     - 2.52
+     - 2.55
+     - 1.37
      - 1.42
-     - 1.48
    * - compression (comp), dB
-     - 0.212
-     - 0.371
-     - 0.269
-     - 0.218
-     - 0.230
-     - 0.232
+     - 0.182
+     - 0.252
+     - 0.223
+     - 0.187
+     - 0.188
+     - 0.251
+     - 0.283
+     - 0.192
+     - 0.193
+   * - loop_gain (loop)
+     - 48.4
+     - 34.1
+     - 37.0
+     - 44.2
+     - 44.5
+     - 27.5
+     - 34.1
+     - 42.2
+     - 43.0
 
 At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
 at the row's limit, with the op-amp output at 1.708 V (2 mV from VDD) from 30 nA up in the stab log
@@ -1319,7 +1374,9 @@ before), loop_gain at least 35.6 and stability unchanged at 62.4 deg at fast; th
 vga_span 7.27 to 8.58 and d2s_stability at least 68.2 deg. The control map is steeper (VC for a gain
 of 5 at 1.21 to 1.28 V at the three corners, against 1.39 V at fast before). The VGA takes 28,388 um²
 in its layout (25,796 before), for the fourth unit of the string's lower arm, and the D2S 15,008 um²
-(14,894), for its two more units in each arm.
+(14,894), for its two more units in each arm. At the crossing gain_rail, the project's own bound of
+0.5 on the lowest gain over VC, reads 0.397 and 0.361 (0.156 and 0.142 before), with the gain
+positive; it is a row of signoff/nosval_crossing.toml and on the pending list.
 
 Trim register flipping where the wake timer ends a power-down
 -------------------------------------------------------------
