@@ -54,15 +54,14 @@ extraction.
 
 ## Results
 
-Every figure in this section comes from one run unless it names another: the CI run of 9c56a47, which is
+Every figure in this section comes from one run unless it names another: the CI run of 7c3ac6d, which is
 `.ci/run` on a fresh clone with an empty HOME on 2026-12-26, on a machine of 8 cores. In that run
 signoff/nosval.toml ended SIGNOFF OPEN, with compression_mismatch and amplitude_trimmed_mismatch missed
-and on the pending list, and signoff/nosval_core.toml ended SIGNOFF PASS. The figures are read from its
-build/signoff/nosval/spec/values.csv, build/signoff/nosval_core/spec/values.csv and bench logs, and
-doc/datasheet.md and its plots are the ones that `make datasheet` wrote at the end of that run. An
-earlier CI run of cd404da, whose circuits are the same and whose trimrange held code 1111 for 7 and
-code 1000 for 8 ms, gave every other figure the same and lost trimrange's sample 7 at slow to its
-settling check (design notes, "Trim register flipping in a quiet stretch at trtol=2").
+and on the pending list, signoff/nosval_core.toml ended SIGNOFF PASS, and signoff/nosval_crossing.toml
+ended SIGNOFF OPEN, with gain_rail missed and on the pending list. The figures are read from the
+spec/values.csv of each configuration under build/signoff/ and from the bench logs, and doc/datasheet.md
+and its plots are the ones that `make datasheet` wrote from that run's results, with signoff/pending as
+committed after it (the reasons name that run).
 The output level of every row is its amplitude, half the peak-to-peak of VOUT.
 The level column says what was simulated: "extracted core" means that the VGA, the converters and the
 divider ran from their extracted layouts (capacitance only) and the other blocks from the schematic,
@@ -75,24 +74,24 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 2.24 % |  |  | extracted core | met |
-| regulation | regulate | ≤ 10 % | 1.87 % | 1.86 % | 2.11 % | extracted core | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.704 % | 0.513 % | 0.992 % | extracted core | met |
-| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 4.90 % | 5.33 % | 4.54 % | model | missed, pending |
-| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 3.22 % | 3.25 % | 2.96 % | extracted core | met |
-| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.23 % | 1.21 % | extracted core | met |
-| compression | comp | ≤ 1 dB | 0.251 dB | 0.212 dB | 0.381 dB | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 1.99 % |  |  | extracted core | met |
+| regulation | regulate | ≤ 10 % | 1.72 % | 1.75 % | 1.82 % | extracted core | met |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.850 % | 0.657 % | 0.640 % | extracted core | met |
+| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 7.48 % | 8.53 % | 6.51 % | model | missed, pending |
+| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 3.91 % | 4.12 % | 3.78 % | extracted core | met |
+| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.22 % | 1.22 % | extracted core | met |
+| compression | comp | ≤ 1 dB | 0.201 dB | 0.182 dB | 0.255 dB | extracted core | met |
 | attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
-| release | model | 20 to 100 ms | 40.8 ms (0 and 70 C) | 44.8 ms (0 C) | 36.8 ms (0 and 70 C) | model | met |
+| release | model | 20 to 100 ms | 34.8 ms (0 C) | 37.8 ms (0 C) | 31.8 ms (0 C) | model | met |
 | stability | stab | ≥ 55 deg | 65.2 deg | 66.7 deg | 62.4 deg | extracted core | met |
 | startup | startup | ≤ 20 ms | 1.73 ms | 2.73 ms | 1.73 ms | extracted core | met |
-| supply_current | idd | ≤ 150 µA | 73.7 µA |  |  | extracted core | met |
-| gain_low | vga | ≤ 1.25 | 0.977 | 1.03 | 0.759 | extracted | met |
-| gain_high | vga | ≥ 5 | 6.14 | 6.55 | 5.51 | extracted | met |
-| loop_gain | loop | ≥ 6 | 33.2 | 38.7 | 25.9 | extracted core | met |
-| model_agreement | agree | ≤ 2 % | 0.147 % | 0.0627 % | 0.456 % | model against the extracted core | met |
-| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 6.91 % | 6.94 % | 7.12 % | extracted core | stretch, missed with mismatch |
-| thd | thd | ≤ 1 % | 0.448 % | 0.354 % | 0.683 % | extracted core | stretch, met |
+| supply_current | idd | ≤ 150 µA | 73.6 µA |  |  | extracted core | met |
+| gain_low | vga | ≤ 1.25 | 1.01 | 1.03 | 0.888 | extracted | met |
+| gain_high | vga | ≥ 5 | 7.07 | 7.48 | 6.42 | extracted | met |
+| loop_gain | loop | ≥ 6 | 42.5 | 48.4 | 35.6 | extracted core | met |
+| model_agreement | agree | ≤ 2 % | 0.0227 % | 0.0504 % | 0.0837 % | model against the extracted core | met |
+| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 6.13 % | 6.17 % | 6.19 % | extracted core | stretch, missed |
+| thd | thd | ≤ 1 % | 0.430 % | 0.362 % | 0.541 % | extracted core | stretch, met |
 | logic_bench | rtl | ≤ 0 | 0 |  |  | logic | met |
 | logic_reset | rtl | ≤ 0 | 0 |  |  | logic | met |
 | flow_violations | flow | ≤ 0 | 0 |  |  | logic | met |
@@ -100,22 +99,22 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 | flow_hold_slow | flow | ≥ 0 ns | 3.29 ns |  |  | logic | met |
 | flow_setup_fast | flow | ≥ 0 ns | 15.4 ns |  |  | logic | met |
 | flow_hold_fast | flow | ≥ 0 ns | 3.79 ns |  |  | logic | met |
-| output_noise | noise | none | 378 µV | 376 µV | 388 µV | extracted core | stretch, reported |
+| output_noise | noise | none | 390 µV | 392 µV | 401 µV | extracted core | stretch, reported |
 | offset_amplitude (own row) | offset | none | -16.4 % |  |  | extracted core | stretch, reported |
-| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.455 % | 0.531 % | 0.677 % | extracted core | met |
-| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.23 % | 1.21 % | extracted core | met |
-| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 1.08 dB | 1.05 dB | 1.23 dB | extracted core | missed, pending |
-| compression_cold_fast (own row) | comp at ff with low R and C and 0 C | ≤ 1 dB |  |  | 0.230 dB (1.71 V), 0.232 dB (1.89 V) | extracted core | met |
-| gain_rail (own row) | vga | ≥ 0.5 | 0.967 | 1.03 | 0.696 | extracted | met |
+| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.320 % | 0.439 % | 0.317 % | extracted core | met |
+| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.22 % | 1.22 % | extracted core | met |
+| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 1.46 dB | 1.49 dB | 1.47 dB | extracted core | missed, pending |
+| compression_cold_fast (own row) | comp | ≤ 1 dB |  |  | 0.193 dB (0 C, 1.89 V) | extracted core | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 1.01 | 1.03 | 0.874 | extracted | met |
 | release_sink_spread (own row) | irel, σ/mean of 8 samples | σ/mean ≤ 0.03 | 0.00921 | 0.00993 | 0.00754 | schematic | met |
 | detector_closed_na (own row) | stab | ≥ 10 nA | 60.0 nA | 10.0 nA | 110 nA | extracted core | met |
-| pd_current (own row) | pdcurrent | ≤ 1000 nA | 1.54 nA | 0.948 nA | 38.4 nA | extracted core | met |
-| pd_retention (own row) | pdretention | ≤ 4 % | 1.18 % | 1.57 % | 1.52 % | extracted core | met |
-| pd_retention_crest (own row) | pdretention | ≤ 10 % | 2.84 % | 3.52 % | 4.49 % | extracted core | met |
-| wake (own row) | wake | ≤ 20 ms | 7.25 ms | 9.25 ms | 6.25 ms | extracted core | met |
+| pd_current (own row) | pdcurrent | ≤ 1000 nA | 1.53 nA | 0.938 nA | 38.4 nA | extracted core | met |
+| pd_retention (own row) | pdretention | ≤ 4 % | 1.16 % | 1.55 % | 1.41 % | extracted core | met |
+| pd_retention_crest (own row) | pdretention | ≤ 10 % | 3.20 % | 3.99 % | 4.86 % | extracted core | met |
+| wake (own row) | wake | ≤ 20 ms | 8.25 ms | 11.3 ms | 6.25 ms | extracted core | met |
 | hold_leak (own row) | holdleak | ≤ 2.5 pA | 0.0670 pA | 0.00670 pA | 1.35 pA | schematic | met |
-| hold_drift (own row) | holddrift | ≤ 2 % | 0.551 % | 0.534 % | 1.24 % | extracted core | met |
-| hold_return (own row) | holdreturn | ≤ 4 % | 0.223 % | 0.259 % | 0.363 % | extracted core | met |
+| hold_drift (own row) | holddrift | ≤ 2 % | 0.645 % | 0.633 % | 1.43 % | extracted core | met |
+| hold_return (own row) | holdreturn | ≤ 4 % | 0.261 % | 0.344 % | 0.367 % | extracted core | met |
 | sense_edges (own row) | regulate | ≤ 0 | 0 | 0 | 0 | extracted core | met |
 
 The logic and flow rows run once, with no corner, and time slow and fast themselves. The drawn core has
@@ -124,59 +123,80 @@ blocks and judges one row on each block alone, on its extraction:
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| vga_span | vgaspan | ≥ 4 | 6.81 | 6.34 | 8.95 | extracted | met |
+| vga_span | vgaspan | ≥ 4 | 7.58 | 7.27 | 8.58 | extracted | met |
 | divider_step | dividerstep | ≤ 2 % | 1.20 % | 1.20 % | 1.20 % | extracted | met |
 | s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
-| d2s_stability | d2sstab | ≥ 55 deg | 67.8 deg | 67.0 deg | 68.8 deg | extracted | met |
+| d2s_stability | d2sstab | ≥ 55 deg | 69.2 deg | 68.2 deg | 70.3 deg | extracted | met |
+
+signoff/nosval_crossing.toml judges the gain span, the loop gain and the compression at ff transistors
+with high resistors and capacitors, 70 C, at 1.71 and 1.89 V (the worst of the two supplies is
+given):
+
+| Row | Bench | Limit | fast_high_rc | Level | Status |
+|---|---|---|---|---|---|
+| gain_low (own row) | vga | ≤ 1.25 | 0.411 (1.71 V) | extracted | met |
+| gain_high (own row) | vga | ≥ 5 | 5.64 (1.71 V) | extracted | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 0.361 (1.89 V) | extracted | missed, pending |
+| loop_gain (own row) | loop | ≥ 6 | 27.5 (1.71 V) | extracted core | met |
+| compression (own row) | comp | ≤ 1 dB | 0.283 dB (1.89 V) | extracted core | met |
 
 compression_mismatch reads the amplitude, and the output's DC offset from mismatch, which the S2D
 and VGA pass on multiplied by the gain, differs between 100 mV input (a gain near 5) and 400 mV (near
 1.25). Its figures are those of sample 6 at each corner, read from the comp bench's post logs, since a
 sample past 1 dB gives no value (its post has no margin left to judge the settling against). Sample 6
-misses at every corner, and 8 more runs at or below 0.96 dB were refused as unsettled against their
+misses at every corner, and 7 more runs at or below 0.96 dB were refused as unsettled against their
 small margins. On the positive peak, which the offset does not move, the row had read 0.22 dB at most
-(CI run of 083b88d), and before the VGA change of c356a05 it read 1.32, 1.31 and 1.54 dB (CI run of
-e6e6851). The untrimmed amplitude misses its stretch row for 2 of the 8 samples at each corner
-for the same reason.
+(CI run of 083b88d); it read 1.32, 1.31 and 1.54 dB before the VGA change of c356a05 (CI run of
+e6e6851) and 1.08, 1.05 and 1.23 dB before the VGA and D2S change of 34e1ba7 (CI run of 9c56a47). The
+untrimmed amplitude misses its stretch row for 3 of the 24 samples (6.19 % at most) for the same
+reason.
 
-amplitude_trimmed_mismatch misses on sample 9 at every corner, whose untrimmed amplitude is 11.8 to
-12.5 % low, so the search ends at 1111. It was met before the VGA change of c356a05 (3.13, 3.52 and
-2.81 %, CI run of e6e6851). That change gave the extracted VGA more devices, and the mismatch draws of
-the blocks after it in the netlist moved to other seeds; the spread over 60 seeds at tt is the same
-before and after (design notes, "VGA quad turning off at 400 mV at ff and 0 C"), and the row is on the
-pending list.
+amplitude_trimmed_mismatch misses on samples 8 and 9 at every corner, whose untrimmed amplitude is
+13.3 to 15.7 % low, so the search ends at 1111; sample 8 sets the figures. It was met before the VGA
+change of c356a05 (3.13, 3.52 and 2.81 %, CI run of e6e6851) and read 4.90, 5.33 and 4.54 % before the
+VGA and D2S change of 34e1ba7 (CI run of 9c56a47). Each change gave the extracted blocks other device
+counts, so the mismatch draws of the blocks after them in the netlist moved to other seeds, and the D2S
+at a gain of 5 weighs its op-amp's offset by 6 in place of 5. The spread over 60 seeds at tt was the
+same before and after c356a05 (design notes, "VGA quad turning off at 400 mV at ff and 0 C"); it was
+not rerun on 34e1ba7. The row is on the pending list.
 
 compression_cold_fast, the project's own row, is the compression row at ff with low R and C and 0 C
 at both ends of the supply, where the VGA's pair once turned half of its quad off at 400 mV (1.06 dB at
-1.71 V on 92048c6; design notes, "VGA quad turning off at 400 mV at ff and 0 C").
+1.71 V on 92048c6; design notes, "VGA quad turning off at 400 mV at ff and 0 C"). The rows of
+signoff/nosval_crossing.toml hold ff with high R and C at 70 C, where the pair once left saturation at
+full control (gain_high 3.62 at 1.71 V and no regulation at 100 mV on 8f5af94; design notes, "VGA pair
+out of saturation at ff with high R and C, hot"). The project's own gain_rail misses there, with the
+gain positive (0.397 and 0.361), and is on the pending list; make crossings found no other miss at
+the nine crossings (design notes, "Corner crossings").
 
 The main bench (the regulation_typical row, which `make sim` also runs) read a settled amplitude of
-506.0 mV on the first 180 mV plateau, 511.2 mV at 300 mV and 506.0 mV after the return to 180 mV (crests
-506.0, 510.1 and 506.0 mV), with an attack of 1.73 ms and a release of 40.8 ms. The release row is
+506.0 mV on the first 180 mV plateau, 510.0 mV at 300 mV and 506.0 mV after the return to 180 mV (crests
+506.3, 509.8 and 506.3 mV), with an attack of 1.73 ms and a release of 34.8 ms (40.8 ms before the VGA
+change of 34e1ba7, whose control map is steeper). The release row is
 judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
-comparison (doc/release_transistors.csv, written by that target in a fresh clone of 9c56a47, drawn
-core extracted). The two agree within 2 ms at every point:
+comparison (doc/release_transistors.csv, written by that target in the clone of 7c3ac6d that the CI run
+used, drawn core extracted). The two agree within 2.0 ms at every point:
 
 | Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
 |---|---|---|---|---|
-| tt | 40.8 ms | 39.8 ms | 40.8 ms | 38.8 ms |
-| slow | 44.8 ms | 43.8 ms | 45.8 ms | 43.8 ms |
-| fast | 36.8 ms | 35.8 ms | 36.8 ms | 34.8 ms |
+| tt | 34.8 ms | 33.8 ms | 35.8 ms | 34.8 ms |
+| slow | 37.8 ms | 36.8 ms | 39.8 ms | 38.8 ms |
+| fast | 31.8 ms | 29.8 ms | 31.8 ms | 30.8 ms |
 
-The trimcheck bench found code 0110 at tt and slow and 0111 at fast (the search at 1.8 V and 27 C), and
-read at most 0.70, 0.51 and 0.99 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
+The trimcheck bench found code 0111 at tt and fast and 0110 at slow (the search at 1.8 V and 27 C), and
+read at most 0.85, 0.66 and 0.64 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
 trimsample bench runs the same search on the whole circuit with 2 mismatch samples and reads the
 amplitude of the code found at 1.8 V and 27 C and at the corner's own supply and temperature. It found
-1010 for both samples at tt and fast, and 1010 and 1001 at slow, and read at most 0.45, 0.53 and
-0.68 %. With the search on the positive peak the same samples had read 5.09 to 6.43 % (design notes,
-"Trim on the positive peak with mismatch"). The model's trim with 20 samples found 0000 or 1111, the
-ends of the range, for 3, 5 and 3 samples at tt, slow and fast, whose untrimmed amplitude lay 9.7 to
-12.5 % off, and sample 9 among them sets its worst figures (4.90, 5.33 and 4.54 %).
+1010 and 0111 at tt and slow and 1010 and 1000 at fast, and read at most 0.32, 0.44 and 0.32 %. With
+the search on the positive peak the samples of an earlier circuit had read 5.09 to 6.43 % (design
+notes, "Trim on the positive peak with mismatch"). The model's trim with 20 samples found 0000 or 1111,
+the ends of the range, for 4, 4 and 3 samples at tt, slow and fast, whose untrimmed amplitude lay 9.7
+to 15.7 % off, and sample 8 among them sets its worst figures (7.48, 8.53 and 6.51 %).
 
 The wake bench powers down with the gain held at either end of its range and wakes at 1 ms. From the
-low end, the seek ended 8.23, 11.21 and 7.22 ms after PD fell at tt, slow and fast, each within a
-cycle of the first crest at which the detector's op-amp drove (8.27, 10.26 and 7.25 ms), and the
-output was within 10 % of 500 mV from 7.25, 9.25 and 6.25 ms on. From the high end every seek ended
+low end, the seek ended 9.23, 12.22 and 7.24 ms after PD fell at tt, slow and fast, each within a
+cycle of the first crest at which the detector's op-amp drove (9.26, 12.24 and 7.27 ms), and the
+output was within 10 % of 500 mV from 8.25, 11.25 and 6.25 ms on. From the high end every seek ended
 within 0.3 ms. The regulate bench counted no edge of the drive sense in 12 ms at any corner
 (sense_edges).
 
@@ -193,24 +213,24 @@ from 2 ms of transient from a preset hold state (design notes), since under the 
 .noise needs the stepping methods failed at fast and the default transient fallback left VOUT near
 the rail. Its post script voids the run unless VOUT lies within 20 mV of VTGT and VC inside the
 corner's span for gains 1.25 to 5 (vga bench), and unless the operating point has settled (it moved by
-at most 3 µV). It read 378, 376 and 388 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
-doc/datasheet.md gives the ECG and EMG bands and each block's share. The S2D gives 335, 325 and
-349 µV of that (75 to 81 % of the power), followed by the VGA (112, 129 and 100 µV) and the D2S (110,
-107 and 115 µV). The design notes explain why tt and slow read nearly the same figure.
+at most 3 µV). It read 390, 392 and 401 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
+doc/datasheet.md gives the ECG and EMG bands and each block's share. The S2D gives 334, 324 and
+351 µV of that (68 to 77 % of the power), followed by the D2S (134, 131 and 140 µV) and the VGA (124,
+146 and 107 µV). The design notes explain why tt and slow read nearly the same figure.
 
 The offset bench (tt only, row offset_amplitude, which binds nothing) holds VIN 20 mV below, at and
 20 mV above VCM at 100 and 250 mV peak input, from a preset hold state. The loop regulates the positive
-peak, which moves by at most 1.2 mV, so the offset moves the amplitude (half the peak-to-peak) by about
+peak, which moves by at most 1.1 mV, so the offset moves the amplitude (half the peak-to-peak) by about
 the path gain times the offset:
 
 | Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change, % of 500 mV |
 |---|---|---|---|---|---|
-| 100 mV | −20 mV | 499.7 mV | 598.4 mV | 549.0 mV | +10.0 % |
-| 100 mV | 0 | 500.0 mV | 498.4 mV | 499.2 mV | |
-| 100 mV | +20 mV | 500.9 mV | 333.9 mV | 417.4 mV | −16.4 % |
-| 250 mV | −20 mV | 509.5 mV | 594.3 mV | 551.9 mV | +8.5 % |
-| 250 mV | 0 | 509.1 mV | 510.1 mV | 509.6 mV | |
-| 250 mV | +20 mV | 509.2 mV | 437.2 mV | 473.2 mV | −7.3 % |
+| 100 mV | −20 mV | 500.7 mV | 598.4 mV | 549.5 mV | +9.9 % |
+| 100 mV | 0 | 500.9 mV | 499.5 mV | 500.2 mV | |
+| 100 mV | +20 mV | 501.8 mV | 334.4 mV | 418.1 mV | −16.4 % |
+| 250 mV | −20 mV | 509.0 mV | 593.0 mV | 551.0 mV | +8.4 % |
+| 250 mV | 0 | 508.8 mV | 508.7 mV | 508.7 mV | |
+| 250 mV | +20 mV | 508.8 mV | 435.7 mV | 472.2 mV | −7.3 % |
 
 At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 549 mV where the path
 gain would give about 625 mV. The negative half of the output takes the whole change, so a 20 mV
@@ -218,16 +238,16 @@ difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 1
 trim search reads the amplitude, so it takes out the macro's own output offset at 250 mV input, but
 not a difference between VIN and VCM that the front end brings after trim.
 
-The make targets below ran outside CI in a fresh clone of 9c56a47 with an empty HOME, every block from
-its schematic except in make sim and make release-check, which run the drawn core extracted:
+The make targets below ran outside CI in the clone of 7c3ac6d that the CI run used, after it, every
+block from its schematic except in make release-check, which runs the drawn core extracted:
 
-- `make trim CORNER=ss SEED=3` read 549.8 mV at code 1000 (9.97 %) and found code 0000, the end of the
-  range, at 508.8 mV (1.77 %), and `make trim-check CORNER=ss SEED=3` read at most 1.85 % over supply
-  and temperature with that code.
-- `make sim` read settled amplitudes of 505.99, 511.22 and 505.99 mV on the plateaus, an attack of
-  1.73 ms and a release of 40.75 ms.
-- `make model CORNER=ss` read a release of 43.75 ms at 0 C and 45.75 ms at 70 C and a settled amplitude
-  of 509.57 and 510.97 mV at 250 mV.
+- `make trim CORNER=ss SEED=3` read 517.65 mV at code 1000 (3.53 %) and found code 0101 at 497.67 mV
+  (0.47 %), and `make trim-check CORNER=ss SEED=3` read at most 0.75 % over supply and temperature
+  with that code.
+- `make sim` was not run on its own: it runs the main bench at tt, whose figures in the CI run are
+  those above.
+- `make model CORNER=ss` read a release of 36.75 ms at 0 C and 39.75 ms at 70 C and a settled amplitude
+  of 509.31 and 511.01 mV at 250 mV.
 - `make release-check` wrote the table above.
 
 The divider's own bench (benches/divider.sp, not part of sign-off, run with `ngspice -b` at tt in a
@@ -265,9 +285,9 @@ pins, and each block buffers the pins it uses with its own inverters.
 While HOLD is high the macro is in the hold state, and the hold buffer, the inverting stage and the
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
 arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with HOLD
-raised 20 µs after VOUT first passed its regulated crest, the artefact's crest was 3.4 % below 1.6
-times the regulated one (holdreturn bench at tt in the CI run of 9c56a47, 786.8 mV against 1.6 times
-509.1 mV). HOLD must
+raised 20 µs after VOUT first passed its regulated crest, the artefact's crest was 2.8 % below 1.6
+times the regulated one (holdreturn bench at tt in the CI run of 7c3ac6d, 791.2 mV against 1.6 times
+508.7 mV). HOLD must
 therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its regulated
 crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own logic. Lead-off
 and motion detectors take milliseconds and are too slow.
@@ -390,16 +410,16 @@ corners.
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
 the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run of
-9c56a47.
+7c3ac6d.
 
 | Block | Area | Matching |
 |---|---|---|
-| nosval_vga | 25,796 µm² | quad common-centroid in four wells in a column, x1 in the outer two and x2 in the inner two, each side's B and C order mirrored between its wells, dummies at the row ends; pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
+| nosval_vga | 28,499 µm² | quad common-centroid in four wells in a column, x1 in the outer two and x2 in the inner two, each side's B and C order mirrored between its wells, dummies at the row ends; pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
 | nosval_divider | 22,962 µm² | one row of 200 units plus an end dummy each side, mirrored about the centre so that the VCM tap and the odd codes' taps are common-centroid (the even codes' taps, 1000 among them, one unit off); switch and inverter left of the tree |
 | nosval_s2d | 9,127 µm² | each op-amp pair interdigitated ABBA with dummies, resistor units interleaved common-centroid with end dummies |
-| nosval_d2s | 14,947 µm² | as the S2D |
+| nosval_d2s | 15,061 µm² | as the S2D |
 
-The four blocks take 72,832 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
+The four blocks take 75,649 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
 (`$PYTHON_EXE doc/core_plot.py` after `make layout`).
 
 The detector is not drawn yet. Its two timers are MIM capacitors on the schematic
@@ -436,7 +456,7 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs, from the CI run of 9c56a47 (`tclsh scripts/bench_times.tcl
+Time of each testbench, summed over its runs, from the CI run of 7c3ac6d (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from the times of its files), beside its budget in
 the architecture plan (Nosval architecture, Verification, Simulation budget). Every run is one
 single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
@@ -444,44 +464,57 @@ is at least its CPU time. signoff can write a run's command file before the run 
 waited for a core may count its wait too. The budget holds on a machine as fast as the one that reviewed
 the plan, where the regulate bench of a0822fd at tt, run alone, took 36 s. On the machine of this run
 the same bench (`signoff sim signoff/nosval.toml regulate --corner tt` in a clone of a0822fd, nothing
-else running) took 40.1 and 41.3 s of wall time between the CI runs of this day and 41.8 s just after
-the CI run of 9c56a47, so this machine ran about 13 % slower than the plan's, and the times below are
-that much longer than the budgets assume. trimsample came after the plan and has no budget in it.
+else running) took 94.4 s of wall time an hour before the CI run and 122.5 s just after it, so this
+machine ran 2.6 to 3.4 times slower than the plan's (the CI run of 9c56a47 had 41.8 s). The last column
+scales each time by 36 s over 108 s, the mean of the two readings; it is an estimate, since the
+machine's speed moved by 30 % over the hour. trimsample came after the plan and has no budget in it.
 
-| Testbench | Runs | CI of 9c56a47 (s) | Budget (s) | Within |
+| Testbench | Runs | CI of 7c3ac6d (s) | Budget (s) | Scaled to the plan's machine (s) |
 |---|---|---|---|---|
-| trimmodel | 60 | 1472 | 1200 | no |
-| comp | 29 | 1439 | 1600 | yes |
-| trimrange | 24 | 1823 | 1200 | no |
-| trimcheck | 3 | 691 | 600 | no |
-| trimsample | 6 | 807 | none | |
-| trimstep | 3 | 1021 | 450 | no |
-| stab | 3 | 454 | 450 | no |
-| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 1337 (454, 430, 228, 183, 42) | 1000 | no |
-| main | 1 | 253 | 400 | yes |
-| loop, step, startup, thd, regulate, offset | 16 | 948 (295, 182, 127, 82, 81, 181) | 1300 | yes |
-| agree, model, noise | 12 | 256 (106, 64, 86) | 500 | yes |
-| flow, vga, idd, irel, holdleak, rtl | 33 | 142 (55, 50, 21, 15, 1, 0) | 200 | yes |
-| all | | 10643 (177 CPU-min) | 8900 (148 CPU-min) | no |
+| trimmodel | 60 | 2105 | 1200 | 702 |
+| comp | 29 | 3863 | 1600 | 1288 |
+| trimrange | 24 | 3014 | 1200 | 1005 |
+| trimcheck | 3 | 1704 | 600 | 568 |
+| trimsample | 6 | 2444 | none | 815 |
+| trimstep | 3 | 2616 | 450 | 872 |
+| stab | 3 | 764 | 450 | 255 |
+| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 4238 (1582, 1191, 737, 605, 123) | 1000 | 1413 |
+| main | 1 | 569 | 400 | 190 |
+| loop, step, startup, thd, regulate, offset | 16 | 2893 (1204, 229, 217, 291, 318, 634) | 1300 | 964 |
+| agree, model, noise | 12 | 752 (348, 56, 348) | 500 | 251 |
+| flow, vga, idd, irel, holdleak, rtl | 33 | 320 (98, 97, 100, 22, 3, 0) | 200 | 107 |
+| all | | 25282 (421 CPU-min) | 8900 (148 CPU-min) | 8427 (140 CPU-min) |
 
-The testbenches add up to 10643 s (177 CPU-minutes) against the 148 CPU-minutes of the plan, 807 s of
-it in trimsample. The sign-off's spec check took 1390 s of wall time, its faults check 297 s (four of
-four faults caught), and the checks of signoff/nosval_core.toml, which ran beside it, 33 s together.
-`make test` took 1715 s, with the 370 Tcl tests, the layout and both configurations, and the whole of
-.ci/run 1718 s of wall time (28.6 minutes) and 11019 s of user CPU time (184 CPU-minutes), inside the
-plan's 30 minutes on this machine, which ran the yardstick about 13 % slower than the plan's.
+signoff/nosval_crossing.toml, which ran beside the others, adds comp 340 s, loop 708 s and vga 162 s
+(2 runs each, 1210 s together, 403 s scaled); it came after the plan and has no budget in it. The loop
+bench's runs simulate 50 ms, 6 ms more than in the CI run of 9c56a47 (design notes, "VGA pair out of
+saturation at ff with high R and C, hot").
 
-Six budgets are not met: trimmodel, trimrange, trimcheck, trimstep, stab and the mode benches. No row, corner,
-seed or figure's definition was cut to meet them. trimrange holds codes 1111, 1000 and 0000 for 8, 10
-and 6 ms, which its captures need on the amplitude at slow (design notes, "Trim on the positive peak
-with mismatch" and "Trim register flipping in a quiet stretch at trtol=2").
+The testbenches add up to 25282 s (421 CPU-minutes), an estimated 140 CPU-minutes on the plan's machine
+against its 148. The sign-off's spec check took 3293 s of wall time and its faults check 700 s (four of
+four faults caught); the checks of signoff/nosval_core.toml took 36 s and the spec check of
+signoff/nosval_crossing.toml 361 s, both beside it. `make test` took 4055 s, with the 370 Tcl tests,
+the layout and the three configurations, and the whole of .ci/run 4061 s of wall time (67.7 minutes)
+and 26089 s of user CPU time (435 CPU-minutes). That is over the plan's 30 minutes on this machine;
+by the yardstick's two readings it would take 20 to 26 minutes on the plan's machine. CI's cut-off is
+120 minutes.
+
+Scaled, trimstep and the mode benches stay over their budgets and the others fall inside; on the
+times as measured every budget is exceeded, since the machine ran that much slower. This run was not
+timed against the previous commit side by side, apart from trimcheck at tt for the register's
+tolerance (design notes, "Trim register flipping where the wake timer ends a power-down"). No row,
+corner, seed or figure's definition was cut to meet a budget. trimrange holds codes 1111, 1000 and
+0000 for 8, 10 and 6 ms, which its captures need on the amplitude at slow (design notes, "Trim on the
+positive peak with mismatch" and "Trim register flipping in a quiet stretch at trtol=2").
 
 - trimstep, trimrange, trimcheck, trimsample and pdretention load a trim code, and their decks keep
-  steps of at most 2 us with a truncation tolerance of 1. At 4 and 8 us the register check stopped
+  steps of at most 2 us with a truncation tolerance of 0.7. At 4 and 8 us the register check stopped
   trimstep runs on a flipped flop (design notes, "Trim register flipping at 4 and 8 us steps"), at
   the default truncation tolerance the flops flip at data edges (design notes, "Trim register held
-  by the truncation tolerance"), and at 2 one trimrange run lost a code in a quiet stretch (design
-  notes, "Trim register flipping in a quiet stretch at trtol=2"). trimstep holds each of its 16 codes for 7 cycles, which the
+  by the truncation tolerance"), at 2 one trimrange run lost a code in a quiet stretch (design
+  notes, "Trim register flipping in a quiet stretch at trtol=2"), and at 1 one pdretention run lost
+  it where the wake timer ended a power-down (design notes, "Trim register flipping where the wake
+  timer ends a power-down"). trimstep holds each of its 16 codes for 7 cycles, which the
   tenth-of-margin check of its captures needs at slow (0.9 mV left to settle after a code step
   against 0.07 mV allowed), so each of its 3 runs simulates 117 ms: a 12 ms lead, then 15 codes of
   7 ms.
