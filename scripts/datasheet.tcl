@@ -1376,9 +1376,10 @@ proc datasheet::document {run corner_words verdicts tables missing pending main_
     append text [datasheet::paragraph {The drawn core has a configuration of its own, which checks DRC
         and LVS of the four drawn blocks and judges one row on each block alone.}]
     append text [dict get $tables nosval_core] \n\n
-    append text [datasheet::paragraph {A third configuration judges the gain span, the loop gain and the
-        compression at a crossing of the specification's ranges that the three corners do not hold: ff
-        transistors with high resistors and capacitors, at 70 C and at 1.71 and 1.89 V.}]
+    append text [datasheet::paragraph {A third configuration judges the gain span, the lowest gain over
+        VC, the loop gain and the compression at a crossing of the specification's ranges that the three
+        corners do not hold: ff transistors with high resistors and capacitors, at 70 C and at 1.71 and
+        1.89 V.}]
     append text [dict get $tables nosval_crossing] \n\n
 
     append text "## Rows without a figure\n\n"

@@ -128,9 +128,9 @@ blocks and judges one row on each block alone, on its extraction:
 | s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
 | d2s_stability | d2sstab | ≥ 55 deg | 69.2 deg | 68.2 deg | 70.3 deg | extracted | met |
 
-signoff/nosval_crossing.toml judges the gain span, the loop gain and the compression at ff transistors
-with high resistors and capacitors, 70 C, at 1.71 and 1.89 V (the worst of the two supplies is
-given):
+signoff/nosval_crossing.toml judges the gain span, the lowest gain over VC, the loop gain and the
+compression at ff transistors with high resistors and capacitors, 70 C, at 1.71 and 1.89 V (the worst
+of the two supplies is given):
 
 | Row | Bench | Limit | fast_high_rc | Level | Status |
 |---|---|---|---|---|---|
@@ -437,9 +437,9 @@ little crossbar current; spice/nosval_det.spice gives the reason beside each dev
 seeds where matching matters (20 for the model's trimmed amplitude and 2 for the trimmed amplitude on
 transistors), and holds each figure to the specification. `signoff run signoff/nosval_core.toml`
 checks DRC and LVS of the drawn blocks and judges one row on each block alone, on its extraction.
-`signoff run signoff/nosval_crossing.toml` judges gain_low, gain_high, loop_gain and compression at ff
-transistors with high resistors and capacitors, 70 C, 1.71 and 1.89 V, a crossing of the
-specification's ranges that the three corners do not hold; it has its own configuration because a
+`signoff run signoff/nosval_crossing.toml` judges gain_low, gain_high, gain_rail, loop_gain and
+compression at ff transistors with high resistors and capacitors, 70 C, 1.71 and 1.89 V, a crossing of
+the specification's ranges that the three corners do not hold; it has its own configuration because a
 corner in signoff/nosval.toml would run every row there. Both transistor configurations take their
 cells and benches from signoff/nosval.parts.toml. Only
 a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is

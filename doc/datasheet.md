@@ -115,9 +115,9 @@ judges one row on each block alone.
 | s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
 | d2s_stability | d2sstab | ≥ 55 deg | 69.2 deg | 68.2 deg | 70.3 deg | extracted | met |
 
-A third configuration judges the gain span, the loop gain and the compression at a crossing of the
-specification's ranges that the three corners do not hold: ff transistors with high resistors and
-capacitors, at 70 C and at 1.71 and 1.89 V.
+A third configuration judges the gain span, the lowest gain over VC, the loop gain and the compression
+at a crossing of the specification's ranges that the three corners do not hold: ff transistors with high
+resistors and capacitors, at 70 C and at 1.71 and 1.89 V.
 
 | Row | Bench | Limit | fast_high_rc | Level | Status |
 |---|---|---|---|---|---|
