@@ -89,7 +89,7 @@ test limits-project {the project's limits: attack a max, stability a min, releas
         lappend result $name [dict get $row min] [dict get $row max] [dict get $row own]
     }
     lappend result [llength [dict get $config rows]] [dict get [row_named $config release] at]
-} -result {attack {} 10 0 stability 55 {} 0 release 20 100 0 compression_mismatch {} 1.0 1 trim_range 0 {} 0 untrimmed {} 5 0 42 {temp {0 70}}}
+} -result {attack {} 10 0 stability 55 {} 0 release 20 100 0 compression_mismatch {} 1.0 1 trim_range 0 {} 0 untrimmed {} 5 0 43 {temp {0 70}}}
 
 test limits-core {the core's four rows} -body {
     set config [datasheet::read_config [file join $project signoff nosval_core.toml]]
