@@ -8,11 +8,11 @@ nosval comp: 100 mV peak at 1 kHz for 10 ms, then 250 and 400 mV for 7 and 8 ms,
 
 * The first run starts with CH charged above the highest gain that 100 mV needs at any corner and
 * seed (VC 1.56 V at fast, seed 8), so it settles by attack. The second starts from the preset of
-* benches/preset.spice, above the 250 mV state of every seed (CH at -0.24 V or below), and its step
+* benches/preset.spice, above the 250 mV state of every seed, and its step
 * to 400 mV is an attack too. A loop at the loop-gain limit would start at most 8 % high on either
 * run, inside 0.85 of the 0.8 dB margin, so it would pass the crest check on any plateau; the
 * lengths are what the slowest seeds need today (slow, seeds 4, 8 and 1).
-.param h0=1.09 vc0=1.6 amp=0.1 step=0
+.param h0=1.078 vc0=1.6 amp=0.1 step=0
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
 vvdd vdd 0 {vdd}

@@ -82,10 +82,19 @@ proc convstab::probe {text cell loops} {
     }
     set stop [expr {$start + [lsearch -regexp [lrange $lines $start end] {(?i)^\.ends}]}]
     set body [lrange $lines $start $stop]
-    set added {}
+
+    # every loop is found on the netlist as extracted: once one output end has moved, that
+    # output can carry only two resistor ends, and a string from the other output then runs on
+    # through it (in the s2d, through both attenuators and vcm)
+    set found {}
     foreach loop $loops {
         lassign $loop name far out
-        lassign [feedback $body $far $out] index end
+        lappend found [feedback $body $far $out]
+    }
+    set added {}
+    foreach loop $loops place $found {
+        lassign $loop name far out
+        lassign $place index end
         set fields [regexp -all -inline {\S+} [lindex $body $index]]
         lset fields $end ${out}_$name
         lset body $index [join $fields " "]
@@ -126,8 +135,8 @@ proc convstab::s2d {} {
         "xrs2 tail s2 0 sky130_fd_pr__res_high_po w=1 l=30" \
         "xp1 0 outp s1 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29 as=29 pd=200.58 ps=200.58" \
         "xp2 0 outn s2 vdd sky130_fd_pr__pfet_01v8_lvt w=100 l=2.5 ad=29 as=29 pd=200.58 ps=200.58"
-    set cases {{sum1 xdut sum1 outn outn} {sum2 xdut sum2 outp outp}}
-    return [list nosval_s2d {{sum1 sum1 outn} {sum2 sum2 outp}} $lines $cases]
+    set cases {{sum1 xdut sum1 stage1 xdut.stage1} {sum2 xdut sum2 stage2 xdut.stage2}}
+    return [list nosval_s2d {{sum1 sum1 stage1} {sum2 sum2 stage2}} $lines $cases]
 }
 
 proc convstab::d2s {} {

@@ -6,7 +6,7 @@ nosval loop: 100 mV peak, then 2 % more from 30 ms
 .include benches/fixture.spice
 .include benches/modes_off.spice
 * the hold capacitor starts charged for a high gain, so 100 mV settles by attack
-.param h0=1.09 vc0=1.6
+.param h0=1.078 vc0=1.6
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
 * The 2 % step moves the output by only 2 %/(1 + T), about 0.3 mV, so a loop gain near 40 moves by

@@ -28,9 +28,9 @@ namespace eval modes {
     variable reset_code 8
     variable loaded_code 3
 
-    # 250 mV regulates with CH (VC less H) at -0.26 V at slow to -0.31 V at fast; the preset sits
-    # above that, so the lead settles by attack
-    variable regulating {1.09 0.86}
+    # the preset's CH (VC less H) sits above the one at which 250 mV regulates at every corner, so
+    # the lead settles by attack
+    variable regulating {1.078 0.86}
 
     # a reference or capture is 3 cycles; a settling figure needs its last 3 crests within 1 %
     variable capture 3

@@ -8,7 +8,7 @@ nosval noise: output noise from .noise while regulating a DC input, at an operat
 
 * The hold capacitor starts charged a little above the gain of the DC state (VC 0.88 to 0.92 V at
 * tt, slow and fast), so the transient that gives each analysis its operating point settles by attack.
-.param h0=1.09 vc0=0.96
+.param h0=1.078 vc0=0.96
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
 vvdd vdd 0 {vdd}

@@ -6,7 +6,7 @@ nosval offset: 100 and 250 mV peak at 1 kHz with VIN at -20, 0 and +20 mV from V
 .include benches/fixture.spice
 .include benches/modes_off.spice
 * the hold capacitor starts charged for a gain above the first plateau's 6.25, so it settles by attack
-.param h0=1.09 vc0=1.7
+.param h0=1.078 vc0=1.7
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
 vvdd vdd 0 {vdd}

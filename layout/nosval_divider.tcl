@@ -1,6 +1,6 @@
 set units 200
 set unit_l 10
-set first_tap 173
+set first_tap 171
 set pitch 1.89
 set pad_bot 1.08
 set pad_top [expr {$pad_bot + $unit_l + 2.0}]
@@ -93,8 +93,8 @@ proc inverter {nname pname x y_n y_p y_vss y_vdd} {
     stack [expr {$x - 0.35}] $y_vdd
 }
 
-# units 1..100 fill |d| 51..100 on both sides and 101..172 fill |d| 15..50, so the vcm tap is
-# an exact mirror. units 173..200 alternate across the centre from |d| 14 inwards: every even
+# units 1..100 fill |d| 51..100 on both sides and 101..170 fill |d| 16..50, so the vcm tap is
+# an exact mirror. units 171..200 alternate across the centre from |d| 15 inwards: every even
 # target node (odd code) is then exact and an odd one a single unit off, which no 1-d order avoids.
 # d = +-101 are the dummies.
 proc slot_of_unit {j} {
@@ -102,14 +102,14 @@ proc slot_of_unit {j} {
         set d [expr {$j - 101}]
     } elseif {$j <= 100} {
         set d $j
-    } elseif {$j <= 136} {
+    } elseif {$j <= 135} {
         set d [expr {151 - $j}]
-    } elseif {$j <= 172} {
-        set d [expr {122 - $j}]
+    } elseif {$j <= 170} {
+        set d [expr {120 - $j}]
     } elseif {$j % 2} {
-        set d [expr {($j - 173) / 2 - 14}]
+        set d [expr {($j - 171) / 2 - 15}]
     } else {
-        set d [expr {14 - ($j - 174) / 2}]
+        set d [expr {15 - ($j - 172) / 2}]
     }
     return [expr {$d < 0 ? $d + 101 : $d + 100}]
 }

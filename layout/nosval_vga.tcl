@@ -4,6 +4,10 @@ set tail_nf 8
 set degen_l 30
 set load_l 20.2
 set load_nx 12
+
+# quad fingers, a device in two wells; c is 1.2 times as wide
+set quad_w 20
+set quad_l 10
 set quad_nf 4
 
 # ladder units, lengths set so the extracted l matches the schematic
@@ -114,10 +118,11 @@ proc tapcol {kind x y1 y2} {
     rect metal1 [expr {$x - 0.15}] [expr {$y1 + 0.14}] [expr {$x + 0.15}] [expr {$y2 - 0.14}]
 }
 
-proc taprow {kind x1 x2 y} {
+proc taprow {kind x1 x2 y {metal 1}} {
     rect ${kind}subdiff $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect ${kind}subdiffcont [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
     rect locali [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    if {!$metal} return
     rect viali [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
     rect metal1 [expr {$x1 + 0.14}] [expr {$y - 0.15}] [expr {$x2 - 0.14}] [expr {$y + 0.15}]
 }
@@ -169,7 +174,7 @@ proc instance_type {name} {
 }
 
 proc draw_nosval_vga {} {
-    global dev resbox tail_w tail_nf degen_l load_l load_nx unit_l unit_nx rq_l rq_nx quad_nf
+    global dev resbox tail_w tail_nf degen_l load_l load_nx unit_l unit_nx rq_l rq_nx quad_w quad_l quad_nf
     units microns
     snap internal
 
@@ -177,7 +182,8 @@ proc draw_nosval_vga {} {
     set xrow 4.0
     set xl0 1.0
     set xl1 2.2
-    set c {101 102 103 104 105 106 107 108}
+    # the quad's columns pass right of its rows and the loads
+    set c {158 159 160 161 162 163 107 108}
     lassign $c c_x2 c_x1 c_outp c_outn c_qb c_tap c_vdd c_vss
     set v_nr 77.0
     set v_na 78.2
@@ -187,10 +193,10 @@ proc draw_nosval_vga {} {
     set y5 [expr {$y0 + 5}]
     set t4 [expr {$y0 + 19}]
     set y3 [expr {$y0 + 26}]
-    set y2 [expr {$y0 + 43}]
-    set y1 [expr {$y0 + 59}]
-    set yq3 [expr {$y0 + 75}]
-    set yq4 [expr {$y0 + 91}]
+    set y2 [expr {$y0 + 72}]
+    set y1 [expr {$y0 + 101}]
+    set yq3 [expr {$y0 + 130}]
+    set yq4 [expr {$y0 + 159}]
 
     # ladder, heads up: nr XR_q qb XR_23 .. XR_20 tap XR_15 .. XR_10 na
     res XR_q sky130_fd_pr__res_high_po_0p35 0.35 $rq_l $rq_nx $xrow [expr {$hl - $rq_l}] 1
@@ -435,6 +441,9 @@ proc draw_nosval_vga {} {
 
     # quad: four wells in a column, x1 in the outer two and x2 in the inner two, the order of
     # B and C mirrored between the two wells of a side, so both sides share one centroid
+    set width_c [expr {1.2 * $quad_w}]
+    set half [expr {$width_c / 2}]
+    set tap_half [expr {$quad_w / 2.0}]
     set rows [list 1 $y2 {D B A C D} 2 $y1 {D B A C D} 2 $yq3 {D C A B D} 1 $yq4 {D C A B D}]
     foreach {side cy order} $rows {
         set well {}
@@ -442,25 +451,28 @@ proc draw_nosval_vga {} {
         set i 0
         foreach kind $order {
             set nf [expr {$kind eq "D" ? 1 : $quad_nf}]
-            set w [expr {$kind eq "C" ? 12 : 10}]
-            set bw [width pfet 5 $nf]
+            set w [expr {$kind eq "C" ? $width_c : $quad_w}]
+            set bw [width pfet $quad_l $nf]
             set name Q$kind$side[format %.0f $cy]$i
-            mos $name sky130_fd_pr__pfet_01v8_lvt $w 5 $nf [expr {$x + $bw / 2}] $cy
+            mos $name sky130_fd_pr__pfet_01v8_lvt $w $quad_l $nf [expr {$x + $bw / 2}] $cy
             lappend well $name
             set x [expr {$x + $bw}]
             incr i
         }
         set tl [expr {$ra + 0.18 - 0.505}]
         set tr [expr {$x - 0.18 + 0.505}]
-        rect nwell [expr {$ra - 0.71}] [expr {$cy - 7.5}] [expr {$x + 0.71}] [expr {$cy + 6.5}]
-        tapcol n $tl [expr {$cy - 5}] [expr {$cy + 5}]
-        tapcol n $tr [expr {$cy - 5}] [expr {$cy + 5}]
-        taprow n [expr {$tl - 0.205}] [expr {$tr + 0.205}] [expr {$cy - 7}]
-        vwire $tl [expr {$cy - 7}] [expr {$cy - 4}]
-        vwire $tr [expr {$cy - 7}] [expr {$cy - 4}]
+        rect nwell [expr {$ra - 0.71}] [expr {$cy - $half - 1.5}] [expr {$x + 0.71}] [expr {$cy + $half + 1.5}]
+        tapcol n $tl [expr {$cy - $tap_half}] [expr {$cy + $half + 1.25}]
+        tapcol n $tr [expr {$cy - $tap_half}] [expr {$cy + $half + 1.25}]
+        taprow n [expr {$tl - 0.205}] [expr {$tr + 0.205}] [expr {$cy - $half - 1}]
+        # a second row over the gates keeps the wells within lu.3; li only, as the gate stubs cross it
+        taprow n [expr {$tl - 0.205}] [expr {$tr + 0.205}] [expr {$cy + $half + 1}] 0
+        vwire $tl [expr {$cy - $half - 1}] [expr {$cy - $tap_half + 1}]
+        vwire $tr [expr {$cy - $half - 1}] [expr {$cy - $tap_half + 1}]
         dummy [lindex $well 0] $tl
         dummy [lindex $well end] $tr
         set yx [expr {$cy - 3}]
+        set ygate [expr {$cy + $half + 1.2}]
         via $tl $yx
         via $tr $yx
         foreach name [lrange $well 1 end-1] {
@@ -468,7 +480,7 @@ proc draw_nosval_vga {} {
             tap_sd $name $yx {*}[strips $quad_nf 0]
             if {($kind eq "B") == ($side == 1)} {set drain $cy} else {set drain [expr {$cy + 3}]}
             tap_sd $name $drain {*}[strips $quad_nf 1]
-            gate_up $name [expr {$cy + ($kind eq "A" ? 7.2 : 8.2)}]
+            gate_up $name [expr {$ygate + ($kind eq "A" ? 0 : 1)}]
         }
         # the source track, from the pair's drain on the left to the bleeder on the right
         set xl [expr {$side == 1 ? $xl0 : $xl1}]
@@ -480,18 +492,18 @@ proc draw_nosval_vga {} {
         via $c_outp $cy
         hwire [expr {$cy + 3}] $xrow $c_outn
         via $c_outn [expr {$cy + 3}]
-        hwire [expr {$cy + 7.2}] $xrow $c_qb
-        via $c_qb [expr {$cy + 7.2}]
-        hwire [expr {$cy + 8.2}] $xrow $c_tap
-        via $c_tap [expr {$cy + 8.2}]
+        hwire $ygate $xrow $c_qb
+        via $c_qb $ygate
+        hwire [expr {$ygate + 1}] $xrow $c_tap
+        via $c_tap [expr {$ygate + 1}]
     }
     vwire $xl0 $px1 [expr {$yq4 - 3}]
     vwire $xl1 $px2 [expr {$yq3 - 3}]
     vwire $c_x1 $k1 [expr {$yq4 - 3}]
     vwire $c_x2 $k2 [expr {$yq3 - 3}]
-    vwire $c_qb $lv3 [expr {$yq4 + 7.2}]
+    vwire $c_qb $lv3 [expr {$yq4 + $half + 1.2}]
     via $c_qb $lv3
-    vwire $c_tap $lv2 [expr {$yq4 + 8.2}]
+    vwire $c_tap $lv2 [expr {$yq4 + $half + 2.2}]
     via $c_tap $lv2
 
     # loads, heads down: outp, vss, vss, outn

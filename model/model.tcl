@@ -11,16 +11,16 @@ namespace eval model {
     variable gain_degree 6
     variable fit_tolerance 0.03
     variable offset_degree 3
-    variable hold_low 1.06
-    variable hold_high 1.11
+    variable hold_low 1.048
+    variable hold_high 1.098
     # 1 mV a point: at 2 mV the chain's points took about 30 Newton iterations each, at 1 mV 11
     variable hold_step 0.001
     variable fit_window 0.02
     variable fit_controls {0.3 1.5}
-    variable rest {0.9 0 1.086}
+    variable rest {0.9 0 1.074}
 
     # string node of code 0000, and how far the tree may move the selected tap
-    variable first_tap 173
+    variable first_tap 171
     variable tap_tolerance 2e-4
 
     # detector with h held: crest above h per segment, then one saturating segment. One cycle

@@ -6,22 +6,22 @@ module nosval_agc(vin, vout, vcm, h, vc, gain_hold);
 
     // divider taps and the loaded code
     parameter integer code = 8 from [0:15];
-    parameter real tap0 = 1.038;
-    parameter real tap1 = 1.044;
-    parameter real tap2 = 1.050;
-    parameter real tap3 = 1.056;
-    parameter real tap4 = 1.062;
-    parameter real tap5 = 1.068;
-    parameter real tap6 = 1.074;
-    parameter real tap7 = 1.080;
-    parameter real tap8 = 1.086;
-    parameter real tap9 = 1.092;
-    parameter real tap10 = 1.098;
-    parameter real tap11 = 1.104;
-    parameter real tap12 = 1.110;
-    parameter real tap13 = 1.116;
-    parameter real tap14 = 1.122;
-    parameter real tap15 = 1.128;
+    parameter real tap0 = 1.026;
+    parameter real tap1 = 1.032;
+    parameter real tap2 = 1.038;
+    parameter real tap3 = 1.044;
+    parameter real tap4 = 1.050;
+    parameter real tap5 = 1.056;
+    parameter real tap6 = 1.062;
+    parameter real tap7 = 1.068;
+    parameter real tap8 = 1.074;
+    parameter real tap9 = 1.080;
+    parameter real tap10 = 1.086;
+    parameter real tap11 = 1.092;
+    parameter real tap12 = 1.098;
+    parameter real tap13 = 1.104;
+    parameter real tap14 = 1.110;
+    parameter real tap15 = 1.116;
     parameter real vcm_dc = 0.6;
 
     // signal path, vin to vout through both converters, in x = (vc - vc_mid)/vc_half

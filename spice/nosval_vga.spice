@@ -47,12 +47,12 @@ XK2 x2 ibias vss vss sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 p
 * quad with floor
 * Each side steers into A (positive), B (negative) and C (positive, 1.2x B). B and C share
 * a gate, so the gain never falls below (1.2 - 1)/(1.2 + 1) of full scale and cannot change sign.
-XA1 outn qb x1 x1 sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ steered: 400 um2, w/l 16 keeps 5 ua near weak inversion
-XB1 outp tap x1 x1 sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ floor, negative: matches a
-XC1 outn tap x1 x1 sky130_fd_pr__pfet_01v8_lvt w=96 l=5 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ floor, positive: 1.2x b
-XA2 outp qb x2 x2 sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ steered: 400 um2, w/l 16 keeps 5 ua near weak inversion
-XB2 outn tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=80 l=5 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ floor, negative: matches a
-XC2 outp tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=96 l=5 ad=27.84 as=27.84 pd=192.58 ps=192.58  $ floor, positive: 1.2x b
+XA1 outn qb x1 x1 sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=34.8 pd=162.32 ps=243.48  $ steered: 1600 um2, since the quad's mismatch sets most of the output offset; w/l 16 keeps 5 ua near weak inversion
+XB1 outp tap x1 x1 sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=34.8 pd=162.32 ps=243.48  $ floor, negative: matches a
+XC1 outn tap x1 x1 sky130_fd_pr__pfet_01v8_lvt w=192 l=10 ad=27.84 as=41.76 pd=194.32 ps=291.48  $ floor, positive: 1.2x b
+XA2 outp qb x2 x2 sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=34.8 pd=162.32 ps=243.48  $ steered: 1600 um2, since the quad's mismatch sets most of the output offset; w/l 16 keeps 5 ua near weak inversion
+XB2 outn tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=160 l=10 ad=23.2 as=34.8 pd=162.32 ps=243.48  $ floor, negative: matches a
+XC2 outp tap x2 x2 sky130_fd_pr__pfet_01v8_lvt w=192 l=10 ad=27.84 as=41.76 pd=194.32 ps=291.48  $ floor, positive: 1.2x b
 
 * loads
 XR_lp outp vss vss sky130_fd_pr__res_high_po w=1 l=238  $ 78k, 0.47 v at 6 ua: the d2s gains 5 on it, and the low level leaves the pair and quad their headroom at ff, high r and 70 c

@@ -67,9 +67,9 @@ proc sweep_file {name first rows} {
 }
 
 proc sweep_row {out vcd} {
-    set row [list $out $vcd 1.0857 0.6]
+    set row [list $out $vcd 1.0737 0.6]
     for {set code 0} {$code < 16} {incr code} {
-        lappend row [expr {1.038 + 0.006*$code}]
+        lappend row [expr {1.026 + 0.006*$code}]
     }
     return $row
 }
@@ -134,29 +134,29 @@ test swing-one-sided {an output that never crosses vcm fails} -body {
 } -returnCodes error -match glob -result {*both ways*}
 
 test diff-line {gain and offset of an inverting stage of 60, clipped at the rails, in either order} -body {
-    lmap points [list [diff_points 60.0 1.085] [lreverse [diff_points 60.0 1.085]]] {
-        set line [model::diff_line $points 1.085]
+    lmap points [list [diff_points 60.0 1.073] [lreverse [diff_points 60.0 1.073]]] {
+        set line [model::diff_line $points 1.073]
         list [format %.2f [dict get $line a]] [format %.4f [dict get $line vc_at_target]] \
             [format %.2f [dict get $line low]] [format %.2f [dict get $line high]]
     }
-} -result {{60.00 1.0850 0.02 1.78} {60.00 1.0850 0.02 1.78}}
+} -result {{60.00 1.0730 0.02 1.78} {60.00 1.0730 0.02 1.78}}
 
 test diff-first-visit {a hold level visited twice counts at its first visit} -body {
-    set points [concat [diff_points 60.0 1.085] {{1.084 1.5}}]
-    format %.2f [dict get [model::diff_line $points 1.085] a]
+    set points [concat [diff_points 60.0 1.073] {{1.084 1.5}}]
+    format %.2f [dict get [model::diff_line $points 1.073] a]
 } -result 60.00
 
 test diff-not-inverting {a stage that does not invert fails} -body {
-    model::diff_line [diff_points 60.0 1.085 1] 1.085
+    model::diff_line [diff_points 60.0 1.073 1] 1.073
 } -returnCodes error -match glob -result {*does not invert*}
 
 test diff-target-outside {a target outside the sweep fails} -body {
-    model::diff_line [diff_points 60.0 1.085] 1.5
+    model::diff_line [diff_points 60.0 1.073] 1.5
 } -returnCodes error -match glob -result {*outside*}
 
 test diff-missing-level {a sweep without one of its hold levels fails} -body {
-    model::diff_line [lrange [diff_points 60.0 1.085] 1 end] 1.085
-} -returnCodes error -match glob -result {*no point at hold 1.0600*}
+    model::diff_line [lrange [diff_points 60.0 1.073] 1 end] 1.073
+} -returnCodes error -match glob -result {*no point at hold 1.0480*}
 
 # the dc chain and its plan
 test grid-both-ways {a grid up and down} -body {
@@ -185,7 +185,7 @@ test chain-covers {the chain starts and ends at rest and visits every point that
         }
     }
     list [lindex $chain 0] [lindex $chain end] $missing
-} -result {{0.9000 0.0000 1.0860} {0.9000 0.0000 1.0860} 0}
+} -result {{0.9000 0.0000 1.0740} {0.9000 0.0000 1.0740} 0}
 
 test chain-steps {no point moves the control or input by more than 0.1 V or the hold by more than 1 mV} -body {
     set largest {0.0 0.0 0.0}
@@ -218,7 +218,7 @@ test sweep-read {rows of a sweep, in order, from the scale-before-each-vector wr
     set rows [model::read_sweep [sweep_file sweep_good.txt 4 [three_rows]] 4 6]
     list [llength $rows] [format %.2f [lindex $rows 1 0]] [format %.2f [lindex $rows 0 1]] \
         [format %.3f [lindex $rows 0 12]]
-} -result {3 0.60 1.20 1.086}
+} -result {3 0.60 1.20 1.074}
 
 test sweep-out-of-order {a sweep whose points are not the plan's fails} -body {
     model::read_sweep [sweep_file sweep_order.txt 5 [three_rows]] 4 6
@@ -251,7 +251,7 @@ test chain-values {a condition's path, difference amplifier and divider from its
     set first [lindex [dict get $values path] 0]
     list [format %.2f [lindex $first 2]] [format %.3f [lindex [dict get $values diff] 0 1]] \
         [dict get $values vtgt] [format %.3f [lindex [dict get $values taps] 15]]
-} -result {2.61 10.860 1.0857 1.128}
+} -result {2.61 10.740 1.0737 1.116}
 
 test ideal-crest {crest error of an ideal rectifier, 200 pA through 3 Mohm at 1 kHz} -body {
     format %.2f [expr {1000.0*[model::ideal_crest 200e-12 3e6 0.5 1000.0]}]

@@ -159,7 +159,7 @@ test register-captured-flip {the hold of the flipped code fails, its span before
 # preset hold states
 test preset-codes {h on the code's tap, ch at -0.2 V} -body {
     list [trim::preset 8] [trim::preset 15] [trim::preset 0] [catch {trim::preset 16}]
-} -result {{1.0900 0.8900} {1.1320 0.9320} {1.0420 0.8420} 1}
+} -result {{1.0780 0.8900} {1.1200 0.9320} {1.0300 0.8420} 1}
 
 # broken captures
 test capture-missing {a missing capture is an error} -body {
@@ -308,7 +308,7 @@ test deck-signoff {signoff deck: header, netlist, the blocks above the leaf cell
         $agc [expr {$diff > $agc}] \
         [expr {[lsearch -exact $lines ".temp 70"] - $diff}] [expr {[lsearch -exact $lines ".param vdd=1.71"] - $diff}] \
         [expr {[lsearch -exact $lines "xagc vdd 0 vin vout vcm vref ibias d3 d2 d1 d0 ld rstn pwrdn gain_hold nosval_agc"] > 0}] \
-        [expr {[lsearch -exact $lines ".ic v(xagc.h)=1.09 v(xagc.vc)=0.89"] > 0}] \
+        [expr {[lsearch -exact $lines ".ic v(xagc.h)=1.078 v(xagc.vc)=0.89"] > 0}] \
         [expr {[lsearch -exact $lines "set num_threads=1"] > 0}] \
         [expr {[lsearch -exact $lines "vsig vin_s vcm sin(0 0.25 1000.0)"] > 0}] \
         [expr {[lsearch -exact $lines "vld ld_s 0 pwl(0 0 6e-05 0 6.0002e-05 {vdd} 7e-05 {vdd} 7.0002e-05 0)"] > 0}] \

@@ -4,10 +4,10 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 namespace eval trim {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
-    # preset hold state for every transient: CH (VC less H) starts at -0.20 V, above the -0.25 to
-    # -0.31 V of the settled state at every corner and code, so the loop still settles by attack;
-    # a code's preset moves H and VC by its tap, 6 mV a code
-    variable hold_start 1.09
+    # preset hold state for every transient: CH (VC less H) starts about 50 mV above the settled
+    # state at every corner and code, so the loop still settles by attack; a code's preset moves H
+    # and VC by its tap, 6 mV a code
+    variable hold_start 1.078
     variable control_start 0.89
     variable tap_step 0.006
 
