@@ -423,8 +423,8 @@ proc modes::holdreturn {folder} {
     set end 108e-3
     set delay 20e-6
     set pi [expr {acos(-1)}]
-    # vout lags the input by about 2 us at tt; the lag actually seen is checked below
-    set crossing [expr {$start + asin(0.25/0.4)/(2*$pi)*$period + 2e-6}]
+    # vout lags the input by about 6 us at tt; the lag actually seen is checked below
+    set crossing [expr {$start + asin(0.25/0.4)/(2*$pi)*$period + 6e-6}]
     set rise [expr {$crossing + $delay}]
     set run [trim::deck -signoff 1 -stop [expr {$end + 1.75e-3}] -capture_start 4e-3 -max_step $long_step -reset_end $held_reset \
         -preset $regulating -input_steps [list [list $start 0.15] [list $end -0.15]] \
