@@ -27,7 +27,7 @@ proc draw_nosval_d2s {} {
         dict set strings $group [lrange $list 1 end]
     }
     lappend units dummy
-    set lines [draw::array r 109.6 1.0 299 $units \
+    set lines [draw::array r 183.6 1.0 299 $units \
         {vss inp pos inn neg vcm out rg_2 rg_4 rg_6 rg_8 rf_2 rf_4 rf_6 rf_8} \
         {rp_1 rn_1 rg_1 rg_3 rg_5 rg_7 rg_9 rf_1 rf_3 rf_5 rf_7 rf_9}]
     dict for {side nets} $lines {

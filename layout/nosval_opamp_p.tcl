@@ -128,7 +128,7 @@ proc draw::gate_strip {devices x0} {
     return [expr {$y - 0.16}]
 }
 
-# op-amp at (ox, oy), 96 by 33 um; returns the x of each net's metal3 column
+# op-amp at (ox, oy), 170 by 33 um; returns the x of each net's metal3 column
 proc draw::opamp {tag ox oy} {
     set names {vss vdd ibias tail out d1 o1 m1 cmp inn inp}
     set column {}
@@ -138,7 +138,7 @@ proc draw::opamp {tag ox oy} {
         incr index
     }
     set left [expr {$ox + 9.6}]
-    set width 96.0
+    set width 170.0
     set top [expr {$oy + 33.0}]
 
     # ties, the middle well tie keeps the pair within 15 um of one
@@ -156,13 +156,13 @@ proc draw::opamp {tag ox oy} {
         via2 [dict get $column vdd] [expr {$oy + $y}]
     }
 
-    # nmos row
+    # nmos row, each long bottom device a series pair on one diffusion
     set yb [expr {$oy + 2.4}]
     lassign [row $left $yb 0.6 [list \
-        [list ${tag}_m3a nfet_01v8 2 16 1 {vss m1}] \
+        [list ${tag}_m3a nfet_01v8 4 16 2 {vss m1_stack m1}] \
         [list ${tag}_m3b nfet_01v8 5 0.5 4 {m1 d1 m1 d1 m1}] \
         [list ${tag}_m4b nfet_01v8 5 0.5 4 {cmp o1 cmp o1 cmp}] \
-        [list ${tag}_m4a nfet_01v8 2 16 1 {cmp vss}]]] nmos stripes x
+        [list ${tag}_m4a nfet_01v8 4 16 2 {cmp cmp_stack vss}]]] nmos stripes x
     lassign [row [expr {$x + 0.4}] $yb 0 [list \
         [list ${tag}_m6 nfet_01v8 5 1 2 {vss out vss}]]] second more
     set stripes [dict merge $stripes]
@@ -242,13 +242,15 @@ proc draw::opamp {tag ox oy} {
     # boost sources, two rows crossed under the miller capacitor
     # Only metal1 and metal2 run under the capacitor, and metal3 keeps 1.34 um
     # from it (capm.11), so the x2 riser is placed over the dummy at the pair end.
+    # Each series pair shares its middle stripe; the rows mirror each other so
+    # all four devices have one centroid.
     set boost_x [expr {$ox + 67.9}]
     set low_yb [expr {$oy + 10.4}]
     set high_yb [expr {$oy + 21.0}]
     lassign [row $boost_x $low_yb 0 [list \
-        [list ${tag}_mxa_low pfet_01v8 9 12 2 {x1 vdd x2}]]] -> low
+        [list ${tag}_mxa_low pfet_01v8 9 12 8 {x1 x1_stack vdd x2_stack x2 x2_stack vdd x1_stack x1}]]] boost_rows low
     lassign [row $boost_x $high_yb 0 [list \
-        [list ${tag}_mxa_high pfet_01v8 9 12 2 {x2 vdd x1}]]] -> boost
+        [list ${tag}_mxa_high pfet_01v8 9 12 8 {x2 x2_stack vdd x1_stack x1 x1_stack vdd x2_stack x2}]]] -> boost
     set x1_y [expr {$oy + 26.4}]
     set x2_y [expr {$oy + 28.8}]
     set riser_x [expr {$ox + 67.0}]
@@ -261,18 +263,33 @@ proc draw::opamp {tag ox oy} {
     via2 $x2_x $y
     column $x2_x $y $x2_y
     via2 $x2_x $x2_y
-    set vdd_x [lindex [dict get $low vdd] 0]
-    foreach y [list [expr {$low_yb + 8.6}] [expr {$high_yb + 0.6}] [expr {$high_yb + 8.6}] [expr {$oy + 32.3}]] {
-        via1 $vdd_x $y
+    foreach vdd_x [dict get $low vdd] {
+        foreach y [list [expr {$low_yb + 8.6}] [expr {$high_yb + 0.6}] [expr {$high_yb + 8.6}] [expr {$oy + 32.3}]] {
+            via1 $vdd_x $y
+        }
+        rect metal2 [expr {$vdd_x - 0.16}] [expr {$low_yb + 8.44}] [expr {$vdd_x + 0.16}] [expr {$high_yb + 0.76}]
+        rect metal2 [expr {$vdd_x - 0.16}] [expr {$high_yb + 8.44}] [expr {$vdd_x + 0.16}] [expr {$oy + 32.46}]
     }
-    rect metal2 [expr {$vdd_x - 0.16}] [expr {$low_yb + 8.44}] [expr {$vdd_x + 0.16}] [expr {$high_yb + 0.76}]
-    rect metal2 [expr {$vdd_x - 0.16}] [expr {$high_yb + 8.44}] [expr {$vdd_x + 0.16}] [expr {$oy + 32.46}]
+
+    # series nodes, joined between the rows past the right end
+    set x [expr {[lindex [dict get $low x1] end] + 1.0}]
+    foreach {net low_level high_level} {x1_stack 4.6 2.0 x2_stack 5.6 3.0} {
+        set y0 [expr {$low_yb + $low_level}]
+        set y1 [expr {$high_yb + $high_level}]
+        track $y0 [dict get $low $net] $x
+        track $y1 [dict get $boost $net] $x
+        via2 $x $y0
+        via2 $x $y1
+        column $x $y0 $y1
+        set x [expr {$x + 0.8}]
+    }
 
     # boost gates joined between the rows, out to the bias strip at the left
     set gate_x [expr {$ox + 67.4}]
     set y0 [expr {$low_yb + 9.205}]
     set y1 [expr {$high_yb - 0.205}]
-    rect metal1 $gate_x $y0 [expr {$vdd_x + 12.125}] $y1
+    set gate_end [expr {[lindex [dict get $boost_rows ${tag}_mxa_low fingers] end] + 5.98}]
+    rect metal1 $gate_x $y0 $gate_end $y1
     rect metal1 $gate_x $y0 [expr {$gate_x + 0.3}] [expr {$oy + 23.995}]
 
     # bias row, every gate on ibias

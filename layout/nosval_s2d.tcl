@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] nosval_opamp_p.t
 
 proc draw_nosval_s2d {} {
     set first [draw::opamp x1 0 0]
-    set second [draw::opamp x2 96 0]
+    set second [draw::opamp x2 170 0]
 
     # 200k units, each ratio common-centroid about the middle of the array
     set units {dummy {stage1 rn_1} {rp_2 rp_1} {stage1 ra_1} {sum2 rb_1} {vin rin_1} {sum1 rfb_1}
