@@ -328,7 +328,7 @@ proc draw::opamp {tag ox oy} {
 
     # miller capacitor, top plate on out
     box [snap $mim_x]um [snap [expr {$oy + 4.0}]]um [snap $mim_x]um [snap [expr {$oy + 4.0}]]um
-    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${tag}_cc w 25 l 25
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 ${tag}_cc w 30 l 27
 
     # columns; the ports run up to the top edge
     foreach name $names {
