@@ -1,4 +1,4 @@
-nosval comp: 100 mV peak at 1 kHz for 10 ms, then 250 and 400 mV for 7 and 8 ms, each run from a preset hold state
+nosval comp: 100 mV peak at 1 kHz for 10 ms, then 250 and 400 mV for 7 and 11 ms, each run from a preset hold state
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include benches/blocks.spice
 .param vdd=1.8 vref=1.2 trst=1 cvcm=20p
@@ -11,7 +11,7 @@ nosval comp: 100 mV peak at 1 kHz for 10 ms, then 250 and 400 mV for 7 and 8 ms,
 * benches/preset.spice, above the 250 mV state of every seed, and its step
 * to 400 mV is an attack too. A loop at the loop-gain limit would start at most 8 % high on either
 * run, inside 0.85 of the 0.8 dB margin, so it would pass the crest check on any plateau; the
-* lengths are what the slowest seeds need today (slow, seeds 4, 8 and 1).
+* lengths are what the slowest seeds need (at slow, seed 5 still settling at 400 mV after 8 ms).
 .param h0=1.078 vc0=1.6 amp=0.1 step=0
 .ic v(xagc.h)={h0} v(xagc.vc)={vc0}
 
@@ -34,7 +34,7 @@ alterparam amp=0.25
 alterparam step=0.15
 alterparam vc0=0.89
 reset
-tran 10u 15m 0 5u
+tran 10u 18m 0 5u
 wrdata comp_250.txt v(vout) v(vcm)
 wrdata register_250.txt v(vdd) v(xagc.trim3) v(xagc.trim2) v(xagc.trim1) v(xagc.trim0)
 .endc

@@ -1392,3 +1392,77 @@ stopped at 28.56 ms, it held at trtol=1 as well, so the flip again follows the e
 steps. The decks that load a code now run at trtol=0.7. ``signoff sim signoff/nosval.toml trimcheck
 --corner tt`` took 505 s of user time at trtol=0.7 against 490 s at trtol=1, side by side from clones
 of the same tree, and read 0.850 against 0.8497 %.
+
+Trim span against the signal path's offset
+------------------------------------------
+
+``signoff sim signoff/nosval.toml trimrange --corner tt --samples 16`` on 71fdbb8 (drawn core
+extracted) found seed 9 beyond the trim span: its amplitude read 491.9 mV at code 1111. The settled
+amplitude at code 1000 had a mean of 506.5 mV and a standard deviation of 24.3 mV over the 16 seeds,
+against a span of about 43 mV up and 48 mV down in 6 mV steps. The loop holds the positive peak, so
+the path's output offset moves the amplitude one for one, and a seed whose output sits far below VCM
+also clips its trough at ground, so that each code moves its amplitude by half a step.
+
+A DC deck of the S2D, VGA and D2S (schematic, tt, VIN at VCM through 10 kohm, VC at 0.78 V for a path
+gain of 2.0, 40 seeds) split the output offset. The op-amp figures are from a unity buffer over 120
+seeds:
+
+========================================================  ==================
+Part                                                      Sigma
+========================================================  ==================
+whole path, VOUT                                          32.3 mV
+S2D attenuating after its op-amps, VOUT                   19.5 mV
+VGA (inputs at VCM) and D2S, VOUT                         18.1 mV
+D2S alone on 78 kohm from 0.47 V, VOUT                    9.3 mV
+VGA differential output                                   2.76 mV
+the same, quad at four times the area                     1.72 mV
+the same, loads, bleeders, pair or degeneration at four   2.62 to 2.77 mV
+times the area (one group at a time)
+op-amp input offset                                       1.61 mV
+the same, load bottoms or boost sources at four times     1.38 and 1.44 mV
+the area, both                                            1.20 mV
+========================================================  ==================
+
+The S2D attenuated by four in its first stage, so the first op-amp's offset counted five times at VIN
+and the second's four times. It now inverts at a gain of 1, the unity inverter follows, and 3:1
+attenuators to VCM give its outputs, so the offsets count two and one times. The first cut, with
+400 kohm attenuators and 200 kohm inverter arms, clipped the first stage at 400 mV input, because the
+op-amp's output stage sources only 3.5 uA: comp at tt read 458 mV at 400 mV and 0.91 dB. With an
+800 kohm inverter and 1.6 Mohm attenuators a block run of the S2D into the VGA holds the differential
+output within 0.5 % of its ideal up to about 0.47 V input at ss with low R and C, 0 C, 1.71 V. The
+S2D uses 28 units of 200 kohm and takes 21,524 um² (9,127 before).
+
+Three more changes came after it, each run with ``signoff sim signoff/nosval.toml trimrange`` (16
+seeds at tt, drawn core extracted); the figures are the code 1000 amplitude's mean and standard
+deviation and the smallest margin of trim_range:
+
+1. S2D alone: 508.2 and 18.6 mV, 3.14 % at least.
+2. The VGA quad at four times the area (w/l 16 at l = 10): 514.0 and 17.0 mV, and seed 2 read 504.8 mV
+   at code 0000, beyond the span. With the mismatch draws moved, the mean sat 2.4 to 2.9 % high in the
+   model's 20 seeds and here, against 1.7 % without mismatch.
+3. Taps s171 to s186, so that code 1000 selects s179 (1.074 V), two units lower, with the presets of H
+   lowered by the same 12 mV: 501.9 and 17.2 mV, 1.37 % at least at tt; at slow, seed 2 ended near
+   497 mV at code 0000 and was refused as unsettled (0.57 % margin).
+4. The op-amp's boost sources and load bottoms as series pairs at four times the area (1.21 mV over
+   120 seeds). Stacking the load bottoms put four times the gate capacitance on d1 and took the VCM
+   buffer to 53.4 deg at fast, so the Miller capacitor grew from 25 by 25 to 30 by 27 um (62.4 deg).
+   The op-amp is 170 um wide (96 before); the S2D and D2S place it and their arrays accordingly.
+
+With all four, 16 seeds at each corner read a mean of 491.3, 491.5 and 491.5 mV and a standard
+deviation of 14.0, 15.1 and 12.7 mV at tt, slow and fast, and trim_range at least 2.95, 2.90 and
+3.12 %. The mean now sits 1.7 % low; the tap was not moved back.
+
+The quad at four times the area doubles the VGA's distortion, which is not understood: a block run
+of the S2D, VGA and D2S at 250 mV and about 500 mV out read 0.47 % at tt and 0.55 % at fast before,
+0.98 and 0.97 % after, and 0.61 and 0.66 % with the quad at twice the area (w/l 16 at l = 7.07).
+Four times the area at w/l 32 or 64 read the same as at w/l 16. The thd bench at tt read 0.665 %
+before the op-amp change.
+
+Four benches changed with the circuit. The S2D's extra lag (about 6 us against 2 us at tt) moved the
+holdreturn bench's hold edge out of its 3 us window, and its placement now assumes 6 us. comp at slow
+left seed 5 still settling 8 ms after the step to 400 mV (cycle spread 0.034 dB against 0.029 dB
+allowed), so that plateau is now 11 ms. trimrange refused slow seed 3 because its code 1000 capture,
+which feeds only the stretch row untrimmed, sat 0.02 % inside that row's bound; that capture is now
+held to the larger of its own tenth and trim_range's. The converter stability bench finds both of
+the S2D's loops on the netlist as extracted before it moves either output end: with the attenuators,
+a string from stage2 reached sum2 through stage1 once stage1 had lost its probe end.

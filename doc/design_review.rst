@@ -248,3 +248,9 @@ of the specification was eased.
      - serious
      - D2S gain 5 on 78 kohm loads; followers lower the quad gates.
      - signoff/nosval_crossing.toml (gain, loop gain, compression)
+   * - 27
+     - Untrimmed amplitude spread 24 mV sigma against a trim span of 43 mV up, 48 mV down; S2D
+       op-amp offsets counted five and four times at VIN.
+     - serious
+     - S2D attenuates after its op-amps; larger quad and op-amp devices.
+     - trimrange, 16 seeds at tt; trimmodel

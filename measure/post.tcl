@@ -158,7 +158,7 @@ proc post::comp {folder} {
     lassign [capture $folder comp_250] second_times second_values
     set levels {}
     set spreads {}
-    foreach input {100 250 400} run {first second second} stop {10e-3 7e-3 15e-3} {
+    foreach input {100 250 400} run {first second second} stop {10e-3 7e-3 18e-3} {
         set amplitudes [amplitudes [set ${run}_times] [set ${run}_values] $stop]
         set amplitude [tester::mean $amplitudes]
         print amp_${input}_mv [expr {1e3 * $amplitude}]
@@ -171,7 +171,7 @@ proc post::comp {folder} {
     print spread_db $figure
     print cycle_spread_db [largest $spreads]
     register $folder 0 10e-3 register_100.txt
-    register $folder 0 15e-3 register_250.txt
+    register $folder 0 18e-3 register_250.txt
     # compression and compression_mismatch, both at most 1 dB
     measure::margin_check spread_db [expr {1.0 - $figure}] $spreads
 }

@@ -231,12 +231,12 @@ test post-loop-falls {an output that falls on a rising input fails} -setup {
     removeDirectory loop_fall
 } -returnCodes error -match glob -result *fell*
 
-# the two comp runs: 100 mV for 10 ms, then 250 mV for 7 ms and 400 mV to 15 ms
+# the two comp runs: 100 mV for 10 ms, then 250 mV for 7 ms and 400 mV to 18 ms
 proc comp_case {folder first second third} {
     capture_file [file join $folder comp_100.txt] [list [list 0 10e-3 $first]]
-    capture_file [file join $folder comp_250.txt] [list [list 0 7e-3 $second] [list 7e-3 15e-3 $third]]
+    capture_file [file join $folder comp_250.txt] [list [list 0 7e-3 $second] [list 7e-3 18e-3 $third]]
     foreach name {register_100.txt register_250.txt} {
-        reset_register $folder 15e-3
+        reset_register $folder 18e-3
         file rename -force [file join $folder register.txt] [file join $folder $name]
     }
 }

@@ -22,14 +22,15 @@ if {[catch {
     set margin [trim::margin_pct $lowest $highest]
     set error [tester::error_pct $untrimmed]
 
-    # the end codes feed trim_range and code 1000 the stretch row, which gates nothing: past its
-    # bound, that capture is held to trim_range's margin instead.
+    # The end codes feed trim_range and code 1000 the stretch row, which gates nothing. Near or
+    # past its bound that capture is held to trim_range's margin instead, so that a stretch figure
+    # close to 5 % cannot leave trim_range without a value.
     set range_tolerance [expr {[trim::tenth_margin $margin $range_bound min]*$tester::target_mv/100.0}]
     set untrimmed_tolerance [expr {[trim::tenth_margin $error $untrimmed_bound max]*$tester::target_mv/100.0}]
     set reason "a tenth of untrimmed's margin"
-    if {$untrimmed_tolerance <= 0} {
+    if {$untrimmed_tolerance < $range_tolerance} {
         set untrimmed_tolerance $range_tolerance
-        set reason "a tenth of trim_range's margin, the stretch row untrimmed being missed"
+        set reason "a tenth of trim_range's margin, the larger of the two"
     }
     lassign $trim::captures first middle last
     trim::settle_check [list $first $last] $range_tolerance "a tenth of trim_range's margin"
