@@ -1448,15 +1448,19 @@ deviation and the smallest margin of trim_range:
    buffer to 53.4 deg at fast, so the Miller capacitor grew from 25 by 25 to 30 by 27 um (62.4 deg).
    The op-amp is 170 um wide (96 before); the S2D and D2S place it and their arrays accordingly.
 
-With all four, 16 seeds at each corner read a mean of 491.3, 491.5 and 491.5 mV and a standard
-deviation of 14.0, 15.1 and 12.7 mV at tt, slow and fast, and trim_range at least 2.95, 2.90 and
-3.12 %. The mean now sits 1.7 % low; the tap was not moved back.
+With all four, ``signoff sim`` of trimrange at tt, slow and fast (16 seeds at each corner) read a
+mean of 491.3, 491.5 and 491.5 mV and a standard deviation of 14.0, 15.1 and 12.7 mV, and trim_range at
+least 2.95, 2.90 and 3.12 %. The mean now sits 1.7 % low; the tap was not moved back. The CI run of
+8337819 read trim_range at least 3.34, 3.07 and 3.63 % on its 8 seeds and trim_range_wide 2.95 %,
+amplitude_trimmed_mismatch at most 0.77, 0.82 and 0.83 % (codes 0011 to 1101) and compression_mismatch
+at most 0.69, 0.68 and 0.73 dB, all met, and output_noise 247 uV rms at tt against 390 uV before.
 
 The quad at four times the area doubles the VGA's distortion, which is not understood: a block run
 of the S2D, VGA and D2S at 250 mV and about 500 mV out read 0.47 % at tt and 0.55 % at fast before,
 0.98 and 0.97 % after, and 0.61 and 0.66 % with the quad at twice the area (w/l 16 at l = 7.07).
-Four times the area at w/l 32 or 64 read the same as at w/l 16. The thd bench at tt read 0.665 %
-before the op-amp change.
+Four times the area at w/l 32 or 64 read the same as at w/l 16. The thd bench in the CI run of
+8337819 read 0.665, 0.608 and 0.745 % at tt, slow and fast (0.430, 0.362 and 0.541 % in the CI run of
+7c3ac6d), inside the stretch row's 1 %.
 
 Four benches changed with the circuit. The S2D's extra lag (about 6 us against 2 us at tt) moved the
 holdreturn bench's hold edge out of its 3 us window, and its placement now assumes 6 us. comp at slow

@@ -54,10 +54,9 @@ extraction.
 
 ## Results
 
-Every figure in this section comes from one run unless it names another: the CI run of 7c3ac6d, which is
+Every figure in this section comes from one run unless it names another: the CI run of 8337819, which is
 `.ci/run` on a fresh clone with an empty HOME on 2026-12-26, on a machine of 8 cores. In that run
-signoff/nosval.toml ended SIGNOFF OPEN, with compression_mismatch and amplitude_trimmed_mismatch missed
-and on the pending list, signoff/nosval_core.toml ended SIGNOFF PASS, and signoff/nosval_crossing.toml
+signoff/nosval.toml and signoff/nosval_core.toml ended SIGNOFF PASS, and signoff/nosval_crossing.toml
 ended SIGNOFF OPEN, with gain_rail missed and on the pending list. The figures are read from the
 spec/values.csv of each configuration under build/signoff/ and from the bench logs, and doc/datasheet.md
 and its plots are the ones that `make datasheet` wrote from that run's results, with signoff/pending as
@@ -74,24 +73,24 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| regulation_typical | main | ≤ 4 % | 1.99 % |  |  | extracted core | met |
-| regulation | regulate | ≤ 10 % | 1.72 % | 1.75 % | 1.82 % | extracted core | met |
-| amplitude_trimmed | trimcheck | ≤ 4 % | 0.850 % | 0.657 % | 0.640 % | extracted core | met |
-| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 7.48 % | 8.53 % | 6.51 % | model | missed, pending |
-| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 3.91 % | 4.12 % | 3.78 % | extracted core | met |
-| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.22 % | 1.22 % | extracted core | met |
-| compression | comp | ≤ 1 dB | 0.201 dB | 0.182 dB | 0.255 dB | extracted core | met |
-| attack | step | ≤ 10 ms | 1.73 ms | 2.74 ms | 1.73 ms | extracted core | met |
+| regulation_typical | main | ≤ 4 % | 1.35 % |  |  | extracted core | met |
+| regulation | regulate | ≤ 10 % | 0.835 % | 0.801 % | 0.790 % | extracted core | met |
+| amplitude_trimmed | trimcheck | ≤ 4 % | 0.677 % | 0.776 % | 0.451 % | extracted core | met |
+| amplitude_trimmed_mismatch | trimmodel, worst of 20 seeds | ≤ 4 % | 0.766 % | 0.820 % | 0.835 % | model | met |
+| trim_range | trimrange, worst of 8 seeds | ≥ 0 % | 3.34 % | 3.07 % | 3.63 % | extracted core | met |
+| trim_step | trimstep | ≤ 2 % | 1.22 % | 1.22 % | 1.21 % | extracted core | met |
+| compression | comp | ≤ 1 dB | 0.205 dB | 0.177 dB | 0.259 dB | extracted core | met |
+| attack | step | ≤ 10 ms | 1.74 ms | 1.73 ms | 1.74 ms | extracted core | met |
 | release | model | 20 to 100 ms | 34.8 ms (0 C) | 37.8 ms (0 C) | 31.8 ms (0 C) | model | met |
-| stability | stab | ≥ 55 deg | 65.2 deg | 66.7 deg | 62.4 deg | extracted core | met |
-| startup | startup | ≤ 20 ms | 1.73 ms | 2.73 ms | 1.73 ms | extracted core | met |
-| supply_current | idd | ≤ 150 µA | 73.6 µA |  |  | extracted core | met |
-| gain_low | vga | ≤ 1.25 | 1.01 | 1.03 | 0.888 | extracted | met |
-| gain_high | vga | ≥ 5 | 7.07 | 7.48 | 6.42 | extracted | met |
-| loop_gain | loop | ≥ 6 | 42.5 | 48.4 | 35.6 | extracted core | met |
-| model_agreement | agree | ≤ 2 % | 0.0227 % | 0.0504 % | 0.0837 % | model against the extracted core | met |
-| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 6.13 % | 6.17 % | 6.19 % | extracted core | stretch, missed |
-| thd | thd | ≤ 1 % | 0.430 % | 0.362 % | 0.541 % | extracted core | stretch, met |
+| stability | stab | ≥ 55 deg | 65.3 deg | 66.7 deg | 62.4 deg | extracted core | met |
+| startup | startup | ≤ 20 ms | 1.74 ms | 2.74 ms | 1.74 ms | extracted core | met |
+| supply_current | idd | ≤ 150 µA | 73.4 µA |  |  | extracted core | met |
+| gain_low | vga | ≤ 1.25 | 1.03 | 1.03 | 0.949 | extracted | met |
+| gain_high | vga | ≥ 5 | 7.08 | 7.49 | 6.41 | extracted | met |
+| loop_gain | loop | ≥ 6 | 43.2 | 49.5 | 35.8 | extracted core | met |
+| model_agreement | agree | ≤ 2 % | 0.137 % | 0.150 % | 0.0787 % | model against the extracted core | met |
+| untrimmed | trimrange, worst of 8 seeds | ≤ 5 % | 5.04 % | 5.36 % | 4.64 % | extracted core | stretch, missed |
+| thd | thd | ≤ 1 % | 0.665 % | 0.608 % | 0.745 % | extracted core | stretch, met |
 | logic_bench | rtl | ≤ 0 | 0 |  |  | logic | met |
 | logic_reset | rtl | ≤ 0 | 0 |  |  | logic | met |
 | flow_violations | flow | ≤ 0 | 0 |  |  | logic | met |
@@ -99,22 +98,23 @@ keeps reltol=1e-4 (design notes, "Solver tolerance").
 | flow_hold_slow | flow | ≥ 0 ns | 3.29 ns |  |  | logic | met |
 | flow_setup_fast | flow | ≥ 0 ns | 15.4 ns |  |  | logic | met |
 | flow_hold_fast | flow | ≥ 0 ns | 3.79 ns |  |  | logic | met |
-| output_noise | noise | none | 390 µV | 392 µV | 401 µV | extracted core | stretch, reported |
-| offset_amplitude (own row) | offset | none | -16.4 % |  |  | extracted core | stretch, reported |
-| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.320 % | 0.439 % | 0.317 % | extracted core | met |
-| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.22 % | 1.22 % | extracted core | met |
-| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 1.46 dB | 1.49 dB | 1.47 dB | extracted core | missed, pending |
-| compression_cold_fast (own row) | comp | ≤ 1 dB |  |  | 0.193 dB (0 C, 1.89 V) | extracted core | met |
-| gain_rail (own row) | vga | ≥ 0.5 | 1.01 | 1.03 | 0.874 | extracted | met |
+| output_noise | noise | none | 247 µV | 254 µV | 239 µV | extracted core | stretch, reported |
+| offset_amplitude (own row) | offset | none | -16.0 % |  |  | extracted core | stretch, reported |
+| amplitude_trimmed_transistors (own row) | trimsample, worst of 2 seeds | ≤ 4 % | 0.459 % | 0.569 % | 0.940 % | extracted core | met |
+| trim_range_wide (own row) | trimrange, worst of 16 seeds | ≥ 0 % | 2.95 % |  |  | extracted core | met |
+| trim_step_fine (own row) | trimstep | ≤ 1.4 % | 1.22 % | 1.22 % | 1.21 % | extracted core | met |
+| compression_mismatch (own row) | comp, worst of 8 seeds | ≤ 1 dB | 0.688 dB | 0.681 dB | 0.730 dB | extracted core | met |
+| compression_cold_fast (own row) | comp | ≤ 1 dB |  |  | 0.211 dB (0 C, 1.71 V) | extracted core | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 1.03 | 1.03 | 0.935 | extracted | met |
 | release_sink_spread (own row) | irel, σ/mean of 8 samples | σ/mean ≤ 0.03 | 0.00921 | 0.00993 | 0.00754 | schematic | met |
 | detector_closed_na (own row) | stab | ≥ 10 nA | 60.0 nA | 10.0 nA | 110 nA | extracted core | met |
-| pd_current (own row) | pdcurrent | ≤ 1000 nA | 1.53 nA | 0.938 nA | 38.4 nA | extracted core | met |
-| pd_retention (own row) | pdretention | ≤ 4 % | 1.16 % | 1.55 % | 1.41 % | extracted core | met |
-| pd_retention_crest (own row) | pdretention | ≤ 10 % | 3.20 % | 3.99 % | 4.86 % | extracted core | met |
-| wake (own row) | wake | ≤ 20 ms | 8.25 ms | 11.3 ms | 6.25 ms | extracted core | met |
+| pd_current (own row) | pdcurrent | ≤ 1000 nA | 2.19 nA | 1.27 nA | 38.9 nA | extracted core | met |
+| pd_retention (own row) | pdretention | ≤ 4 % | 1.27 % | 1.65 % | 1.49 % | extracted core | met |
+| pd_retention_crest (own row) | pdretention | ≤ 10 % | 3.66 % | 4.38 % | 5.42 % | extracted core | met |
+| wake (own row) | wake | ≤ 20 ms | 8.26 ms | 11.3 ms | 6.26 ms | extracted core | met |
 | hold_leak (own row) | holdleak | ≤ 2.5 pA | 0.0670 pA | 0.00670 pA | 1.35 pA | schematic | met |
-| hold_drift (own row) | holddrift | ≤ 2 % | 0.645 % | 0.633 % | 1.43 % | extracted core | met |
-| hold_return (own row) | holdreturn | ≤ 4 % | 0.261 % | 0.344 % | 0.367 % | extracted core | met |
+| hold_drift (own row) | holddrift | ≤ 2 % | 0.575 % | 0.578 % | 1.32 % | extracted core | met |
+| hold_return (own row) | holdreturn | ≤ 4 % | 0.303 % | 0.369 % | 0.406 % | extracted core | met |
 | sense_edges (own row) | regulate | ≤ 0 | 0 | 0 | 0 | extracted core | met |
 
 The logic and flow rows run once, with no corner, and time slow and fast themselves. The drawn core has
@@ -123,10 +123,10 @@ blocks and judges one row on each block alone, on its extraction:
 
 | Row | Bench | Limit | tt | slow | fast | Level | Status |
 |---|---|---|---|---|---|---|---|
-| vga_span | vgaspan | ≥ 4 | 7.58 | 7.27 | 8.58 | extracted | met |
+| vga_span | vgaspan | ≥ 4 | 7.44 | 7.26 | 7.88 | extracted | met |
 | divider_step | dividerstep | ≤ 2 % | 1.20 % | 1.20 % | 1.20 % | extracted | met |
-| s2d_stability | s2dstab | ≥ 55 deg | 86.1 deg | 86.7 deg | 85.1 deg | extracted | met |
-| d2s_stability | d2sstab | ≥ 55 deg | 69.2 deg | 68.2 deg | 70.3 deg | extracted | met |
+| s2d_stability | s2dstab | ≥ 55 deg | 66.7 deg | 66.8 deg | 66.5 deg | extracted | met |
+| d2s_stability | d2sstab | ≥ 55 deg | 71.5 deg | 70.9 deg | 72.1 deg | extracted | met |
 
 signoff/nosval_crossing.toml judges the gain span, the lowest gain over VC, the loop gain and the
 compression at ff transistors with high resistors and capacitors, 70 C, at 1.71 and 1.89 V (the worst
@@ -134,31 +134,25 @@ of the two supplies is given):
 
 | Row | Bench | Limit | fast_high_rc | Level | Status |
 |---|---|---|---|---|---|
-| gain_low (own row) | vga | ≤ 1.25 | 0.411 (1.71 V) | extracted | met |
-| gain_high (own row) | vga | ≥ 5 | 5.64 (1.71 V) | extracted | met |
-| gain_rail (own row) | vga | ≥ 0.5 | 0.361 (1.89 V) | extracted | missed, pending |
-| loop_gain (own row) | loop | ≥ 6 | 27.5 (1.71 V) | extracted core | met |
-| compression (own row) | comp | ≤ 1 dB | 0.283 dB (1.89 V) | extracted core | met |
+| gain_low (own row) | vga | ≤ 1.25 | 0.477 (1.71 V) | extracted | met |
+| gain_high (own row) | vga | ≥ 5 | 5.53 (1.71 V) | extracted | met |
+| gain_rail (own row) | vga | ≥ 0.5 | 0.414 (1.89 V) | extracted | missed, pending |
+| loop_gain (own row) | loop | ≥ 6 | 26.7 (1.71 V) | extracted core | met |
+| compression (own row) | comp | ≤ 1 dB | 0.282 dB (1.89 V) | extracted core | met |
 
-compression_mismatch reads the amplitude, and the output's DC offset from mismatch, which the S2D
-and VGA pass on multiplied by the gain, differs between 100 mV input (a gain near 5) and 400 mV (near
-1.25). Its figures are those of sample 6 at each corner, read from the comp bench's post logs, since a
-sample past 1 dB gives no value (its post has no margin left to judge the settling against). Sample 6
-misses at every corner, and 7 more runs at or below 0.96 dB were refused as unsettled against their
-small margins. On the positive peak, which the offset does not move, the row had read 0.22 dB at most
-(CI run of 083b88d); it read 1.32, 1.31 and 1.54 dB before the VGA change of c356a05 (CI run of
-e6e6851) and 1.08, 1.05 and 1.23 dB before the VGA and D2S change of 34e1ba7 (CI run of 9c56a47). The
-untrimmed amplitude misses its stretch row for 3 of the 24 samples (6.19 % at most) for the same
-reason.
-
-amplitude_trimmed_mismatch misses on samples 8 and 9 at every corner, whose untrimmed amplitude is
-13.3 to 15.7 % low, so the search ends at 1111; sample 8 sets the figures. It was met before the VGA
-change of c356a05 (3.13, 3.52 and 2.81 %, CI run of e6e6851) and read 4.90, 5.33 and 4.54 % before the
-VGA and D2S change of 34e1ba7 (CI run of 9c56a47). Each change gave the extracted blocks other device
-counts, so the mismatch draws of the blocks after them in the netlist moved to other seeds, and the D2S
-at a gain of 5 weighs its op-amp's offset by 6 in place of 5. The spread over 60 seeds at tt was the
-same before and after c356a05 (design notes, "VGA quad turning off at 400 mV at ff and 0 C"); it was
-not rerun on 34e1ba7. The row is on the pending list.
+The loop regulates the positive peak, so the output's DC offset from mismatch moves the amplitude
+(half the peak-to-peak) one for one. The S2D now attenuates after its op-amps, and the VGA quad and the
+op-amps' boost sources and load bottoms are four times the area they had in the CI run of 7c3ac6d.
+Over the 16 seeds of trim_range_wide at tt the code 1000 amplitude has a standard deviation of 14.0 mV,
+against 24.3 mV on 71fdbb8 (`signoff sim` of trimrange with 16 samples; design
+notes, "Trim span against the signal path's offset"). amplitude_trimmed_mismatch and
+compression_mismatch, which that run missed at 7.48 to 8.53 % and 1.46 to 1.49 dB, are now met. The
+model's trim found codes between 0011 and 1101 for every seed. The worst seed of compression_mismatch
+(sample 5 at every corner) reads about 448 mV at 100 mV input, where the gain and
+with it the converters' and the VGA's offset at VOUT are largest. The stretch row untrimmed misses for
+3 of the 24 samples (5.36 % at most), and the mean of the code 1000 amplitude sits 1.7 % below 500 mV
+over the 16 seeds of trim_range_wide, so the samples nearest to code 1111 set both trim_range (3.07 %
+at slow, sample 7) and trim_range_wide (2.95 % at tt, sample 16).
 
 compression_cold_fast, the project's own row, is the compression row at ff with low R and C and 0 C
 at both ends of the supply, where the VGA's pair once turned half of its quad off at 400 mV (1.06 dB at
@@ -166,13 +160,11 @@ at both ends of the supply, where the VGA's pair once turned half of its quad of
 signoff/nosval_crossing.toml hold ff with high R and C at 70 C, where the pair once left saturation at
 full control (gain_high 3.62 at 1.71 V and no regulation at 100 mV on 8f5af94; design notes, "VGA pair
 out of saturation at ff with high R and C, hot"). The project's own gain_rail misses there, with the
-gain positive (0.397 and 0.361), and is on the pending list; make crossings found no other miss at
-the nine crossings (design notes, "Corner crossings").
+gain positive (0.459 and 0.414), and is on the pending list.
 
 The main bench (the regulation_typical row, which `make sim` also runs) read a settled amplitude of
-506.0 mV on the first 180 mV plateau, 510.0 mV at 300 mV and 506.0 mV after the return to 180 mV (crests
-506.3, 509.8 and 506.3 mV), with an attack of 1.73 ms and a release of 34.8 ms (40.8 ms before the VGA
-change of 34e1ba7, whose control map is steeper). The release row is
+493.2 mV on the first 180 mV plateau, 497.2 mV at 300 mV and 493.2 mV after the return to 180 mV (crests
+493.7, 497.3 and 493.7 mV), with an attack of 1.74 ms and a release of 34.8 ms. The release row is
 judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
 comparison (doc/release_transistors.csv, written by that target in the clone of 7c3ac6d that the CI run
 used, drawn core extracted). The two agree within 2.0 ms at every point:
@@ -183,28 +175,28 @@ used, drawn core extracted). The two agree within 2.0 ms at every point:
 | slow | 37.8 ms | 36.8 ms | 39.8 ms | 38.8 ms |
 | fast | 31.8 ms | 29.8 ms | 31.8 ms | 30.8 ms |
 
-The trimcheck bench found code 0111 at tt and fast and 0110 at slow (the search at 1.8 V and 27 C), and
-read at most 0.85, 0.66 and 0.64 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
+The trimcheck bench found code 1001 at tt and fast and 1000 at slow (the search at 1.8 V and 27 C), and
+read at most 0.68, 0.78 and 0.45 % over VDD 1.71 and 1.89 V by 0 and 70 C with that code. The
 trimsample bench runs the same search on the whole circuit with 2 mismatch samples and reads the
 amplitude of the code found at 1.8 V and 27 C and at the corner's own supply and temperature. It found
-1010 and 0111 at tt and slow and 1010 and 1000 at fast, and read at most 0.32, 0.44 and 0.32 %. With
-the search on the positive peak the samples of an earlier circuit had read 5.09 to 6.43 % (design
-notes, "Trim on the positive peak with mismatch"). The model's trim with 20 samples found 0000 or 1111,
-the ends of the range, for 4, 4 and 3 samples at tt, slow and fast, whose untrimmed amplitude lay 9.7
-to 15.7 % off, and sample 8 among them sets its worst figures (7.48, 8.53 and 6.51 %).
+1000 for both samples at tt, 1000 and 0111 at slow and 1001 and 1000 at fast, and read at most 0.46,
+0.57 and 0.94 %. With the search on the positive peak the samples of an earlier circuit had read 5.09
+to 6.43 % (design notes, "Trim on the positive peak with mismatch"). The model's trim with 20 samples
+found codes 0011 to 1100, 0011 to 1101 and 0011 to 1100 at tt, slow and fast, for an untrimmed
+amplitude at most 5.99, 6.46 and 5.53 % off.
 
 The wake bench powers down with the gain held at either end of its range and wakes at 1 ms. From the
-low end, the seek ended 9.23, 12.22 and 7.24 ms after PD fell at tt, slow and fast, each within a
-cycle of the first crest at which the detector's op-amp drove (9.26, 12.24 and 7.27 ms), and the
-output was within 10 % of 500 mV from 8.25, 11.25 and 6.25 ms on. From the high end every seek ended
+low end, the seek ended 9.23, 12.22 and 7.23 ms after PD fell at tt, slow and fast, each within a
+cycle of the first crest at which the detector's op-amp drove (9.26, 12.25 and 7.25 ms), and the
+output was within 10 % of 500 mV from 8.26, 11.26 and 6.26 ms on. From the high end every seek ended
 within 0.3 ms. The regulate bench counted no edge of the drive sense in 12 ms at any corner
 (sense_edges).
 
 The stab bench sweeps the detector's conduction from 200 pA to 110 nA at codes 1000 and 1111 and prints
 every margin. A case without a crossover passes only with the op-amp output shown at its rail. At slow
 the detector closes up to 10 nA at code 1111 and saturates from 30 nA at 1.708 V, and at tt it saturates
-at 110 nA (1.798 V). The smallest margins are those of the hold buffer (65.2 deg at tt, 62.4 deg at
-fast) and of the detector at 10 nA at slow (66.7 deg at code 1000, 66.9 deg at 1111). The converters'
+at 110 nA (1.798 V). The smallest margins are those of the hold buffer (65.3 deg at tt, 62.4 deg at
+fast) and of the detector at 10 nA at slow (66.7 deg at code 1000, 66.8 deg at 1111). The converters'
 op-amps are judged on their own extraction in the core's configuration, so stab covers the VCM buffer,
 the detector, the hold buffer and the inverting stage, and fails on any other set.
 
@@ -213,41 +205,41 @@ from 2 ms of transient from a preset hold state (design notes), since under the 
 .noise needs the stepping methods failed at fast and the default transient fallback left VOUT near
 the rail. Its post script voids the run unless VOUT lies within 20 mV of VTGT and VC inside the
 corner's span for gains 1.25 to 5 (vga bench), and unless the operating point has settled (it moved by
-at most 3 µV). It read 390, 392 and 401 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
-doc/datasheet.md gives the ECG and EMG bands and each block's share. The S2D gives 334, 324 and
-351 µV of that (68 to 77 % of the power), followed by the D2S (134, 131 and 140 µV) and the VGA (124,
-146 and 107 µV). The design notes explain why tt and slow read nearly the same figure.
+at most 3 µV). It read 247, 254 and 239 µV rms from 1 Hz to 10 kHz at tt, slow and fast, and
+doc/datasheet.md gives the ECG and EMG bands and each block's share. The VGA gives 160, 171 and 143 µV
+of that (36 to 46 % of the power), followed by the D2S (113, 109 and 120 µV) and the S2D (101, 98 and
+107 µV). The S2D gave 334 µV at tt in the CI run of 7c3ac6d, when it attenuated ahead of its op-amps. The design notes explain why tt and slow read nearly the same figure.
 
 The offset bench (tt only, row offset_amplitude, which binds nothing) holds VIN 20 mV below, at and
 20 mV above VCM at 100 and 250 mV peak input, from a preset hold state. The loop regulates the positive
-peak, which moves by at most 1.1 mV, so the offset moves the amplitude (half the peak-to-peak) by about
+peak, which moves by at most 1.4 mV, so the offset moves the amplitude (half the peak-to-peak) by about
 the path gain times the offset:
 
 | Input peak | VIN − VCM | Settled peak | Settled trough | Amplitude | Change, % of 500 mV |
 |---|---|---|---|---|---|
-| 100 mV | −20 mV | 500.7 mV | 598.4 mV | 549.5 mV | +9.9 % |
-| 100 mV | 0 | 500.9 mV | 499.5 mV | 500.2 mV | |
-| 100 mV | +20 mV | 501.8 mV | 334.4 mV | 418.1 mV | −16.4 % |
-| 250 mV | −20 mV | 509.0 mV | 593.0 mV | 551.0 mV | +8.4 % |
-| 250 mV | 0 | 508.8 mV | 508.7 mV | 508.7 mV | |
-| 250 mV | +20 mV | 508.8 mV | 435.7 mV | 472.2 mV | −7.3 % |
+| 100 mV | −20 mV | 487.9 mV | 598.4 mV | 543.2 mV | +11.1 % |
+| 100 mV | 0 | 488.4 mV | 486.9 mV | 487.7 mV | |
+| 100 mV | +20 mV | 489.3 mV | 325.9 mV | 407.6 mV | −16.0 % |
+| 250 mV | −20 mV | 496.3 mV | 578.3 mV | 537.3 mV | +8.3 % |
+| 250 mV | 0 | 496.2 mV | 495.6 mV | 495.9 mV | |
+| 250 mV | +20 mV | 496.3 mV | 424.5 mV | 460.4 mV | −7.1 % |
 
-At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 549 mV where the path
-gain would give about 625 mV. The negative half of the output takes the whole change, so a 20 mV
-difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 17 % of 500 mV. The
+At 100 mV and −20 mV the output clips at ground, so the amplitude stays near 543 mV where the path
+gain would give about 590 mV. The negative half of the output takes the whole change, so a 20 mV
+difference between VIN's DC level and VCM changes the swing at the ADC by 7 to 16 % of 500 mV. The
 trim search reads the amplitude, so it takes out the macro's own output offset at 250 mV input, but
 not a difference between VIN and VCM that the front end brings after trim.
 
-The make targets below ran outside CI in the clone of 7c3ac6d that the CI run used, after it, every
+The make targets below ran outside CI in the clone of 8337819 that the CI run used, after it, every
 block from its schematic except in make release-check, which runs the drawn core extracted:
 
-- `make trim CORNER=ss SEED=3` read 517.65 mV at code 1000 (3.53 %) and found code 0101 at 497.67 mV
-  (0.47 %), and `make trim-check CORNER=ss SEED=3` read at most 0.75 % over supply and temperature
+- `make trim CORNER=ss SEED=3` read 486.98 mV at code 1000 (2.60 %) and found code 1010 at 499.21 mV
+  (0.16 %), and `make trim-check CORNER=ss SEED=3` read at most 0.54 % over supply and temperature
   with that code.
 - `make sim` was not run on its own: it runs the main bench at tt, whose figures in the CI run are
   those above.
-- `make model CORNER=ss` read a release of 36.75 ms at 0 C and 39.75 ms at 70 C and a settled amplitude
-  of 509.31 and 511.01 mV at 250 mV.
+- `make model CORNER=ss` read a release of 37.75 ms at 0 C and 39.75 ms at 70 C and a settled amplitude
+  of 496.99 and 498.67 mV at 250 mV.
 - `make release-check` wrote the table above.
 
 The divider's own bench (benches/divider.sp, not part of sign-off, run with `ngspice -b` at tt in a
@@ -286,8 +278,8 @@ While HOLD is high the macro is in the hold state, and the hold buffer, the inve
 signal path keep running, so VOUT follows VIN at the held gain. HOLD protects the gain only if it
 arrives before the detector has charged H on the artefact. On a step from 250 to 400 mV peak with HOLD
 raised 20 µs after VOUT first passed its regulated crest, the artefact's crest was 2.8 % below 1.6
-times the regulated one (holdreturn bench at tt in the CI run of 7c3ac6d, 791.2 mV against 1.6 times
-508.7 mV). HOLD must
+times the regulated one (holdreturn bench at tt in the CI run of 8337819, 771.8 mV against 1.6 times
+496.2 mV). HOLD must
 therefore rise before the artefact reaches VIN, or within 20 µs of VOUT first passing its regulated
 crest. That suits a pacemaker-pulse or stimulation-artefact signal from the chip's own logic. Lead-off
 and motion detectors take milliseconds and are too slow.
@@ -296,9 +288,10 @@ While PD is high every bias current is zero: IBIAS is shunted to VSS (the chip's
 on, and its current is then the source's, not the macro's), the PMOS reference lines are tied to VDD,
 the output stages of the difference amplifier's op-amps are held off, and the divider's bottom switch
 opens, so the string floats up to VREF. VOUT and VCM are not driven while PD is high and must not be
-relied on. In the pdcurrent bench of the same run they settled within 0.14 mV (VOUT) and 2.7 mV (VCM) of
-VSS at every corner. For 8.0 to 9.3 µs after PD falls, while the converters' op-amps restart, VOUT
-swings towards VDD (restart_us in the pdretention bench of that run), and the ADC must ignore it until
+relied on. In the pdcurrent bench of the same run they settled within 0.29 mV (VOUT) and 5.8 mV (VCM) of
+VSS at every corner. For 64 to 72 µs after PD falls, while the converters' op-amps restart, VOUT
+swings towards VDD (restart_us in the pdretention bench of that run; 8.0 to 9.3 µs in the CI run of
+7c3ac6d, before the changes of the signal path; which of them lengthened it was not examined), and the ADC must ignore it until
 the hold state ends. The trim register keeps its code (only RST_N resets it), and the charge on CH,
 which is the held gain, is kept except for leakage. PD forces the hold state directly from the pin,
 ahead of the bias and divider switches, and the hold state stays for about 0.3 ms after PD falls (16.7
@@ -410,16 +403,16 @@ corners.
 
 layout/nosval_core.tcl runs in Magic once for each block and sources layout/BLOCK.tcl, which places
 the kit's generated devices and wires them explicitly. Areas are signoff's figures from the CI run of
-7c3ac6d.
+8337819.
 
 | Block | Area | Matching |
 |---|---|---|
-| nosval_vga | 28,499 µm² | quad common-centroid in four wells in a column, x1 in the outer two and x2 in the inner two, each side's B and C order mirrored between its wells, dummies at the row ends; pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
-| nosval_divider | 22,962 µm² | one row of 200 units plus an end dummy each side, mirrored about the centre so that the VCM tap and the odd codes' taps are common-centroid (the even codes' taps, 1000 among them, one unit off); switch and inverter left of the tree |
-| nosval_s2d | 9,127 µm² | each op-amp pair interdigitated ABBA with dummies, resistor units interleaved common-centroid with end dummies |
-| nosval_d2s | 15,061 µm² | as the S2D |
+| nosval_vga | 41,341 µm² | quad common-centroid in four wells in a column, x1 in the outer two and x2 in the inner two, each side's B and C order mirrored between its wells, dummies at the row ends; pair and bleeders interleaved with dummies, loads and degeneration side by side with end dummies |
+| nosval_divider | 23,423 µm² | one row of 200 units plus an end dummy each side, mirrored about the centre so that the VCM tap and the odd codes' taps are common-centroid (the even codes' taps, 1000 among them, one unit off); switch and inverter left of the tree |
+| nosval_s2d | 21,524 µm² | each op-amp pair interdigitated ABBA with dummies, its four boost devices on one centroid across two rows; resistor units interleaved common-centroid with end dummies |
+| nosval_d2s | 17,697 µm² | as the S2D |
 
-The four blocks take 75,649 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
+The four blocks take 103,985 µm². doc/core.png shows them, drawn from the GDS by doc/core_plot.py
 (`$PYTHON_EXE doc/core_plot.py` after `make layout`).
 
 The detector is not drawn yet. Its two timers are MIM capacitors on the schematic
@@ -434,8 +427,8 @@ little crossbar current; spice/nosval_det.spice gives the reason beside each dev
 
 `signoff run signoff/nosval.toml` runs every testbench at the corners tt (1.8 V, 27 C), slow (ss,
 1.71 V, 0 C, high resistors and capacitors) and fast (ff, 1.89 V, 70 C, low), with 8 fixed mismatch
-seeds where matching matters (20 for the model's trimmed amplitude and 2 for the trimmed amplitude on
-transistors), and holds each figure to the specification. `signoff run signoff/nosval_core.toml`
+seeds where matching matters (20 for the model's trimmed amplitude, 2 for the trimmed amplitude on
+transistors, and 16 at tt for the trim range in the project's row trim_range_wide), and holds each figure to the specification. `signoff run signoff/nosval_core.toml`
 checks DRC and LVS of the drawn blocks and judges one row on each block alone, on its extraction.
 `signoff run signoff/nosval_crossing.toml` judges gain_low, gain_high, gain_rail, loop_gain and
 compression at ff transistors with high resistors and capacitors, 70 C, 1.71 and 1.89 V, a crossing of
@@ -456,7 +449,7 @@ Five planted faults are in place, each a patch that signoff applies to a copy of
 | tests/faults/trim_reg_reset_code.patch | the trim register reset to 0000 in place of 1000 | logic_bench |
 | tests/faults/hold_sink_running.patch | the release sink's cascode gate taken straight from the reference, so the sink runs in the hold state | hold_leak |
 
-Time of each testbench, summed over its runs, from the CI run of 7c3ac6d (`tclsh scripts/bench_times.tcl
+Time of each testbench, summed over its runs, from the CI run of 8337819 (`tclsh scripts/bench_times.tcl
 build/signoff/nosval`, which takes each run's time from the times of its files), beside its budget in
 the architecture plan (Nosval architecture, Verification, Simulation budget). Every run is one
 single-threaded ngspice job or Tcl command, and CI ran up to 8 at once on the 8 cores, so a run's time
@@ -464,48 +457,47 @@ is at least its CPU time. signoff can write a run's command file before the run 
 waited for a core may count its wait too. The budget holds on a machine as fast as the one that reviewed
 the plan, where the regulate bench of a0822fd at tt, run alone, took 36 s. On the machine of this run
 the same bench (`signoff sim signoff/nosval.toml regulate --corner tt` in a clone of a0822fd, nothing
-else running) took 94.4 s of wall time an hour before the CI run and 122.5 s just after it, so this
-machine ran 2.6 to 3.4 times slower than the plan's (the CI run of 9c56a47 had 41.8 s). The last column
-scales each time by 36 s over 108 s, the mean of the two readings; it is an estimate, since the
-machine's speed moved by 30 % over the hour. trimsample came after the plan and has no budget in it.
+else running) took 75.2 s of wall time just before the CI run, so this machine ran 2.1 times slower
+than the plan's. The last column scales each time by 36 s over 75.2 s; it is an estimate, since the
+bench times of the CI run of 7c3ac6d did not follow that machine's yardstick either. trimsample came
+after the plan and has no budget in it.
 
-| Testbench | Runs | CI of 7c3ac6d (s) | Budget (s) | Scaled to the plan's machine (s) |
+| Testbench | Runs | CI of 8337819 (s) | Budget (s) | Scaled to the plan's machine (s) |
 |---|---|---|---|---|
-| trimmodel | 60 | 2105 | 1200 | 702 |
-| comp | 29 | 3863 | 1600 | 1288 |
-| trimrange | 24 | 3014 | 1200 | 1005 |
-| trimcheck | 3 | 1704 | 600 | 568 |
-| trimsample | 6 | 2444 | none | 815 |
-| trimstep | 3 | 2616 | 450 | 872 |
-| stab | 3 | 764 | 450 | 255 |
-| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 4238 (1582, 1191, 737, 605, 123) | 1000 | 1413 |
-| main | 1 | 569 | 400 | 190 |
-| loop, step, startup, thd, regulate, offset | 16 | 2893 (1204, 229, 217, 291, 318, 634) | 1300 | 964 |
-| agree, model, noise | 12 | 752 (348, 56, 348) | 500 | 251 |
-| flow, vga, idd, irel, holdleak, rtl | 33 | 320 (98, 97, 100, 22, 3, 0) | 200 | 107 |
-| all | | 25282 (421 CPU-min) | 8900 (148 CPU-min) | 8427 (140 CPU-min) |
+| trimmodel | 60 | 3684 | 1200 | 1764 |
+| comp | 29 | 3846 | 1600 | 1841 |
+| trimrange | 32 | 7242 | 1200 | 3467 |
+| trimcheck | 3 | 2763 | 600 | 1323 |
+| trimsample | 6 | 1836 | none | 879 |
+| trimstep | 3 | 2764 | 450 | 1323 |
+| stab | 3 | 1133 | 450 | 542 |
+| pdretention, holdreturn, holddrift, wake, pdcurrent | 15 | 3562 (1367, 936, 649, 513, 97) | 1000 | 1705 |
+| main | 1 | 937 | 400 | 449 |
+| loop, step, startup, thd, regulate, offset | 16 | 3104 (926, 652, 368, 247, 456, 455) | 1300 | 1486 |
+| agree, model, noise | 12 | 673 (236, 134, 303) | 500 | 322 |
+| flow, vga, idd, irel, holdleak, rtl | 33 | 262 (71, 113, 58, 17, 3, 0) | 200 | 125 |
+| all | | 31806 (530 CPU-min) | 8900 (148 CPU-min) | 15226 (254 CPU-min) |
 
-signoff/nosval_crossing.toml, which ran beside the others, adds comp 340 s, loop 708 s and vga 162 s
-(2 runs each, 1210 s together, 403 s scaled); it came after the plan and has no budget in it. The loop
-bench's runs simulate 50 ms, 6 ms more than in the CI run of 9c56a47 (design notes, "VGA pair out of
-saturation at ff with high R and C, hot").
+signoff/nosval_crossing.toml, which ran beside the others, adds comp 526 s, loop 1140 s and vga 337 s
+(2 runs each, 2003 s together, 959 s scaled); it came after the plan and has no budget in it.
 
-The testbenches add up to 25282 s (421 CPU-minutes), an estimated 140 CPU-minutes on the plan's machine
-against its 148. The sign-off's spec check took 3293 s of wall time and its faults check 700 s (four of
-four faults caught); the checks of signoff/nosval_core.toml took 36 s and the spec check of
-signoff/nosval_crossing.toml 361 s, both beside it. `make test` took 4055 s, with the 370 Tcl tests,
-the layout and the three configurations, and the whole of .ci/run 4061 s of wall time (67.7 minutes)
-and 26089 s of user CPU time (435 CPU-minutes). That is over the plan's 30 minutes on this machine;
-by the yardstick's two readings it would take 20 to 26 minutes on the plan's machine. CI's cut-off is
-120 minutes.
+The testbenches add up to 31806 s (530 CPU-minutes), an estimated 254 CPU-minutes on the plan's machine
+against its 148, so the budget is exceeded. The sign-off's spec check took 4107 s of wall time and its
+faults check 486 s (four of four faults caught); the checks of signoff/nosval_core.toml took 86 s
+and the spec check of signoff/nosval_crossing.toml 589 s, both beside it. `make test` took 4637 s,
+with the 371 Tcl tests, the layout and the three configurations, and the whole of .ci/run 4642 s of
+wall time (77.4 minutes) and 32233 s of user CPU time (537 CPU-minutes). That is over the plan's 30
+minutes on this machine, and by the yardstick about 37 minutes on the plan's machine, so CI is over its
+30 minutes there too. CI's cut-off is 120 minutes.
 
-Scaled, trimstep and the mode benches stay over their budgets and the others fall inside; on the
-times as measured every budget is exceeded, since the machine ran that much slower. This run was not
-timed against the previous commit side by side, apart from trimcheck at tt for the register's
-tolerance (design notes, "Trim register flipping where the wake timer ends a power-down"). No row,
-corner, seed or figure's definition was cut to meet a budget. trimrange holds codes 1111, 1000 and
-0000 for 8, 10 and 6 ms, which its captures need on the amplitude at slow (design notes, "Trim on the
-positive peak with mismatch" and "Trim register flipping in a quiet stretch at trtol=2").
+Against the CI run of 7c3ac6d (25282 s of testbenches, 67.7 minutes of wall time) the run has 8 more
+trimrange runs (the 16 seeds of trim_range_wide at tt), a comp plateau at 400 mV 3 ms longer, and a
+larger circuit: side by side on this machine, with other runs beside them, one trimrange run at tt
+without mismatch took 258 s of wall time and 162 s of user time on 8337819 against 227 and 151 s on
+71fdbb8. The other budgets were not timed side by side. No row, corner, seed or figure's definition
+was cut to meet a budget. trimrange holds codes 1111, 1000 and 0000 for 8, 10 and 6 ms, which its
+captures need on the amplitude at slow (design notes, "Trim on the positive peak with mismatch" and
+"Trim register flipping in a quiet stretch at trtol=2").
 
 - trimstep, trimrange, trimcheck, trimsample and pdretention load a trim code, and their decks keep
   steps of at most 2 us with a truncation tolerance of 0.7. At 4 and 8 us the register check stopped
