@@ -195,20 +195,19 @@ Corner crossings
 
 Each block's shortest bench, the compression bench and the loop bench were run once at the crossings
 that the supply, temperature and process ranges allow, with ``make crossings`` (scripts/crossings.tcl,
-results in build/crossings) on commit 34e1ba7; make stopped on the miss below before the last column,
-which ``tclsh scripts/crossings.tcl fast_cold_high_vdd`` ran on the same commit. The figures are read
-from build/crossings/*.log. The drawn blocks are simulated from their extraction and the rest from the
-schematic. The compression bench runs without its mismatch seeds there. The columns at ff with low R
-and C and 0 C are the cases of the compression_cold_fast row (design notes, "VGA quad turning off at
-400 mV at ff and 0 C"), and those at ff with high R and C and 70 C the cases of
-signoff/nosval_crossing.toml (design notes, "VGA pair out of saturation at ff with high R and C,
-hot"), where gain_high read 3.62 and 4.23 before and the loop did not regulate 100 mV. Every figure
-met its row except gain_rail, the project's own bound of 0.5 on the lowest gain over VC, at ff with
-high R and C and 70 C: 0.397 and 0.361 (0.156 and 0.142 before the VGA change), which is on the
-pending list and now a row of signoff/nosval_crossing.toml. The closest specified margins are those
-of gain_high, 5.64 against 5 at ff with high R and C, 1.71 V and 70 C, and gain_low, 1.122 against
-1.25 at ss with low R and C, 1.89 V and 0 C. vga_span reads 14.4 and 18.6 at ff with high R and C
-and 70 C, where the gain at the low end of VC is lowest.
+results in build/crossings) in the clone of 8337819 that its CI run used; make stopped on the miss
+below before the last column, which ``tclsh scripts/crossings.tcl fast_cold_high_vdd`` ran in the same
+clone. The figures are read from build/crossings/*.log. The drawn blocks are simulated from their
+extraction and the rest from the schematic. The compression bench runs without its mismatch seeds
+there. The columns at ff with low R and C and 0 C are the cases of the compression_cold_fast row
+(design notes, "VGA quad turning off at 400 mV at ff and 0 C"), and those at ff with high R and C and
+70 C the cases of signoff/nosval_crossing.toml (design notes, "VGA pair out of saturation at ff with
+high R and C, hot"). Every figure met its row except gain_rail, the project's own bound of 0.5 on the
+lowest gain over VC, at ff with high R and C and 70 C: 0.459 and 0.414, which is on the pending list
+and a row of signoff/nosval_crossing.toml. The closest specified margins are those of gain_high, 5.53
+against 5 at ff with high R and C, 1.71 V and 70 C, and gain_low, 1.122 against 1.25 at ss with low R
+and C, 1.89 V and 0 C. vga_span reads 12.3 and 15.9 at ff with high R and C and 70 C, where the gain at
+the low end of VC is lowest.
 
 .. list-table::
    :header-rows: 1
@@ -225,44 +224,44 @@ and 70 C, where the gain at the low end of VC is lowest.
      - fast and cold at high supply (ff, 1.89 V, 0 C, low R and C)
    * - stability (stab), deg
      - 66.70
-     - 62.47
-     - 63.56
-     - 63.68
-     - 65.28
-     - 68.29
-     - 68.29
-     - 61.15
-     - 61.05
+     - 62.53
+     - 63.67
+     - 64.00
+     - 65.31
+     - 68.34
+     - 68.32
+     - 61.28
+     - 61.11
    * - detector_closed_na (stab), nA
      - 10
-     - 60
+     - 110
      - 110
      - 60
-     - 30
+     - 60
      - 60
      - 110
      - 60
      - 110
    * - s2d_stability (s2dstab), deg
-     - 86.72
-     - 84.69
-     - 85.93
-     - 85.68
-     - 86.00
-     - 86.54
-     - 86.84
-     - 84.40
-     - 84.80
+     - 66.79
+     - 66.18
+     - 67.38
+     - 66.61
+     - 65.84
+     - 66.89
+     - 67.24
+     - 65.30
+     - 65.65
    * - d2s_stability (d2sstab), deg
-     - 68.15
-     - 70.04
-     - 71.20
-     - 70.46
-     - 67.12
-     - 68.13
-     - 68.34
-     - 69.20
-     - 69.42
+     - 70.93
+     - 71.95
+     - 72.80
+     - 72.29
+     - 70.11
+     - 70.90
+     - 71.05
+     - 71.32
+     - 71.47
    * - divider_step (dividerstep), %
      - 1.200
      - 1.200
@@ -274,45 +273,45 @@ and 70 C, where the gain at the low end of VC is lowest.
      - 1.200
      - 1.200
    * - gain_low (vga)
-     - 1.031
-     - 0.892
-     - 1.086
+     - 1.034
+     - 0.948
+     - 1.096
      - 1.122
-     - 0.926
-     - 0.411
-     - 0.375
-     - 1.014
-     - 1.025
+     - 0.959
+     - 0.477
+     - 0.431
+     - 1.026
+     - 1.039
    * - gain_high (vga)
-     - 7.48
-     - 6.29
-     - 6.72
-     - 7.54
-     - 6.98
-     - 5.64
-     - 5.97
-     - 7.17
-     - 7.30
+     - 7.49
+     - 6.27
+     - 6.73
+     - 7.55
+     - 6.95
+     - 5.53
+     - 5.91
+     - 7.18
+     - 7.31
    * - gain_rail (vga)
-     - 1.031
-     - 0.878
-     - 1.081
+     - 1.034
+     - 0.935
+     - 1.091
      - 1.122
-     - 0.924
-     - 0.397 (missed)
-     - 0.361 (missed)
-     - 1.012
+     - 0.958
+     - 0.459 (missed)
+     - 0.414 (missed)
      - 1.024
+     - 1.037
    * - vga_span (vgaspan)
-     - 7.27
-     - 7.52
-     - 6.87
-     - 7.21
-     - 7.60
-     - 14.44
-     - 18.56
-     - 7.13
-     - 7.79
+     - 7.26
+     - 6.94
+     - 6.79
+     - 7.22
+     - 7.29
+     - 12.25
+     - 15.86
+     - 7.04
+     - 7.68
    * - release_sink_spread (irel, 8 seeds)
      - 0.010
      - 0.008
@@ -324,35 +323,35 @@ and 70 C, where the gain at the low end of VC is lowest.
      - 0.010
      - 0.010
    * - regulation (regulate), %
-     - 1.75
-     - 1.82
-     - 1.73
-     - 1.44
-     - 1.76
-     - 2.52
-     - 2.55
-     - 1.37
-     - 1.42
+     - 0.80
+     - 0.79
+     - 0.83
+     - 1.12
+     - 0.81
+     - 0.17
+     - 0.14
+     - 1.19
+     - 1.14
    * - compression (comp), dB
-     - 0.182
-     - 0.252
-     - 0.223
-     - 0.187
-     - 0.188
-     - 0.251
-     - 0.283
-     - 0.192
-     - 0.193
+     - 0.177
+     - 0.257
+     - 0.230
+     - 0.199
+     - 0.184
+     - 0.236
+     - 0.282
+     - 0.211
+     - 0.210
    * - loop_gain (loop)
-     - 48.4
+     - 49.5
      - 34.1
-     - 37.0
-     - 44.2
-     - 44.5
-     - 27.5
-     - 34.1
-     - 42.2
-     - 43.0
+     - 37.9
+     - 45.3
+     - 44.8
+     - 26.6
+     - 33.7
+     - 42.7
+     - 43.5
 
 At slow and cold the detector loop closes at 10 nA at code 1111 and saturates from 30 nA, exactly
 at the row's limit, with the op-amp output at 1.708 V (2 mV from VDD) from 30 nA up in the stab log

@@ -160,19 +160,20 @@ at both ends of the supply, where the VGA's pair once turned half of its quad of
 signoff/nosval_crossing.toml hold ff with high R and C at 70 C, where the pair once left saturation at
 full control (gain_high 3.62 at 1.71 V and no regulation at 100 mV on 8f5af94; design notes, "VGA pair
 out of saturation at ff with high R and C, hot"). The project's own gain_rail misses there, with the
-gain positive (0.459 and 0.414), and is on the pending list.
+gain positive (0.459 and 0.414), and is on the pending list; make crossings, in the CI run's clone,
+found no other miss at the nine crossings (design notes, "Corner crossings").
 
 The main bench (the regulation_typical row, which `make sim` also runs) read a settled amplitude of
 493.2 mV on the first 180 mV plateau, 497.2 mV at 300 mV and 493.2 mV after the return to 180 mV (crests
 493.7, 497.3 and 493.7 mV), with an attack of 1.74 ms and a release of 34.8 ms. The release row is
 judged on the model, and `make release-check` runs the main bench at every corner at 0 and 70 C for
-comparison (doc/release_transistors.csv, written by that target in the clone of 7c3ac6d that the CI run
+comparison (doc/release_transistors.csv, written by that target in the clone of 8337819 that the CI run
 used, drawn core extracted). The two agree within 2.0 ms at every point:
 
 | Corner | Model, 0 C | Transistors, 0 C | Model, 70 C | Transistors, 70 C |
 |---|---|---|---|---|
 | tt | 34.8 ms | 33.8 ms | 35.8 ms | 34.8 ms |
-| slow | 37.8 ms | 36.8 ms | 39.8 ms | 38.8 ms |
+| slow | 37.8 ms | 36.8 ms | 39.8 ms | 39.8 ms |
 | fast | 31.8 ms | 29.8 ms | 31.8 ms | 30.8 ms |
 
 The trimcheck bench found code 1001 at tt and fast and 1000 at slow (the search at 1.8 V and 27 C), and

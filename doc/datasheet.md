@@ -136,7 +136,7 @@ Every row has a figure in the CI run of 8337819.
 
 The release row is judged on the Verilog-A model, whose sink, hold-node leakage, detector and gain curve
 come from block benches at the same corner and temperature in the CI run of 8337819. The transistor
-column comes from make release-check (the main bench, commit 7c3ac6d, drawn core extracted) at the same
+column comes from make release-check (the main bench, commit 8337819, drawn core extracted) at the same
 corners and temperatures.
 
 | Corner | Temperature | Model | Transistors |
@@ -144,7 +144,7 @@ corners and temperatures.
 | tt | 0 C | 34.8 ms | 33.8 ms |
 | tt | 70 C | 35.8 ms | 34.8 ms |
 | slow | 0 C | 37.8 ms | 36.8 ms |
-| slow | 70 C | 39.8 ms | 38.8 ms |
+| slow | 70 C | 39.8 ms | 39.8 ms |
 | fast | 0 C | 31.8 ms | 29.8 ms |
 | fast | 70 C | 31.8 ms | 30.8 ms |
 
